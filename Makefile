@@ -1,0 +1,65 @@
+# dalyx build and checks
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+JOBS ?= $(shell nproc)
+export PYTHON_EXE PDK_ROOT
+
+CELLS = dalyx_clkinv_1 dalyx_detff_1
+
+PROGRAM = build/cmake/dalyx
+ROW = build/row_template.json
+GDS = $(CELLS:%=build/gds/%.gds)
+LEF = $(CELLS:%=build/lef/%.lef)
+REPORTS = $(CELLS:%=build/report/%.json)
+PICTURES = $(CELLS:%=doc/%.png)
+
+.PHONY: all check pending clean FORCE
+.DELETE_ON_ERROR:
+
+all: $(GDS) $(LEF) $(REPORTS) $(PICTURES)
+	@echo "== all: $(words $(CELLS)) cells drawn"
+
+# Build the program
+# The recipe runs every time, and cmake leaves the binary untouched when
+# nothing changed, so the cells are redrawn only after a real rebuild.
+$(PROGRAM): FORCE
+	@echo "== build dalyx"
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/cmake -j$(JOBS)
+
+# Measure the row template
+$(ROW): scripts/row_template.py
+	@echo "== measure the row template"
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) scripts/row_template.py $@
+
+# Draw one cell
+build/gds/%.gds build/lef/%.lef build/report/%.json: cells/%.spice cells/%.toml $(PROGRAM) $(ROW)
+	@echo "== draw $*"
+	@mkdir -p build/gds build/lef build/report
+	$(PROGRAM) --kit ihp-sg13g2 --cell cells/$*.spice --options cells/$*.toml --row $(ROW) \
+		--gds build/gds/$*.gds --lef build/lef/$*.lef --report build/report/$*.json
+
+# Draw one picture
+doc/%.png: build/gds/%.gds scripts/picture.py
+	@echo "== picture $*"
+	$(PYTHON_EXE) scripts/picture.py $< $@
+
+check: all
+	@echo "== C++ tests"
+	cd build/cmake && ctest --output-on-failure --no-tests=error -j$(JOBS)
+	@echo "== Python tests"
+	python3 -m pytest -q tests
+	@echo "== signoff"
+	signoff run signoff/dalyx.toml
+
+pending:
+	@echo "== open items in signoff/pending"
+	@cat signoff/pending
+
+clean:
+	@echo "== remove build/"
+	rm -rf build
+
+FORCE:

@@ -1,0 +1,6 @@
+* dalyx_clkinv_1, clock inverter with balanced edges
+
+.subckt dalyx_clkinv_1 Y A VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1
+XMP Y A VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1
+.ends

@@ -1,0 +1,16 @@
+// z3 decision queries
+#pragma once
+
+#include "layout.hpp"
+
+#include <z3++.h>
+
+namespace dalyx {
+
+// Make a single-threaded solver with a fixed seed and a count limit.
+z3::solver make_solver(z3::context &context, std::int64_t rlimit, unsigned seed);
+
+// Ask one question; unknown throws Undecided with z3's reason.
+bool decide(z3::solver &solver, const std::string &question, SolverLog &log);
+
+}  // namespace dalyx

@@ -1,0 +1,3 @@
+# route_rlimit is left out
+max_sites = 12
+place_rlimit = 50000000

@@ -1,0 +1,5 @@
+# tighten_step is misspelt
+max_sites = 12
+place_rlimit = 50000000
+route_rlimit = 80000000
+tighten_step = 3

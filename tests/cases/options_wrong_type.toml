@@ -1,0 +1,4 @@
+# max_sites given as text
+max_sites = "12"
+place_rlimit = 50000000
+route_rlimit = 80000000

@@ -1,0 +1,45 @@
+// dalyx options reader tests
+
+#include "cases.hpp"
+#include "io.hpp"
+
+#include <gtest/gtest.h>
+
+using namespace dalyx;
+using namespace dalyx::test;
+
+TEST(Options, ReadsWithDefaults) {
+    say("options.toml reads; tighten_steps takes its default 4");
+    Options options = read_options(case_path("options.toml"));
+    EXPECT_EQ(options.max_sites, 12);
+    EXPECT_EQ(options.place_rlimit, 50000000);
+    EXPECT_EQ(options.route_rlimit, 80000000);
+    EXPECT_EQ(options.tighten_steps, 4);
+    EXPECT_EQ(options.seed, 7u);
+}
+
+TEST(Options, MissingKeyFails) {
+    say("a file without route_rlimit fails naming it");
+    std::string message = error_of([] { read_options(case_path("options_missing_key.toml")); });
+    EXPECT_TRUE(contains(message, "key 'route_rlimit' missing from")) << message;
+}
+
+TEST(Options, WrongTypeFails) {
+    say("max_sites given as text fails naming it");
+    std::string message = error_of([] { read_options(case_path("options_wrong_type.toml")); });
+    EXPECT_TRUE(contains(message, "key 'max_sites'")) << message;
+    EXPECT_TRUE(contains(message, "not an integer")) << message;
+}
+
+TEST(Options, UnknownKeyFails) {
+    say("a misspelt key fails naming it");
+    std::string message = error_of([] { read_options(case_path("options_unknown_key.toml")); });
+    EXPECT_TRUE(contains(message, "unknown key 'tighten_step'")) << message;
+}
+
+TEST(Options, GarbledFileFails) {
+    say("a file that is not TOML fails naming it");
+    std::string message = error_of([] { read_options(case_path("garbled.spice")); });
+    EXPECT_TRUE(contains(message, "cannot parse")) << message;
+    EXPECT_TRUE(contains(message, "garbled.spice")) << message;
+}

@@ -1,0 +1,86 @@
+# dalyx
+
+dalyx is a library of dual-edge-triggered (DET) flip-flops and clock cells for the 1.2 V core of the IHP SG13G2 kit, with the C++ program that draws them. A DET flip-flop takes data on both clock edges. It moves data at the rate of a single-edge flip-flop while its clock runs at half the frequency, so the supply sees fewer and smaller current spikes. The library is measured against sg13g2_dfrbp_1 clocked twice as fast.
+
+You hand the program a cell's transistor schematic and its options. The z3 solver places the transistors and chooses the Metal1 and Metal2 tracks, and the program writes GDS and LEF for the kit's 3.78 um row on the 0.48 um CoreSite. The cells abut sg13g2_stdcell and sit beside it in OpenROAD blocks.
+
+## Cells
+
+| cell | function | pins | state |
+|---|---|---|---|
+| dalyx_clkinv_1 | clock inverter with balanced edges | A, Y | built |
+| dalyx_detff_1 | the library's DET flip-flop with a full-swing transmission-gate output | D, CLK, Q | built |
+| dalyx_detffp_1 | the reference paper's single-clock DET flip-flop with a pass-transistor output | D, CLK, Q | not yet |
+| dalyx_detffc_1 | differential DET flip-flop with three-state slaves | D, CLK, Q | not yet |
+| dalyx_detffr_1 | dalyx_detff_1 with an asynchronous active-low reset | D, CLK, RESET_B, Q | not yet |
+| dalyx_detffe_1 | dalyx_detff_1 with a data enable that holds Q while DE is low | D, DE, CLK, Q | not yet |
+| dalyx_sdetff_1 | dalyx_detff_1 with a scan multiplexer | D, SCD, SCE, CLK, Q | not yet |
+| dalyx_detff_2 | dalyx_detff_1 with twice the output drive | D, CLK, Q | not yet |
+| dalyx_clkinv_4 | clock inverter with four times the drive | A, Y | not yet |
+| dalyx_det2ff_1 | two dalyx_detff_1 cores sharing one clock input | D0, D1, CLK, Q0, Q1 | not yet |
+
+Every cell also has VDD and VSS on the row's rails. A cell marked "not yet" is still listed in the sign-off configuration, and its open items are in signoff/pending.
+
+## Tools you need
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off command |
+| ngspice | simulation inside signoff |
+| KLayout's Python module (klayout) | DRC inside signoff, the row template and the cell pictures |
+| Magic and netgen | extraction and LVS inside signoff |
+| z3 (libz3-dev) | placement and routing in the layout program |
+| cmake and a C++17 compiler | building the layout program |
+| nlohmann-json, toml++ and GoogleTest | the rule file, the cell options and the C++ tests |
+| pytest | the Python tests |
+
+The kit is read from $PDK_ROOT, which defaults to /opt/pdk. The Python that runs the scripts is $PYTHON_EXE, which defaults to /opt/eda/bin/python3 and must hold the klayout module.
+
+## Building the library
+
+Run this from the repository's root.
+
+    make
+
+It builds the layout program with cmake, measures the row template from the kit's filler cell, and draws every built cell. JOBS sets how many jobs compile and test in parallel, and defaults to the number of cores.
+
+| output | holds |
+|---|---|
+| build/cmake/dalyx | the layout program |
+| build/row_template.json | the row's well, implant and tap edges measured from sg13g2_fill_1 |
+| build/gds/CELL.gds | the cell's layout |
+| build/lef/CELL.lef | the cell's abstract |
+| build/report/CELL.json | the program's report on the cell |
+| doc/CELL.png | a picture of the cell |
+
+To draw one cell by hand, call the program directly.
+
+    build/cmake/dalyx --kit ihp-sg13g2 --cell cells/dalyx_detff_1.spice --options cells/dalyx_detff_1.toml \
+        --row build/row_template.json --gds build/gds/dalyx_detff_1.gds \
+        --lef build/lef/dalyx_detff_1.lef --report build/report/dalyx_detff_1.json
+
+## Checking the library
+
+    make check
+
+This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, and then runs the whole sign-off.
+
+    signoff run signoff/dalyx.toml
+
+The last line of the sign-off run is its verdict.
+
+| last line | meaning |
+|---|---|
+| SIGNOFF PASS | every check passed, and only this is signed off |
+| SIGNOFF OPEN | everything that failed is listed in signoff/pending |
+| SIGNOFF FAIL | something failed that is not listed, and make check fails |
+
+The run writes its report and each tool's log under build/signoff/dalyx. To print the open items, run `make pending`. A cell, bench, fault or figure that is not met yet stays in that list with its reason until it passes. `make clean` removes build/.
+
+## Documents
+
+| document | covers |
+|---|---|
+| [Design review](doc/design_review.rst) | the findings of the plan's reviews and the test that covers each |
+| [Sizing of dalyx_detff_1](doc/detff_sizing.md) | how the transistors of the library's flip-flop were sized |
+| [Layout report](doc/layout_report.md) | the solver counts and draw time of each cell |
