@@ -3,6 +3,8 @@
 
 #include <algorithm>
 #include <iostream>
+#include <set>
+#include <tuple>
 
 namespace dalyx {
 
@@ -118,17 +120,23 @@ CellView draw(const std::vector<Finger> &fingers, const Placement &placement,
 
     // Draw routed wires and vias
     Coord m2_half = kit.metal2_width / 2;
+    Coord via_half = kit.via1_size / 2;
+    Coord m1_along = via_half + kit.rule_nm("V1_c1");
+    Coord m1_across = via_half + kit.rule_nm("V1_c");
+    std::set<std::pair<int, int>> via_nodes;
+    for (const Via &via : routing.vias) via_nodes.insert({via.column, via.track});
+    // Metal1 between two vias is as wide as their landings, so that no notch is left between them
+    auto m1_wire_half = [&](int c0, int t0, int c1, int t1) {
+        return via_nodes.count({c0, t0}) && via_nodes.count({c1, t1}) ? m1_across : m1_half;
+    };
     for (const Wire &wire : routing.wires) {
-        Coord half = wire.layer == 1 ? m1_half : m2_half;
+        Coord half = wire.layer == 1 ? m1_wire_half(wire.column0, wire.track0, wire.column1, wire.track1) : m2_half;
         Coord xa = x[wire.column0], xb = x[wire.column1];
         Coord ya = plan.tracks[wire.track0], yb = plan.tracks[wire.track1];
         add(wire.layer == 1 ? "metal1_drw" : "metal2_drw",
             Rect{std::min(xa, xb) - half, std::min(ya, yb) - half, std::max(xa, xb) + half, std::max(ya, yb) + half},
             wire.net);
     }
-    Coord via_half = kit.via1_size / 2;
-    Coord m1_along = via_half + kit.rule_nm("V1_c1");
-    Coord m1_across = via_half + kit.rule_nm("V1_c");
     // Two vias one pitch apart on Metal2 need 5 nm more each way to reach the minimum area
     Coord m2_along = via_half + kit.rule_nm("V1_c1") + kit.rule_nm("grid") * 2;
     Coord m2_across = std::max(m2_half, via_half + kit.rule_nm("grid"));
@@ -140,6 +148,35 @@ CellView draw(const std::vector<Finger> &fingers, const Placement &placement,
         add("metal2_drw", via.metal2_along_x ? box(xc, yc, m2_along, m2_across) : box(xc, yc, m2_across, m2_along),
             via.net);
     }
+
+    // Join neighbouring nodes of one net, which would otherwise leave a notch
+    int columns = static_cast<int>(x.size()), tracks = static_cast<int>(plan.tracks.size());
+    std::map<std::pair<int, int>, std::string> on[2];
+    std::set<std::tuple<int, int, int, int, int>> joined;
+    for (const Wire &wire : routing.wires) {
+        on[wire.layer - 1][{wire.column0, wire.track0}] = wire.net;
+        on[wire.layer - 1][{wire.column1, wire.track1}] = wire.net;
+        joined.insert({wire.layer - 1, wire.column0, wire.track0, wire.column1, wire.track1});
+    }
+    for (const Via &via : routing.vias) {
+        on[0][{via.column, via.track}] = via.net;
+        on[1][{via.column, via.track}] = via.net;
+    }
+    for (const Terminal &term : terms)
+        if (!is_supply(term.net))
+            for (int t : term.tracks) on[0][{term.column, t}] = term.net;
+    for (int layer : {0, 1})
+        for (const auto &[node, net] : on[layer])
+            for (auto [dc, dt] : {std::pair<int, int>{1, 0}, {0, 1}}) {
+                int c1 = node.first + dc, t1 = node.second + dt;
+                if (c1 >= columns || t1 >= tracks) continue;
+                auto other = on[layer].find({c1, t1});
+                if (other == on[layer].end() || other->second != net) continue;
+                if (joined.count({layer, node.first, node.second, c1, t1})) continue;
+                Coord half = layer == 0 ? m1_wire_half(node.first, node.second, c1, t1) : m2_half;
+                add(layer == 0 ? "metal1_drw" : "metal2_drw",
+                    Rect{x[node.first] - half, plan.tracks[node.second] - half, x[c1] + half, plan.tracks[t1] + half}, net);
+            }
 
     // Draw pin bars and labels
     Coord bar_half = m1_across;

@@ -44,6 +44,7 @@ void make_parent(const std::string &path) {
 
 int main(int argc, char **argv) {
     auto start = std::chrono::steady_clock::now();
+    std::cout << std::unitbuf;
     try {
         Arguments args = parse(argc, argv);
 

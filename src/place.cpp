@@ -166,13 +166,18 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
             if (groups[g].type == row) sum += locals[g].span;
         least = std::max(least, sum);
     }
+    // Keep two empty slots at the right end for the pin bars
+    int pin_slots = 0;
+    for (const std::string &port : cell.ports)
+        if (!is_supply(port)) pin_slots = 2;
+    least += pin_slots;
     if (min_slots > 0) least = std::max(least, min_slots);
     if (least > most)
         throw Error(cell.name + ": needs " + std::to_string(least) + " slots but max_sites " +
                     std::to_string(options.max_sites) + " allows " + std::to_string(most));
 
     auto bound = [&](int slots) {
-        for (int f = 0; f < count; ++f) solver.add(slot[f] <= slots - 1);
+        for (int f = 0; f < count; ++f) solver.add(slot[f] <= slots - 1 - pin_slots);
     };
 
     // Come down from the upper bound until unsat
@@ -193,46 +198,6 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     if (slots == 0)
         throw Error(cell.name + ": no placement within " + std::to_string(start) + " slots");
     bound(slots);
-
-    // Tighten the total net span a fixed number of steps
-    std::map<std::string, std::vector<z3::expr>> positions;
-    for (int f = 0; f < count; ++f) {
-        const Finger &finger = fingers[f];
-        z3::expr gate = 2 * slot[f] + 1;
-        positions[finger.gate].push_back(gate);
-        positions[finger.left].push_back(z3::ite(flipped[f], gate + 1, gate - 1));
-        positions[finger.right].push_back(z3::ite(flipped[f], gate - 1, gate + 1));
-    }
-    z3::expr cost = c.int_val(0);
-    for (auto &[net, list] : positions) {
-        if (is_supply(net) || list.size() < 2) continue;
-        z3::expr high = c.int_const(("high_" + net).c_str());
-        z3::expr low = c.int_const(("low_" + net).c_str());
-        for (const z3::expr &p : list) solver.add(high >= p && low <= p);
-        cost = cost + (high - low);
-    }
-    auto evaluate = [&](z3::model &model) {
-        return model.eval(cost, true).get_numeral_int();
-    };
-    solver.push();
-    decide(solver, "place " + cell.name + " net span", log);
-    kept = std::make_unique<z3::model>(solver.get_model());
-    solver.pop();
-    int current = evaluate(*kept);
-    int floor = 0;
-    for (int step = 0; step < options.tighten_steps && floor < current; ++step) {
-        int target = (floor + current - 1) / 2;
-        solver.push();
-        solver.add(cost <= target);
-        bool sat = decide(solver, "place span <= " + std::to_string(target), log);
-        if (sat) {
-            kept = std::make_unique<z3::model>(solver.get_model());
-            current = evaluate(*kept);
-        } else {
-            floor = target + 1;
-        }
-        solver.pop();
-    }
 
     Placement result;
     result.slots = slots;
@@ -305,7 +270,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     result.width = sites * plan.site;
 
     std::cout << "place: " << cell.name << " in " << slots << " slots, " << sites << " sites ("
-              << result.width / 1000.0 << " um), net span " << current << "\n";
+              << result.width / 1000.0 << " um)\n";
     return result;
 }
 

@@ -95,377 +95,465 @@ std::vector<Terminal> terminals(const std::vector<Finger> &fingers, const Placem
 namespace {
 
 enum { M1 = 0, M2 = 1 };
+const std::pair<int, int> directions[4] = {{-1, 0}, {1, 0}, {0, -1}, {0, 1}};
 
 struct Grid {
     int columns = 0, tracks = 0;
     int node(int c, int t) const { return c * tracks + t; }
+    int column(int n) const { return n / tracks; }
+    int track(int n) const { return n % tracks; }
     bool inside(int c, int t) const { return c >= 0 && c < columns && t >= 0 && t < tracks; }
 };
 
-struct NetModel {
-    std::string name;
-    int low = 0, high = 0;                       // column region
-    std::vector<int> terms;                      // terminal indices
-    std::vector<z3::expr> used[2];               // per node
-    std::vector<bool> fixed[2];                  // node is the net's own metal
-    std::map<std::pair<int, int>, z3::expr> edges[2];   // (node, node) with first < second
+const std::string blocked = "#blocked";
+const std::string shared = "#shared";
+
+// What every node holds while the nets are routed one after another.
+struct Board {
+    Grid grid;
+    std::vector<std::string> fixed;          // Metal1 of terminals: net, "#rail" or empty
+    std::vector<std::string> taken[2];       // routed metal per layer
+    std::vector<std::string> reserved[2];    // kept for one net, or blocked for all
+    std::vector<int> terminal_of;            // Metal1 node -> terminal index, or -1
+
+    // May this net put metal on the node?
+    bool open(const std::string &net, int layer, int n) const {
+        if (layer == M1 && !fixed[n].empty()) return fixed[n] == net;
+        if (!taken[layer][n].empty()) return taken[layer][n] == net;
+        return reserved[layer][n].empty() || reserved[layer][n] == net || reserved[layer][n] == shared;
+    }
+
+    std::vector<std::string> via_at;         // routed vias
+    std::vector<bool> pad_at;                // gate contacts
+
+    // Would an end enclosure facing this node meet another net's end enclosure or Metal2?
+    bool facing(const std::string &net, int layer, int c, int t) const {
+        if (layer == M2) return other(net, M2, c, t);
+        if (!grid.inside(c, t)) return false;
+        int n = grid.node(c, t);
+        if (pad_at[n] && fixed[n] != net) return true;
+        if (!via_at[n].empty() && via_at[n] != net) return true;
+        return !reserved[M1][n].empty() && reserved[M1][n] != net && reserved[M1][n] != blocked &&
+               reserved[M1][n] != shared;
+    }
+
+    // Does another net hold or keep metal on the node?
+    bool other(const std::string &net, int layer, int c, int t) const {
+        if (!grid.inside(c, t)) return false;
+        int n = grid.node(c, t);
+        if (layer == M1 && !fixed[n].empty() && fixed[n] != net) return true;
+        if (!taken[layer][n].empty() && taken[layer][n] != net) return true;
+        return !reserved[layer][n].empty() && reserved[layer][n] != net && reserved[layer][n] != blocked &&
+               reserved[layer][n] != shared;
+    }
+};
+
+struct Problem {
+    z3::context context;
+    std::vector<z3::expr> used[2];
+    std::map<std::pair<int, int>, z3::expr> edges[2];
     std::map<int, z3::expr> vias;
-    std::map<int, z3::expr> axis[2];             // per via node
-    std::map<int, z3::expr> pad_axis;            // per gate contact node
+    std::map<int, z3::expr> axis[2];
     std::vector<std::pair<z3::expr, Pin>> pins;
 };
+
+z3::expr edge_of(Problem &p, int layer, int n, int m) {
+    auto found = p.edges[layer].find({std::min(n, m), std::max(n, m)});
+    return found == p.edges[layer].end() ? p.context.bool_val(false) : found->second;
+}
+
+}  // namespace
+
+namespace {
+
+bool route_in_order(const std::vector<Terminal> &terms, const Placement &placement, const Schematic &cell,
+                    const RowPlan &plan, const Kit &kit, const Options &options, SolverLog &log,
+                    Routing &result, std::vector<std::string> &order, std::string &failed) {
+    Board board;
+    board.grid = Grid{2 * placement.slots + 1, static_cast<int>(plan.tracks.size())};
+    const Grid &grid = board.grid;
+    int nodes = grid.columns * grid.tracks;
+    board.fixed.assign(nodes, "");
+    board.terminal_of.assign(nodes, -1);
+    board.via_at.assign(nodes, "");
+    board.pad_at.assign(nodes, false);
+    for (int layer : {M1, M2}) {
+        board.taken[layer].assign(nodes, "");
+        board.reserved[layer].assign(nodes, "");
+    }
+
+    // Mark the metal of every terminal
+    std::map<std::string, std::vector<int>> by_net;
+    for (size_t i = 0; i < terms.size(); ++i) {
+        const Terminal &term = terms[i];
+        std::string mark = is_supply(term.net) ? "#rail" : term.net;
+        for (int t : term.tracks) {
+            int n = grid.node(term.column, t);
+            if (!board.fixed[n].empty() && board.fixed[n] != mark)
+                throw Error(cell.name + ": terminals of " + term.net + " and " + board.fixed[n] + " claim one node");
+            board.fixed[n] = mark;
+            board.terminal_of[n] = static_cast<int>(i);
+            if (term.gate) board.pad_at[n] = true;
+        }
+        if (!is_supply(term.net)) by_net[term.net].push_back(static_cast<int>(i));
+    }
+
+    // Give each gate contact room along the channel track
+    for (const Terminal &term : terms) {
+        if (!term.gate) continue;
+        int c = term.column, t = plan.pad_track;
+        bool along_x = !board.other(term.net, M1, c - 1, t) && !board.other(term.net, M1, c + 1, t);
+        bool along_y = !board.other(term.net, M1, c, t - 1) && !board.other(term.net, M1, c, t + 1);
+        if (!along_x && !along_y) throw Error(cell.name + ": gate contact of " + term.net + " is boxed in");
+        result.pad_along_x[c] = along_x;
+        for (int side : {-1, 1}) {
+            int nc = along_x ? c + side : c, nt = along_x ? t : t + side;
+            if (!grid.inside(nc, nt)) continue;
+            // A node between two contacts of different nets stays open to both
+            std::string &keep = board.reserved[M1][grid.node(nc, nt)];
+            keep = keep.empty() || keep == term.net ? term.net : shared;
+        }
+    }
+
+    // Route nets with few terminals first unless an order is given
+    std::set<std::string> ports(cell.ports.begin(), cell.ports.end());
+    if (order.empty()) {
+        for (const auto &[name, list] : by_net)
+            if (list.size() >= 2 || ports.count(name)) order.push_back(name);
+        std::stable_sort(order.begin(), order.end(), [&](const std::string &a, const std::string &b) {
+            return by_net[a].size() < by_net[b].size();
+        });
+    }
+
+    Coord min_area = static_cast<Coord>(kit.rule("M1_d") * 1e6 + 0.5);
+    Coord m1_width = kit.metal1_width;
+    Coord landing = kit.via1_size / 2 + kit.rule_nm("V1_c1");
+    Coord m2_clear = kit.metal2_width / 2 + kit.rule_nm("Mn_b") + landing + kit.rule_nm("grid") * 2;
+    int total_wires = 0, total_vias = 0;
+
+    for (const std::string &name : order) {
+        const std::vector<int> &list = by_net[name];
+        Problem p;
+        z3::context &c = p.context;
+        std::unique_ptr<z3::model> kept_first;
+        z3::solver solver = make_solver(c, options.route_rlimit, options.seed);
+
+        // Region of the net
+        int low = grid.columns, high = 0;
+        for (int i : list) {
+            low = std::min(low, terms[i].column);
+            high = std::max(high, terms[i].column);
+        }
+        low = std::max(0, low - 2);
+        high = ports.count(name) ? grid.columns - 1 : std::min(grid.columns - 1, high + 2);
+
+        // Node, edge and via variables
+        for (int layer : {M1, M2}) p.used[layer].assign(nodes, c.bool_val(false));
+        for (int col = low; col <= high; ++col)
+            for (int t = 0; t < grid.tracks; ++t) {
+                int n = grid.node(col, t);
+                std::string tag = std::to_string(col) + "_" + std::to_string(t);
+                for (int layer : {M1, M2}) {
+                    if (!board.open(name, layer, n)) continue;
+                    bool forced = layer == M1 && board.fixed[n] == name;
+                    p.used[layer][n] = forced ? c.bool_val(true)
+                                              : c.bool_const(("m" + std::to_string(layer + 1) + "_" + tag).c_str());
+                }
+                if (!p.used[M1][n].is_false() && !p.used[M2][n].is_false()) {
+                    z3::expr via = c.bool_const(("v_" + tag).c_str());
+                    solver.add(z3::implies(via, p.used[M1][n] && p.used[M2][n]));
+                    p.vias.emplace(n, via);
+                }
+            }
+        for (int layer : {M1, M2})
+            for (int col = low; col <= high; ++col)
+                for (int t = 0; t < grid.tracks; ++t) {
+                    int n = grid.node(col, t);
+                    for (auto [dc, dt] : {std::pair<int, int>{1, 0}, {0, 1}}) {
+                        if (!grid.inside(col + dc, t + dt) || col + dc > high) continue;
+                        int m = grid.node(col + dc, t + dt);
+                        if (p.used[layer][n].is_false() || p.used[layer][m].is_false()) continue;
+                        z3::expr edge = c.bool_const(("e" + std::to_string(layer + 1) + "_" + std::to_string(n) + "_" +
+                                                      std::to_string(m)).c_str());
+                        solver.add(z3::implies(edge, p.used[layer][n] && p.used[layer][m]));
+                        p.edges[layer].emplace(std::make_pair(n, m), edge);
+                    }
+                }
+
+        // Join the nodes of one strip
+        for (int ti : list)
+            for (size_t k = 0; k + 1 < terms[ti].tracks.size(); ++k)
+                solver.add(edge_of(p, M1, grid.node(terms[ti].column, terms[ti].tracks[k]),
+                                   grid.node(terms[ti].column, terms[ti].tracks[k + 1])));
+
+        // Keep the end enclosure of each via clear of other nets
+        for (auto &[n, via] : p.vias) {
+            int col = grid.column(n), t = grid.track(n);
+            for (int layer : {M1, M2}) {
+                z3::expr along_x = c.bool_const(("a" + std::to_string(layer + 1) + "_" + std::to_string(n)).c_str());
+                p.axis[layer].emplace(n, along_x);
+                z3::expr x_ok = c.bool_val(true), y_ok = c.bool_val(true);
+                for (int d = 0; d < 4; ++d) {
+                    int nc = col + directions[d].first, nt = t + directions[d].second;
+                    if (!grid.inside(nc, nt)) continue;
+                    z3::expr clear = board.facing(name, layer, nc, nt)
+                                         ? edge_of(p, layer, n, grid.node(nc, nt))
+                                         : c.bool_val(true);
+                    (d < 2 ? x_ok : y_ok) = (d < 2 ? x_ok : y_ok) && clear;
+                }
+                solver.add(z3::implies(via, z3::ite(along_x, x_ok, y_ok)));
+            }
+        }
+
+        // Reach every used node from the root in a bounded number of steps
+        // Root at the middle terminal, so that paths stay short
+        std::vector<int> by_column(list);
+        std::sort(by_column.begin(), by_column.end(),
+                  [&](int a, int b) { return terms[a].column < terms[b].column; });
+        const Terminal &root = terms[by_column[by_column.size() / 2]];
+        std::set<int> roots;
+        for (int t : root.tracks) roots.insert(grid.node(root.column, t));
+        std::vector<int> open_nodes[2];
+        for (int layer : {M1, M2})
+            for (int n = 0; n < nodes; ++n)
+                if (!p.used[layer][n].is_false()) open_nodes[layer].push_back(n);
+        // A path may run to the far end of the region and detour over every track twice
+        int steps = std::max(root.column - low, high - root.column) + 4 * grid.tracks + 8;
+        std::map<int, z3::expr> reach[2];
+        for (int layer : {M1, M2})
+            for (int n : open_nodes[layer])
+                reach[layer].emplace(n, c.bool_val(layer == M1 && roots.count(n) > 0));
+        for (int step = 1; step <= steps; ++step) {
+            std::map<int, z3::expr> next[2];
+            for (int layer : {M1, M2})
+                for (int n : open_nodes[layer]) {
+                    if (layer == M1 && roots.count(n)) {
+                        next[layer].emplace(n, c.bool_val(true));
+                        continue;
+                    }
+                    z3::expr reached = c.bool_const(("r" + std::to_string(step) + "_" + std::to_string(layer + 1) + "_" +
+                                                     std::to_string(n)).c_str());
+                    z3::expr why = reach[layer].at(n);
+                    int col = grid.column(n), t = grid.track(n);
+                    for (auto [dc, dt] : directions) {
+                        if (!grid.inside(col + dc, t + dt)) continue;
+                        int m = grid.node(col + dc, t + dt);
+                        z3::expr edge = edge_of(p, layer, n, m);
+                        if (edge.is_false()) continue;
+                        why = why || (edge && reach[layer].at(m));
+                    }
+                    auto via = p.vias.find(n);
+                    if (via != p.vias.end()) why = why || (via->second && reach[1 - layer].at(n));
+                    solver.add(z3::implies(reached, why));
+                    next[layer].emplace(n, reached);
+                }
+            reach[M1].swap(next[M1]);
+            reach[M2].swap(next[M2]);
+        }
+        for (int layer : {M1, M2})
+            for (int n : open_nodes[layer]) {
+                solver.add(z3::implies(p.used[layer][n], reach[layer].at(n)));
+
+                // Leave no Metal2 stub without a via; a short Metal1 stub may grow a small terminal
+                if (layer == M1 && board.fixed[n] == name) continue;
+                int col = grid.column(n), t = grid.track(n);
+                z3::expr_vector incident(c);
+                for (auto [dc, dt] : directions) {
+                    if (!grid.inside(col + dc, t + dt)) continue;
+                    z3::expr edge = edge_of(p, layer, n, grid.node(col + dc, t + dt));
+                    if (!edge.is_false()) incident.push_back(edge);
+                }
+                auto via = p.vias.find(n);
+                z3::expr has_via = via != p.vias.end() ? via->second : c.bool_val(false);
+                z3::expr one = incident.size() > 0 ? z3::atleast(incident, 1) : c.bool_val(false);
+                z3::expr two = incident.size() > 1 ? z3::atleast(incident, 2) : c.bool_val(false);
+                solver.add(z3::implies(p.used[layer][n], layer == M1 ? one : one && (has_via || two)));
+            }
+
+        // Grow small terminal metal with a wire
+        for (int ti : list) {
+            const Terminal &term = terms[ti];
+            Coord length = term.gate ? kit.rule_nm("Cnt_a") + 2 * kit.rule_nm("M1_c1")
+                                     : std::max(term.y1, plan.tracks[term.tracks.back()] + m1_width / 2) -
+                                           std::min(term.y0, plan.tracks[term.tracks.front()] - m1_width / 2);
+            if (length * m1_width >= min_area) continue;
+            z3::expr grown = c.bool_val(false);
+            for (int t : term.tracks) {
+                int n = grid.node(term.column, t);
+                for (auto [dc, dt] : directions) {
+                    if (!grid.inside(term.column + dc, t + dt)) continue;
+                    int m = grid.node(term.column + dc, t + dt);
+                    if (board.terminal_of[m] == ti) continue;
+                    grown = grown || edge_of(p, M1, n, m);
+                }
+            }
+            solver.add(grown);
+        }
+
+        // Pins: a straight bar over two access points, Metal2 kept clear
+        if (ports.count(name)) {
+            z3::expr any = c.bool_val(false);
+            for (int t = 0; t < grid.tracks; ++t)
+                for (Coord access = plan.access_offset; access + plan.access_pitch < placement.width;
+                     access += plan.access_pitch) {
+                    Coord left = access - landing, right = access + plan.access_pitch + landing;
+                    int first = -1, last = -1;
+                    for (int col = 0; col < grid.columns; ++col) {
+                        if (placement.x[col] - m1_width / 2 <= left) first = col;
+                        if (last < 0 && placement.x[col] + m1_width / 2 >= right) last = col;
+                    }
+                    if (first < low || last < 0 || last > high || first >= last) continue;
+                    z3::expr need = c.bool_val(true);
+                    for (int col = first; col < last; ++col)
+                        need = need && edge_of(p, M1, grid.node(col, t), grid.node(col + 1, t));
+                    for (int col = 0; col < grid.columns; ++col)
+                        for (int dt = -1; dt <= 1; ++dt) {
+                            if (!grid.inside(col, t + dt)) continue;
+                            bool near = std::abs(placement.x[col] - access) < m2_clear ||
+                                        std::abs(placement.x[col] - access - plan.access_pitch) < m2_clear;
+                            if (!near) continue;
+                            int m = grid.node(col, t + dt);
+                            if (!board.taken[M2][m].empty()) need = c.bool_val(false);
+                            need = need && !p.used[M2][m];
+                        }
+                    if (need.is_false()) continue;
+                    z3::expr chosen = c.bool_const(("pin_" + std::to_string(t) + "_" + std::to_string(access)).c_str());
+                    solver.add(z3::implies(chosen, need));
+                    any = any || chosen;
+                    p.pins.emplace_back(chosen, Pin{t, first, last, access});
+                }
+            if (p.pins.empty()) {
+                std::cout << "route: pin " << name << " has no room for two access points\n";
+                failed = name;
+                return false;
+            }
+            solver.add(any);
+        }
+
+        // Ask first within a wire budget, doubling it; only the open question proves unsat
+        z3::expr_vector everything(c);
+        for (int layer : {M1, M2})
+            for (auto &[key, edge] : p.edges[layer]) everything.push_back(edge);
+        for (auto &[n, via] : p.vias) everything.push_back(via);
+        int distance = (ports.count(name) ? grid.columns - 1 : high) - low;
+        int budget = 4 * static_cast<int>(list.size()) + 2 * distance + 8;
+        bool found = false;
+        for (int attempt = 0; attempt < 3 && !found; ++attempt, budget *= 2) {
+            solver.push();
+            solver.add(z3::atmost(everything, budget));
+            found = decide(solver, "route " + name + " in " + std::to_string(budget) + " pieces", log);
+            std::unique_ptr<z3::model> model;
+            if (found) model = std::make_unique<z3::model>(solver.get_model());
+            solver.pop();
+            if (found) {
+                solver.add(z3::atmost(everything, budget));
+                kept_first = std::move(model);
+            }
+        }
+        if (!found) {
+            if (!decide(solver, "route " + name + " at " + std::to_string(placement.slots) + " slots", log)) {
+                std::cout << "route: " << name << " finds no path past the nets before it\n";
+                failed = name;
+                return false;
+            }
+            kept_first = std::make_unique<z3::model>(solver.get_model());
+        }
+        std::unique_ptr<z3::model> kept = std::move(kept_first);
+
+        // Tighten Metal2 use, then wire length
+        z3::expr_vector upper(c), lower_wires(c);
+        for (auto &[key, edge] : p.edges[M2]) upper.push_back(edge);
+        for (auto &[n, via] : p.vias) upper.push_back(via);
+        for (auto &[key, edge] : p.edges[M1]) lower_wires.push_back(edge);
+        auto count_true = [&](const z3::expr_vector &items) {
+            int on = 0;
+            for (unsigned k = 0; k < items.size(); ++k) on += kept->eval(items[k], true).is_true();
+            return on;
+        };
+        for (auto [what, items] : {std::pair<std::string, z3::expr_vector>{"Metal2 and vias", upper},
+                                   {"Metal1 wire", lower_wires}}) {
+            // Steps of a tenth stay near sat answers, which z3 finds far faster than unsat proofs
+            int current = count_true(items);
+            for (int step = 0; step < options.tighten_steps && current > 0; ++step) {
+                int target = current - std::max(1, current / 10);
+                solver.push();
+                solver.add(z3::atmost(items, target));
+                bool sat = decide(solver, "route " + name + " " + what + " <= " + std::to_string(target), log);
+                if (sat) {
+                    kept = std::make_unique<z3::model>(solver.get_model());
+                    current = count_true(items);
+                }
+                solver.pop();
+                if (!sat) break;
+            }
+            if (items.size() > 0) solver.add(z3::atmost(items, current));
+        }
+
+        // Read the net back and mark its metal
+        z3::model &model = *kept;
+        for (int layer : {M1, M2}) {
+            for (int n = 0; n < nodes; ++n)
+                if (model.eval(p.used[layer][n], true).is_true()) board.taken[layer][n] = name;
+            for (auto &[key, edge] : p.edges[layer]) {
+                if (!model.eval(edge, true).is_true()) continue;
+                result.wires.push_back(Wire{name, layer + 1, grid.column(key.first), grid.track(key.first),
+                                            grid.column(key.second), grid.track(key.second)});
+                ++total_wires;
+            }
+        }
+        for (auto &[n, via] : p.vias) {
+            if (!model.eval(via, true).is_true()) continue;
+            Via v{name, grid.column(n), grid.track(n), model.eval(p.axis[M1].at(n), true).is_true(),
+                  model.eval(p.axis[M2].at(n), true).is_true()};
+            result.vias.push_back(v);
+            board.via_at[n] = name;
+            ++total_vias;
+
+            // Keep the end enclosure free for later nets
+            for (int layer : {M1, M2}) {
+                bool along_x = layer == M1 ? v.metal1_along_x : v.metal2_along_x;
+                for (int side : {-1, 1}) {
+                    int nc = along_x ? v.column + side : v.column, nt = along_x ? v.track : v.track + side;
+                    if (!grid.inside(nc, nt)) continue;
+                    int m = grid.node(nc, nt);
+                    if (board.taken[layer][m] == name) continue;
+                    board.reserved[layer][m] = blocked;
+                }
+            }
+        }
+        for (auto &[chosen, pin] : p.pins)
+            if (model.eval(chosen, true).is_true()) {
+                result.pins[name] = pin;
+                for (int col = 0; col < grid.columns; ++col)
+                    for (int dt = -1; dt <= 1; ++dt) {
+                        if (!grid.inside(col, pin.track + dt)) continue;
+                        bool near = std::abs(placement.x[col] - pin.access) < m2_clear ||
+                                    std::abs(placement.x[col] - pin.access - plan.access_pitch) < m2_clear;
+                        if (near) board.reserved[M2][grid.node(col, pin.track + dt)] = blocked;
+                    }
+                break;
+            }
+    }
+    std::cout << "route: " << cell.name << " " << total_wires << " wires, " << total_vias << " vias\n";
+    return true;
+}
 
 }  // namespace
 
 bool route(const std::vector<Terminal> &terms, const Placement &placement, const Schematic &cell,
            const RowPlan &plan, const Kit &kit, const Options &options, SolverLog &log,
            Routing &result) {
-    Grid grid{2 * placement.slots + 1, static_cast<int>(plan.tracks.size())};
-    int nodes = grid.columns * grid.tracks;
-    z3::context c;
-    z3::solver solver = make_solver(c, options.route_rlimit, options.seed);
-
-    // Mark metal that terminals own
-    std::vector<int> owner(nodes, -1);           // Metal1 only; -2 is a rail strip
-    std::map<std::string, std::vector<int>> by_net;
-    for (size_t i = 0; i < terms.size(); ++i) {
-        const Terminal &term = terms[i];
-        for (int t : term.tracks) {
-            int n = grid.node(term.column, t);
-            int mark = is_supply(term.net) ? -2 : static_cast<int>(i);
-            if (owner[n] != -1 && (owner[n] == -2 || mark == -2 || terms[owner[n]].net != term.net))
-                throw Error(cell.name + ": terminals of " + term.net + " and another net claim one node");
-            if (owner[n] == -1) owner[n] = mark;
-        }
-        if (!is_supply(term.net)) by_net[term.net].push_back(static_cast<int>(i));
+    // Move a net that finds no path to the front and start again, a fixed number of times
+    std::vector<std::string> order;
+    for (int restart = 0;; ++restart) {
+        std::string failed;
+        result = Routing();
+        if (route_in_order(terms, placement, cell, plan, kit, options, log, result, order, failed)) return true;
+        if (failed.empty() || restart >= 2 * static_cast<int>(order.size())) return false;
+        order.erase(std::find(order.begin(), order.end(), failed));
+        order.insert(order.begin(), failed);
+        std::cout << "route: starting again with " << failed << " first\n";
     }
-
-    // Route nets with two terminals or a pin
-    std::set<std::string> ports(cell.ports.begin(), cell.ports.end());
-    std::vector<NetModel> nets;
-    for (const auto &[name, list] : by_net) {
-        if (list.size() < 2 && !ports.count(name)) continue;
-        NetModel net;
-        net.name = name;
-        net.terms = list;
-        int low = grid.columns, high = 0;
-        for (int i : list) {
-            low = std::min(low, terms[i].column);
-            high = std::max(high, terms[i].column);
-        }
-        int extra = ports.count(name) ? 4 : 2;
-        net.low = std::max(0, low - extra);
-        net.high = std::min(grid.columns - 1, high + extra);
-        nets.push_back(std::move(net));
-    }
-    int count = static_cast<int>(nets.size());
-    auto net_of_owner = [&](int n) { return owner[n] >= 0 ? terms[owner[n]].net : std::string(); };
-
-    // Node and via variables
-    for (int i = 0; i < count; ++i) {
-        NetModel &net = nets[i];
-        for (int layer : {M1, M2}) {
-            net.used[layer].assign(nodes, c.bool_val(false));
-            net.fixed[layer].assign(nodes, false);
-        }
-        for (int col = net.low; col <= net.high; ++col)
-            for (int t = 0; t < grid.tracks; ++t) {
-                int n = grid.node(col, t);
-                std::string tag = net.name + "_" + std::to_string(col) + "_" + std::to_string(t);
-                if (owner[n] == -1) {
-                    net.used[M1][n] = c.bool_const(("m1_" + tag).c_str());
-                } else if (net_of_owner(n) == net.name) {
-                    net.used[M1][n] = c.bool_val(true);
-                    net.fixed[M1][n] = true;
-                }
-                net.used[M2][n] = c.bool_const(("m2_" + tag).c_str());
-                if (!net.used[M1][n].is_false()) {
-                    z3::expr via = c.bool_const(("v_" + tag).c_str());
-                    solver.add(z3::implies(via, net.used[M1][n] && net.used[M2][n]));
-                    net.vias.emplace(n, via);
-                }
-            }
-
-        // Edges between neighbouring nodes
-        for (int layer : {M1, M2})
-            for (int col = net.low; col <= net.high; ++col)
-                for (int t = 0; t < grid.tracks; ++t) {
-                    int n = grid.node(col, t);
-                    for (auto [dc, dt] : {std::pair<int, int>{1, 0}, {0, 1}}) {
-                        if (!grid.inside(col + dc, t + dt) || col + dc > net.high) continue;
-                        int m = grid.node(col + dc, t + dt);
-                        if (net.used[layer][n].is_false() || net.used[layer][m].is_false()) continue;
-                        z3::expr edge = c.bool_const(("e" + std::to_string(layer) + "_" + net.name + "_" +
-                                                      std::to_string(n) + "_" + std::to_string(m)).c_str());
-                        solver.add(z3::implies(edge, net.used[layer][n] && net.used[layer][m]));
-                        net.edges[layer].emplace(std::make_pair(n, m), edge);
-                    }
-                }
-
-        // Join the nodes of one strip
-        for (int ti : net.terms) {
-            const Terminal &term = terms[ti];
-            for (size_t k = 0; k + 1 < term.tracks.size(); ++k) {
-                int n = grid.node(term.column, term.tracks[k]);
-                int m = grid.node(term.column, term.tracks[k + 1]);
-                auto found = net.edges[M1].find({n, m});
-                if (found != net.edges[M1].end()) solver.add(found->second);
-            }
-        }
-    }
-
-    // One net per node and layer
-    for (int layer : {M1, M2})
-        for (int n = 0; n < nodes; ++n) {
-            z3::expr_vector users(c);
-            for (int i = 0; i < count; ++i)
-                if (!nets[i].used[layer][n].is_false() && !nets[i].fixed[layer][n])
-                    users.push_back(nets[i].used[layer][n]);
-            if (users.size() > 1) solver.add(z3::atmost(users, 1));
-            bool owned_by_other = layer == M1 && owner[n] != -1;
-            if (owned_by_other)
-                for (int i = 0; i < count; ++i)
-                    if (!nets[i].fixed[M1][n] && !nets[i].used[M1][n].is_false())
-                        solver.add(!nets[i].used[M1][n]);
-        }
-
-    // Neighbour of a node in a direction
-    const std::pair<int, int> directions[4] = {{-1, 0}, {1, 0}, {0, -1}, {0, 1}};
-    auto edge_of = [&](NetModel &net, int layer, int n, int m) -> z3::expr {
-        auto found = net.edges[layer].find({std::min(n, m), std::max(n, m)});
-        return found == net.edges[layer].end() ? c.bool_val(false) : found->second;
-    };
-    auto taken_by_other = [&](int i, int layer, int col, int t) -> z3::expr {
-        if (!grid.inside(col, t)) return c.bool_val(false);
-        int m = grid.node(col, t);
-        if (layer == M1 && owner[m] != -1 && net_of_owner(m) != nets[i].name) return c.bool_val(true);
-        z3::expr any = c.bool_val(false);
-        for (int j = 0; j < count; ++j)
-            if (j != i && !nets[j].used[layer][m].is_false()) any = any || nets[j].used[layer][m];
-        return any;
-    };
-
-    // End enclosure of a via or contact along one axis
-    auto end_rule = [&](int i, int layer, int col, int t, const z3::expr &along_x) {
-        int n = grid.node(col, t);
-        z3::expr x_ok = c.bool_val(true), y_ok = c.bool_val(true);
-        for (int d = 0; d < 4; ++d) {
-            int nc = col + directions[d].first, nt = t + directions[d].second;
-            z3::expr clear = grid.inside(nc, nt)
-                                 ? (edge_of(nets[i], layer, n, grid.node(nc, nt)) || !taken_by_other(i, layer, nc, nt))
-                                 : c.bool_val(true);
-            if (d < 2) x_ok = x_ok && clear;
-            else y_ok = y_ok && clear;
-        }
-        return z3::ite(along_x, x_ok, y_ok);
-    };
-
-    for (int i = 0; i < count; ++i) {
-        NetModel &net = nets[i];
-        for (auto &[n, via] : net.vias) {
-            int col = n / grid.tracks, t = n % grid.tracks;
-            for (int layer : {M1, M2}) {
-                z3::expr along_x = c.bool_const(("a" + std::to_string(layer) + "_" + net.name + "_" +
-                                                 std::to_string(n)).c_str());
-                net.axis[layer].emplace(n, along_x);
-                solver.add(z3::implies(via, end_rule(i, layer, col, t, along_x)));
-            }
-        }
-        for (int ti : net.terms) {
-            const Terminal &term = terms[ti];
-            if (!term.gate) continue;
-            int n = grid.node(term.column, plan.pad_track);
-            z3::expr along_x = c.bool_const(("p_" + net.name + "_" + std::to_string(n)).c_str());
-            net.pad_axis.emplace(n, along_x);
-            solver.add(end_rule(i, M1, term.column, plan.pad_track, along_x));
-        }
-    }
-
-    // Connect every node to the root terminal
-    Coord min_area = static_cast<Coord>(kit.rule("M1_d") * 1e6 + 0.5);
-    Coord m1_width = kit.metal1_width;
-    for (int i = 0; i < count; ++i) {
-        NetModel &net = nets[i];
-        std::set<int> root_nodes;
-        for (int t : terms[net.terms.front()].tracks) root_nodes.insert(grid.node(terms[net.terms.front()].column, t));
-        std::vector<z3::expr> level[2];
-        for (int layer : {M1, M2})
-            for (int n = 0; n < nodes; ++n)
-                level[layer].push_back(c.int_const(("l" + std::to_string(layer) + "_" + net.name + "_" +
-                                                    std::to_string(n)).c_str()));
-        for (int layer : {M1, M2})
-            for (int n = 0; n < nodes; ++n) {
-                if (net.used[layer][n].is_false()) continue;
-                bool root = layer == M1 && root_nodes.count(n);
-                if (root) {
-                    solver.add(level[layer][n] == 0);
-                    continue;
-                }
-                solver.add(level[layer][n] >= 1);
-                int col = n / grid.tracks, t = n % grid.tracks;
-                z3::expr parent = c.bool_val(false);
-                z3::expr_vector incident(c);
-                for (auto [dc, dt] : directions) {
-                    if (!grid.inside(col + dc, t + dt)) continue;
-                    int m = grid.node(col + dc, t + dt);
-                    z3::expr edge = edge_of(net, layer, n, m);
-                    if (edge.is_false()) continue;
-                    parent = parent || (edge && level[layer][m] < level[layer][n]);
-                    incident.push_back(edge);
-                }
-                auto via = net.vias.find(n);
-                if (via != net.vias.end())
-                    parent = parent || (via->second && level[1 - layer][n] < level[layer][n]);
-                solver.add(z3::implies(net.used[layer][n], parent));
-
-                // Leave no stub without a via
-                if (!net.fixed[layer][n]) {
-                    z3::expr has_via = via != net.vias.end() ? via->second : c.bool_val(false);
-                    z3::expr one = incident.size() > 0 ? z3::atleast(incident, 1) : c.bool_val(false);
-                    z3::expr two = incident.size() > 1 ? z3::atleast(incident, 2) : c.bool_val(false);
-                    solver.add(z3::implies(net.used[layer][n], one && (has_via || two)));
-                }
-            }
-
-        // Grow small terminal metal with a wire
-        for (int ti : net.terms) {
-            const Terminal &term = terms[ti];
-            Coord length = term.gate ? kit.rule_nm("Cnt_a") + 2 * kit.rule_nm("M1_c1")
-                                     : std::max(term.y1, plan.tracks[term.tracks.back()] + m1_width / 2) -
-                                           std::min(term.y0, plan.tracks[term.tracks.front()] - m1_width / 2);
-            if (length * m1_width >= min_area) continue;
-            z3::expr leaves = c.bool_val(false);
-            for (int t : term.tracks) {
-                int n = grid.node(term.column, t);
-                for (auto [dc, dt] : directions) {
-                    if (!grid.inside(term.column + dc, t + dt)) continue;
-                    int m = grid.node(term.column + dc, t + dt);
-                    if (net.fixed[M1][m] && owner[m] == ti) continue;
-                    leaves = leaves || edge_of(net, M1, n, m);
-                }
-            }
-            solver.add(leaves);
-        }
-    }
-
-    // Pins: a straight bar over two access points, Metal2 kept clear
-    Coord landing = kit.via1_size / 2 + kit.rule_nm("V1_c1");
-    Coord m2_clear = kit.metal2_width / 2 + kit.rule_nm("Mn_b") + landing + kit.rule_nm("grid") * 2;
-    for (int i = 0; i < count; ++i) {
-        NetModel &net = nets[i];
-        if (!ports.count(net.name)) continue;
-        z3::expr any = c.bool_val(false);
-        for (int t = 0; t < grid.tracks; ++t)
-            for (Coord access = plan.access_offset; access + plan.access_pitch < placement.width;
-                 access += plan.access_pitch) {
-                Coord left = access - landing, right = access + plan.access_pitch + landing;
-                int first = -1, last = -1;
-                for (int col = 0; col < grid.columns; ++col) {
-                    if (placement.x[col] - m1_width / 2 <= left) first = col;
-                    if (last < 0 && placement.x[col] + m1_width / 2 >= right) last = col;
-                }
-                if (first < net.low || last < 0 || last > net.high || first >= last) continue;
-                z3::expr chosen = c.bool_const(("pin_" + net.name + "_" + std::to_string(t) + "_" +
-                                                std::to_string(access)).c_str());
-                z3::expr need = c.bool_val(true);
-                for (int col = first; col < last; ++col)
-                    need = need && edge_of(net, M1, grid.node(col, t), grid.node(col + 1, t));
-                for (int col = 0; col < grid.columns; ++col)
-                    for (int dt = -1; dt <= 1; ++dt) {
-                        if (!grid.inside(col, t + dt)) continue;
-                        bool near = std::abs(placement.x[col] - access) < m2_clear ||
-                                    std::abs(placement.x[col] - access - plan.access_pitch) < m2_clear;
-                        if (!near) continue;
-                        for (int j = 0; j < count; ++j)
-                            if (!nets[j].used[M2][grid.node(col, t + dt)].is_false())
-                                need = need && !nets[j].used[M2][grid.node(col, t + dt)];
-                    }
-                solver.add(z3::implies(chosen, need));
-                any = any || chosen;
-                Pin pin{t, first, last, access};
-                net.pins.emplace_back(chosen, pin);
-            }
-        if (net.pins.empty()) {
-            std::cout << "route: pin " << net.name << " has no room for two access points\n";
-            return false;
-        }
-        solver.add(any);
-    }
-
-    // Is there any route at this width
-    if (!decide(solver, "route " + cell.name + " at " + std::to_string(placement.slots) + " slots", log))
-        return false;
-    std::unique_ptr<z3::model> kept = std::make_unique<z3::model>(solver.get_model());
-
-    // Tighten Metal2 use, then wire length
-    z3::expr_vector upper(c), lower_wires(c);
-    for (NetModel &net : nets) {
-        for (auto &[key, edge] : net.edges[M2]) upper.push_back(edge);
-        for (auto &[n, via] : net.vias) upper.push_back(via);
-        for (auto &[key, edge] : net.edges[M1]) lower_wires.push_back(edge);
-    }
-    auto total = [&](const z3::expr_vector &list) {
-        z3::expr sum = c.int_val(0);
-        for (unsigned k = 0; k < list.size(); ++k) sum = sum + z3::ite(list[k], c.int_val(1), c.int_val(0));
-        return sum;
-    };
-    for (auto [name, sum] : {std::pair<std::string, z3::expr>{"Metal2 and vias", total(upper)},
-                             {"Metal1 wire", total(lower_wires)}}) {
-        int current = kept->eval(sum, true).get_numeral_int();
-        int floor = 0;
-        for (int step = 0; step < options.tighten_steps && floor < current; ++step) {
-            int target = (floor + current - 1) / 2;
-            solver.push();
-            solver.add(sum <= target);
-            bool sat = decide(solver, "route " + name + " <= " + std::to_string(target), log);
-            if (sat) {
-                kept = std::make_unique<z3::model>(solver.get_model());
-                current = kept->eval(sum, true).get_numeral_int();
-            } else {
-                floor = target + 1;
-            }
-            solver.pop();
-        }
-        solver.add(sum <= current);
-        std::cout << "route: " << name << " " << current << "\n";
-    }
-
-    // Read the wires back
-    z3::model &model = *kept;
-    for (NetModel &net : nets) {
-        for (int layer : {M1, M2})
-            for (auto &[key, edge] : net.edges[layer]) {
-                if (!model.eval(edge, true).is_true()) continue;
-                Wire wire;
-                wire.net = net.name;
-                wire.layer = layer + 1;
-                wire.column0 = key.first / grid.tracks;
-                wire.track0 = key.first % grid.tracks;
-                wire.column1 = key.second / grid.tracks;
-                wire.track1 = key.second % grid.tracks;
-                result.wires.push_back(wire);
-            }
-        for (auto &[n, via] : net.vias) {
-            if (!model.eval(via, true).is_true()) continue;
-            Via v;
-            v.net = net.name;
-            v.column = n / grid.tracks;
-            v.track = n % grid.tracks;
-            v.metal1_along_x = model.eval(net.axis[M1].at(n), true).is_true();
-            v.metal2_along_x = model.eval(net.axis[M2].at(n), true).is_true();
-            result.vias.push_back(v);
-        }
-        for (auto &[n, along_x] : net.pad_axis)
-            result.pad_along_x[n / grid.tracks] = model.eval(along_x, true).is_true();
-        for (auto &[chosen, pin] : net.pins)
-            if (model.eval(chosen, true).is_true()) {
-                result.pins[net.name] = pin;
-                break;
-            }
-    }
-    std::cout << "route: " << cell.name << " " << result.wires.size() << " wires, "
-              << result.vias.size() << " vias\n";
-    return true;
 }
 
 }  // namespace dalyx

@@ -1,0 +1,6 @@
+# Options for the layout tests
+max_sites = 10
+place_rlimit = 50000000
+route_rlimit = 500000000
+tighten_steps = 4
+seed = 1

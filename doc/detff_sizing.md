@@ -116,18 +116,18 @@ Each row takes the worse of the two new values (0 and 1).
 
 ## Transmission gate opening
 
-When a transmission gate opens, X may still hold the other latch's value. The inverters to UP and LO keep that charge away from the weak latch nodes. The table gives the largest excursion of a latch node from its rail, from 0.2 ns before the clock edge to the end of the phase, over the pattern above. It is split by whether X held the opposite value (Q changes at that edge) or the same value. The second column shows what the clock feedthrough alone causes.
+When a transmission gate opens, X may still hold the other latch's value. The inverters to UP and LO keep that charge away from the weak latch nodes. The table gives the largest excursion of a latch node from its rail, from 0.2 ns before the clock edge to the end of the phase, over the pattern above. It is split by whether X held the opposite value (Q changes at that edge) or the same value, so the second column is what the clock feedthrough alone causes. The last column isolates the charge from X. It is the largest difference between a node's waveform at an edge where X held the opposite value and at an edge of the same kind, with the same latch value, where X already agreed, aligned on the clock edge. The run fails if a latch node moves by more than 10% of VDD.
 
-| corner | clock | latch | X opposite (mV) | X same (mV) |
-|---|---|---|---|---|
-| tt | buffered | upper | 32 | 32 |
-| tt | buffered | lower | 57 | 57 |
-| tt | ramp | upper | 5 | 2 |
-| tt | ramp | lower | 3 | 3 |
-| ss | buffered | upper | 27 | 27 |
-| ss | buffered | lower | 48 | 48 |
-| ss | ramp | upper | 5 | 2 |
-| ss | ramp | lower | 4 | 4 |
+| corner | clock | latch | X opposite (mV) | X same (mV) | added by X (mV) |
+|---|---|---|---|---|---|
+| tt | buffered | upper | 32 | 32 | 7 |
+| tt | buffered | lower | 57 | 57 | 10 |
+| tt | ramp | upper | 5 | 2 | 4 |
+| tt | ramp | lower | 3 | 3 | 3 |
+| ss | buffered | upper | 27 | 27 | 6 |
+| ss | buffered | lower | 48 | 48 | 8 |
+| ss | ramp | upper | 5 | 2 | 4 |
+| ss | ramp | lower | 4 | 4 | 2 |
 
 ## dalyx_clkinv_1
 
