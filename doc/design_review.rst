@@ -43,7 +43,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium
      - Any unknown answer ends the program at once with a non-zero exit. Only unsat widens the cell, at most four times. No call asks for a proved optimum.
      - the solver unit tests, one with a tiny rlimit that must exit non-zero and one where unsat widens and then fails after four tries
-     - covered once those runs pass
+     - covered by Solver.TinyPlaceRlimitIsUndecided, Solver.ProgramReportsUndecided and Solver.WideningStopsAfterFour in make check
    * - 5
      - The planned DET constraint check breaks at zero and negative table values, and nothing checked recovery, removal or pulse width.
      - medium
@@ -55,13 +55,13 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - Place works on groups of at most eight fingers. Width falls one site at a time by decision queries until the first unsat. Each cell's rlimit comes from a measured count with a margin.
      - the per-cell rlimit counts and the draw time in the layout report
-     - covered once those runs pass
+     - partly. Place of dalyx_detff_1 decides (18 slots proved by an unsat at 17, 24.9 million rlimit), but its route does not finish, so its draw time is not known (signoff/pending)
    * - 7
      - Place packed gates at the contacted pitch where route could not reach them, and input pins had too little Metal1 for two Via1 access points.
      - high
      - Place and route share one column model. Gate columns that take Metal1 or a Via1 keep M1_b to their neighbours, and pin columns keep room for two access points. Route may jog in poly in the channel or branch on Metal2.
      - signoff drc, lvs and lef on dalyx_clkinv_1 and dalyx_detff_1, and later on every cell and the routed block
-     - covered once those runs pass, for the two built cells
+     - covered for dalyx_clkinv_1 by signoff drc, lvs and lef in make check. dalyx_detff_1 is not drawn yet (signoff/pending). Pins are kept in two empty slots at the cell's right end, and poly jogs are not offered to route yet
    * - 8
      - Characterisation was estimated at 10 minutes but needs about an hour on 2 cores as first planned.
      - medium to high

@@ -9,7 +9,7 @@ You hand the program a cell's transistor schematic and its options. The z3 solve
 | cell | function | pins | state |
 |---|---|---|---|
 | dalyx_clkinv_1 | clock inverter with balanced edges | A, Y | built |
-| dalyx_detff_1 | the library's DET flip-flop with a full-swing transmission-gate output | D, CLK, Q | built |
+| dalyx_detff_1 | the library's DET flip-flop with a full-swing transmission-gate output | D, CLK, Q | schematic sized, not drawn yet |
 | dalyx_detffp_1 | the reference paper's single-clock DET flip-flop with a pass-transistor output | D, CLK, Q | not yet |
 | dalyx_detffc_1 | differential DET flip-flop with three-state slaves | D, CLK, Q | not yet |
 | dalyx_detffr_1 | dalyx_detff_1 with an asynchronous active-low reset | D, CLK, RESET_B, Q | not yet |
@@ -42,7 +42,7 @@ Run this from the repository's root.
 
     make
 
-It builds the layout program with cmake, measures the row template from the kit's filler cell, and draws every built cell. JOBS sets how many jobs compile and test in parallel, and defaults to the number of cores.
+It builds the layout program with cmake, measures the row template from the kit's filler cell, draws every cell in the Makefile's CELLS list and writes doc/layout_report.md. dalyx_detff_1 is left out of CELLS until the router finishes it. JOBS sets how many jobs compile and test in parallel, and defaults to the number of cores.
 
 | output | holds |
 |---|---|
@@ -63,7 +63,7 @@ To draw one cell by hand, call the program directly.
 
     make check
 
-This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, and then runs the whole sign-off.
+This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, and then runs the whole sign-off. Test cases named in the Makefile's MISSES are known failures. They run and print their result after the other C++ tests but do not fail the check, and each has a row in signoff/pending.
 
     signoff run signoff/dalyx.toml
 
