@@ -10,6 +10,7 @@ CELLS = dalyx_clkinv_1
 
 # Failing test cases kept as listed misses; they run and print but gate nothing
 MISSES = Layout.SeriesStack
+space := $(subst ,, )
 
 PROGRAM = build/cmake/dalyx
 ROW = build/row_template.json
@@ -57,9 +58,9 @@ doc/%.png: build/gds/%.gds scripts/picture.py
 
 check: all
 	@echo "== C++ tests"
-	cd build/cmake && ctest --output-on-failure --no-tests=error -j$(JOBS) -E '$(MISSES)'
+	cd build/cmake && ctest --output-on-failure --no-tests=error -j$(JOBS) -E '$(subst $(space),|,$(MISSES))'
 	@echo "== listed misses (they do not fail the check)"
-	-cd build/cmake && ctest --output-on-failure -R '$(MISSES)'
+	-build/cmake/dalyx_tests --gtest_filter='$(subst $(space),:,$(MISSES))'
 	@echo "== Python tests"
 	python3 -m pytest -q tests
 	@echo "== signoff"

@@ -176,8 +176,18 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         throw Error(cell.name + ": needs " + std::to_string(least) + " slots but max_sites " +
                     std::to_string(options.max_sites) + " allows " + std::to_string(most));
 
+    // Bring every port within a few slots of the pin bars
+    const int port_reach = 4;
     auto bound = [&](int slots) {
         for (int f = 0; f < count; ++f) solver.add(slot[f] <= slots - 1 - pin_slots);
+        for (const std::string &port : cell.ports) {
+            if (is_supply(port)) continue;
+            z3::expr near = c.bool_val(false);
+            for (int f = 0; f < count; ++f)
+                if (fingers[f].gate == port || fingers[f].left == port || fingers[f].right == port)
+                    near = near || slot[f] >= slots - pin_slots - port_reach;
+            solver.add(near);
+        }
     };
 
     // Come down from the upper bound until unsat

@@ -221,6 +221,7 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
         for (const auto &[name, list] : by_net)
             if (list.size() >= 2 || ports.count(name)) order.push_back(name);
         std::stable_sort(order.begin(), order.end(), [&](const std::string &a, const std::string &b) {
+            if (ports.count(a) != ports.count(b)) return ports.count(a) > ports.count(b);
             return by_net[a].size() < by_net[b].size();
         });
     }
@@ -231,6 +232,7 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
     Coord m2_clear = kit.metal2_width / 2 + kit.rule_nm("Mn_b") + landing + kit.rule_nm("grid") * 2;
     int total_wires = 0, total_vias = 0;
 
+    std::set<std::string> routed;
     for (const std::string &name : order) {
         const std::vector<int> &list = by_net[name];
         Problem p;
@@ -430,6 +432,60 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
             solver.add(any);
         }
 
+        // Leave every terminal of a later net one way out
+        auto via_near = [&](int col, int t) {
+            z3::expr any = c.bool_val(false);
+            for (auto [dc, dt] : directions) {
+                if (!grid.inside(col + dc, t + dt)) continue;
+                auto via = p.vias.find(grid.node(col + dc, t + dt));
+                if (via != p.vias.end()) any = any || via->second;
+            }
+            return any;
+        };
+        for (const auto &[other, other_list] : by_net) {
+            if (other == name || routed.count(other) ||
+                std::find(order.begin(), order.end(), other) == order.end())
+                continue;
+            for (int ti : other_list) {
+                const Terminal &term = terms[ti];
+
+                // A gate contact owns the channel nodes kept for it
+                std::set<int> region;
+                for (int t : term.tracks) region.insert(grid.node(term.column, t));
+                if (term.gate)
+                    for (int side : {-1, 1})
+                        if (grid.inside(term.column + side, plan.pad_track) &&
+                            board.reserved[M1][grid.node(term.column + side, plan.pad_track)] == other)
+                            region.insert(grid.node(term.column + side, plan.pad_track));
+
+                z3::expr way_out = c.bool_val(false);
+                bool any_exit = false;
+                for (int n : region) {
+                    int col = grid.column(n), t = grid.track(n);
+                    for (auto [dc, dt] : directions) {
+                        int nc = col + dc, nt = t + dt;
+                        if (!grid.inside(nc, nt)) continue;
+                        int m = grid.node(nc, nt);
+                        if (region.count(m) || !board.open(other, M1, m)) continue;
+                        any_exit = true;
+                        way_out = way_out || (!p.used[M1][m] && !via_near(nc, nt));
+                    }
+                    if (board.open(other, M2, n)) {
+                        any_exit = true;
+                        z3::expr clear = !p.used[M2][n] && !via_near(col, t);
+                        for (auto &[chosen, pin] : p.pins) {
+                            bool near = std::abs(t - pin.track) <= 1 &&
+                                        (std::abs(placement.x[col] - pin.access) < m2_clear ||
+                                         std::abs(placement.x[col] - pin.access - plan.access_pitch) < m2_clear);
+                            if (near) clear = clear && !chosen;
+                        }
+                        way_out = way_out || clear;
+                    }
+                }
+                if (any_exit) solver.add(way_out);
+            }
+        }
+
         // Ask first within a wire budget, doubling it; only the open question proves unsat
         z3::expr_vector everything(c);
         for (int layer : {M1, M2})
@@ -453,6 +509,25 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
         if (!found) {
             if (!decide(solver, "route " + name + " at " + std::to_string(placement.slots) + " slots", log)) {
                 std::cout << "route: " << name << " finds no path past the nets before it\n";
+                // Name what surrounds each terminal, so that a user sees where it is boxed in
+                auto holder = [&](int layer, int col, int t) -> std::string {
+                    if (!grid.inside(col, t)) return "edge";
+                    int n = grid.node(col, t);
+                    if (layer == M1 && !board.fixed[n].empty()) return board.fixed[n];
+                    if (!board.taken[layer][n].empty()) return board.taken[layer][n];
+                    if (!board.reserved[layer][n].empty()) return board.reserved[layer][n];
+                    return "free";
+                };
+                for (int ti : list) {
+                    const Terminal &term = terms[ti];
+                    std::cout << "  terminal at column " << term.column << (term.gate ? " gate" : " diffusion");
+                    for (int t : term.tracks) {
+                        std::cout << " | track " << t << ": M1";
+                        for (auto [dc, dt] : directions) std::cout << " " << holder(M1, term.column + dc, t + dt);
+                        std::cout << ", M2 above " << holder(M2, term.column, t);
+                    }
+                    std::cout << "\n";
+                }
                 failed = name;
                 return false;
             }
@@ -490,6 +565,7 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
         }
 
         // Read the net back and mark its metal
+        routed.insert(name);
         z3::model &model = *kept;
         for (int layer : {M1, M2}) {
             for (int n = 0; n < nodes; ++n)
