@@ -8,9 +8,6 @@ export PYTHON_EXE PDK_ROOT
 # dalyx_detff_1 is not drawn yet: the router does not finish it (signoff/pending)
 CELLS = dalyx_clkinv_1
 
-# Failing test cases kept as listed misses; they run and print but gate nothing
-MISSES = Layout.SeriesStack
-space := $(subst ,, )
 
 PROGRAM = build/cmake/dalyx
 ROW = build/row_template.json
@@ -58,9 +55,7 @@ doc/%.png: build/gds/%.gds scripts/picture.py
 
 check: all
 	@echo "== C++ tests"
-	cd build/cmake && ctest --output-on-failure --no-tests=error -j$(JOBS) -E '$(subst $(space),|,$(MISSES))'
-	@echo "== listed misses (they do not fail the check)"
-	-build/cmake/dalyx_tests --gtest_filter='$(subst $(space),:,$(MISSES))'
+	cd build/cmake && ctest --output-on-failure --no-tests=error -j$(JOBS)
 	@echo "== Python tests"
 	python3 -m pytest -q tests
 	@echo "== signoff"

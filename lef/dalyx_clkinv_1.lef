@@ -6,7 +6,7 @@ MACRO dalyx_clkinv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dalyx_clkinv_1 0 0 ;
-  SIZE 4.8 BY 3.78 ;
+  SIZE 3.36 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Y
@@ -14,34 +14,29 @@ MACRO dalyx_clkinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.155 1.155 0.445 1.365 ;
-        RECT 0.155 1.995 0.445 2.205 ;
-        RECT 0.22 0.53 0.38 1.34 ;
-        RECT 0.22 0.76 0.38 1.34 ;
-        RECT 0.22 0.76 0.8 0.92 ;
-        RECT 0.22 1.18 0.8 1.34 ;
-        RECT 0.22 2.02 0.38 2.6 ;
-        RECT 0.22 2.02 0.38 3.15 ;
-        RECT 0.22 2.02 0.8 2.18 ;
-        RECT 0.22 2.44 0.38 3.02 ;
-        RECT 0.22 2.44 0.8 2.6 ;
-        RECT 0.22 2.86 0.8 3.02 ;
-        RECT 0.64 0.76 0.8 1.34 ;
-        RECT 0.64 2.02 0.8 2.6 ;
-        RECT 0.64 2.44 0.8 3.02 ;
-        RECT 2.715 1.115 2.925 1.405 ;
-        RECT 2.715 1.155 2.925 1.785 ;
-        RECT 2.715 1.535 2.925 1.825 ;
-        RECT 2.74 1.18 3.32 1.34 ;
-        RECT 2.74 1.6 3.32 1.76 ;
-        RECT 3.16 0.76 3.32 1.34 ;
-        RECT 3.16 1.18 3.32 1.76 ;
-        RECT 3.16 1.18 3.74 1.34 ;
-        RECT 3.16 1.575 4.58 1.785 ;
-        RECT 3.16 1.6 3.74 1.76 ;
-        RECT 3.58 1.18 3.74 1.76 ;
-        RECT 3.58 1.6 4.16 1.76 ;
-        RECT 4 1.6 4.58 1.76 ;
+        RECT 0.34 0.53 0.5 1.34 ;
+        RECT 0.34 0.76 0.5 1.34 ;
+        RECT 0.34 0.76 0.92 0.92 ;
+        RECT 0.34 1.18 0.92 1.34 ;
+        RECT 0.34 2.02 0.5 2.6 ;
+        RECT 0.34 2.02 0.5 3.15 ;
+        RECT 0.34 2.02 0.92 2.18 ;
+        RECT 0.34 2.44 0.5 3.02 ;
+        RECT 0.695 1.155 0.985 1.365 ;
+        RECT 0.695 1.995 0.985 2.205 ;
+        RECT 0.76 0.76 0.92 1.34 ;
+        RECT 1.535 1.155 1.825 1.365 ;
+        RECT 1.6 0.735 3.02 0.945 ;
+        RECT 1.6 0.76 1.76 1.34 ;
+        RECT 1.6 0.76 2.18 0.92 ;
+        RECT 1.6 1.18 2.18 1.34 ;
+        RECT 2.02 0.76 2.18 1.34 ;
+        RECT 2.02 0.76 2.6 0.92 ;
+        RECT 2.02 1.18 2.6 1.34 ;
+        RECT 2.44 0.76 2.6 1.34 ;
+        RECT 2.44 0.76 3.02 0.92 ;
+        RECT 2.44 1.18 3.02 1.34 ;
+        RECT 2.86 0.76 3.02 1.34 ;
     END
   END Y
   PIN A
@@ -49,41 +44,30 @@ MACRO dalyx_clkinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.59 1.6 0.85 1.76 ;
-        RECT 0.64 1.575 2.06 1.785 ;
-        RECT 0.64 1.6 1.22 1.76 ;
-        RECT 1.06 1.6 1.64 1.76 ;
-        RECT 1.48 1.6 1.64 2.18 ;
-        RECT 1.48 1.6 2.06 1.76 ;
-        RECT 1.48 2.02 1.64 2.6 ;
-        RECT 1.48 2.02 2.06 2.18 ;
-        RECT 1.48 2.44 1.64 3.02 ;
-        RECT 1.48 2.44 2.06 2.6 ;
-        RECT 1.48 2.86 2.06 3.02 ;
-        RECT 1.9 1.6 2.06 2.18 ;
-        RECT 1.9 1.6 2.48 1.76 ;
-        RECT 1.9 2.02 2.06 2.6 ;
-        RECT 1.9 2.02 2.48 2.18 ;
-        RECT 1.9 2.44 2.06 3.02 ;
-        RECT 1.9 2.44 2.48 2.6 ;
-        RECT 1.9 2.86 2.48 3.02 ;
-        RECT 2.32 1.18 2.48 1.76 ;
-        RECT 2.32 1.6 2.48 2.18 ;
-        RECT 2.32 2.02 2.48 2.6 ;
-        RECT 2.32 2.44 2.48 3.02 ;
-        RECT 2.32 2.86 2.9 3.02 ;
-        RECT 2.74 2.86 3.32 3.02 ;
-        RECT 3.16 2.44 3.32 3.02 ;
-        RECT 3.16 2.44 3.74 2.6 ;
-        RECT 3.16 2.86 3.74 3.02 ;
-        RECT 3.58 2.02 3.74 2.6 ;
-        RECT 3.58 2.02 4.16 2.18 ;
-        RECT 3.58 2.44 3.74 3.02 ;
-        RECT 3.58 2.44 4.16 2.6 ;
-        RECT 3.58 2.86 4.16 3.02 ;
-        RECT 4 2.02 4.16 2.6 ;
-        RECT 4 2.44 4.16 3.02 ;
-        RECT 4 2.86 4.58 3.02 ;
+        RECT 0.71 1.6 0.97 1.76 ;
+        RECT 0.76 1.6 1.34 1.76 ;
+        RECT 1.18 1.6 1.76 1.76 ;
+        RECT 1.535 1.575 1.825 1.785 ;
+        RECT 1.575 1.575 1.785 2.205 ;
+        RECT 1.575 1.955 1.785 2.245 ;
+        RECT 1.6 1.575 3.02 1.785 ;
+        RECT 1.6 1.6 2.18 1.76 ;
+        RECT 1.6 2.02 1.76 2.6 ;
+        RECT 1.6 2.02 2.18 2.18 ;
+        RECT 1.6 2.44 1.76 3.02 ;
+        RECT 1.6 2.44 2.18 2.6 ;
+        RECT 1.6 2.86 2.18 3.02 ;
+        RECT 1.995 2.375 2.205 2.665 ;
+        RECT 1.995 2.415 2.205 3.045 ;
+        RECT 1.995 2.415 2.625 2.625 ;
+        RECT 1.995 2.795 2.205 3.085 ;
+        RECT 2.02 1.6 2.18 2.18 ;
+        RECT 2.02 1.6 2.6 1.76 ;
+        RECT 2.02 2.02 2.18 2.6 ;
+        RECT 2.415 2.375 2.625 2.665 ;
+        RECT 2.415 2.415 3.045 2.625 ;
+        RECT 2.44 1.6 3.02 1.76 ;
+        RECT 2.835 2.375 3.045 2.665 ;
     END
   END A
   PIN VDD
@@ -92,8 +76,8 @@ MACRO dalyx_clkinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.8 4 ;
-        RECT 1.06 2.21 1.22 3.561 ;
+        RECT 0 3.56 3.36 4 ;
+        RECT 1.18 2.21 1.34 3.561 ;
     END
   END VDD
   PIN VSS
@@ -102,32 +86,29 @@ MACRO dalyx_clkinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
-        RECT 1.06 0.219 1.22 1.13 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 1.18 0.219 1.34 1.13 ;
     END
   END VSS
   OBS
     LAYER Metal2 ;
-      RECT 0.2 1.105 0.4 1.415 ;
-      RECT 0.2 1.16 0.4 1.78 ;
-      RECT 0.2 1.58 0.4 2.2 ;
-      RECT 0.2 1.945 0.4 2.255 ;
-      RECT 0.2 2 0.82 2.2 ;
-      RECT 0.62 2 0.82 2.62 ;
-      RECT 0.62 2.42 1.24 2.62 ;
-      RECT 1.04 2.42 1.66 2.62 ;
-      RECT 1.46 2.42 2.08 2.62 ;
-      RECT 1.88 2.42 2.5 2.62 ;
-      RECT 2.3 1.16 2.5 1.78 ;
-      RECT 2.3 1.16 2.92 1.36 ;
-      RECT 2.3 1.58 2.5 2.2 ;
-      RECT 2.3 1.58 2.92 1.78 ;
-      RECT 2.3 2 2.5 2.62 ;
-      RECT 2.3 2 2.92 2.2 ;
-      RECT 2.72 1.105 2.92 1.415 ;
-      RECT 2.72 1.16 2.92 1.78 ;
-      RECT 2.72 1.525 2.92 1.835 ;
-      RECT 2.72 1.58 2.92 2.2 ;
+      RECT 0.74 1.105 0.94 1.415 ;
+      RECT 0.74 1.16 0.94 1.78 ;
+      RECT 0.74 1.16 1.36 1.36 ;
+      RECT 0.74 1.58 0.94 2.2 ;
+      RECT 0.74 1.945 0.94 2.255 ;
+      RECT 1.16 1.16 1.78 1.36 ;
+      RECT 1.525 1.16 1.835 1.36 ;
+      RECT 1.525 1.58 1.835 1.78 ;
+      RECT 1.58 1.58 1.78 2.2 ;
+      RECT 1.58 1.945 1.78 2.255 ;
+      RECT 2 2.365 2.2 2.675 ;
+      RECT 2 2.42 2.2 3.04 ;
+      RECT 2 2.42 2.62 2.62 ;
+      RECT 2 2.785 2.2 3.095 ;
+      RECT 2.42 2.365 2.62 2.675 ;
+      RECT 2.42 2.42 3.04 2.62 ;
+      RECT 2.84 2.365 3.04 2.675 ;
   END
 END dalyx_clkinv_1
 

@@ -105,82 +105,56 @@ struct Grid {
     bool inside(int c, int t) const { return c >= 0 && c < columns && t >= 0 && t < tracks; }
 };
 
-const std::string blocked = "#blocked";
 const std::string shared = "#shared";
 
-// What every node holds while the nets are routed one after another.
+// What the terminals put on every node before any net is routed.
 struct Board {
     Grid grid;
     std::vector<std::string> fixed;          // Metal1 of terminals: net, "#rail" or empty
-    std::vector<std::string> taken[2];       // routed metal per layer
-    std::vector<std::string> reserved[2];    // kept for one net, or blocked for all
+    std::vector<std::string> reserved;       // Metal1 kept for a gate contact's net, or shared by two
     std::vector<int> terminal_of;            // Metal1 node -> terminal index, or -1
+    std::vector<bool> pad_at;                // gate contacts
 
     // May this net put metal on the node?
     bool open(const std::string &net, int layer, int n) const {
-        if (layer == M1 && !fixed[n].empty()) return fixed[n] == net;
-        if (!taken[layer][n].empty()) return taken[layer][n] == net;
-        return reserved[layer][n].empty() || reserved[layer][n] == net || reserved[layer][n] == shared;
+        if (layer == M2) return true;
+        if (!fixed[n].empty()) return fixed[n] == net;
+        return reserved[n].empty() || reserved[n] == net || reserved[n] == shared;
     }
 
-    std::vector<std::string> via_at;         // routed vias
-    std::vector<bool> pad_at;                // gate contacts
+    // Does another net hold or keep Metal1 on the node?
+    bool other(const std::string &net, int c, int t) const {
+        if (!grid.inside(c, t)) return false;
+        int n = grid.node(c, t);
+        if (!fixed[n].empty() && fixed[n] != net) return true;
+        return !reserved[n].empty() && reserved[n] != net && reserved[n] != shared;
+    }
 
-    // Would an end enclosure facing this node meet another net's end enclosure or Metal2?
-    bool facing(const std::string &net, int layer, int c, int t) const {
-        if (layer == M2) return other(net, M2, c, t);
+    // Would a Metal1 end enclosure facing this node meet another net's contact?
+    bool facing(const std::string &net, int c, int t) const {
         if (!grid.inside(c, t)) return false;
         int n = grid.node(c, t);
         if (pad_at[n] && fixed[n] != net) return true;
-        if (!via_at[n].empty() && via_at[n] != net) return true;
-        return !reserved[M1][n].empty() && reserved[M1][n] != net && reserved[M1][n] != blocked &&
-               reserved[M1][n] != shared;
-    }
-
-    // Does another net hold or keep metal on the node?
-    bool other(const std::string &net, int layer, int c, int t) const {
-        if (!grid.inside(c, t)) return false;
-        int n = grid.node(c, t);
-        if (layer == M1 && !fixed[n].empty() && fixed[n] != net) return true;
-        if (!taken[layer][n].empty() && taken[layer][n] != net) return true;
-        return !reserved[layer][n].empty() && reserved[layer][n] != net && reserved[layer][n] != blocked &&
-               reserved[layer][n] != shared;
+        return !reserved[n].empty() && reserved[n] != net && reserved[n] != shared;
     }
 };
-
-struct Problem {
-    z3::context context;
-    std::vector<z3::expr> used[2];
-    std::map<std::pair<int, int>, z3::expr> edges[2];
-    std::map<int, z3::expr> vias;
-    std::map<int, z3::expr> axis[2];
-    std::vector<std::pair<z3::expr, Pin>> pins;
-};
-
-z3::expr edge_of(Problem &p, int layer, int n, int m) {
-    auto found = p.edges[layer].find({std::min(n, m), std::max(n, m)});
-    return found == p.edges[layer].end() ? p.context.bool_val(false) : found->second;
-}
 
 }  // namespace
 
 namespace {
 
-bool route_in_order(const std::vector<Terminal> &terms, const Placement &placement, const Schematic &cell,
+// Route every net in one z3 problem, so that no net boxes in another.
+bool route_together(const std::vector<Terminal> &terms, const Placement &placement, const Schematic &cell,
                     const RowPlan &plan, const Kit &kit, const Options &options, SolverLog &log,
-                    Routing &result, std::vector<std::string> &order, std::string &failed) {
+                    Routing &result) {
     Board board;
     board.grid = Grid{2 * placement.slots + 1, static_cast<int>(plan.tracks.size())};
     const Grid &grid = board.grid;
     int nodes = grid.columns * grid.tracks;
     board.fixed.assign(nodes, "");
     board.terminal_of.assign(nodes, -1);
-    board.via_at.assign(nodes, "");
     board.pad_at.assign(nodes, false);
-    for (int layer : {M1, M2}) {
-        board.taken[layer].assign(nodes, "");
-        board.reserved[layer].assign(nodes, "");
-    }
+    board.reserved.assign(nodes, "");
 
     // Mark the metal of every terminal
     std::map<std::string, std::vector<int>> by_net;
@@ -201,114 +175,150 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
     // Give each gate contact room along the channel track
     for (const Terminal &term : terms) {
         if (!term.gate) continue;
-        int c = term.column, t = plan.pad_track;
-        bool along_x = !board.other(term.net, M1, c - 1, t) && !board.other(term.net, M1, c + 1, t);
-        bool along_y = !board.other(term.net, M1, c, t - 1) && !board.other(term.net, M1, c, t + 1);
+        int col = term.column, t = plan.pad_track;
+        bool along_x = !board.other(term.net, col - 1, t) && !board.other(term.net, col + 1, t);
+        bool along_y = !board.other(term.net, col, t - 1) && !board.other(term.net, col, t + 1);
         if (!along_x && !along_y) throw Error(cell.name + ": gate contact of " + term.net + " is boxed in");
-        result.pad_along_x[c] = along_x;
+        result.pad_along_x[col] = along_x;
         for (int side : {-1, 1}) {
-            int nc = along_x ? c + side : c, nt = along_x ? t : t + side;
+            int nc = along_x ? col + side : col, nt = along_x ? t : t + side;
             if (!grid.inside(nc, nt)) continue;
             // A node between two contacts of different nets stays open to both
-            std::string &keep = board.reserved[M1][grid.node(nc, nt)];
+            std::string &keep = board.reserved[grid.node(nc, nt)];
             keep = keep.empty() || keep == term.net ? term.net : shared;
         }
     }
 
-    // Route nets with few terminals first unless an order is given
     std::set<std::string> ports(cell.ports.begin(), cell.ports.end());
-    if (order.empty()) {
-        for (const auto &[name, list] : by_net)
-            if (list.size() >= 2 || ports.count(name)) order.push_back(name);
-        std::stable_sort(order.begin(), order.end(), [&](const std::string &a, const std::string &b) {
-            if (ports.count(a) != ports.count(b)) return ports.count(a) > ports.count(b);
-            return by_net[a].size() < by_net[b].size();
-        });
-    }
+    std::vector<std::string> names;
+    for (const auto &[name, list] : by_net)
+        if (list.size() >= 2 || ports.count(name)) names.push_back(name);
+    int count = static_cast<int>(names.size());
 
     Coord min_area = static_cast<Coord>(kit.rule("M1_d") * 1e6 + 0.5);
     Coord m1_width = kit.metal1_width;
     Coord landing = kit.via1_size / 2 + kit.rule_nm("V1_c1");
     Coord m2_clear = kit.metal2_width / 2 + kit.rule_nm("Mn_b") + landing + kit.rule_nm("grid") * 2;
-    int total_wires = 0, total_vias = 0;
 
-    std::set<std::string> routed;
-    for (const std::string &name : order) {
-        const std::vector<int> &list = by_net[name];
-        Problem p;
-        z3::context &c = p.context;
-        std::unique_ptr<z3::model> kept_first;
-        z3::solver solver = make_solver(c, options.route_rlimit, options.seed);
+    z3::context c;
+    z3::solver solver = make_solver(c, options.route_rlimit, options.seed);
+    struct NetVars {
+        std::string name;
+        int low = 0, high = 0;
+        std::vector<z3::expr> used[2];
+        std::map<std::pair<int, int>, z3::expr> edges[2];
+        std::map<int, z3::expr> vias;
+        std::map<int, z3::expr> axis[2];
+        std::vector<std::pair<z3::expr, Pin>> pins;
+    };
+    std::vector<NetVars> nets(count);
+    auto edge = [&](NetVars &net, int layer, int n, int m) -> z3::expr {
+        auto found = net.edges[layer].find({std::min(n, m), std::max(n, m)});
+        return found == net.edges[layer].end() ? c.bool_val(false) : found->second;
+    };
 
-        // Region of the net
+    // Variables of every net
+    for (int i = 0; i < count; ++i) {
+        NetVars &net = nets[i];
+        net.name = names[i];
+        const std::vector<int> &list = by_net[net.name];
         int low = grid.columns, high = 0;
-        for (int i : list) {
-            low = std::min(low, terms[i].column);
-            high = std::max(high, terms[i].column);
+        for (int ti : list) {
+            low = std::min(low, terms[ti].column);
+            high = std::max(high, terms[ti].column);
         }
-        low = std::max(0, low - 2);
-        high = ports.count(name) ? grid.columns - 1 : std::min(grid.columns - 1, high + 2);
-
-        // Node, edge and via variables
-        for (int layer : {M1, M2}) p.used[layer].assign(nodes, c.bool_val(false));
-        for (int col = low; col <= high; ++col)
+        net.low = std::max(0, low - 2);
+        net.high = ports.count(net.name) ? grid.columns - 1 : std::min(grid.columns - 1, high + 2);
+        for (int layer : {M1, M2}) net.used[layer].assign(nodes, c.bool_val(false));
+        for (int col = net.low; col <= net.high; ++col)
             for (int t = 0; t < grid.tracks; ++t) {
                 int n = grid.node(col, t);
-                std::string tag = std::to_string(col) + "_" + std::to_string(t);
+                std::string tag = net.name + "_" + std::to_string(col) + "_" + std::to_string(t);
                 for (int layer : {M1, M2}) {
-                    if (!board.open(name, layer, n)) continue;
-                    bool forced = layer == M1 && board.fixed[n] == name;
-                    p.used[layer][n] = forced ? c.bool_val(true)
-                                              : c.bool_const(("m" + std::to_string(layer + 1) + "_" + tag).c_str());
+                    if (!board.open(net.name, layer, n)) continue;
+                    bool forced = layer == M1 && board.fixed[n] == net.name;
+                    net.used[layer][n] = forced ? c.bool_val(true)
+                                                : c.bool_const(("m" + std::to_string(layer + 1) + "_" + tag).c_str());
                 }
-                if (!p.used[M1][n].is_false() && !p.used[M2][n].is_false()) {
+                if (!net.used[M1][n].is_false() && !net.used[M2][n].is_false()) {
                     z3::expr via = c.bool_const(("v_" + tag).c_str());
-                    solver.add(z3::implies(via, p.used[M1][n] && p.used[M2][n]));
-                    p.vias.emplace(n, via);
+                    solver.add(z3::implies(via, net.used[M1][n] && net.used[M2][n]));
+                    net.vias.emplace(n, via);
                 }
             }
         for (int layer : {M1, M2})
-            for (int col = low; col <= high; ++col)
+            for (int col = net.low; col <= net.high; ++col)
                 for (int t = 0; t < grid.tracks; ++t) {
                     int n = grid.node(col, t);
                     for (auto [dc, dt] : {std::pair<int, int>{1, 0}, {0, 1}}) {
-                        if (!grid.inside(col + dc, t + dt) || col + dc > high) continue;
+                        if (!grid.inside(col + dc, t + dt) || col + dc > net.high) continue;
                         int m = grid.node(col + dc, t + dt);
-                        if (p.used[layer][n].is_false() || p.used[layer][m].is_false()) continue;
-                        z3::expr edge = c.bool_const(("e" + std::to_string(layer + 1) + "_" + std::to_string(n) + "_" +
-                                                      std::to_string(m)).c_str());
-                        solver.add(z3::implies(edge, p.used[layer][n] && p.used[layer][m]));
-                        p.edges[layer].emplace(std::make_pair(n, m), edge);
+                        if (net.used[layer][n].is_false() || net.used[layer][m].is_false()) continue;
+                        z3::expr e = c.bool_const(("e" + std::to_string(layer + 1) + "_" + net.name + "_" +
+                                                   std::to_string(n) + "_" + std::to_string(m)).c_str());
+                        solver.add(z3::implies(e, net.used[layer][n] && net.used[layer][m]));
+                        net.edges[layer].emplace(std::make_pair(n, m), e);
                     }
                 }
-
-        // Join the nodes of one strip
         for (int ti : list)
             for (size_t k = 0; k + 1 < terms[ti].tracks.size(); ++k)
-                solver.add(edge_of(p, M1, grid.node(terms[ti].column, terms[ti].tracks[k]),
-                                   grid.node(terms[ti].column, terms[ti].tracks[k + 1])));
+                solver.add(edge(net, M1, grid.node(terms[ti].column, terms[ti].tracks[k]),
+                                grid.node(terms[ti].column, terms[ti].tracks[k + 1])));
+    }
 
-        // Keep the end enclosure of each via clear of other nets
-        for (auto &[n, via] : p.vias) {
+    // One net per node and layer
+    for (int layer : {M1, M2})
+        for (int n = 0; n < nodes; ++n) {
+            z3::expr_vector users(c);
+            for (NetVars &net : nets)
+                if (!net.used[layer][n].is_false() && !net.used[layer][n].is_true()) users.push_back(net.used[layer][n]);
+            if (users.size() > 1) solver.add(z3::atmost(users, 1));
+        }
+
+    // Keep the end enclosure of each via clear of other nets
+    auto facing = [&](int i, int layer, int col, int t) -> z3::expr {
+        if (!grid.inside(col, t)) return c.bool_val(false);
+        int m = grid.node(col, t);
+        if (layer == M1 && board.facing(nets[i].name, col, t)) return c.bool_val(true);
+        z3::expr any = c.bool_val(false);
+        for (int j = 0; j < count; ++j) {
+            if (j == i) continue;
+            if (layer == M1) {
+                auto via = nets[j].vias.find(m);
+                if (via != nets[j].vias.end()) any = any || via->second;
+            } else if (!nets[j].used[M2][m].is_false()) {
+                any = any || nets[j].used[M2][m];
+            }
+        }
+        return any;
+    };
+    for (int i = 0; i < count; ++i) {
+        NetVars &net = nets[i];
+        for (auto &[n, via] : net.vias) {
             int col = grid.column(n), t = grid.track(n);
             for (int layer : {M1, M2}) {
-                z3::expr along_x = c.bool_const(("a" + std::to_string(layer + 1) + "_" + std::to_string(n)).c_str());
-                p.axis[layer].emplace(n, along_x);
+                z3::expr along_x = c.bool_const(("a" + std::to_string(layer + 1) + "_" + net.name + "_" +
+                                                 std::to_string(n)).c_str());
+                net.axis[layer].emplace(n, along_x);
                 z3::expr x_ok = c.bool_val(true), y_ok = c.bool_val(true);
                 for (int d = 0; d < 4; ++d) {
                     int nc = col + directions[d].first, nt = t + directions[d].second;
                     if (!grid.inside(nc, nt)) continue;
-                    z3::expr clear = board.facing(name, layer, nc, nt)
-                                         ? edge_of(p, layer, n, grid.node(nc, nt))
-                                         : c.bool_val(true);
+                    z3::expr clear = edge(net, layer, n, grid.node(nc, nt)) || !facing(i, layer, nc, nt);
                     (d < 2 ? x_ok : y_ok) = (d < 2 ? x_ok : y_ok) && clear;
                 }
                 solver.add(z3::implies(via, z3::ite(along_x, x_ok, y_ok)));
             }
         }
+    }
 
-        // Reach every used node from the root in a bounded number of steps
-        // Root at the middle terminal, so that paths stay short
+    // Reach, stubs, small terminals and pins of each net
+    std::vector<z3::expr_vector> pieces;
+    z3::expr_vector upper(c), lower_wires(c), everything(c);
+    int budget = 0;
+    for (int i = 0; i < count; ++i) {
+        NetVars &net = nets[i];
+        const std::vector<int> &list = by_net[net.name];
         std::vector<int> by_column(list);
         std::sort(by_column.begin(), by_column.end(),
                   [&](int a, int b) { return terms[a].column < terms[b].column; });
@@ -318,13 +328,13 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
         std::vector<int> open_nodes[2];
         for (int layer : {M1, M2})
             for (int n = 0; n < nodes; ++n)
-                if (!p.used[layer][n].is_false()) open_nodes[layer].push_back(n);
+                if (!net.used[layer][n].is_false()) open_nodes[layer].push_back(n);
+
         // A path may run to the far end of the region and detour over every track twice
-        int steps = std::max(root.column - low, high - root.column) + 4 * grid.tracks + 8;
+        int steps = std::max(root.column - net.low, net.high - root.column) + 4 * grid.tracks + 8;
         std::map<int, z3::expr> reach[2];
         for (int layer : {M1, M2})
-            for (int n : open_nodes[layer])
-                reach[layer].emplace(n, c.bool_val(layer == M1 && roots.count(n) > 0));
+            for (int n : open_nodes[layer]) reach[layer].emplace(n, c.bool_val(layer == M1 && roots.count(n) > 0));
         for (int step = 1; step <= steps; ++step) {
             std::map<int, z3::expr> next[2];
             for (int layer : {M1, M2})
@@ -333,19 +343,19 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
                         next[layer].emplace(n, c.bool_val(true));
                         continue;
                     }
-                    z3::expr reached = c.bool_const(("r" + std::to_string(step) + "_" + std::to_string(layer + 1) + "_" +
-                                                     std::to_string(n)).c_str());
+                    z3::expr reached = c.bool_const(("r" + std::to_string(step) + "_" + net.name + "_" +
+                                                     std::to_string(layer + 1) + "_" + std::to_string(n)).c_str());
                     z3::expr why = reach[layer].at(n);
                     int col = grid.column(n), t = grid.track(n);
                     for (auto [dc, dt] : directions) {
                         if (!grid.inside(col + dc, t + dt)) continue;
                         int m = grid.node(col + dc, t + dt);
-                        z3::expr edge = edge_of(p, layer, n, m);
-                        if (edge.is_false()) continue;
-                        why = why || (edge && reach[layer].at(m));
+                        z3::expr e = edge(net, layer, n, m);
+                        if (e.is_false()) continue;
+                        why = why || (e && reach[layer].at(m));
                     }
-                    auto via = p.vias.find(n);
-                    if (via != p.vias.end()) why = why || (via->second && reach[1 - layer].at(n));
+                    auto via = net.vias.find(n);
+                    if (via != net.vias.end()) why = why || (via->second && reach[1 - layer].at(n));
                     solver.add(z3::implies(reached, why));
                     next[layer].emplace(n, reached);
                 }
@@ -354,22 +364,22 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
         }
         for (int layer : {M1, M2})
             for (int n : open_nodes[layer]) {
-                solver.add(z3::implies(p.used[layer][n], reach[layer].at(n)));
+                solver.add(z3::implies(net.used[layer][n], reach[layer].at(n)));
 
                 // Leave no Metal2 stub without a via; a short Metal1 stub may grow a small terminal
-                if (layer == M1 && board.fixed[n] == name) continue;
+                if (layer == M1 && board.fixed[n] == net.name) continue;
                 int col = grid.column(n), t = grid.track(n);
                 z3::expr_vector incident(c);
                 for (auto [dc, dt] : directions) {
                     if (!grid.inside(col + dc, t + dt)) continue;
-                    z3::expr edge = edge_of(p, layer, n, grid.node(col + dc, t + dt));
-                    if (!edge.is_false()) incident.push_back(edge);
+                    z3::expr e = edge(net, layer, n, grid.node(col + dc, t + dt));
+                    if (!e.is_false()) incident.push_back(e);
                 }
-                auto via = p.vias.find(n);
-                z3::expr has_via = via != p.vias.end() ? via->second : c.bool_val(false);
+                auto via = net.vias.find(n);
+                z3::expr has_via = via != net.vias.end() ? via->second : c.bool_val(false);
                 z3::expr one = incident.size() > 0 ? z3::atleast(incident, 1) : c.bool_val(false);
                 z3::expr two = incident.size() > 1 ? z3::atleast(incident, 2) : c.bool_val(false);
-                solver.add(z3::implies(p.used[layer][n], layer == M1 ? one : one && (has_via || two)));
+                solver.add(z3::implies(net.used[layer][n], layer == M1 ? one : one && (has_via || two)));
             }
 
         // Grow small terminal metal with a wire
@@ -386,14 +396,14 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
                     if (!grid.inside(term.column + dc, t + dt)) continue;
                     int m = grid.node(term.column + dc, t + dt);
                     if (board.terminal_of[m] == ti) continue;
-                    grown = grown || edge_of(p, M1, n, m);
+                    grown = grown || edge(net, M1, n, m);
                 }
             }
             solver.add(grown);
         }
 
         // Pins: a straight bar over two access points, Metal2 kept clear
-        if (ports.count(name)) {
+        if (ports.count(net.name)) {
             z3::expr any = c.bool_val(false);
             for (int t = 0; t < grid.tracks; ++t)
                 for (Coord access = plan.access_offset; access + plan.access_pitch < placement.width;
@@ -404,10 +414,11 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
                         if (placement.x[col] - m1_width / 2 <= left) first = col;
                         if (last < 0 && placement.x[col] + m1_width / 2 >= right) last = col;
                     }
-                    if (first < low || last < 0 || last > high || first >= last) continue;
+                    if (first < net.low || last < 0 || last > net.high || first >= last) continue;
                     z3::expr need = c.bool_val(true);
                     for (int col = first; col < last; ++col)
-                        need = need && edge_of(p, M1, grid.node(col, t), grid.node(col + 1, t));
+                        need = need && edge(net, M1, grid.node(col, t), grid.node(col + 1, t));
+                    if (need.is_false()) continue;
                     for (int col = 0; col < grid.columns; ++col)
                         for (int dt = -1; dt <= 1; ++dt) {
                             if (!grid.inside(col, t + dt)) continue;
@@ -415,202 +426,100 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
                                         std::abs(placement.x[col] - access - plan.access_pitch) < m2_clear;
                             if (!near) continue;
                             int m = grid.node(col, t + dt);
-                            if (!board.taken[M2][m].empty()) need = c.bool_val(false);
-                            need = need && !p.used[M2][m];
+                            for (NetVars &any_net : nets) need = need && !any_net.used[M2][m];
                         }
-                    if (need.is_false()) continue;
-                    z3::expr chosen = c.bool_const(("pin_" + std::to_string(t) + "_" + std::to_string(access)).c_str());
+                    z3::expr chosen = c.bool_const(("pin_" + net.name + "_" + std::to_string(t) + "_" +
+                                                    std::to_string(access)).c_str());
                     solver.add(z3::implies(chosen, need));
                     any = any || chosen;
-                    p.pins.emplace_back(chosen, Pin{t, first, last, access});
+                    net.pins.emplace_back(chosen, Pin{t, first, last, access});
                 }
-            if (p.pins.empty()) {
-                std::cout << "route: pin " << name << " has no room for two access points\n";
-                failed = name;
+            if (net.pins.empty()) {
+                std::cout << "route: pin " << net.name << " has no room for two access points\n";
                 return false;
             }
             solver.add(any);
         }
 
-        // Leave every terminal of a later net one way out
-        auto via_near = [&](int col, int t) {
-            z3::expr any = c.bool_val(false);
-            for (auto [dc, dt] : directions) {
-                if (!grid.inside(col + dc, t + dt)) continue;
-                auto via = p.vias.find(grid.node(col + dc, t + dt));
-                if (via != p.vias.end()) any = any || via->second;
-            }
-            return any;
-        };
-        for (const auto &[other, other_list] : by_net) {
-            if (other == name || routed.count(other) ||
-                std::find(order.begin(), order.end(), other) == order.end())
-                continue;
-            for (int ti : other_list) {
-                const Terminal &term = terms[ti];
-
-                // A gate contact owns the channel nodes kept for it
-                std::set<int> region;
-                for (int t : term.tracks) region.insert(grid.node(term.column, t));
-                if (term.gate)
-                    for (int side : {-1, 1})
-                        if (grid.inside(term.column + side, plan.pad_track) &&
-                            board.reserved[M1][grid.node(term.column + side, plan.pad_track)] == other)
-                            region.insert(grid.node(term.column + side, plan.pad_track));
-
-                z3::expr way_out = c.bool_val(false);
-                bool any_exit = false;
-                for (int n : region) {
-                    int col = grid.column(n), t = grid.track(n);
-                    for (auto [dc, dt] : directions) {
-                        int nc = col + dc, nt = t + dt;
-                        if (!grid.inside(nc, nt)) continue;
-                        int m = grid.node(nc, nt);
-                        if (region.count(m) || !board.open(other, M1, m)) continue;
-                        any_exit = true;
-                        way_out = way_out || (!p.used[M1][m] && !via_near(nc, nt));
-                    }
-                    if (board.open(other, M2, n)) {
-                        any_exit = true;
-                        z3::expr clear = !p.used[M2][n] && !via_near(col, t);
-                        for (auto &[chosen, pin] : p.pins) {
-                            bool near = std::abs(t - pin.track) <= 1 &&
-                                        (std::abs(placement.x[col] - pin.access) < m2_clear ||
-                                         std::abs(placement.x[col] - pin.access - plan.access_pitch) < m2_clear);
-                            if (near) clear = clear && !chosen;
-                        }
-                        way_out = way_out || clear;
-                    }
-                }
-                if (any_exit) solver.add(way_out);
-            }
-        }
-
-        // Ask first within a wire budget, doubling it; only the open question proves unsat
-        z3::expr_vector everything(c);
         for (int layer : {M1, M2})
-            for (auto &[key, edge] : p.edges[layer]) everything.push_back(edge);
-        for (auto &[n, via] : p.vias) everything.push_back(via);
-        int distance = (ports.count(name) ? grid.columns - 1 : high) - low;
-        int budget = 4 * static_cast<int>(list.size()) + 2 * distance + 8;
-        bool found = false;
-        for (int attempt = 0; attempt < 3 && !found; ++attempt, budget *= 2) {
-            solver.push();
-            solver.add(z3::atmost(everything, budget));
-            found = decide(solver, "route " + name + " in " + std::to_string(budget) + " pieces", log);
-            std::unique_ptr<z3::model> model;
-            if (found) model = std::make_unique<z3::model>(solver.get_model());
+            for (auto &[key, e] : net.edges[layer]) {
+                everything.push_back(e);
+                (layer == M1 ? lower_wires : upper).push_back(e);
+            }
+        for (auto &[n, via] : net.vias) {
+            everything.push_back(via);
+            upper.push_back(via);
+        }
+        int distance = net.high - net.low;
+        budget += 4 * static_cast<int>(list.size()) + 2 * distance + 8;
+    }
+
+    // Ask first within a wire budget, doubling it; only the open question proves unsat
+    std::unique_ptr<z3::model> kept;
+    for (int attempt = 0; attempt < 3 && !kept; ++attempt, budget *= 2) {
+        solver.push();
+        solver.add(z3::atmost(everything, budget));
+        if (decide(solver, "route " + cell.name + " in " + std::to_string(budget) + " pieces", log)) {
+            kept = std::make_unique<z3::model>(solver.get_model());
             solver.pop();
-            if (found) {
-                solver.add(z3::atmost(everything, budget));
-                kept_first = std::move(model);
-            }
+            solver.add(z3::atmost(everything, budget));
+        } else {
+            solver.pop();
         }
-        if (!found) {
-            if (!decide(solver, "route " + name + " at " + std::to_string(placement.slots) + " slots", log)) {
-                std::cout << "route: " << name << " finds no path past the nets before it\n";
-                // Name what surrounds each terminal, so that a user sees where it is boxed in
-                auto holder = [&](int layer, int col, int t) -> std::string {
-                    if (!grid.inside(col, t)) return "edge";
-                    int n = grid.node(col, t);
-                    if (layer == M1 && !board.fixed[n].empty()) return board.fixed[n];
-                    if (!board.taken[layer][n].empty()) return board.taken[layer][n];
-                    if (!board.reserved[layer][n].empty()) return board.reserved[layer][n];
-                    return "free";
-                };
-                for (int ti : list) {
-                    const Terminal &term = terms[ti];
-                    std::cout << "  terminal at column " << term.column << (term.gate ? " gate" : " diffusion");
-                    for (int t : term.tracks) {
-                        std::cout << " | track " << t << ": M1";
-                        for (auto [dc, dt] : directions) std::cout << " " << holder(M1, term.column + dc, t + dt);
-                        std::cout << ", M2 above " << holder(M2, term.column, t);
-                    }
-                    std::cout << "\n";
-                }
-                failed = name;
-                return false;
-            }
-            kept_first = std::make_unique<z3::model>(solver.get_model());
-        }
-        std::unique_ptr<z3::model> kept = std::move(kept_first);
+    }
+    if (!kept) {
+        if (!decide(solver, "route " + cell.name + " at " + std::to_string(placement.slots) + " slots", log))
+            return false;
+        kept = std::make_unique<z3::model>(solver.get_model());
+    }
 
-        // Tighten Metal2 use, then wire length
-        z3::expr_vector upper(c), lower_wires(c);
-        for (auto &[key, edge] : p.edges[M2]) upper.push_back(edge);
-        for (auto &[n, via] : p.vias) upper.push_back(via);
-        for (auto &[key, edge] : p.edges[M1]) lower_wires.push_back(edge);
-        auto count_true = [&](const z3::expr_vector &items) {
-            int on = 0;
-            for (unsigned k = 0; k < items.size(); ++k) on += kept->eval(items[k], true).is_true();
-            return on;
-        };
-        for (auto [what, items] : {std::pair<std::string, z3::expr_vector>{"Metal2 and vias", upper},
-                                   {"Metal1 wire", lower_wires}}) {
-            // Steps of a tenth stay near sat answers, which z3 finds far faster than unsat proofs
-            int current = count_true(items);
-            for (int step = 0; step < options.tighten_steps && current > 0; ++step) {
-                int target = current - std::max(1, current / 10);
-                solver.push();
-                solver.add(z3::atmost(items, target));
-                bool sat = decide(solver, "route " + name + " " + what + " <= " + std::to_string(target), log);
-                if (sat) {
-                    kept = std::make_unique<z3::model>(solver.get_model());
-                    current = count_true(items);
-                }
-                solver.pop();
-                if (!sat) break;
+    // Tighten Metal2 use, then wire length
+    auto count_true = [&](const z3::expr_vector &items) {
+        int on = 0;
+        for (unsigned k = 0; k < items.size(); ++k) on += kept->eval(items[k], true).is_true();
+        return on;
+    };
+    for (auto [what, items] : {std::pair<std::string, z3::expr_vector>{"Metal2 and vias", upper},
+                               {"Metal1 wire", lower_wires}}) {
+        // Steps of a tenth stay near sat answers, which z3 finds far faster than unsat proofs
+        int current = count_true(items);
+        for (int step = 0; step < options.tighten_steps && current > 0; ++step) {
+            int target = current - std::max(1, current / 10);
+            solver.push();
+            solver.add(z3::atmost(items, target));
+            bool sat = decide(solver, "route " + cell.name + " " + what + " <= " + std::to_string(target), log);
+            if (sat) {
+                kept = std::make_unique<z3::model>(solver.get_model());
+                current = count_true(items);
             }
-            if (items.size() > 0) solver.add(z3::atmost(items, current));
+            solver.pop();
+            if (!sat) break;
         }
+        if (items.size() > 0) solver.add(z3::atmost(items, current));
+        std::cout << "route: " << what << " " << current << "\n";
+    }
 
-        // Read the net back and mark its metal
-        routed.insert(name);
-        z3::model &model = *kept;
-        for (int layer : {M1, M2}) {
-            for (int n = 0; n < nodes; ++n)
-                if (model.eval(p.used[layer][n], true).is_true()) board.taken[layer][n] = name;
-            for (auto &[key, edge] : p.edges[layer]) {
-                if (!model.eval(edge, true).is_true()) continue;
-                result.wires.push_back(Wire{name, layer + 1, grid.column(key.first), grid.track(key.first),
-                                            grid.column(key.second), grid.track(key.second)});
-                ++total_wires;
-            }
-        }
-        for (auto &[n, via] : p.vias) {
-            if (!model.eval(via, true).is_true()) continue;
-            Via v{name, grid.column(n), grid.track(n), model.eval(p.axis[M1].at(n), true).is_true(),
-                  model.eval(p.axis[M2].at(n), true).is_true()};
-            result.vias.push_back(v);
-            board.via_at[n] = name;
-            ++total_vias;
-
-            // Keep the end enclosure free for later nets
-            for (int layer : {M1, M2}) {
-                bool along_x = layer == M1 ? v.metal1_along_x : v.metal2_along_x;
-                for (int side : {-1, 1}) {
-                    int nc = along_x ? v.column + side : v.column, nt = along_x ? v.track : v.track + side;
-                    if (!grid.inside(nc, nt)) continue;
-                    int m = grid.node(nc, nt);
-                    if (board.taken[layer][m] == name) continue;
-                    board.reserved[layer][m] = blocked;
-                }
-            }
-        }
-        for (auto &[chosen, pin] : p.pins)
+    // Read every net back
+    z3::model &model = *kept;
+    for (NetVars &net : nets) {
+        for (int layer : {M1, M2})
+            for (auto &[key, e] : net.edges[layer])
+                if (model.eval(e, true).is_true())
+                    result.wires.push_back(Wire{net.name, layer + 1, grid.column(key.first), grid.track(key.first),
+                                                grid.column(key.second), grid.track(key.second)});
+        for (auto &[n, via] : net.vias)
+            if (model.eval(via, true).is_true())
+                result.vias.push_back(Via{net.name, grid.column(n), grid.track(n),
+                                          model.eval(net.axis[M1].at(n), true).is_true(),
+                                          model.eval(net.axis[M2].at(n), true).is_true()});
+        for (auto &[chosen, pin] : net.pins)
             if (model.eval(chosen, true).is_true()) {
-                result.pins[name] = pin;
-                for (int col = 0; col < grid.columns; ++col)
-                    for (int dt = -1; dt <= 1; ++dt) {
-                        if (!grid.inside(col, pin.track + dt)) continue;
-                        bool near = std::abs(placement.x[col] - pin.access) < m2_clear ||
-                                    std::abs(placement.x[col] - pin.access - plan.access_pitch) < m2_clear;
-                        if (near) board.reserved[M2][grid.node(col, pin.track + dt)] = blocked;
-                    }
+                result.pins[net.name] = pin;
                 break;
             }
     }
-    std::cout << "route: " << cell.name << " " << total_wires << " wires, " << total_vias << " vias\n";
+    std::cout << "route: " << cell.name << " " << result.wires.size() << " wires, " << result.vias.size()
+              << " vias\n";
     return true;
 }
 
@@ -619,17 +528,8 @@ bool route_in_order(const std::vector<Terminal> &terms, const Placement &placeme
 bool route(const std::vector<Terminal> &terms, const Placement &placement, const Schematic &cell,
            const RowPlan &plan, const Kit &kit, const Options &options, SolverLog &log,
            Routing &result) {
-    // Move a net that finds no path to the front and start again, a fixed number of times
-    std::vector<std::string> order;
-    for (int restart = 0;; ++restart) {
-        std::string failed;
-        result = Routing();
-        if (route_in_order(terms, placement, cell, plan, kit, options, log, result, order, failed)) return true;
-        if (failed.empty() || restart >= 2 * static_cast<int>(order.size())) return false;
-        order.erase(std::find(order.begin(), order.end(), failed));
-        order.insert(order.begin(), failed);
-        std::cout << "route: starting again with " << failed << " first\n";
-    }
+    result = Routing();
+    return route_together(terms, placement, cell, plan, kit, options, log, result);
 }
 
 }  // namespace dalyx

@@ -63,7 +63,7 @@ To draw one cell by hand, call the program directly.
 
     make check
 
-This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, and then runs the whole sign-off. Test cases named in the Makefile's MISSES are known failures. They run and print their result after the other C++ tests but do not fail the check, and each has a row in signoff/pending.
+This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, and then runs the whole sign-off.
 
     signoff run signoff/dalyx.toml
 
