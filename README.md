@@ -53,7 +53,7 @@ It builds the layout program with cmake, measures the row template from the kit'
 | build/report/CELL.json | the program's report on the cell |
 | doc/CELL.png | a picture of the cell |
 
-To draw one cell by hand, call the program directly.
+To draw one cell alone, call the program directly.
 
     build/cmake/dalyx --kit ihp-sg13g2 --cell cells/dalyx_detff_1.spice --options cells/dalyx_detff_1.toml \
         --row build/row_template.json --gds build/gds/dalyx_detff_1.gds \
