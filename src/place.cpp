@@ -166,10 +166,11 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
             if (groups[g].type == row) sum += locals[g].span;
         least = std::max(least, sum);
     }
-    // Keep two empty slots at the right end for the pin bars
+    // Keep one empty slot per pin, and at least two, at the right end for the pin bars
     int pin_slots = 0;
     for (const std::string &port : cell.ports)
-        if (!is_supply(port)) pin_slots = 2;
+        if (!is_supply(port)) ++pin_slots;
+    if (pin_slots > 0) pin_slots = std::max(pin_slots, 2);
     least += pin_slots;
     if (min_slots > 0) least = std::max(least, min_slots);
     if (least > most)

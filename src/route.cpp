@@ -275,47 +275,8 @@ bool route_together(const std::vector<Terminal> &terms, const Placement &placeme
             if (users.size() > 1) solver.add(z3::atmost(users, 1));
         }
 
-    // Keep the end enclosure of each via clear of other nets
-    auto facing = [&](int i, int layer, int col, int t) -> z3::expr {
-        if (!grid.inside(col, t)) return c.bool_val(false);
-        int m = grid.node(col, t);
-        if (layer == M1 && board.facing(nets[i].name, col, t)) return c.bool_val(true);
-        z3::expr any = c.bool_val(false);
-        for (int j = 0; j < count; ++j) {
-            if (j == i) continue;
-            if (layer == M1) {
-                auto via = nets[j].vias.find(m);
-                if (via != nets[j].vias.end()) any = any || via->second;
-            } else if (!nets[j].used[M2][m].is_false()) {
-                any = any || nets[j].used[M2][m];
-            }
-        }
-        return any;
-    };
-    for (int i = 0; i < count; ++i) {
-        NetVars &net = nets[i];
-        for (auto &[n, via] : net.vias) {
-            int col = grid.column(n), t = grid.track(n);
-            for (int layer : {M1, M2}) {
-                z3::expr along_x = c.bool_const(("a" + std::to_string(layer + 1) + "_" + net.name + "_" +
-                                                 std::to_string(n)).c_str());
-                net.axis[layer].emplace(n, along_x);
-                z3::expr x_ok = c.bool_val(true), y_ok = c.bool_val(true);
-                for (int d = 0; d < 4; ++d) {
-                    int nc = col + directions[d].first, nt = t + directions[d].second;
-                    if (!grid.inside(nc, nt)) continue;
-                    z3::expr clear = edge(net, layer, n, grid.node(nc, nt)) || !facing(i, layer, nc, nt);
-                    (d < 2 ? x_ok : y_ok) = (d < 2 ? x_ok : y_ok) && clear;
-                }
-                solver.add(z3::implies(via, z3::ite(along_x, x_ok, y_ok)));
-            }
-        }
-    }
-
     // Reach, stubs, small terminals and pins of each net
-    std::vector<z3::expr_vector> pieces;
-    z3::expr_vector upper(c), lower_wires(c), everything(c);
-    int budget = 0;
+    z3::expr_vector upper(c), lower_wires(c);
     for (int i = 0; i < count; ++i) {
         NetVars &net = nets[i];
         const std::vector<int> &list = by_net[net.name];
@@ -330,8 +291,8 @@ bool route_together(const std::vector<Terminal> &terms, const Placement &placeme
             for (int n = 0; n < nodes; ++n)
                 if (!net.used[layer][n].is_false()) open_nodes[layer].push_back(n);
 
-        // A path may run to the far end of the region and detour over every track twice
-        int steps = std::max(root.column - net.low, net.high - root.column) + 4 * grid.tracks + 8;
+        // A path may run to the far end of the region and detour over every track once
+        int steps = std::max(root.column - net.low, net.high - root.column) + 2 * grid.tracks;
         std::map<int, z3::expr> reach[2];
         for (int layer : {M1, M2})
             for (int n : open_nodes[layer]) reach[layer].emplace(n, c.bool_val(layer == M1 && roots.count(n) > 0));
@@ -442,36 +403,58 @@ bool route_together(const std::vector<Terminal> &terms, const Placement &placeme
         }
 
         for (int layer : {M1, M2})
-            for (auto &[key, e] : net.edges[layer]) {
-                everything.push_back(e);
-                (layer == M1 ? lower_wires : upper).push_back(e);
-            }
-        for (auto &[n, via] : net.vias) {
-            everything.push_back(via);
-            upper.push_back(via);
-        }
-        int distance = net.high - net.low;
-        budget += 4 * static_cast<int>(list.size()) + 2 * distance + 8;
+            for (auto &[key, e] : net.edges[layer]) (layer == M1 ? lower_wires : upper).push_back(e);
+        for (auto &[n, via] : net.vias) upper.push_back(via);
     }
 
-    // Ask first within a wire budget, doubling it; only the open question proves unsat
-    std::unique_ptr<z3::model> kept;
-    for (int attempt = 0; attempt < 3 && !kept; ++attempt, budget *= 2) {
-        solver.push();
-        solver.add(z3::atmost(everything, budget));
-        if (decide(solver, "route " + cell.name + " in " + std::to_string(budget) + " pieces", log)) {
-            kept = std::make_unique<z3::model>(solver.get_model());
-            solver.pop();
-            solver.add(z3::atmost(everything, budget));
-        } else {
-            solver.pop();
+    // Keep the end enclosure of each via clear of other nets
+    auto facing = [&](int i, int layer, int col, int t) -> z3::expr {
+        if (!grid.inside(col, t)) return c.bool_val(false);
+        int m = grid.node(col, t);
+        if (layer == M1 && board.facing(nets[i].name, col, t)) return c.bool_val(true);
+        z3::expr any = c.bool_val(false);
+
+        // A pin bar is as wide as a via landing
+        if (layer == M1)
+            for (int j = 0; j < count; ++j)
+                if (j != i)
+                    for (auto &[chosen, pin] : nets[j].pins)
+                        if (pin.track == t && col >= pin.first && col <= pin.last) any = any || chosen;
+        for (int j = 0; j < count; ++j) {
+            if (j == i) continue;
+            if (layer == M1) {
+                auto via = nets[j].vias.find(m);
+                if (via != nets[j].vias.end()) any = any || via->second;
+            } else if (!nets[j].used[M2][m].is_false()) {
+                any = any || nets[j].used[M2][m];
+            }
+        }
+        return any;
+    };
+    for (int i = 0; i < count; ++i) {
+        NetVars &net = nets[i];
+        for (auto &[n, via] : net.vias) {
+            int col = grid.column(n), t = grid.track(n);
+            for (int layer : {M1, M2}) {
+                z3::expr along_x = c.bool_const(("a" + std::to_string(layer + 1) + "_" + net.name + "_" +
+                                                 std::to_string(n)).c_str());
+                net.axis[layer].emplace(n, along_x);
+                z3::expr x_ok = c.bool_val(true), y_ok = c.bool_val(true);
+                for (int d = 0; d < 4; ++d) {
+                    int nc = col + directions[d].first, nt = t + directions[d].second;
+                    if (!grid.inside(nc, nt)) continue;
+                    z3::expr clear = edge(net, layer, n, grid.node(nc, nt)) || !facing(i, layer, nc, nt);
+                    (d < 2 ? x_ok : y_ok) = (d < 2 ? x_ok : y_ok) && clear;
+                }
+                solver.add(z3::implies(via, z3::ite(along_x, x_ok, y_ok)));
+            }
         }
     }
-    if (!kept) {
-        if (!decide(solver, "route " + cell.name + " at " + std::to_string(placement.slots) + " slots", log))
-            return false;
-        kept = std::make_unique<z3::model>(solver.get_model());
-    }
+
+    // Is there any route at this width
+    if (!decide(solver, "route " + cell.name + " at " + std::to_string(placement.slots) + " slots", log))
+        return false;
+    std::unique_ptr<z3::model> kept = std::make_unique<z3::model>(solver.get_model());
 
     // Tighten Metal2 use, then wire length
     auto count_true = [&](const z3::expr_vector &items) {
