@@ -61,7 +61,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - Place and route share one column model. Gate columns that take Metal1 or a Via1 keep M1_b to their neighbours, and pin columns keep room for two access points. Route may jog in poly in the channel or branch on Metal2.
      - signoff drc, lvs and lef on dalyx_clkinv_1 and dalyx_detff_1, and later on every cell and the routed block
-     - covered for dalyx_clkinv_1 by signoff drc, lvs and lef in make check. dalyx_detff_1 is not drawn yet (signoff/pending). Pins are kept in two empty slots at the cell's right end, and poly jogs are not offered to route yet
+     - covered for dalyx_clkinv_1 by signoff drc, lvs and lef in make check. dalyx_detff_1 is not drawn yet (signoff/pending). Pin bars are kept in one empty slot per pin, at least two, at the cell's right end, and poly jogs are not offered to route yet
    * - 8
      - Characterisation was estimated at 10 minutes but needs about an hour on 2 cores as first planned.
      - medium to high

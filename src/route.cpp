@@ -105,37 +105,23 @@ struct Grid {
     bool inside(int c, int t) const { return c >= 0 && c < columns && t >= 0 && t < tracks; }
 };
 
-const std::string shared = "#shared";
-
 // What the terminals put on every node before any net is routed.
 struct Board {
     Grid grid;
     std::vector<std::string> fixed;          // Metal1 of terminals: net, "#rail" or empty
-    std::vector<std::string> reserved;       // Metal1 kept for a gate contact's net, or shared by two
     std::vector<int> terminal_of;            // Metal1 node -> terminal index, or -1
     std::vector<bool> pad_at;                // gate contacts
 
     // May this net put metal on the node?
     bool open(const std::string &net, int layer, int n) const {
-        if (layer == M2) return true;
-        if (!fixed[n].empty()) return fixed[n] == net;
-        return reserved[n].empty() || reserved[n] == net || reserved[n] == shared;
+        return layer == M2 || fixed[n].empty() || fixed[n] == net;
     }
 
-    // Does another net hold or keep Metal1 on the node?
-    bool other(const std::string &net, int c, int t) const {
+    // Is there another net's gate contact on the node?
+    bool pad_of_other(const std::string &net, int c, int t) const {
         if (!grid.inside(c, t)) return false;
         int n = grid.node(c, t);
-        if (!fixed[n].empty() && fixed[n] != net) return true;
-        return !reserved[n].empty() && reserved[n] != net && reserved[n] != shared;
-    }
-
-    // Would a Metal1 end enclosure facing this node meet another net's contact?
-    bool facing(const std::string &net, int c, int t) const {
-        if (!grid.inside(c, t)) return false;
-        int n = grid.node(c, t);
-        if (pad_at[n] && fixed[n] != net) return true;
-        return !reserved[n].empty() && reserved[n] != net && reserved[n] != shared;
+        return pad_at[n] && fixed[n] != net;
     }
 };
 
@@ -154,7 +140,6 @@ bool route_together(const std::vector<Terminal> &terms, const Placement &placeme
     board.fixed.assign(nodes, "");
     board.terminal_of.assign(nodes, -1);
     board.pad_at.assign(nodes, false);
-    board.reserved.assign(nodes, "");
 
     // Mark the metal of every terminal
     std::map<std::string, std::vector<int>> by_net;
@@ -170,23 +155,6 @@ bool route_together(const std::vector<Terminal> &terms, const Placement &placeme
             if (term.gate) board.pad_at[n] = true;
         }
         if (!is_supply(term.net)) by_net[term.net].push_back(static_cast<int>(i));
-    }
-
-    // Give each gate contact room along the channel track
-    for (const Terminal &term : terms) {
-        if (!term.gate) continue;
-        int col = term.column, t = plan.pad_track;
-        bool along_x = !board.other(term.net, col - 1, t) && !board.other(term.net, col + 1, t);
-        bool along_y = !board.other(term.net, col, t - 1) && !board.other(term.net, col, t + 1);
-        if (!along_x && !along_y) throw Error(cell.name + ": gate contact of " + term.net + " is boxed in");
-        result.pad_along_x[col] = along_x;
-        for (int side : {-1, 1}) {
-            int nc = along_x ? col + side : col, nt = along_x ? t : t + side;
-            if (!grid.inside(nc, nt)) continue;
-            // A node between two contacts of different nets stays open to both
-            std::string &keep = board.reserved[grid.node(nc, nt)];
-            keep = keep.empty() || keep == term.net ? term.net : shared;
-        }
     }
 
     std::set<std::string> ports(cell.ports.begin(), cell.ports.end());
@@ -411,7 +379,7 @@ bool route_together(const std::vector<Terminal> &terms, const Placement &placeme
     auto facing = [&](int i, int layer, int col, int t) -> z3::expr {
         if (!grid.inside(col, t)) return c.bool_val(false);
         int m = grid.node(col, t);
-        if (layer == M1 && board.facing(nets[i].name, col, t)) return c.bool_val(true);
+        if (layer == M1 && board.pad_of_other(nets[i].name, col, t)) return c.bool_val(true);
         z3::expr any = c.bool_val(false);
 
         // A pin bar is as wide as a via landing
@@ -431,6 +399,7 @@ bool route_together(const std::vector<Terminal> &terms, const Placement &placeme
         }
         return any;
     };
+    std::vector<std::pair<int, z3::expr>> pad_axes;
     for (int i = 0; i < count; ++i) {
         NetVars &net = nets[i];
         for (auto &[n, via] : net.vias) {
@@ -448,6 +417,23 @@ bool route_together(const std::vector<Terminal> &terms, const Placement &placeme
                 }
                 solver.add(z3::implies(via, z3::ite(along_x, x_ok, y_ok)));
             }
+        }
+
+        // A gate contact's end enclosure takes the axis that is clear
+        for (int ti : by_net[net.name]) {
+            const Terminal &term = terms[ti];
+            if (!term.gate) continue;
+            int n = grid.node(term.column, plan.pad_track);
+            z3::expr along_x = c.bool_const(("p_" + net.name + "_" + std::to_string(n)).c_str());
+            z3::expr x_ok = c.bool_val(true), y_ok = c.bool_val(true);
+            for (int d = 0; d < 4; ++d) {
+                int nc = term.column + directions[d].first, nt = plan.pad_track + directions[d].second;
+                if (!grid.inside(nc, nt)) continue;
+                z3::expr clear = edge(net, M1, n, grid.node(nc, nt)) || !facing(i, M1, nc, nt);
+                (d < 2 ? x_ok : y_ok) = (d < 2 ? x_ok : y_ok) && clear;
+            }
+            solver.add(z3::ite(along_x, x_ok, y_ok));
+            pad_axes.emplace_back(term.column, along_x);
         }
     }
 
@@ -484,6 +470,7 @@ bool route_together(const std::vector<Terminal> &terms, const Placement &placeme
 
     // Read every net back
     z3::model &model = *kept;
+    for (auto &[column, along_x] : pad_axes) result.pad_along_x[column] = model.eval(along_x, true).is_true();
     for (NetVars &net : nets) {
         for (int layer : {M1, M2})
             for (auto &[key, e] : net.edges[layer])
