@@ -55,7 +55,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - Place works on groups of at most eight fingers. Width falls one site at a time by decision queries until the first unsat. Each cell's rlimit comes from a measured count with a margin.
      - the per-cell rlimit counts and the draw time in the layout report
-     - partly. Place of dalyx_detff_1 decides (20 slots, two of them for the pin bars, proved by an unsat at 19 with 3.7 million rlimit), but its joint route does not decide within its rlimit, so its draw time is not known (signoff/pending). dalyx_clkinv_1 is drawn in about 1 s (doc/layout_report.md)
+     - partly. Place of dalyx_detff_1 decides (21 slots, three of them for the pin bars, proved by an unsat at 20 with 4.5 million rlimit), but its joint route does not decide within its rlimit, so its draw time is not known (signoff/pending). dalyx_clkinv_1 is drawn in about 1 s (doc/layout_report.md)
    * - 7
      - Place packed gates at the contacted pitch where route could not reach them, and input pins had too little Metal1 for two Via1 access points.
      - high
