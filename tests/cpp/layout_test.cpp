@@ -5,6 +5,7 @@
 #include "layout.hpp"
 
 #include <gtest/gtest.h>
+#include <unistd.h>
 
 #include <sys/wait.h>
 
@@ -52,8 +53,10 @@ const std::string &row_template_path() {
         const char *python = std::getenv("PYTHON_EXE");
         if (python == nullptr)
             throw Error("PYTHON_EXE is not set; the layout tests run scripts/row_template.py");
-        std::string out = output_folder() + "/row_fill_1.json";
-        std::string log = output_folder() + "/row_fill_1.log";
+        // ctest runs each case in its own process at once, so each process writes its own copy
+        std::string tag = std::to_string(static_cast<long>(getpid()));
+        std::string out = output_folder() + "/row_fill_1_" + tag + ".json";
+        std::string log = output_folder() + "/row_fill_1_" + tag + ".log";
         std::filesystem::remove(out);
         std::string command = std::string("'") + python + "' '" + source_path("scripts/row_template.py") +
                               "' '" + out + "' > '" + log + "' 2>&1";
