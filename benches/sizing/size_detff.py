@@ -60,11 +60,11 @@ def kit_paths():
     return paths
 
 
-def deck_header(title, corner, kit):
+def deck_header(title, corner, kit, flop=FLOP):
     return "\n".join([
         f"* {title}",
         f".lib {kit['models']} {corner['models']}",
-        f".include {FLOP}",
+        f".include {flop}",
         f".include {INVERTER}",
         f".include {kit['stdcell']}",
         f".temp {corner['temp']}",
@@ -101,7 +101,9 @@ def run_deck(run_dir, name, text, stop, kit):
                                 stdout=handle, stderr=subprocess.STDOUT)
     log_text = log.read_text(errors="replace")
     if result.returncode != 0:
-        raise SizingError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+        reasons = [line.strip() for line in log_text.splitlines() if line.lower().startswith("error")]
+        reason = f" ({reasons[0]})" if reasons else ""
+        raise SizingError(f"ngspice exited with {result.returncode} on {deck}{reason}, see {log}")
     for line in log_text.splitlines():
         lower = line.lower()
         if lower.startswith("error") or "aborted" in lower or "timestep too small" in lower:
@@ -115,23 +117,23 @@ def read_waveforms(path, stop):
     lines = path.read_text().split("\n")
     names = lines[0].split()
     if not names or names[0] != "time":
-        raise SizingError(f"unreadable header in {path}")
+        raise SizingError(f"unreadable header in the ngspice output {path}")
     columns = {name: [] for name in names}
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
             continue
         fields = line.split()
         if len(fields) != len(names):
-            raise SizingError(f"unparsed line {number} in {path}")
+            raise SizingError(f"unparsed line {number} in the ngspice output {path}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            raise SizingError(f"unparsed line {number} in {path}") from None
+            raise SizingError(f"unparsed line {number} in the ngspice output {path}") from None
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns["time"]
     if len(time) < 10 or time[-1] < 0.999 * stop:
-        raise SizingError(f"{path} ends before {stop:.3g} s")
+        raise SizingError(f"the ngspice output {path} ends before {stop:.3g} s")
     return columns
 
 
@@ -277,7 +279,11 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def pattern_deck(corner, kit, clock, name):
+PATTERN_VECTORS = ["v(clk)", "v(d)", "v(q)", "v(xflop.n1)", "v(xflop.n2)", "v(xflop.n3)",
+                   "v(xflop.n4)", "v(xflop.x)", "v(clk_ref)", "v(q_ref)"]
+
+
+def pattern_deck(corner, kit, clock, name, flop=FLOP, vectors=PATTERN_VECTORS):
     """Clock edges every PHASE from 2 ns, D changes half a phase after each edge."""
     vdd = corner["vdd"]
     bits = pattern_bits()
@@ -289,7 +295,7 @@ def pattern_deck(corner, kit, clock, name):
         points.append((change, bits[index - 1] * vdd))
         points.append((change + data_edge, bits[index] * vdd))
     stop = first_edge + len(bits) * PHASE
-    lines = [deck_header(f"dalyx_detff_1 pattern, {corner['name']}, {clock} clock", corner, kit)]
+    lines = [deck_header(f"dalyx_detff_1 pattern, {corner['name']}, {clock} clock", corner, kit, flop)]
     lines.append(f"VDATA data_source 0 {pwl(points)}")
     lines.append("XDATA1 d data_source vdd 0 sg13g2_buf_1")
     lines.append("XDATA2 d_ref data_source vdd 0 sg13g2_buf_1")
@@ -318,20 +324,16 @@ def pattern_deck(corner, kit, clock, name):
         lines.append(f"CREFLOAD{copy} ref_load{copy} 0 25f")
     lines.append("")
     text = "\n".join(lines)
-    vectors = ["v(clk)", "v(d)", "v(q)", "v(xflop.n1)", "v(xflop.n2)", "v(xflop.n3)",
-               "v(xflop.n4)", "v(xflop.x)", "v(clk_ref)", "v(q_ref)"]
     text += deck_control(stop, vectors, f"{name}.txt")
     return text, bits, first_edge, stop
 
 
-def pattern_figures(waves, vdd, bits, first_edge):
+def pattern_edges(waves, vdd, bits, first_edge):
+    """Check Q at every clock edge and time CLK to Q where Q changes."""
     time = waves["time"]
     clk, q = waves["v(clk)"], waves["v(q)"]
     half = vdd / 2
     edges = []
-    disturb = {"upper": {"change": 0.0, "same": 0.0, "added": None},
-               "lower": {"change": 0.0, "same": 0.0, "added": None}}
-    openings = []
     errors = []
     for index in range(len(bits)):
         nominal = first_edge + index * PHASE
@@ -343,7 +345,8 @@ def pattern_figures(waves, vdd, bits, first_edge):
         expected = bits[index] * vdd
         previous = bits[index - 1] if index else None
         count = crossings(time, q, half, nominal - PHASE / 2 + 60e-12, settle)
-        record = {"index": index, "rising": rising, "bit": bits[index], "delay": None}
+        record = {"index": index, "rising": rising, "bit": bits[index], "delay": None,
+                  "edge": edge, "settle": settle}
         if abs(q_value - expected) > 0.1 * vdd:
             errors.append(f"edge {index} ({'rise' if rising else 'fall'}): Q {q_value:.3f} V, D was {bits[index]}")
         if index >= len(WARMUP_BITS):
@@ -354,18 +357,30 @@ def pattern_figures(waves, vdd, bits, first_edge):
                 q_edge = need(crossing(time, q, half, +1 if bits[index] else -1, edge),
                               f"Q edge after clock edge {index}")
                 record["delay"] = q_edge - edge
-            # The latch that was sampling until this edge is the one selected to X now.
-            latch = "upper" if not rising else "lower"
-            nodes = ("v(xflop.n1)", "v(xflop.n2)") if latch == "upper" else ("v(xflop.n3)", "v(xflop.n4)")
-            kind = "same" if previous == bits[index] else "change"
-            for node in nodes:
-                values = waves[node]
-                rail = vdd if value_at(time, values, settle) > half else 0.0
-                samples = window(time, values, edge - 0.2e-9, settle)
-                excursion = max(abs(v - rail) for v in samples)
-                disturb[latch][kind] = max(disturb[latch][kind], excursion)
-            openings.append((latch, bits[index], kind, edge, nodes))
         edges.append(record)
+    return edges, errors
+
+
+def pattern_figures(waves, vdd, bits, first_edge):
+    edges, errors = pattern_edges(waves, vdd, bits, first_edge)
+    time = waves["time"]
+    half = vdd / 2
+    disturb = {"upper": {"change": 0.0, "same": 0.0, "added": None},
+               "lower": {"change": 0.0, "same": 0.0, "added": None}}
+    openings = []
+    for record in edges[len(WARMUP_BITS):]:
+        index, edge, settle = record["index"], record["edge"], record["settle"]
+        # The latch that was sampling until this edge is the one selected to X now.
+        latch = "upper" if not record["rising"] else "lower"
+        nodes = ("v(xflop.n1)", "v(xflop.n2)") if latch == "upper" else ("v(xflop.n3)", "v(xflop.n4)")
+        kind = "same" if bits[index - 1] == bits[index] else "change"
+        for node in nodes:
+            values = waves[node]
+            rail = vdd if value_at(time, values, settle) > half else 0.0
+            samples = window(time, values, edge - 0.2e-9, settle)
+            excursion = max(abs(v - rail) for v in samples)
+            disturb[latch][kind] = max(disturb[latch][kind], excursion)
+        openings.append((latch, bits[index], kind, edge, nodes))
 
     # Subtract an edge with X already equal, so only the charge from X remains.
     step = 2e-12
