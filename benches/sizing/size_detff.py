@@ -754,6 +754,10 @@ def write_report(run_dir, flop_devices, inverter_devices, layout_problems, inver
         lines.append(f"| {corner['name']} | {rise} | {fall} |")
     lines += [
         "",
+        "The same pattern bench is run on the extracted netlist of dalyx_detff_1 by "
+        "`python3 benches/sizing/extracted_detff.py`, which writes doc/detff_extracted.md with the "
+        "extracted CLK to Q beside the schematic's.",
+        "",
         "The clock pin charge per edge, divided by VDD, gives the effective CLK capacitance. It is taken with D "
         "low and a 50 ps ideal clock edge. sg13g2_dfrbp_1 sees twice as many edges for the same data rate.",
         "",

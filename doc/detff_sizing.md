@@ -82,6 +82,8 @@ Each delay is the largest over the pattern. For comparison, sg13g2_dfrbp_1 in th
 | tt | 227 | 200 |
 | ss | 355 | 319 |
 
+The same pattern bench is run on the extracted netlist of dalyx_detff_1 by `python3 benches/sizing/extracted_detff.py`, which writes doc/detff_extracted.md with the extracted CLK to Q beside the schematic's.
+
 The clock pin charge per edge, divided by VDD, gives the effective CLK capacitance. It is taken with D low and a 50 ps ideal clock edge. sg13g2_dfrbp_1 sees twice as many edges for the same data rate.
 
 | corner | dalyx_detff_1 rise (fF) | dalyx_detff_1 fall (fF) | sg13g2_dfrbp_1 rise (fF) | sg13g2_dfrbp_1 fall (fF) |
