@@ -21,11 +21,11 @@ const char *const supported_kit = "ihp-sg13g2";
 const std::vector<std::string> required_rules = {
     "grid",
     "Act_a", "Act_b",
-    "Gat_a", "Gat_b", "Gat_c", "Gat_d",
+    "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Gat_e",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f",
-    "M1_a", "M1_b", "M1_c1", "M1_d",
-    "V1_a", "V1_b", "V1_c1",
-    "Mn_a", "Mn_b",
+    "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d", "M1_e", "M1_e_w", "M1_e_cr",
+    "V1_a", "V1_b", "V1_c", "V1_c1",
+    "Mn_a", "Mn_b", "Mn_c", "Mn_d",
     "NW_c", "NW_e",
     "pSD_c", "pSD_d", "pSD_i", "pSD_j",
 };

@@ -11,19 +11,22 @@
 
 namespace dalyx {
 
-// Vertical plan of the row and the routing grid, derived from the rules.
+// Vertical plan of the row, the column model and the routing grids, from the rules.
 struct RowPlan {
     Coord site = 0, height = 0;
     Coord n_bottom = 0, n_top = 0;   // NMOS diffusion limits
     Coord p_bottom = 0, p_top = 0;   // PMOS diffusion limits
-    Coord pad_y = 0;                 // centre of every gate contact
-    int pad_track = 0;               // the Metal1 track that holds the gate contacts
-    std::vector<Coord> tracks;       // Metal1 track centres inside the cell
-    Coord pitch = 0;                 // column pitch, equal in both rows
-    Coord margin = 0;                // side to the first column centre
-    Coord access_pitch = 0;          // Metal2 grid of the block
-    Coord access_offset = 0;         // first Metal2 track in a cell
     Coord max_finger_n = 0, max_finger_p = 0;
+    std::vector<Coord> tracks;       // Metal1 tracks at M1_a + M1_b between the rails
+    std::vector<Coord> pin_tracks;   // Metal1 tracks of the technology LEF between the rails
+    Coord contacted_half = 0;        // gate to contact strip, half the contacted gate pitch
+    Coord shared_half = 0;           // gate to uncontacted shared diffusion
+    Coord break_pitch = 0;           // contact strip to contact strip across an empty gate column
+    Coord margin = 0;                // cell side to the nearest column
+    Coord landing_offset = 0;        // how far a pin landing may sit from its own column
+    Coord landing_clearance = 0;     // least distance from a landing to another net's strip
+    Coord wall_clearance = 0;        // gate to a column whose strips join both rows
+    Coord access_pitch = 0;          // Metal2 track pitch of the block, from offset 0
 };
 
 RowPlan plan_row(const Kit &kit, const RowTemplate &row);
@@ -34,12 +37,15 @@ std::vector<Finger> fold(const Schematic &cell, const RowPlan &plan, const Kit &
 // group: channel-connected fingers of one row, at most eight to a group.
 std::vector<Group> group(std::vector<Finger> &fingers, const Schematic &cell);
 
-// A column is a gate (odd index) or a diffusion strip (even index).
+// Columns alternate: diffusion columns are even (2 s), gate columns odd (2 s + 1).
 struct Placement {
-    int slots = 0;                   // gate columns per row
+    int slots = 0;                   // gate columns
     std::vector<int> slot;           // per finger
-    std::vector<bool> flipped;       // per finger: source on the left
+    std::vector<bool> flipped;       // per finger: drawn right side on the left
     std::vector<Coord> x;            // per column, 2 * slots + 1 of them
+    std::map<std::string, Coord> landing;   // pin net -> x of its Metal2 track
+    std::vector<int> demand;         // per diffusion column: nets present
+    std::vector<int> capacity;       // per diffusion column: the bound place kept
     Coord width = 0;
     int sites = 0;
 };
@@ -53,74 +59,104 @@ struct SolverLog {
     std::vector<SolverCall> calls;
 };
 
-// place: order, orient and set x of every finger; min_slots widens a retry.
+// Bounds that earlier unsat routes left for the next placement.
+struct PlaceBounds {
+    std::map<int, int> capacity;     // diffusion column -> at most this many nets
+    int min_slots = 0;
+    int min_sites = 0;
+};
+
+// place: order, orient and set x of every finger.
 Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &groups,
                 const Schematic &cell, const RowPlan &plan, const Kit &kit,
-                const Options &options, int min_slots, SolverLog &log);
+                const Options &options, const PlaceBounds &bounds, SolverLog &log);
 
-// What a diffusion strip or gate contact gives the router.
+// Shapes as the rule checker sees them; ContGate is a contact on poly.
+enum class Layer { Activ, Poly, ContDiff, ContGate, Metal1, Via1, Metal2 };
+
+struct Piece {
+    Layer layer = Layer::Metal1;
+    Rect rect;
+    int net = -1;          // -1 for shapes of no net
+    bool drawn = true;     // false for the block router's landing, which is only checked
+};
+
+// Net names of one cell; supplies are marked.
+struct Nets {
+    std::vector<std::string> names;
+    std::vector<bool> supply;
+    int id(const std::string &name) const;     // throws for an unknown net
+    int add(const std::string &name);
+};
+
+// A contacted diffusion strip or a gate that route must join to its net.
 struct Terminal {
-    std::string net;
+    int net = 0;
     int column = 0;
-    std::vector<int> tracks;         // Metal1 tracks that the terminal's metal reaches
     bool gate = false;
-    Channel row = Channel::N;
-    Coord y0 = 0, y1 = 0;            // contact span on diffusion
-    std::vector<Coord> contacts;     // lower edges of the contacts
-    Coord activ_y0 = 0, activ_y1 = 0;
+    Channel row = Channel::N;        // for a gate on both rows, N
+    bool both_rows = false;
+    Rect metal;                      // strip Metal1, or the gate's poly line
 };
 
-std::vector<Terminal> terminals(const std::vector<Finger> &fingers, const Placement &placement,
-                                const Schematic &cell, const RowPlan &plan, const Kit &kit);
-
-struct Wire {
-    std::string net;
-    int layer = 1;                   // 1 Metal1, 2 Metal2
-    int column0 = 0, track0 = 0, column1 = 0, track1 = 0;
+// Shapes that placement fixes, and the terminals on them.
+struct Fixed {
+    Nets nets;
+    std::vector<Piece> pieces;
+    std::vector<Terminal> terminals;
+    std::vector<std::string> column_text;   // per gate column: "N finger / P finger"
 };
 
-struct Via {
-    std::string net;
-    int column = 0, track = 0;
-    bool metal1_along_x = true;      // axis of the end enclosure on each metal
-    bool metal2_along_x = true;
-};
+Fixed fixed_shapes(const std::vector<Finger> &fingers, const Placement &placement, const Schematic &cell,
+                   const RowPlan &plan, const RowTemplate &row, const Kit &kit);
 
-// A pin's straight Metal1 bar over two Metal2 access points.
-struct Pin {
-    int track = 0, first = 0, last = 0;   // columns at the ends of the bar
-    Coord access = 0;                      // x of the left access point
+// One routing choice: a trunk of a net, or a branch of a terminal.
+struct Element {
+    enum Kind { Trunk, Branch, Jog } kind = Trunk;
+    int net = 0;
+    int terminal = -1;               // for branches and jogs
+    int target = -1;                 // for jogs: the terminal reached
+    struct Run {
+        int track;
+        Coord x0, x1;
+    };
+    std::vector<Run> runs;           // for trunks: the Metal1 runs that branches may join
+    int track = -1;                  // for branches: the track of the trunk it joins
+    Coord attach = 0;                // for branches: where it meets the trunk
+    int vias = 0;                    // drawn Via1 count
+    Coord metal1 = 0;                // Metal1 length, for tightening
+    Coord landing = -1;              // for pin trunks: x of the landing
+    std::string text;                // for the report
+    std::vector<Piece> pieces;
 };
 
 struct Routing {
-    std::vector<Wire> wires;
-    std::vector<Via> vias;
-    std::map<int, bool> pad_along_x;       // gate column -> axis of the contact's end enclosure
-    std::map<std::string, Pin> pins;
+    std::vector<Element> chosen;
+    int elements = 0;
+    std::int64_t conflicts = 0;
+    std::vector<int> full_columns;   // diffusion columns named by an unsat core
 };
 
-// route: Metal1 and Metal2 on the placed columns; returns false when unsat.
-bool route(const std::vector<Terminal> &terms, const Placement &placement, const Schematic &cell,
-           const RowPlan &plan, const Kit &kit, const Options &options, SolverLog &log,
-           Routing &result);
+// route: pick one trunk a net and one branch a terminal; false when unsat.
+bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell, const RowPlan &plan,
+           const Kit &kit, const Options &options, SolverLog &log, Routing &result);
 
-CellView draw(const std::vector<Finger> &fingers, const Placement &placement,
-              const std::vector<Terminal> &terms, const Routing &routing, const Schematic &cell,
+CellView draw(const Fixed &fixed, const Placement &placement, const Routing &routing, const Schematic &cell,
               const RowPlan &plan, const RowTemplate &row, const Kit &kit);
 
-// Place and route with at most four widenings after an unsat route.
-using RouteStage = std::function<bool(const std::vector<Terminal> &, const Placement &, Routing &)>;
+// Place and route with at most four retries after an unsat route.
+using RouteStage = std::function<bool(const Fixed &, const Placement &, Routing &)>;
 struct LayoutResult {
     Placement placement;
-    std::vector<Terminal> terms;
+    Fixed fixed;
     Routing routing;
-    int widenings = 0;
+    int retries = 0;
 };
 LayoutResult place_and_route(const std::vector<Finger> &fingers, const std::vector<Group> &groups,
-                             const Schematic &cell, const RowPlan &plan, const Kit &kit,
+                             const Schematic &cell, const RowPlan &plan, const RowTemplate &row, const Kit &kit,
                              const Options &options, SolverLog &log, const RouteStage &route_stage);
 
-constexpr int max_widenings = 4;
+constexpr int max_retries = 4;
 
 bool is_supply(const std::string &net);
 std::string lower(std::string text);

@@ -7,6 +7,7 @@
 #include <fstream>
 #include <iostream>
 #include <nlohmann/json.hpp>
+#include <set>
 
 using namespace dalyx;
 
@@ -55,20 +56,20 @@ int main(int argc, char **argv) {
         Options options = read_options(args.options);
         RowPlan plan = plan_row(kit, row);
         std::cout << "read: " << cell.name << " with " << cell.devices.size() << " devices, row "
-                  << plan.height / 1000.0 << " um, " << plan.tracks.size() << " tracks, column pitch "
-                  << plan.pitch / 1000.0 << " um\n";
+                  << plan.height / 1000.0 << " um, " << plan.tracks.size() << " tracks and " << plan.pin_tracks.size() << " pin tracks, half pitch "
+                  << plan.contacted_half / 1000.0 << " um\n";
 
         // Fold, group, place and route
         std::vector<Finger> fingers = fold(cell, plan, kit);
         std::vector<Group> groups = group(fingers, cell);
         SolverLog log;
-        RouteStage route_stage = [&](const std::vector<Terminal> &terms, const Placement &placement, Routing &routing) {
-            return route(terms, placement, cell, plan, kit, options, log, routing);
+        RouteStage route_stage = [&](const Fixed &fixed, const Placement &placement, Routing &routing) {
+            return route(fixed, placement, cell, plan, kit, options, log, routing);
         };
-        LayoutResult layout = place_and_route(fingers, groups, cell, plan, kit, options, log, route_stage);
+        LayoutResult layout = place_and_route(fingers, groups, cell, plan, row, kit, options, log, route_stage);
 
         // Draw and write
-        CellView view = draw(fingers, layout.placement, layout.terms, layout.routing, cell, plan, row, kit);
+        CellView view = draw(layout.fixed, layout.placement, layout.routing, cell, plan, row, kit);
         make_parent(args.gds);
         make_parent(args.lef);
         write_gds(args.gds, view, kit);
@@ -78,27 +79,55 @@ int main(int argc, char **argv) {
         // Report the run
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         if (!args.report.empty()) {
+            const Placement &placed = layout.placement;
             nlohmann::json report;
             report["cell"] = cell.name;
-            report["sites"] = layout.placement.sites;
-            report["width_um"] = layout.placement.width / 1000.0;
+            report["sites"] = placed.sites;
+            report["width_um"] = placed.width / 1000.0;
             report["height_um"] = plan.height / 1000.0;
-            report["area_um2"] = layout.placement.width / 1000.0 * plan.height / 1000.0;
+            report["area_um2"] = placed.width / 1000.0 * plan.height / 1000.0;
             report["devices"] = cell.devices.size();
             report["fingers"] = fingers.size();
             report["groups"] = groups.size();
-            report["slots"] = layout.placement.slots;
-            report["widenings"] = layout.widenings;
-            report["wires"] = layout.routing.wires.size();
-            report["vias"] = layout.routing.vias.size();
+            report["slots"] = placed.slots;
+            report["retries"] = layout.retries;
+            report["terminals"] = layout.fixed.terminals.size();
+            report["elements"] = layout.routing.elements;
+            report["conflicts"] = layout.routing.conflicts;
+            int vias = 0;
+            std::set<int> nets;
+            for (const Element &e : layout.routing.chosen) {
+                vias += e.vias;
+                nets.insert(e.net);
+            }
+            report["nets"] = nets.size();
+            report["vias"] = vias;
             report["seconds"] = seconds;
             report["place_rlimit"] = options.place_rlimit;
             report["route_rlimit"] = options.route_rlimit;
+
+            // Record the z3 calls, the pin landings, the columns and the crossings
             nlohmann::json calls = nlohmann::json::array();
             for (const SolverCall &call : log.calls)
                 calls.push_back({{"question", call.stage}, {"answer", call.answer},
                                  {"seconds", call.seconds}, {"rlimit", call.rlimit_count}});
             report["z3_calls"] = calls;
+            nlohmann::json landings = nlohmann::json::object();
+            for (const Element &e : layout.routing.chosen)
+                if (e.kind == Element::Trunk && e.landing >= 0)
+                    for (const Piece &p : e.pieces)
+                        if (p.layer == Layer::Via1 && !p.drawn)
+                            landings[layout.fixed.nets.names[e.net]].push_back(
+                                {{"x_um", (p.rect.x0 + p.rect.x1) / 2000.0}, {"y_um", (p.rect.y0 + p.rect.y1) / 2000.0}});
+            report["landings"] = landings;
+            nlohmann::json columns = nlohmann::json::array();
+            for (size_t k = 1; k < layout.fixed.column_text.size(); k += 2)
+                columns.push_back({{"column", k}, {"x_um", placed.x[k] / 1000.0}, {"gates", layout.fixed.column_text[k]}});
+            report["gate_columns"] = columns;
+            nlohmann::json crossings = nlohmann::json::array();
+            for (size_t d = 0; d < placed.demand.size(); ++d)
+                crossings.push_back({{"column", 2 * d}, {"tracks_taken", placed.demand[d]}, {"tracks", placed.capacity[d]}});
+            report["crossings"] = crossings;
             make_parent(args.report);
             std::ofstream out(args.report);
             out << report.dump(2) << "\n";

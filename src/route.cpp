@@ -1,505 +1,751 @@
-// Route stage
+// Route stage by track assignment
 #include "layout.hpp"
+#include "rules.hpp"
 #include "solver.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 #include <iostream>
 #include <memory>
 #include <set>
+#include <sstream>
 
 namespace dalyx {
 
-std::vector<Terminal> terminals(const std::vector<Finger> &fingers, const Placement &placement,
-                                const Schematic &cell, const RowPlan &plan, const Kit &kit) {
-    Coord contact = kit.rule_nm("Cnt_a");
-    Coord contact_space = kit.rule_nm("Cnt_b");
-    Coord enclosure = kit.rule_nm("Cnt_c");
-    Coord endcap = kit.rule_nm("M1_c1");
-    Coord spacing = kit.rule_nm("M1_b");
-    Coord grid = kit.rule_nm("grid");
-    Coord reach = kit.via1_size / 2 + kit.rule_nm("V1_c1");
-    std::vector<Terminal> result;
-
-    // Collect diffusion columns of each row
-    struct Strip {
-        std::string net;
-        Coord w = 0;
-    };
-    std::map<std::pair<int, int>, Strip> strips;   // (row, column)
-    std::map<int, std::string> gates;
-    for (size_t f = 0; f < fingers.size(); ++f) {
-        const Finger &finger = fingers[f];
-        int gate = 2 * placement.slot[f] + 1;
-        int row = finger.type == Channel::N ? 0 : 1;
-        std::string left = placement.flipped[f] ? finger.right : finger.left;
-        std::string right = placement.flipped[f] ? finger.left : finger.right;
-        for (auto [column, net] : {std::pair<int, std::string>{gate - 1, left}, {gate + 1, right}}) {
-            auto found = strips.find({row, column});
-            if (found == strips.end()) {
-                strips[{row, column}] = Strip{net, finger.w};
-            } else {
-                if (found->second.net != net)
-                    throw Error(cell.name + ": nets " + net + " and " + found->second.net +
-                                " meet in one diffusion column");
-                found->second.w = std::min(found->second.w, finger.w);
-            }
-        }
-        auto found = gates.find(gate);
-        if (found != gates.end() && found->second != finger.gate)
-            throw Error(cell.name + ": gates " + finger.gate + " and " + found->second + " share a column");
-        gates[gate] = finger.gate;
-    }
-
-    // Diffusion strips with their contacts
-    for (const auto &[key, strip] : strips) {
-        Terminal term;
-        term.net = strip.net;
-        term.column = key.second;
-        term.row = key.first == 0 ? Channel::N : Channel::P;
-        term.activ_y0 = term.row == Channel::N ? plan.n_bottom : plan.p_top - strip.w;
-        term.activ_y1 = term.activ_y0 + strip.w;
-        int count = static_cast<int>((strip.w - 2 * enclosure - contact) / (contact + contact_space)) + 1;
-        Coord total = count * contact + (count - 1) * contact_space;
-        Coord start = term.activ_y0 + (strip.w - total) / 2 / grid * grid;
-        for (int i = 0; i < count; ++i) term.contacts.push_back(start + i * (contact + contact_space));
-        term.y0 = term.contacts.front() - endcap;
-        term.y1 = term.contacts.back() + contact + endcap;
-        if (is_supply(term.net)) {
-            if (term.row == Channel::N) term.y0 = kit.vss_rail.y1 - 1;
-            else term.y1 = kit.vdd_rail.y0 + 1;
-        }
-
-        // Tracks too close for another net
-        for (size_t t = 0; t < plan.tracks.size(); ++t) {
-            Coord y = plan.tracks[t];
-            if (y - reach < term.y1 + spacing && y + reach > term.y0 - spacing)
-                term.tracks.push_back(static_cast<int>(t));
-        }
-        if (term.tracks.empty() && !is_supply(term.net))
-            throw Error(cell.name + ": diffusion of " + term.net + " reaches no Metal1 track");
-        result.push_back(term);
-    }
-
-    // Gate contacts in the channel
-    for (const auto &[column, net] : gates) {
-        Terminal term;
-        term.net = net;
-        term.column = column;
-        term.gate = true;
-        term.tracks = {plan.pad_track};
-        result.push_back(term);
-    }
-    return result;
-}
-
 namespace {
 
-enum { M1 = 0, M2 = 1 };
-const std::pair<int, int> directions[4] = {{-1, 0}, {1, 0}, {0, -1}, {0, 1}};
+Rect around(Coord x, Coord y, Coord half_x, Coord half_y) {
+    return Rect{x - half_x, y - half_y, x + half_x, y + half_y};
+}
 
-struct Grid {
-    int columns = 0, tracks = 0;
-    int node(int c, int t) const { return c * tracks + t; }
-    int column(int n) const { return n / tracks; }
-    int track(int n) const { return n % tracks; }
-    bool inside(int c, int t) const { return c >= 0 && c < columns && t >= 0 && t < tracks; }
+Rect span(Coord xa, Coord ya, Coord xb, Coord yb, Coord half) {
+    return Rect{std::min(xa, xb) - half, std::min(ya, yb) - half, std::max(xa, xb) + half, std::max(ya, yb) + half};
+}
+
+Rect bounds_of(const std::vector<Piece> &pieces) {
+    Rect box = pieces.front().rect;
+    for (const Piece &p : pieces) {
+        box.x0 = std::min(box.x0, p.rect.x0);
+        box.y0 = std::min(box.y0, p.rect.y0);
+        box.x1 = std::max(box.x1, p.rect.x1);
+        box.y1 = std::max(box.y1, p.rect.y1);
+    }
+    return box;
+}
+
+bool near(const Rect &a, const Rect &b, Coord reach) {
+    return gap_x(a, b) < reach && gap_y(a, b) < reach;
+}
+
+// Sizes of every drawn piece, from the kit's rules.
+struct Sizes {
+    Coord m1_half, contact_half, pad_half, contact_end, via_half, via_along, via_across, m2_half, m2_along;
+    Coord m2_length, m1_length, poly_half, grid;
+
+    explicit Sizes(const Kit &kit) {
+        grid = kit.rule_nm("grid");
+        m1_half = kit.rule_nm("M1_a") / 2;
+        contact_half = kit.rule_nm("Cnt_a") / 2;
+        pad_half = contact_half + kit.rule_nm("Cnt_d");
+        contact_end = contact_half + kit.rule_nm("M1_c1");
+        via_half = kit.via1_size / 2;
+        via_along = via_half + kit.rule_nm("V1_c1");
+        via_across = via_half + kit.rule_nm("V1_c");
+        m2_half = std::max(kit.rule_nm("Mn_a") / 2, via_half + kit.rule_nm("Mn_c"));
+        m2_along = via_half + kit.rule_nm("V1_c1");
+        poly_half = kit.rule_nm("Gat_a") / 2;
+        auto least_length = [&](double area_um2, Coord width) {
+            Coord length = static_cast<Coord>(area_um2 * 1e6 / static_cast<double>(width)) + 1;
+            return (length + grid - 1) / grid * grid;
+        };
+        m2_length = least_length(kit.rule("Mn_d"), 2 * m2_half);
+        m1_length = least_length(kit.rule("M1_d"), 2 * m1_half);
+    }
 };
 
-// What the terminals put on every node before any net is routed.
-struct Board {
-    Grid grid;
-    std::vector<std::string> fixed;          // Metal1 of terminals: net, "#rail" or empty
-    std::vector<int> terminal_of;            // Metal1 node -> terminal index, or -1
-    std::vector<bool> pad_at;                // gate contacts
-
-    // May this net put metal on the node?
-    bool open(const std::string &net, int layer, int n) const {
-        return layer == M2 || fixed[n].empty() || fixed[n] == net;
+class Router {
+public:
+    Router(const Fixed &fixed, const Placement &placement, const Schematic &cell, const RowPlan &plan, const Kit &kit)
+        : fixed_(fixed), placement_(placement), cell_(cell), plan_(plan), checker_(kit), size_(kit) {
+        for (Coord y : plan.tracks) track_y_.push_back(y);
+        general_ = static_cast<int>(track_y_.size());
+        metal1_area_ = kit.rule("M1_d") * 1e6;
+        lanes_ = {plan.n_bottom - kit.rule_nm("Gat_d") - size_.poly_half,
+                  plan.p_top + kit.rule_nm("Gat_d") + size_.poly_half};
     }
 
-    // Is there another net's gate contact on the node?
-    bool pad_of_other(const std::string &net, int c, int t) const {
-        if (!grid.inside(c, t)) return false;
-        int n = grid.node(c, t);
-        return pad_at[n] && fixed[n] != net;
+    std::vector<Element> elements;
+    std::vector<std::vector<int>> trunks_of;      // per net
+    std::vector<std::vector<int>> choices_of;     // per terminal
+    std::vector<bool> routed;                     // per net
+
+    void build();
+
+private:
+    const Fixed &fixed_;
+    const Placement &placement_;
+    const Schematic &cell_;
+    const RowPlan &plan_;
+    RuleChecker checker_;
+    Sizes size_;
+    std::vector<Coord> track_y_;
+    int general_ = 0;
+    std::vector<Coord> lanes_;
+    double metal1_area_ = 0;
+
+    Coord x(int column) const { return placement_.x[column]; }
+    bool pin(int net) const {
+        for (const std::string &port : cell_.ports)
+            if (port == fixed_.nets.names[net]) return true;
+        return false;
+    }
+    bool legal_alone(const std::vector<Piece> &pieces, int net) const;
+    void add_trunks(int net, const std::vector<int> &terms);
+    void add_strip_branches(int term, const std::set<int> &tracks);
+    void add_gate_branches(int term, const std::set<int> &tracks);
+    void add_jogs(int term);
+    std::vector<Piece> gate_poly(const Terminal &term, Coord xc, Coord yc) const;
+
+    // A Via1 pad at (xc, yv) grown toward y until it and the metal it joins reach the least area.
+    Rect tall_pad(Coord xc, Coord yv, Coord y, const Rect &joined) const {
+        Rect pad = around(xc, yv, size_.via_across, size_.via_along);
+        double area = union_area(joined.width() > 0 ? std::vector<Rect>{pad, joined} : std::vector<Rect>{pad});
+        while (area < metal1_area_) {
+            if (y > yv) pad.y1 += size_.grid;
+            else pad.y0 -= size_.grid;
+            area = union_area(joined.width() > 0 ? std::vector<Rect>{pad, joined} : std::vector<Rect>{pad});
+        }
+        return pad;
     }
 };
+
+// Does a set of pieces keep every rule against another net's fixed shapes?
+bool Router::legal_alone(const std::vector<Piece> &pieces, int net) const {
+    Coord reach = checker_.reach();
+    for (const Piece &p : pieces)
+        for (const Piece &f : fixed_.pieces) {
+            if (!near(p.rect, f.rect, reach)) continue;
+            if (!p.drawn && p.layer != f.layer) continue;
+            auto finding = checker_.pair(p, f);
+            if (!finding) continue;
+            if (finding->rule == "Gat.d" && gate_of_island(p, f, fixed_.pieces)) continue;
+            if (finding->same_net) {
+                bool filled = false;
+                for (const Piece &q : fixed_.pieces)
+                    if (q.layer == p.layer && q.net == net && covers(q.rect, finding->gap)) filled = true;
+                for (const Piece &q : pieces)
+                    if (q.layer == p.layer && covers(q.rect, finding->gap)) filled = true;
+                if (filled) continue;
+            }
+            return false;
+        }
+    return true;
+}
+
+void Router::add_trunks(int net, const std::vector<int> &terms) {
+    bool is_pin = pin(net);
+    std::set<int> columns;
+    bool has_strip = false;
+    for (int t : terms) {
+        columns.insert(fixed_.terminals[t].column);
+        has_strip = has_strip || !fixed_.terminals[t].gate;
+    }
+    int columns_in_cell = static_cast<int>(placement_.x.size());
+    Coord landing = -1;
+    const std::string &name = fixed_.nets.names[net];
+
+    // Offer the landing that place kept and every Metal2 track near the net
+    std::set<Coord> landings;
+    if (is_pin) {
+        landings.insert(placement_.landing.at(name));
+        Coord pitch = plan_.access_pitch;
+        for (Coord l = (x(*columns.begin()) - pitch) / pitch * pitch; l <= x(*columns.rbegin()) + pitch; l += pitch)
+            if (l >= plan_.margin && l <= placement_.width - plan_.margin) landings.insert(l);
+    } else {
+        landings.insert(-1);
+    }
+
+    // Let a trunk end over a gate's own column or a neighbour, where its contact may sit
+    auto ends = [&](int column) {
+        bool strip = false;
+        for (int t : terms)
+            if (fixed_.terminals[t].column == column && !fixed_.terminals[t].gate) strip = true;
+        std::vector<Coord> options;
+        for (int shift : {0, -1, 1}) {
+            if (strip && shift != 0) continue;
+            if (column + shift < 0 || column + shift >= columns_in_cell) continue;
+            options.push_back(x(column + shift));
+        }
+        return options;
+    };
+    std::vector<Coord> left_ends = ends(*columns.begin()), right_ends = ends(*columns.rbegin());
+
+    // Runs of one track, stretched over a landing on a technology LEF track and to the least area
+    int grow = 0;   // side that a short trunk grows to, for the least area
+    auto run = [&](Coord from, Coord to, int track, Coord landing_y, std::vector<Piece> &pieces) {
+        Coord y = track_y_[track];
+        Coord x0 = from - size_.m1_half, x1 = to + size_.m1_half;
+        if (landing_y >= 0) {
+            x0 = std::min(x0, landing - size_.via_along);
+            x1 = std::max(x1, landing + size_.via_along);
+            Rect pad{landing - size_.via_along, std::min(landing_y - size_.via_across, y - size_.m1_half),
+                     landing + size_.via_along, std::max(landing_y + size_.via_across, y + size_.m1_half)};
+            pieces.push_back(Piece{Layer::Metal1, pad, net});
+            pieces.push_back(Piece{Layer::Via1, around(landing, landing_y, size_.via_half, size_.via_half), net, false});
+            pieces.push_back(Piece{Layer::Metal2, around(landing, landing_y, size_.m2_half, size_.m2_along), net, false});
+        }
+        if (!has_strip && x1 - x0 < size_.m1_length) {
+            Coord missing = (size_.m1_length - (x1 - x0) + size_.grid - 1) / size_.grid * size_.grid;
+            Coord half = (missing / 2 + size_.grid - 1) / size_.grid * size_.grid;
+            if (grow < 0) x0 -= missing;
+            else if (grow > 0) x1 += missing;
+            else {
+                x0 -= half;
+                x1 += half;
+            }
+        }
+        pieces.push_back(Piece{Layer::Metal1, Rect{x0, y - size_.m1_half, x1, y + size_.m1_half}, net});
+    };
+
+    // Landing heights that a pad from the track can reach
+    auto landings_near = [&](int track) {
+        std::vector<Coord> heights;
+        if (!is_pin) return std::vector<Coord>{-1};
+        for (Coord pin_y : plan_.pin_tracks)
+            if (std::abs(pin_y - track_y_[track]) <= size_.via_across + size_.m1_half) heights.push_back(pin_y);
+        return heights;
+    };
+    auto add = [&](std::vector<Piece> pieces, std::vector<Element::Run> runs, const std::string &text, Coord metal1) {
+        if (!legal_alone(pieces, net)) return;
+        Element e;
+        e.kind = Element::Trunk;
+        e.net = net;
+        e.runs = std::move(runs);
+        e.pieces = std::move(pieces);
+        e.metal1 = metal1;
+        e.landing = landing;
+        e.text = text;
+        trunks_of[net].push_back(static_cast<int>(elements.size()));
+        elements.push_back(std::move(e));
+    };
+    auto at = [&](Coord value) { return std::to_string(value); };
+
+    // Offer one trunk a track and a pair of ends
+    for (Coord landing_x : landings)
+    for (int t = 0; t < general_; ++t)
+        for (grow = has_strip ? 0 : -1; grow <= (has_strip ? 0 : 1); ++grow)
+        for (Coord landing_y : (landing = landing_x, landings_near(t)))
+            for (Coord left : left_ends)
+                for (Coord right : right_ends) {
+                    if (left > right) continue;
+                    std::vector<Piece> pieces;
+                    run(left, right, t, landing_y, pieces);
+                    add(pieces, {{t, left, right}},
+                        name + " trunk at y " + at(track_y_[t]) + " from x " + at(left) + " to " + at(right), right - left);
+                }
+
+    // Offer doglegs that change track at one of the net's own columns; they end on its outer columns
+    grow = 0;
+    landing = is_pin ? placement_.landing.at(name) : -1;
+    Coord first = x(*columns.begin()), last = x(*columns.rbegin());
+    for (int j : columns) {
+        if (j == *columns.begin() || j == *columns.rbegin()) continue;
+        Coord xj = x(j);
+        for (int low = 0; low < general_; ++low)
+            for (int high = 0; high < general_; ++high) {
+                if (low == high) continue;
+                for (int side = 0; side < (is_pin ? 2 : 1); ++side) {
+                    bool on_left = is_pin && side == 0 && landing <= xj;
+                    bool on_right = is_pin && side == 1 && landing >= xj;
+                    if (is_pin && !on_left && !on_right) continue;
+                    for (Coord landing_y : landings_near(side == 0 ? low : high)) {
+                        std::vector<Piece> pieces;
+                        run(first, xj, low, on_left ? landing_y : -1, pieces);
+                        run(xj, last, high, on_right ? landing_y : -1, pieces);
+                        pieces.push_back(Piece{Layer::Metal1, span(xj, track_y_[low], xj, track_y_[high], size_.m1_half), net});
+                        add(pieces, {{low, first, xj}, {high, xj, last}},
+                            name + " dogleg at column " + std::to_string(j) + " from y " + at(track_y_[low]) + " to " +
+                                at(track_y_[high]),
+                            last - first + std::abs(track_y_[high] - track_y_[low]));
+                    }
+                }
+            }
+    }
+}
+
+void Router::add_strip_branches(int term_index, const std::set<int> &tracks) {
+    const Terminal &term = fixed_.terminals[term_index];
+    Coord xc = x(term.column);
+    for (int t : tracks) {
+        Coord y = track_y_[t];
+        Element e;
+        e.kind = Element::Branch;
+        e.net = term.net;
+        e.terminal = term_index;
+        e.track = t;
+        e.attach = xc;
+
+        // Join on Metal1 along the strip's own column
+        if (y - size_.m1_half >= term.metal.y0 && y + size_.m1_half <= term.metal.y1) {
+            e.text = "strip on its own track";
+        } else {
+            Rect bar{xc - size_.m1_half, std::min(term.metal.y0, y - size_.m1_half), xc + size_.m1_half,
+                     std::max(term.metal.y1, y + size_.m1_half)};
+            e.pieces.push_back(Piece{Layer::Metal1, bar, term.net});
+            e.metal1 = bar.height() - term.metal.height();
+            e.text = "Metal1 from the strip";
+        }
+        if (e.pieces.empty() || legal_alone(e.pieces, term.net)) {
+            choices_of[term_index].push_back(static_cast<int>(elements.size()));
+            elements.push_back(e);
+        }
+        if (y >= term.metal.y0 && y <= term.metal.y1) continue;
+
+        // Join on Metal2 between a Via1 on the strip and one on the trunk
+        Element m2;
+        m2.kind = Element::Branch;
+        m2.net = term.net;
+        m2.terminal = term_index;
+        m2.track = t;
+        m2.attach = xc;
+        m2.vias = 2;
+        m2.text = "Metal2 from the strip";
+        Coord yv = (term.metal.y0 + term.metal.y1) / 2 / size_.grid * size_.grid;
+        Coord low = std::min(yv, y) - size_.m2_along, high = std::max(yv, y) + size_.m2_along;
+        if (high - low < size_.m2_length) {
+            Coord grow = (size_.m2_length - (high - low) + 1) / 2;
+            grow = (grow + size_.grid - 1) / size_.grid * size_.grid;
+            low -= grow;
+            high += grow;
+        }
+        m2.pieces = {
+            Piece{Layer::Metal1, tall_pad(xc, yv, y, term.metal), term.net},
+            Piece{Layer::Via1, around(xc, yv, size_.via_half, size_.via_half), term.net},
+            Piece{Layer::Metal2, Rect{xc - size_.m2_half, low, xc + size_.m2_half, high}, term.net},
+            Piece{Layer::Via1, around(xc, y, size_.via_half, size_.via_half), term.net},
+            Piece{Layer::Metal1, around(xc, y, size_.via_along, size_.via_across), term.net},
+        };
+        if (legal_alone(m2.pieces, term.net)) {
+            choices_of[term_index].push_back(static_cast<int>(elements.size()));
+            elements.push_back(m2);
+        }
+    }
+}
+
+// Poly that joins a gate line to a contact at (xc, yc).
+std::vector<Piece> Router::gate_poly(const Terminal &term, Coord xc, Coord yc) const {
+    std::vector<Piece> poly;
+    Coord xg = x(term.column);
+    poly.push_back(Piece{Layer::Poly, around(xc, yc, size_.pad_half, size_.pad_half), term.net});
+    if (xc != xg)
+        poly.push_back(Piece{Layer::Poly,
+                             Rect{std::min(xg, xc) - size_.pad_half, yc - size_.pad_half,
+                                  std::max(xg, xc) + size_.pad_half, yc + size_.pad_half},
+                             term.net});
+    if (yc > term.metal.y1 || yc < term.metal.y0)
+        poly.push_back(Piece{Layer::Poly,
+                             Rect{term.metal.x0, std::min(term.metal.y1, yc), term.metal.x1, std::max(term.metal.y0, yc)},
+                             term.net});
+    return poly;
+}
+
+void Router::add_gate_branches(int term_index, const std::set<int> &tracks) {
+    const Terminal &term = fixed_.terminals[term_index];
+    Coord xg = x(term.column);
+    int columns = static_cast<int>(placement_.x.size());
+
+    // Find every legal contact position, in the gate's column or shifted over a neighbour
+    struct Spot {
+        Coord xc, yc;
+        std::vector<Piece> pieces;
+    };
+    std::vector<Spot> spots;
+    std::set<Coord> heights(track_y_.begin(), track_y_.end());
+    for (int shift : {0, -1, 1}) {
+        int column = term.column + shift;
+        if (column < 0 || column >= columns) continue;
+        Coord xc = x(column);
+        for (Coord yc : heights) {
+            std::vector<Piece> pieces = gate_poly(term, xc, yc);
+            pieces.push_back(Piece{Layer::ContGate, around(xc, yc, size_.contact_half, size_.contact_half), term.net});
+            if (legal_alone(pieces, term.net)) spots.push_back(Spot{xc, yc, pieces});
+            else if (std::getenv("DALYX_DEBUG")) {
+                for (const Piece &p : pieces)
+                    for (const Piece &f : fixed_.pieces) {
+                        auto finding = checker_.pair(p, f);
+                        if (finding) std::cout << "    spot " << fixed_.nets.names[term.net] << " col " << term.column << " (" << xc << "," << yc << ") " << RuleChecker::name(p.layer) << " vs " << RuleChecker::name(f.layer) << " " << (f.net >= 0 && f.net < (int)fixed_.nets.names.size() ? fixed_.nets.names[f.net] : "-") << " " << finding->rule << " same " << finding->same_net << " p " << p.rect.x0 << "," << p.rect.y0 << "," << p.rect.x1 << "," << p.rect.y1 << " f " << f.rect.x0 << "," << f.rect.y0 << "," << f.rect.x1 << "," << f.rect.y1 << "\n";
+                    }
+            }
+        }
+    }
+
+    if (std::getenv("DALYX_DEBUG")) {
+        std::cout << "    gate " << fixed_.nets.names[term.net] << " col " << term.column << " spots";
+        for (const Spot &sp : spots) std::cout << " (" << sp.xc << "," << sp.yc << ")";
+        std::cout << " tracks";
+        for (int t : tracks) std::cout << " " << track_y_[t];
+        std::cout << "\n";
+    }
+    auto offer = [&](Element e) {
+        if (!legal_alone(e.pieces, term.net)) return;
+        choices_of[term_index].push_back(static_cast<int>(elements.size()));
+        elements.push_back(std::move(e));
+    };
+    for (int t : tracks) {
+        Coord y = track_y_[t];
+
+        // Join off-track contacts from the nearest spot on each side of the track, for each shift
+        std::set<std::pair<Coord, Coord>> nearest;
+        for (int below = 0; below < 2; ++below)
+            for (Coord xc : {x(term.column), term.column > 0 ? x(term.column - 1) : -1,
+                             term.column + 1 < columns ? x(term.column + 1) : -1}) {
+                const Spot *best = nullptr;
+                for (const Spot &spot : spots) {
+                    if (spot.xc != xc || spot.yc == y || (spot.yc < y) != (below == 1)) continue;
+                    if (!best || std::abs(spot.yc - y) < std::abs(best->yc - y)) best = &spot;
+                }
+                if (best) nearest.insert({best->xc, best->yc});
+            }
+        for (const Spot &spot : spots) {
+            if (spot.yc != y && !nearest.count({spot.xc, spot.yc})) continue;
+            Element e;
+            e.kind = Element::Branch;
+            e.net = term.net;
+            e.terminal = term_index;
+            e.track = t;
+            e.attach = spot.xc;
+            e.pieces = spot.pieces;
+            Rect along{spot.xc - size_.contact_end, y - size_.m1_half, spot.xc + size_.contact_end, y + size_.m1_half};
+
+            // Contact on the trunk's own track
+            if (spot.yc == y) {
+                e.pieces.push_back(Piece{Layer::Metal1, along, term.net});
+                e.metal1 = along.width();
+                e.text = spot.xc == xg ? "gate contact on the trunk" : "shifted gate contact on the trunk";
+                offer(e);
+                continue;
+            }
+
+            // Contact on another track, joined on Metal1
+            Element m1 = e;
+            Rect bar{spot.xc - size_.m1_half, std::min(spot.yc - size_.contact_end, y - size_.m1_half),
+                     spot.xc + size_.m1_half, std::max(spot.yc + size_.contact_end, y + size_.m1_half)};
+            m1.pieces.push_back(Piece{Layer::Metal1, bar, term.net});
+            m1.metal1 = bar.height();
+            m1.text = "gate contact joined on Metal1";
+            offer(m1);
+
+            // Contact on another track, joined on Metal2
+            Element m2 = e;
+            Coord low = std::min(spot.yc, y) - size_.m2_along, high = std::max(spot.yc, y) + size_.m2_along;
+            if (high - low < size_.m2_length) {
+                Coord grow = (size_.m2_length - (high - low) + 1) / 2;
+                grow = (grow + size_.grid - 1) / size_.grid * size_.grid;
+                low -= grow;
+                high += grow;
+            }
+            m2.pieces.push_back(Piece{Layer::Metal1, tall_pad(spot.xc, spot.yc, y, Rect{}), term.net});
+            m2.pieces.push_back(Piece{Layer::Via1, around(spot.xc, spot.yc, size_.via_half, size_.via_half), term.net});
+            m2.pieces.push_back(Piece{Layer::Metal2, Rect{spot.xc - size_.m2_half, low, spot.xc + size_.m2_half, high}, term.net});
+            m2.pieces.push_back(Piece{Layer::Via1, around(spot.xc, y, size_.via_half, size_.via_half), term.net});
+            m2.pieces.push_back(Piece{Layer::Metal1, around(spot.xc, y, size_.via_along, size_.via_across), term.net});
+            m2.vias = 2;
+            m2.text = "gate contact joined on Metal2";
+            offer(m2);
+        }
+    }
+}
+
+void Router::add_jogs(int term_index) {
+    const Terminal &term = fixed_.terminals[term_index];
+
+    // Reach the nearest gate of the net on the left
+    int target = -1;
+    for (size_t i = 0; i < fixed_.terminals.size(); ++i) {
+        const Terminal &other = fixed_.terminals[i];
+        if (!other.gate || other.net != term.net || other.column >= term.column) continue;
+        if (target < 0 || other.column > fixed_.terminals[target].column) target = static_cast<int>(i);
+    }
+    if (target < 0) return;
+    const Terminal &other = fixed_.terminals[target];
+    std::set<Coord> heights(track_y_.begin(), track_y_.end());
+    heights.insert(lanes_.begin(), lanes_.end());
+    for (Coord y : heights) {
+        Element e;
+        e.kind = Element::Jog;
+        e.net = term.net;
+        e.terminal = term_index;
+        e.target = target;
+        e.text = "poly jog to column " + std::to_string(other.column);
+        e.pieces.push_back(Piece{Layer::Poly, Rect{other.metal.x0, y - size_.poly_half, term.metal.x1, y + size_.poly_half}, term.net});
+        for (const Terminal *line : {&term, &other})
+            if (y > line->metal.y1 || y < line->metal.y0)
+                e.pieces.push_back(Piece{Layer::Poly,
+                                         Rect{line->metal.x0, std::min(line->metal.y1, y - size_.poly_half), line->metal.x1,
+                                              std::max(line->metal.y0, y + size_.poly_half)},
+                                         term.net});
+        if (!legal_alone(e.pieces, term.net)) continue;
+        choices_of[term_index].push_back(static_cast<int>(elements.size()));
+        elements.push_back(std::move(e));
+    }
+}
+
+void Router::build() {
+    int nets = static_cast<int>(fixed_.nets.names.size());
+    trunks_of.assign(nets, {});
+    choices_of.assign(fixed_.terminals.size(), {});
+    routed.assign(nets, false);
+    std::vector<std::vector<int>> terms_of(nets);
+    for (size_t t = 0; t < fixed_.terminals.size(); ++t) terms_of[fixed_.terminals[t].net].push_back(static_cast<int>(t));
+
+    for (int n = 0; n < nets; ++n) {
+        if (terms_of[n].empty()) {
+            if (pin(n) && !fixed_.nets.supply[n])
+                throw Error(cell_.name + ": pin " + fixed_.nets.names[n] + " has no terminal");
+            continue;
+        }
+        if (terms_of[n].size() < 2 && !pin(n)) continue;
+        routed[n] = true;
+        add_trunks(n, terms_of[n]);
+        if (trunks_of[n].empty()) {
+            if (pin(n))
+                throw Error(cell_.name + ": pin " + fixed_.nets.names[n] + " has no legal landing on a Metal2 track");
+            continue;
+        }
+
+        // Offer branches to every track that a trunk offers at the terminal's column
+        for (int t : terms_of[n]) {
+            std::set<int> tracks;
+            int column = fixed_.terminals[t].column;
+            for (int e : trunks_of[n])
+                for (const Element::Run &r : elements[e].runs)
+                    for (int shift : {-1, 0, 1}) {
+                        int k = column + shift;
+                        if (k >= 0 && k < static_cast<int>(placement_.x.size()) && r.x0 <= x(k) && r.x1 >= x(k))
+                            tracks.insert(r.track);
+                    }
+            if (fixed_.terminals[t].gate) {
+                add_gate_branches(t, tracks);
+                add_jogs(t);
+            } else {
+                add_strip_branches(t, tracks);
+            }
+        }
+    }
+}
 
 }  // namespace
 
-namespace {
+bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell, const RowPlan &plan,
+           const Kit &kit, const Options &options, SolverLog &log, Routing &result) {
+    result = Routing();
+    Router router(fixed, placement, cell, plan, kit);
+    router.build();
+    std::vector<Element> &elements = router.elements;
+    int count = static_cast<int>(elements.size());
+    result.elements = count;
+    int routed_nets = 0;
+    for (bool r : router.routed) routed_nets += r;
+    std::cout << "route: " << cell.name << " " << routed_nets << " nets, " << fixed.terminals.size()
+              << " terminals, " << count << " elements\n";
 
-// Route every net in one z3 problem, so that no net boxes in another.
-bool route_together(const std::vector<Terminal> &terms, const Placement &placement, const Schematic &cell,
-                    const RowPlan &plan, const Kit &kit, const Options &options, SolverLog &log,
-                    Routing &result) {
-    Board board;
-    board.grid = Grid{2 * placement.slots + 1, static_cast<int>(plan.tracks.size())};
-    const Grid &grid = board.grid;
-    int nodes = grid.columns * grid.tracks;
-    board.fixed.assign(nodes, "");
-    board.terminal_of.assign(nodes, -1);
-    board.pad_at.assign(nodes, false);
-
-    // Mark the metal of every terminal
-    std::map<std::string, std::vector<int>> by_net;
-    for (size_t i = 0; i < terms.size(); ++i) {
-        const Terminal &term = terms[i];
-        std::string mark = is_supply(term.net) ? "#rail" : term.net;
-        for (int t : term.tracks) {
-            int n = grid.node(term.column, t);
-            if (!board.fixed[n].empty() && board.fixed[n] != mark)
-                throw Error(cell.name + ": terminals of " + term.net + " and " + board.fixed[n] + " claim one node");
-            board.fixed[n] = mark;
-            board.terminal_of[n] = static_cast<int>(i);
-            if (term.gate) board.pad_at[n] = true;
-        }
-        if (!is_supply(term.net)) by_net[term.net].push_back(static_cast<int>(i));
+    if (std::getenv("DALYX_DEBUG")) {
+        for (size_t k = 0; k < placement.x.size(); ++k) std::cout << "  x[" << k << "] = " << placement.x[k] << "\n";
+        for (size_t k = 1; k < fixed.column_text.size(); k += 2) std::cout << "  column " << k << " " << fixed.column_text[k] << "\n";
+        for (const Terminal &t : fixed.terminals) if (!t.gate) std::cout << "  strip " << fixed.nets.names[t.net] << " col " << t.column << " " << (t.row == Channel::N ? "N" : "P") << " y " << t.metal.y0 << ".." << t.metal.y1 << "\n";
+        for (auto &[pin, lx] : placement.landing) std::cout << "  landing " << pin << " " << lx << "\n";
+        for (int i = 0; i < count; ++i) std::cout << "  element " << i << " " << fixed.nets.names[elements[i].net] << " term " << elements[i].terminal << " track " << elements[i].track << " " << elements[i].text << "\n";
     }
 
-    std::set<std::string> ports(cell.ports.begin(), cell.ports.end());
-    std::vector<std::string> names;
-    for (const auto &[name, list] : by_net)
-        if (list.size() >= 2 || ports.count(name)) names.push_back(name);
-    int count = static_cast<int>(names.size());
-
-    Coord min_area = static_cast<Coord>(kit.rule("M1_d") * 1e6 + 0.5);
-    Coord m1_width = kit.metal1_width;
-    Coord landing = kit.via1_size / 2 + kit.rule_nm("V1_c1");
-    Coord m2_clear = kit.metal2_width / 2 + kit.rule_nm("Mn_b") + landing + kit.rule_nm("grid") * 2;
-
+    // Give each element a Boolean, each diffusion column a guard
     z3::context c;
     z3::solver solver = make_solver(c, options.route_rlimit, options.seed);
-    struct NetVars {
-        std::string name;
-        int low = 0, high = 0;
-        std::vector<z3::expr> used[2];
-        std::map<std::pair<int, int>, z3::expr> edges[2];
-        std::map<int, z3::expr> vias;
-        std::map<int, z3::expr> axis[2];
-        std::vector<std::pair<z3::expr, Pin>> pins;
-    };
-    std::vector<NetVars> nets(count);
-    auto edge = [&](NetVars &net, int layer, int n, int m) -> z3::expr {
-        auto found = net.edges[layer].find({std::min(n, m), std::max(n, m)});
-        return found == net.edges[layer].end() ? c.bool_val(false) : found->second;
+    std::vector<z3::expr> chosen;
+    for (int i = 0; i < count; ++i) chosen.push_back(c.bool_const(("e" + std::to_string(i)).c_str()));
+    int diffusion_columns = placement.slots + 1;
+    z3::expr_vector guards(c);
+    for (int d = 0; d < diffusion_columns; ++d) guards.push_back(c.bool_const(("column_" + std::to_string(d)).c_str()));
+    auto guard_at = [&](const Rect &gap) {
+        Coord middle = (gap.x0 + gap.x1) / 2;
+        int best = 0;
+        for (int d = 0; d < diffusion_columns; ++d)
+            if (std::abs(placement.x[2 * d] - middle) < std::abs(placement.x[2 * best] - middle)) best = d;
+        return best;
     };
 
-    // Variables of every net
-    for (int i = 0; i < count; ++i) {
-        NetVars &net = nets[i];
-        net.name = names[i];
-        const std::vector<int> &list = by_net[net.name];
-        int low = grid.columns, high = 0;
-        for (int ti : list) {
-            low = std::min(low, terms[ti].column);
-            high = std::max(high, terms[ti].column);
+    // Pick exactly one trunk a net and one branch a terminal
+    bool impossible = false;
+    for (size_t n = 0; n < router.trunks_of.size(); ++n) {
+        if (!router.routed[n]) continue;
+        z3::expr_vector options_here(c);
+        for (int e : router.trunks_of[n]) options_here.push_back(chosen[e]);
+        if (options_here.empty()) {
+            std::cout << "route: net " << fixed.nets.names[n] << " has no legal trunk\n";
+            impossible = true;
+            continue;
         }
-        net.low = std::max(0, low - 2);
-        net.high = ports.count(net.name) ? grid.columns - 1 : std::min(grid.columns - 1, high + 2);
-        for (int layer : {M1, M2}) net.used[layer].assign(nodes, c.bool_val(false));
-        for (int col = net.low; col <= net.high; ++col)
-            for (int t = 0; t < grid.tracks; ++t) {
-                int n = grid.node(col, t);
-                std::string tag = net.name + "_" + std::to_string(col) + "_" + std::to_string(t);
-                for (int layer : {M1, M2}) {
-                    if (!board.open(net.name, layer, n)) continue;
-                    bool forced = layer == M1 && board.fixed[n] == net.name;
-                    net.used[layer][n] = forced ? c.bool_val(true)
-                                                : c.bool_const(("m" + std::to_string(layer + 1) + "_" + tag).c_str());
+        solver.add(z3::mk_or(options_here));
+        solver.add(z3::atmost(options_here, 1));
+    }
+    for (size_t t = 0; t < fixed.terminals.size(); ++t) {
+        if (!router.routed[fixed.terminals[t].net]) continue;
+        z3::expr_vector options_here(c);
+        for (int e : router.choices_of[t]) options_here.push_back(chosen[e]);
+        if (options_here.empty()) {
+            std::cout << "route: the " << (fixed.terminals[t].gate ? "gate" : "strip") << " of "
+                      << fixed.nets.names[fixed.terminals[t].net] << " at column " << fixed.terminals[t].column
+                      << " has no legal branch\n";
+            impossible = true;
+            continue;
+        }
+        solver.add(z3::mk_or(options_here));
+        solver.add(z3::atmost(options_here, 1));
+    }
+    if (impossible) return false;
+
+    // Tie each branch to the trunks that pass its column on its track
+    for (int i = 0; i < count; ++i) {
+        const Element &e = elements[i];
+        if (e.kind != Element::Branch) continue;
+        z3::expr_vector trunks(c);
+        for (int k : router.trunks_of[e.net])
+            for (const Element::Run &r : elements[k].runs)
+                if (r.track == e.track && r.x0 <= e.attach && r.x1 >= e.attach) {
+                    trunks.push_back(chosen[k]);
+                    break;
                 }
-                if (!net.used[M1][n].is_false() && !net.used[M2][n].is_false()) {
-                    z3::expr via = c.bool_const(("v_" + tag).c_str());
-                    solver.add(z3::implies(via, net.used[M1][n] && net.used[M2][n]));
-                    net.vias.emplace(n, via);
-                }
-            }
-        for (int layer : {M1, M2})
-            for (int col = net.low; col <= net.high; ++col)
-                for (int t = 0; t < grid.tracks; ++t) {
-                    int n = grid.node(col, t);
-                    for (auto [dc, dt] : {std::pair<int, int>{1, 0}, {0, 1}}) {
-                        if (!grid.inside(col + dc, t + dt) || col + dc > net.high) continue;
-                        int m = grid.node(col + dc, t + dt);
-                        if (net.used[layer][n].is_false() || net.used[layer][m].is_false()) continue;
-                        z3::expr e = c.bool_const(("e" + std::to_string(layer + 1) + "_" + net.name + "_" +
-                                                   std::to_string(n) + "_" + std::to_string(m)).c_str());
-                        solver.add(z3::implies(e, net.used[layer][n] && net.used[layer][m]));
-                        net.edges[layer].emplace(std::make_pair(n, m), e);
-                    }
-                }
-        for (int ti : list)
-            for (size_t k = 0; k + 1 < terms[ti].tracks.size(); ++k)
-                solver.add(edge(net, M1, grid.node(terms[ti].column, terms[ti].tracks[k]),
-                                grid.node(terms[ti].column, terms[ti].tracks[k + 1])));
+        solver.add(z3::implies(chosen[i], trunks.empty() ? c.bool_val(false) : z3::mk_or(trunks)));
     }
 
-    // One net per node and layer
-    for (int layer : {M1, M2})
-        for (int n = 0; n < nodes; ++n) {
-            z3::expr_vector users(c);
-            for (NetVars &net : nets)
-                if (!net.used[layer][n].is_false() && !net.used[layer][n].is_true()) users.push_back(net.used[layer][n]);
-            if (users.size() > 1) solver.add(z3::atmost(users, 1));
+    // Forbid every pair of elements whose shapes break a rule
+    std::vector<Rect> box(count);
+    std::vector<int> order;
+    for (int i = 0; i < count; ++i)
+        if (!elements[i].pieces.empty()) {
+            box[i] = bounds_of(elements[i].pieces);
+            order.push_back(i);
         }
-
-    // Reach, stubs, small terminals and pins of each net
-    z3::expr_vector upper(c), lower_wires(c);
-    for (int i = 0; i < count; ++i) {
-        NetVars &net = nets[i];
-        const std::vector<int> &list = by_net[net.name];
-        std::vector<int> by_column(list);
-        std::sort(by_column.begin(), by_column.end(),
-                  [&](int a, int b) { return terms[a].column < terms[b].column; });
-        const Terminal &root = terms[by_column[by_column.size() / 2]];
-        std::set<int> roots;
-        for (int t : root.tracks) roots.insert(grid.node(root.column, t));
-        std::vector<int> open_nodes[2];
-        for (int layer : {M1, M2})
-            for (int n = 0; n < nodes; ++n)
-                if (!net.used[layer][n].is_false()) open_nodes[layer].push_back(n);
-
-        // A path may run to the far end of the region and detour over every track once
-        int steps = std::max(root.column - net.low, net.high - root.column) + 2 * grid.tracks;
-        std::map<int, z3::expr> reach[2];
-        for (int layer : {M1, M2})
-            for (int n : open_nodes[layer]) reach[layer].emplace(n, c.bool_val(layer == M1 && roots.count(n) > 0));
-        for (int step = 1; step <= steps; ++step) {
-            std::map<int, z3::expr> next[2];
-            for (int layer : {M1, M2})
-                for (int n : open_nodes[layer]) {
-                    if (layer == M1 && roots.count(n)) {
-                        next[layer].emplace(n, c.bool_val(true));
+    std::sort(order.begin(), order.end(), [&](int a, int b) { return box[a].x0 < box[b].x0; });
+    RuleChecker checker(kit);
+    Coord reach = checker.reach();
+    auto exclusive = [&](const Element &a, const Element &b) {
+        if (a.net != b.net) return false;
+        if (a.kind == Element::Trunk && b.kind == Element::Trunk) return true;
+        return a.terminal >= 0 && a.terminal == b.terminal;
+    };
+    auto covering = [&](int net, Layer layer, const Rect &gap, int skip_a, int skip_b) {
+        z3::expr_vector found(c);
+        for (int k : router.trunks_of[net]) {
+            if (k == skip_a || k == skip_b) continue;
+            for (const Piece &p : elements[k].pieces)
+                if (p.layer == layer && p.drawn && covers(p.rect, gap)) {
+                    found.push_back(chosen[k]);
+                    break;
+                }
+        }
+        return found;
+    };
+    std::int64_t conflicts = 0;
+    for (size_t a = 0; a < order.size(); ++a) {
+        int i = order[a];
+        for (size_t b = a + 1; b < order.size() && box[order[b]].x0 < box[i].x1 + reach; ++b) {
+            int j = order[b];
+            if (!near(box[i], box[j], reach) || exclusive(elements[i], elements[j])) continue;
+            bool same = elements[i].net == elements[j].net;
+            std::optional<Finding> clash;
+            for (const Piece &p : elements[i].pieces) {
+                for (const Piece &q : elements[j].pieces) {
+                    if (!near(p.rect, q.rect, reach)) continue;
+                    if ((!p.drawn || !q.drawn) && p.layer != q.layer) continue;
+                    auto finding = checker.pair(p, q);
+                    if (!finding) continue;
+                    if (finding->same_net) {
+                        // A gap of one net is allowed where a fixed shape of the net fills it
+                        bool filled = false;
+                        for (const Piece &f : fixed.pieces)
+                            if (f.layer == p.layer && f.net == p.net && covers(f.rect, finding->gap)) filled = true;
+                        if (filled) continue;
+                        z3::expr_vector fill = covering(p.net, p.layer, finding->gap, i, j);
+                        z3::expr either = z3::mk_or(fill);
+                        solver.add(!chosen[i] || !chosen[j] || (fill.empty() ? c.bool_val(false) : either));
+                        if (std::getenv("DALYX_DEBUG") && count < 300) std::cout << "    notch " << i << " " << j << " " << finding->rule << " fill " << fill.size() << "\n";
+                        ++conflicts;
                         continue;
                     }
-                    z3::expr reached = c.bool_const(("r" + std::to_string(step) + "_" + net.name + "_" +
-                                                     std::to_string(layer + 1) + "_" + std::to_string(n)).c_str());
-                    z3::expr why = reach[layer].at(n);
-                    int col = grid.column(n), t = grid.track(n);
-                    for (auto [dc, dt] : directions) {
-                        if (!grid.inside(col + dc, t + dt)) continue;
-                        int m = grid.node(col + dc, t + dt);
-                        z3::expr e = edge(net, layer, n, m);
-                        if (e.is_false()) continue;
-                        why = why || (e && reach[layer].at(m));
-                    }
-                    auto via = net.vias.find(n);
-                    if (via != net.vias.end()) why = why || (via->second && reach[1 - layer].at(n));
-                    solver.add(z3::implies(reached, why));
-                    next[layer].emplace(n, reached);
+                    clash = finding;
+                    break;
                 }
-            reach[M1].swap(next[M1]);
-            reach[M2].swap(next[M2]);
-        }
-        for (int layer : {M1, M2})
-            for (int n : open_nodes[layer]) {
-                solver.add(z3::implies(net.used[layer][n], reach[layer].at(n)));
-
-                // Leave no Metal2 stub without a via; a short Metal1 stub may grow a small terminal
-                if (layer == M1 && board.fixed[n] == net.name) continue;
-                int col = grid.column(n), t = grid.track(n);
-                z3::expr_vector incident(c);
-                for (auto [dc, dt] : directions) {
-                    if (!grid.inside(col + dc, t + dt)) continue;
-                    z3::expr e = edge(net, layer, n, grid.node(col + dc, t + dt));
-                    if (!e.is_false()) incident.push_back(e);
-                }
-                auto via = net.vias.find(n);
-                z3::expr has_via = via != net.vias.end() ? via->second : c.bool_val(false);
-                z3::expr one = incident.size() > 0 ? z3::atleast(incident, 1) : c.bool_val(false);
-                z3::expr two = incident.size() > 1 ? z3::atleast(incident, 2) : c.bool_val(false);
-                solver.add(z3::implies(net.used[layer][n], layer == M1 ? one : one && (has_via || two)));
+                if (clash) break;
             }
-
-        // Grow small terminal metal with a wire
-        for (int ti : list) {
-            const Terminal &term = terms[ti];
-            Coord length = term.gate ? kit.rule_nm("Cnt_a") + 2 * kit.rule_nm("M1_c1")
-                                     : std::max(term.y1, plan.tracks[term.tracks.back()] + m1_width / 2) -
-                                           std::min(term.y0, plan.tracks[term.tracks.front()] - m1_width / 2);
-            if (length * m1_width >= min_area) continue;
-            z3::expr grown = c.bool_val(false);
-            for (int t : term.tracks) {
-                int n = grid.node(term.column, t);
-                for (auto [dc, dt] : directions) {
-                    if (!grid.inside(term.column + dc, t + dt)) continue;
-                    int m = grid.node(term.column + dc, t + dt);
-                    if (board.terminal_of[m] == ti) continue;
-                    grown = grown || edge(net, M1, n, m);
-                }
-            }
-            solver.add(grown);
-        }
-
-        // Pins: a straight bar over two access points, Metal2 kept clear
-        if (ports.count(net.name)) {
-            z3::expr any = c.bool_val(false);
-            for (int t = 0; t < grid.tracks; ++t)
-                for (Coord access = plan.access_offset; access + plan.access_pitch < placement.width;
-                     access += plan.access_pitch) {
-                    Coord left = access - landing, right = access + plan.access_pitch + landing;
-                    int first = -1, last = -1;
-                    for (int col = 0; col < grid.columns; ++col) {
-                        if (placement.x[col] - m1_width / 2 <= left) first = col;
-                        if (last < 0 && placement.x[col] + m1_width / 2 >= right) last = col;
-                    }
-                    if (first < net.low || last < 0 || last > net.high || first >= last) continue;
-                    z3::expr need = c.bool_val(true);
-                    for (int col = first; col < last; ++col)
-                        need = need && edge(net, M1, grid.node(col, t), grid.node(col + 1, t));
-                    if (need.is_false()) continue;
-                    for (int col = 0; col < grid.columns; ++col)
-                        for (int dt = -1; dt <= 1; ++dt) {
-                            if (!grid.inside(col, t + dt)) continue;
-                            bool near = std::abs(placement.x[col] - access) < m2_clear ||
-                                        std::abs(placement.x[col] - access - plan.access_pitch) < m2_clear;
-                            if (!near) continue;
-                            int m = grid.node(col, t + dt);
-                            for (NetVars &any_net : nets) need = need && !any_net.used[M2][m];
-                        }
-                    z3::expr chosen = c.bool_const(("pin_" + net.name + "_" + std::to_string(t) + "_" +
-                                                    std::to_string(access)).c_str());
-                    solver.add(z3::implies(chosen, need));
-                    any = any || chosen;
-                    net.pins.emplace_back(chosen, Pin{t, first, last, access});
-                }
-            if (net.pins.empty()) {
-                std::cout << "route: pin " << net.name << " has no room for two access points\n";
-                return false;
-            }
-            solver.add(any);
-        }
-
-        for (int layer : {M1, M2})
-            for (auto &[key, e] : net.edges[layer]) (layer == M1 ? lower_wires : upper).push_back(e);
-        for (auto &[n, via] : net.vias) upper.push_back(via);
-    }
-
-    // Keep the end enclosure of each via clear of other nets
-    auto facing = [&](int i, int layer, int col, int t) -> z3::expr {
-        if (!grid.inside(col, t)) return c.bool_val(false);
-        int m = grid.node(col, t);
-        if (layer == M1 && board.pad_of_other(nets[i].name, col, t)) return c.bool_val(true);
-        z3::expr any = c.bool_val(false);
-
-        // A pin bar is as wide as a via landing
-        if (layer == M1)
-            for (int j = 0; j < count; ++j)
-                if (j != i)
-                    for (auto &[chosen, pin] : nets[j].pins)
-                        if (pin.track == t && col >= pin.first && col <= pin.last) any = any || chosen;
-        for (int j = 0; j < count; ++j) {
-            if (j == i) continue;
-            if (layer == M1) {
-                auto via = nets[j].vias.find(m);
-                if (via != nets[j].vias.end()) any = any || via->second;
-            } else if (!nets[j].used[M2][m].is_false()) {
-                any = any || nets[j].used[M2][m];
-            }
-        }
-        return any;
-    };
-    std::vector<std::pair<int, z3::expr>> pad_axes;
-    for (int i = 0; i < count; ++i) {
-        NetVars &net = nets[i];
-        for (auto &[n, via] : net.vias) {
-            int col = grid.column(n), t = grid.track(n);
-            for (int layer : {M1, M2}) {
-                z3::expr along_x = c.bool_const(("a" + std::to_string(layer + 1) + "_" + net.name + "_" +
-                                                 std::to_string(n)).c_str());
-                net.axis[layer].emplace(n, along_x);
-                z3::expr x_ok = c.bool_val(true), y_ok = c.bool_val(true);
-                for (int d = 0; d < 4; ++d) {
-                    int nc = col + directions[d].first, nt = t + directions[d].second;
-                    if (!grid.inside(nc, nt)) continue;
-                    z3::expr clear = edge(net, layer, n, grid.node(nc, nt)) || !facing(i, layer, nc, nt);
-                    (d < 2 ? x_ok : y_ok) = (d < 2 ? x_ok : y_ok) && clear;
-                }
-                solver.add(z3::implies(via, z3::ite(along_x, x_ok, y_ok)));
-            }
-        }
-
-        // A gate contact's end enclosure takes the axis that is clear
-        for (int ti : by_net[net.name]) {
-            const Terminal &term = terms[ti];
-            if (!term.gate) continue;
-            int n = grid.node(term.column, plan.pad_track);
-            z3::expr along_x = c.bool_const(("p_" + net.name + "_" + std::to_string(n)).c_str());
-            z3::expr x_ok = c.bool_val(true), y_ok = c.bool_val(true);
-            for (int d = 0; d < 4; ++d) {
-                int nc = term.column + directions[d].first, nt = plan.pad_track + directions[d].second;
-                if (!grid.inside(nc, nt)) continue;
-                z3::expr clear = edge(net, M1, n, grid.node(nc, nt)) || !facing(i, M1, nc, nt);
-                (d < 2 ? x_ok : y_ok) = (d < 2 ? x_ok : y_ok) && clear;
-            }
-            solver.add(z3::ite(along_x, x_ok, y_ok));
-            pad_axes.emplace_back(term.column, along_x);
+            if (!clash) continue;
+            (void)same;
+            solver.add(!guards[guard_at(clash->gap)] || !chosen[i] || !chosen[j]);
+            if (std::getenv("DALYX_DEBUG") && count < 300) std::cout << "    conflict " << i << " " << j << " " << clash->rule << "\n";
+            ++conflicts;
         }
     }
+    result.conflicts = conflicts;
+    if (std::getenv("DALYX_DEBUG")) {
+        std::map<std::string, int> kinds;
+        for (const Element &e : elements) kinds[e.text.substr(0, e.text.find(" at ") == std::string::npos ? 20 : e.text.find(" at "))]++;
+        for (auto &[k, v] : kinds) std::cout << "    kind " << k << " " << v << "\n";
+    }
+    std::cout << "route: " << cell.name << " " << conflicts << " conflict clauses\n";
 
-    // Is there any route at this width
-    if (!decide(solver, "route " + cell.name + " at " + std::to_string(placement.slots) + " slots", log))
+    // Ask whether any route exists at this placement
+    if (!solver_decide(solver, guards, "route " + cell.name + " at " + std::to_string(placement.sites) + " sites", log)) {
+        z3::expr_vector core = solver.unsat_core();
+        std::ostringstream named;
+        for (unsigned k = 0; k < core.size(); ++k) {
+            std::string name = core[k].to_string();
+            int d = std::stoi(name.substr(name.rfind('_') + 1));
+            result.full_columns.push_back(d);
+            named << " " << d;
+        }
+        std::cout << "route: unsat; the core names diffusion columns" << (named.str().empty() ? " none" : named.str())
+                  << "\n";
         return false;
+    }
     std::unique_ptr<z3::model> kept = std::make_unique<z3::model>(solver.get_model());
+    for (unsigned k = 0; k < guards.size(); ++k) solver.add(guards[k]);
 
-    // Tighten Metal2 use, then wire length
-    auto count_true = [&](const z3::expr_vector &items) {
-        int on = 0;
-        for (unsigned k = 0; k < items.size(); ++k) on += kept->eval(items[k], true).is_true();
-        return on;
-    };
-    for (auto [what, items] : {std::pair<std::string, z3::expr_vector>{"Metal2 and vias", upper},
-                               {"Metal1 wire", lower_wires}}) {
-        // Steps of a tenth stay near sat answers, which z3 finds far faster than unsat proofs
-        int current = count_true(items);
+    // Tighten the Via1 count, then the Metal1 length
+    z3::expr_vector literals(c);
+    for (int i = 0; i < count; ++i) literals.push_back(chosen[i]);
+    for (int objective = 0; objective < 2; ++objective) {
+        std::vector<int> weights;
+        for (const Element &e : elements)
+            weights.push_back(objective == 0 ? e.vias : static_cast<int>((e.metal1 + 9) / 10));
+        auto total = [&]() {
+            long sum = 0;
+            for (int i = 0; i < count; ++i)
+                if (kept->eval(chosen[i], true).is_true()) sum += weights[i];
+            return sum;
+        };
+        long current = total();
+        const char *what = objective == 0 ? "Via1 count" : "Metal1 length (10 nm)";
         for (int step = 0; step < options.tighten_steps && current > 0; ++step) {
-            int target = current - std::max(1, current / 10);
+            long target = current - std::max(1L, current / 10);
             solver.push();
-            solver.add(z3::atmost(items, target));
+            solver.add(z3::pble(literals, weights.data(), static_cast<int>(target)));
             bool sat = decide(solver, "route " + cell.name + " " + what + " <= " + std::to_string(target), log);
             if (sat) {
                 kept = std::make_unique<z3::model>(solver.get_model());
-                current = count_true(items);
+                current = total();
             }
             solver.pop();
             if (!sat) break;
         }
-        if (items.size() > 0) solver.add(z3::atmost(items, current));
+        solver.add(z3::pble(literals, weights.data(), static_cast<int>(current)));
         std::cout << "route: " << what << " " << current << "\n";
     }
 
-    // Read every net back
-    z3::model &model = *kept;
-    for (auto &[column, along_x] : pad_axes) result.pad_along_x[column] = model.eval(along_x, true).is_true();
-    for (NetVars &net : nets) {
-        for (int layer : {M1, M2})
-            for (auto &[key, e] : net.edges[layer])
-                if (model.eval(e, true).is_true())
-                    result.wires.push_back(Wire{net.name, layer + 1, grid.column(key.first), grid.track(key.first),
-                                                grid.column(key.second), grid.track(key.second)});
-        for (auto &[n, via] : net.vias)
-            if (model.eval(via, true).is_true())
-                result.vias.push_back(Via{net.name, grid.column(n), grid.track(n),
-                                          model.eval(net.axis[M1].at(n), true).is_true(),
-                                          model.eval(net.axis[M2].at(n), true).is_true()});
-        for (auto &[chosen, pin] : net.pins)
-            if (model.eval(chosen, true).is_true()) {
-                result.pins[net.name] = pin;
-                break;
-            }
-    }
-    std::cout << "route: " << cell.name << " " << result.wires.size() << " wires, " << result.vias.size()
-              << " vias\n";
+    // Read the chosen elements back
+    for (int i = 0; i < count; ++i)
+        if (kept->eval(chosen[i], true).is_true()) result.chosen.push_back(elements[i]);
+    result.elements = count;
+    std::cout << "route: " << cell.name << " chose " << result.chosen.size() << " elements\n";
     return true;
-}
-
-}  // namespace
-
-bool route(const std::vector<Terminal> &terms, const Placement &placement, const Schematic &cell,
-           const RowPlan &plan, const Kit &kit, const Options &options, SolverLog &log,
-           Routing &result) {
-    result = Routing();
-    return route_together(terms, placement, cell, plan, kit, options, log, result);
 }
 
 }  // namespace dalyx

@@ -28,7 +28,7 @@ RowPlan plan_row(const Kit &kit, const RowTemplate &row) {
     plan.site = kit.site_width;
     plan.height = kit.row_height;
 
-    // Diffusion limits from the well and implant edges
+    // Find diffusion limits from the well and implant edges
     plan.n_bottom = row.psd_bottom.y1 + kit.rule_nm("pSD_i");
     plan.n_top = row.nwell.y0 - kit.rule_nm("NW_d");
     plan.p_bottom = row.nwell.y0 + kit.rule_nm("NW_c");
@@ -38,44 +38,41 @@ RowPlan plan_row(const Kit &kit, const RowTemplate &row) {
     if (plan.max_finger_n < kit.rule_nm("Act_a") || plan.max_finger_p < kit.rule_nm("Act_a"))
         throw Error("row template leaves no room for a transistor");
 
-    // Metal1 tracks clear of the rails
-    Coord landing = kit.via1_size / 2 + kit.rule_nm("V1_c1");
-    Coord lowest = kit.vss_rail.y1 + kit.rule_nm("M1_b") + landing;
-    Coord highest = kit.vdd_rail.y0 - kit.rule_nm("M1_b") - landing;
-    for (Coord y = 0; y <= plan.height; y += kit.metal1_pitch)
-        if (y >= lowest && y <= highest) plan.tracks.push_back(y);
+    // Lay Metal1 tracks at the least pitch, clear of both rails
+    Coord half = kit.rule_nm("M1_a") / 2;
+    Coord lowest = kit.vss_rail.y1 + kit.rule_nm("M1_b") + half;
+    Coord highest = kit.vdd_rail.y0 - kit.rule_nm("M1_b") - half;
+    Coord pitch = kit.rule_nm("M1_a") + kit.rule_nm("M1_b");
+    for (Coord y = lowest; y <= highest; y += pitch) plan.tracks.push_back(y);
     if (plan.tracks.size() < 3) throw Error("fewer than three Metal1 tracks fit in the row");
 
-    // Gate contacts sit on the track inside the channel
+    // Keep the technology LEF tracks that hold a Via1 landing clear of the rails
+    Coord landing = kit.via1_size / 2 + kit.rule_nm("V1_c1");
+    for (Coord y = kit.metal1_pitch; y < plan.height; y += kit.metal1_pitch)
+        if (y - landing >= kit.vss_rail.y1 + kit.rule_nm("M1_b") && y + landing <= kit.vdd_rail.y0 - kit.rule_nm("M1_b"))
+            plan.pin_tracks.push_back(y);
+    if (plan.pin_tracks.empty()) throw Error("no technology LEF Metal1 track holds a pin landing");
+
+    // Space the columns
     Coord contact_half = kit.rule_nm("Cnt_a") / 2;
-    Coord pad_low = plan.n_top + kit.rule_nm("Cnt_e") + contact_half;
-    Coord pad_high = plan.p_bottom - kit.rule_nm("Cnt_e") - contact_half;
-    plan.pad_track = -1;
-    for (size_t t = 0; t < plan.tracks.size(); ++t)
-        if (plan.tracks[t] >= pad_low && plan.tracks[t] <= pad_high) plan.pad_track = static_cast<int>(t);
-    if (plan.pad_track < 0) throw Error("no Metal1 track lies in the channel between the rows");
-    plan.pad_y = plan.tracks[plan.pad_track];
+    Coord gate_half = kit.rule_nm("Gat_a") / 2;
+    plan.contacted_half = gate_half + kit.rule_nm("Cnt_f") + contact_half;
+    plan.shared_half = round_up(gate_half + (kit.rule_nm("Gat_b") + 1) / 2, grid);
+    Coord activ_reach = contact_half + kit.rule_nm("Cnt_c");
+    plan.break_pitch = std::max(2 * plan.contacted_half, 2 * activ_reach + kit.rule_nm("Act_b"));
 
-    // Column pitch that keeps every layer legal on every column
-    Coord m1_landing = kit.via1_size + 2 * kit.rule_nm("V1_c");
-    Coord m2_width = std::max(kit.metal2_width, kit.via1_size + 2 * kit.rule_nm("V1_c"));
-    std::vector<Coord> needs = {
-        kit.metal1_pitch,
-        kit.rule_nm("Gat_a") / 2 + kit.rule_nm("Cnt_f") + contact_half,
-        m1_landing + kit.rule_nm("M1_b"),
-        m2_width + kit.rule_nm("Mn_b"),
-        kit.via1_size + kit.rule_nm("V1_b"),
-    };
-    plan.pitch = round_up(*std::max_element(needs.begin(), needs.end()), grid);
-
-    // Side clearance of the kit's cells is half an Activ space
+    // Keep Activ, poly and Metal1 half an Activ space from the sides, as the kit's cells do
     Coord side = round_up(kit.rule_nm("Act_b") / 2, grid);
-    Coord reach = std::max({contact_half + kit.rule_nm("Cnt_c"), contact_half + kit.rule_nm("Cnt_d"),
-                            kit.via1_size / 2 + kit.rule_nm("V1_c1")});
-    plan.margin = round_up(side + reach, grid);
+    Coord pad_half = contact_half + kit.rule_nm("Cnt_d");
+    plan.margin = side + std::max({activ_reach, pad_half, kit.via1_size / 2 + kit.rule_nm("V1_c1")});
 
+    // Let a landing pad sit off its column while it keeps M1_b from the next strip
+    Coord landing_along = kit.via1_size / 2 + kit.rule_nm("V1_c1");
+    plan.landing_offset = 2 * plan.contacted_half - landing_along - half - kit.rule_nm("M1_b");
+    if (plan.landing_offset < 0) plan.landing_offset = 0;
+    plan.landing_clearance = landing_along + kit.rule_nm("M1_b") + half;
+    plan.wall_clearance = contact_half + kit.rule_nm("M1_c1") + kit.rule_nm("M1_b") + half;
     plan.access_pitch = kit.metal2_pitch;
-    plan.access_offset = plan.site / 2;
     return plan;
 }
 

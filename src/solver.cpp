@@ -23,14 +23,21 @@ z3::solver make_solver(z3::context &context, std::int64_t rlimit, unsigned seed)
     z3::params parameters(context);
     parameters.set("rlimit", static_cast<unsigned>(rlimit));
     parameters.set("random_seed", seed);
+    parameters.set("core.minimize", true);
     solver.set(parameters);
     return solver;
 }
 
 bool decide(z3::solver &solver, const std::string &question, SolverLog &log) {
+    z3::expr_vector none(solver.ctx());
+    return solver_decide(solver, none, question, log);
+}
+
+bool solver_decide(z3::solver &solver, const z3::expr_vector &assumptions, const std::string &question,
+                   SolverLog &log) {
     std::uint64_t before = rlimit_count(solver);
     auto start = std::chrono::steady_clock::now();
-    z3::check_result answer = solver.check();
+    z3::check_result answer = assumptions.empty() ? solver.check() : solver.check(assumptions);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::uint64_t used = rlimit_count(solver) - before;
 

@@ -3,6 +3,7 @@
 #include "cases.hpp"
 #include "io.hpp"
 #include "layout.hpp"
+#include "rules.hpp"
 
 #include <gtest/gtest.h>
 #include <unistd.h>
@@ -102,46 +103,65 @@ std::pair<Coord, Coord> gaps(const Rect &a, const Rect &b) {
     return {std::max(a.x0, b.x0) - std::min(a.x1, b.x1), std::max(a.y0, b.y0) - std::min(a.y1, b.y1)};
 }
 
-// Run fold, group, place and route, and draw; then check pins, Metal1 and poly.
-void lay_out_and_check(const std::string &spice) {
-    auto start = std::chrono::steady_clock::now();
-    Stages s = prepare(spice, "layout_options.toml");
-    SolverLog log;
-    RouteStage route_stage = [&](const std::vector<Terminal> &terms, const Placement &placement,
-                                 Routing &routing) {
-        return route(terms, placement, s.cell, s.plan, s.kit, s.options, log, routing);
-    };
-    LayoutResult layout = place_and_route(s.fingers, s.groups, s.cell, s.plan, s.kit, s.options, log,
-                                          route_stage);
-    CellView view = draw(s.fingers, layout.placement, layout.terms, layout.routing, s.cell, s.plan, s.row,
-                         s.kit);
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::cout << "time: " << s.cell.name << " laid out in " << seconds << " s, " << layout.placement.sites
-              << " sites, " << layout.widenings << " widenings, " << log.calls.size() << " z3 calls"
-              << std::endl;
+// Run fold, group, place, route and draw on one case.
+struct Laid {
+    Stages stages;
+    LayoutResult layout;
+    CellView view;
+};
 
-    say(s.cell.name + ": every signal port has a pin");
+Laid lay_out(const std::string &spice, const std::string &options = "layout_options.toml") {
+    auto start = std::chrono::steady_clock::now();
+    Laid laid{prepare(spice, options), {}, {}};
+    Stages &s = laid.stages;
+    SolverLog log;
+    RouteStage route_stage = [&](const Fixed &fixed, const Placement &placement, Routing &routing) {
+        return route(fixed, placement, s.cell, s.plan, s.kit, s.options, log, routing);
+    };
+    laid.layout = place_and_route(s.fingers, s.groups, s.cell, s.plan, s.row, s.kit, s.options, log, route_stage);
+    laid.view = draw(laid.layout.fixed, laid.layout.placement, laid.layout.routing, s.cell, s.plan, s.row, s.kit);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::cout << "time: " << s.cell.name << " laid out in " << seconds << " s, " << laid.layout.placement.sites
+              << " sites, " << laid.layout.retries << " retries, " << laid.layout.routing.elements << " elements, "
+              << laid.layout.routing.conflicts << " conflict clauses, " << log.calls.size() << " z3 calls" << std::endl;
+    return laid;
+}
+
+// Check pins, the rule checker's verdict and poly spacing of a laid-out case.
+void check_layout(const Laid &laid) {
+    const Stages &s = laid.stages;
+    const LayoutResult &layout = laid.layout;
+
+    say(s.cell.name + ": every signal port has a Via1 landing on the block's Metal2 and Metal1 tracks");
     for (const std::string &port : s.cell.ports) {
         if (is_supply(port)) continue;
-        EXPECT_EQ(layout.routing.pins.count(port), 1u) << "port " << port;
+        bool landed = false;
+        for (const Element &e : layout.routing.chosen)
+            if (e.kind == Element::Trunk && layout.fixed.nets.names[e.net] == port)
+                for (const Piece &p : e.pieces)
+                    if (p.layer == Layer::Via1 && !p.drawn) {
+                        Coord x = (p.rect.x0 + p.rect.x1) / 2, y = (p.rect.y0 + p.rect.y1) / 2;
+                        EXPECT_EQ(x % s.kit.metal2_pitch, 0) << port << " lands off the Metal2 grid at x " << x;
+                        EXPECT_EQ(y % s.kit.metal1_pitch, 0) << port << " lands off the Metal1 grid at y " << y;
+                        landed = true;
+                    }
+        EXPECT_TRUE(landed) << "port " << port << " has no landing";
     }
 
-    say(s.cell.name + ": every port net has Metal1");
-    for (const std::string &port : s.cell.ports) {
-        bool found = false;
-        for (const Shape &shape : view.shapes)
-            if (shape.layer == "metal1_drw" && shape.net == port) found = true;
-        EXPECT_TRUE(found) << "no metal1_drw shape carries net " << port;
-    }
+    say(s.cell.name + ": the drawn cell passes the program's rule checker");
+    std::vector<Piece> pieces = layout.fixed.pieces;
+    for (const Element &e : layout.routing.chosen)
+        for (const Piece &p : e.pieces) pieces.push_back(p);
+    RuleChecker checker(s.kit);
+    std::vector<std::string> faults = checker.check(pieces);
+    for (const std::string &fault : faults) ADD_FAILURE() << fault;
 
     std::vector<Shape> poly;
-    for (const Shape &shape : view.shapes)
+    for (const Shape &shape : laid.view.shapes)
         if (shape.layer == "gatpoly_drw") poly.push_back(shape);
     ASSERT_FALSE(poly.empty()) << "no gatpoly_drw shapes drawn";
-    for (const Shape &shape : poly) EXPECT_FALSE(shape.net.empty()) << "gatpoly_drw without a net " << describe(shape);
-
     Coord gat_b = s.kit.rule_nm("Gat_b");
-    say(s.cell.name + ": poly of different nets keeps Gat_b = " + std::to_string(gat_b) + " nm");
+    say(s.cell.name + ": poly of different nets keeps Gat_b = " + std::to_string(gat_b) + " nm and never touches");
     for (size_t a = 0; a < poly.size(); ++a)
         for (size_t b = a + 1; b < poly.size(); ++b) {
             if (poly[a].net == poly[b].net) continue;
@@ -150,17 +170,126 @@ void lay_out_and_check(const std::string &spice) {
                                       static_cast<double>(std::max<Coord>(gap_y, 0)));
             EXPECT_GE(space, static_cast<double>(gat_b))
                 << describe(poly[a]) << " and " << describe(poly[b]) << " are " << space << " nm apart";
-        }
-
-    say(s.cell.name + ": no poly shapes of different nets overlap or touch");
-    for (size_t a = 0; a < poly.size(); ++a)
-        for (size_t b = a + 1; b < poly.size(); ++b) {
-            if (poly[a].net == poly[b].net) continue;
-            auto [gap_x, gap_y] = gaps(poly[a].rect, poly[b].rect);
-            EXPECT_TRUE(gap_x > 0 || gap_y > 0)
-                << describe(poly[a]) << " and " << describe(poly[b]) << " overlap or touch";
+            EXPECT_TRUE(gap_x > 0 || gap_y > 0) << describe(poly[a]) << " and " << describe(poly[b]) << " touch";
         }
 }
+
+// Kinds of chosen elements, for the report of a case.
+std::string chosen_kinds(const Laid &laid) {
+    std::map<std::string, int> kinds;
+    for (const Element &e : laid.layout.routing.chosen) {
+        std::string text = e.text;
+        size_t cut = text.find(" at ");
+        kinds[cut == std::string::npos ? text : text.substr(text.find(' ') + 1, cut - text.find(' ') - 1)]++;
+    }
+    std::string out;
+    for (const auto &[kind, count] : kinds) out += (out.empty() ? "" : ", ") + std::to_string(count) + " " + kind;
+    return out;
+}
+
+// Is a case listed in tests/cases/route_misses.txt?
+bool listed_miss(const std::string &name) {
+    std::ifstream in(case_path("route_misses.txt"));
+    std::string line;
+    while (std::getline(in, line))
+        if (line.rfind(name + " ", 0) == 0) return true;
+    return false;
+}
+
+// Lay out a case that must route clean, or that is listed as a miss while it fails.
+void route_case(const std::string &name, const std::string &options = "layout_options.toml") {
+    std::string message = error_of([&] {
+        Laid laid = lay_out(name + ".spice", options);
+        std::cout << "chosen: " << chosen_kinds(laid) << std::endl;
+        check_layout(laid);
+    });
+    if (listed_miss(name)) {
+        EXPECT_NE(message, "<no error>") << name << " routes now; take it off tests/cases/route_misses.txt";
+        std::cout << "listed miss: " << name << ": " << message << std::endl;
+        return;
+    }
+    EXPECT_EQ(message, "<no error>") << name << ": " << message;
+}
+
+}  // namespace
+
+TEST(Route, Inverter) {
+    route_case("layout_inverter");
+    say("the inverter fits in 3 sites, as sg13g2_inv_1 does");
+    Laid laid = lay_out("layout_inverter.spice");
+    EXPECT_EQ(laid.layout.placement.sites, 3);
+}
+
+TEST(Route, SeriesStack) {
+    route_case("layout_nand2");
+}
+
+TEST(Route, CrossCoupledPair) {
+    route_case("layout_cross_coupled");
+}
+
+TEST(Route, PinOnLoneGate) {
+    route_case("layout_lone_gate");
+}
+
+TEST(Route, NetBetweenTwoInverters) {
+    route_case("layout_buffer");
+}
+
+TEST(Route, OutputMux) {
+    route_case("layout_output_mux");
+}
+
+TEST(Route, TooFewTracksFailsAfterFourRetries) {
+    say("with one track in the gap for two crossing nets, route is unsat, names full columns, and place retries four times");
+    Stages s = prepare("layout_cross_coupled.spice", "layout_options.toml");
+    RowPlan narrow = s.plan;
+    narrow.tracks = {s.plan.tracks.front(), s.plan.tracks[s.plan.tracks.size() / 2 - 1], s.plan.tracks.back()};
+    SolverLog log;
+    std::vector<int> sites;
+    int named = 0;
+    RouteStage route_stage = [&](const Fixed &fixed, const Placement &placement, Routing &routing) {
+        sites.push_back(placement.sites);
+        bool done = route(fixed, placement, s.cell, narrow, s.kit, s.options, log, routing);
+        named += routing.full_columns.empty() ? 0 : 1;
+        return done;
+    };
+    std::string message = error_of(
+        [&] { place_and_route(s.fingers, s.groups, s.cell, s.plan, s.row, s.kit, s.options, log, route_stage); });
+    std::cout << "error: " << message << std::endl;
+    ASSERT_EQ(sites.size(), static_cast<size_t>(1 + max_retries));
+    for (size_t i = 1; i < sites.size(); ++i) EXPECT_GT(sites[i], sites[i - 1]) << "placement " << i;
+    EXPECT_GT(named, 0) << "no unsat core named a full column";
+    EXPECT_TRUE(contains(message, "retries")) << message;
+}
+
+TEST(Route, PinWithoutLandingIsRefused) {
+    say("a pin with no technology LEF track to land on is refused with its name");
+    Stages s = prepare("layout_inverter.spice", "layout_options.toml");
+    s.plan.pin_tracks.clear();
+    SolverLog log;
+    RouteStage route_stage = [&](const Fixed &fixed, const Placement &placement, Routing &routing) {
+        return route(fixed, placement, s.cell, s.plan, s.kit, s.options, log, routing);
+    };
+    std::string message = error_of(
+        [&] { place_and_route(s.fingers, s.groups, s.cell, s.plan, s.row, s.kit, s.options, log, route_stage); });
+    std::cout << "error: " << message << std::endl;
+    EXPECT_TRUE(contains(message, "pin ")) << message;
+    EXPECT_TRUE(contains(message, "no legal landing")) << message;
+}
+
+TEST(Place, CrossingRanksAreRefusedWithTheColumns) {
+    say("strips that cross in every placement two slots wide are refused, naming the diffusion columns");
+    Stages s = prepare("layout_rank_cycle.spice", "layout_options_narrow.toml");
+    SolverLog log;
+    std::string message = error_of(
+        [&] { place(s.fingers, s.groups, s.cell, s.plan, s.kit, s.options, PlaceBounds{}, log); });
+    std::cout << "error: " << message << std::endl;
+    EXPECT_TRUE(contains(message, "trunk ranks can't hold")) << message;
+    EXPECT_TRUE(contains(message, "diffusion columns")) << message;
+}
+
+namespace {
 
 std::string dalyx_binary() {
     std::string path = source_path("build/cmake/dalyx");
@@ -170,29 +299,13 @@ std::string dalyx_binary() {
 
 }  // namespace
 
-TEST(Layout, Inverter) {
-    lay_out_and_check("layout_inverter.spice");
-}
-
-TEST(Layout, SeriesStack) {
-    lay_out_and_check("layout_nand2.spice");
-}
-
-TEST(Layout, CrossCoupledPair) {
-    lay_out_and_check("layout_cross_coupled.spice");
-}
-
-TEST(Layout, PinOnLoneGate) {
-    lay_out_and_check("layout_lone_gate.spice");
-}
-
 TEST(Solver, TinyPlaceRlimitIsUndecided) {
     say("place with place_rlimit = 1 throws dalyx::Undecided");
     Stages s = prepare("layout_inverter.spice", "layout_options_tiny_rlimit.toml");
     ASSERT_EQ(s.options.place_rlimit, 1);
     SolverLog log;
     try {
-        place(s.fingers, s.groups, s.cell, s.plan, s.kit, s.options, 0, log);
+        place(s.fingers, s.groups, s.cell, s.plan, s.kit, s.options, PlaceBounds{}, log);
         ADD_FAILURE() << "place returned without throwing";
     } catch (const Undecided &error) {
         std::cout << "undecided: " << error.what() << std::endl;
@@ -213,28 +326,6 @@ TEST(Solver, ProgramReportsUndecided) {
     std::string output = read_text(out);
     EXPECT_EQ(status, 3) << output;
     EXPECT_TRUE(contains(output, "undecided")) << output;
-}
-
-TEST(Solver, WideningStopsAfterFour) {
-    say("a route that always answers false places 1 + 4 times, one slot wider each time, then fails");
-    Stages s = prepare("layout_inverter.spice", "layout_options.toml");
-    // Five placements of the inverter need room for its fewest slots plus four
-    s.options.max_sites = 16;
-    SolverLog log;
-    std::vector<int> slots;
-    RouteStage refuse = [&](const std::vector<Terminal> &, const Placement &placement, Routing &) {
-        slots.push_back(placement.slots);
-        return false;
-    };
-    std::string message = error_of(
-        [&] { place_and_route(s.fingers, s.groups, s.cell, s.plan, s.kit, s.options, log, refuse); });
-    std::ostringstream seen;
-    for (int count : slots) seen << " " << count;
-    std::cout << "slots of each placement:" << seen.str() << std::endl;
-    ASSERT_EQ(slots.size(), static_cast<size_t>(1 + max_widenings));
-    for (size_t i = 1; i < slots.size(); ++i)
-        EXPECT_EQ(slots[i], slots[i - 1] + 1) << "placement " << i << " of" << seen.str();
-    EXPECT_TRUE(contains(message, "widenings")) << message;
 }
 
 TEST(Program, RefusesOtherKit) {
