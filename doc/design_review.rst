@@ -43,7 +43,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium
      - Any unknown answer ends the program at once with a non-zero exit. Only unsat widens the cell, at most four times. No call asks for a proved optimum.
      - the solver unit tests, one with a tiny rlimit that must exit non-zero and one where unsat widens and then fails after four tries
-     - covered by Solver.TinyPlaceRlimitIsUndecided, Solver.ProgramReportsUndecided and Solver.WideningStopsAfterFour in make check
+     - covered by Solver.TinyPlaceRlimitIsUndecided and Solver.ProgramReportsUndecided (an unknown exits at once) and Route.TooFewTracksFailsAfterFourRetries (unsat places again at most four times, then fails) in make check
    * - 5
      - The planned DET constraint check breaks at zero and negative table values, and nothing checked recovery, removal or pulse width.
      - medium
@@ -55,13 +55,13 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - Place works on groups of at most eight fingers. Width falls one site at a time by decision queries until the first unsat. Each cell's rlimit comes from a measured count with a margin.
      - the per-cell rlimit counts and the draw time in the layout report
-     - partly. Place of dalyx_detff_1 decides (21 slots, three of them for the pin bars, proved by an unsat at 20 with 4.5 million rlimit), but its joint route does not decide within its rlimit, so its draw time is not known (signoff/pending). dalyx_clkinv_1 is drawn in about 1 s (doc/layout_report.md)
+     - partly. dalyx_clkinv_1 is drawn with every z3 count in doc/layout_report.md. dalyx_detff_1 places and routes to a decided answer, but its route is unsat at every placement tried so far, so it is not drawn and its counts are not fixed (signoff/pending)
    * - 7
      - Place packed gates at the contacted pitch where route could not reach them, and input pins had too little Metal1 for two Via1 access points.
      - high
-     - Place and route share one column model. Gate columns that take Metal1 or a Via1 keep M1_b to their neighbours, and pin columns keep room for two access points. Route may jog in poly in the channel or branch on Metal2.
+     - Place and route share one column model. Route offers gate contacts on every track where they are legal, shifted over a neighbouring column too, poly jogs and Metal2 branches. The later route change (third table) replaced the two access points with one landing on the block's tracks.
      - signoff drc, lvs and lef on dalyx_clkinv_1 and dalyx_detff_1, and later on every cell and the routed block
-     - covered for dalyx_clkinv_1 by signoff drc, lvs and lef in make check. dalyx_detff_1 is not drawn yet (signoff/pending). Pin bars are kept in one empty slot per pin, at least two, at the cell's right end, and poly jogs are not offered to route yet
+     - covered for dalyx_clkinv_1 by signoff drc, lvs and lef in make check. dalyx_detff_1 is not drawn yet (signoff/pending)
    * - 8
      - Characterisation was estimated at 10 minutes but needs about an hour on 2 cores as first planned.
      - medium to high
@@ -114,3 +114,67 @@ A second review of the plan raised five cases. None of them is built yet. Each s
      - The activity-1 pattern runs twice, once starting with 0 and once starting with 1, and the larger figure is reported.
      - the noise bench
      - not built yet
+
+Review of the route change
+--------------------------
+
+The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1. Route became track assignment, and pins became single Via1 landings as in the kit's cells. R1 to R3 and R8 come from measurements of the first route and of the kit's cells, and R4 to R7 from a reading of the new plan against the rule values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - covered here
+   * - R1
+     - The grid route drew dalyx_clkinv_1 in 7 sites against 3 for sg13g2_inv_1, and its joint problem for dalyx_detff_1 was unsat or undecided.
+     - high
+     - Route is track assignment. Each net picks one trunk and each terminal one branch from elements that the program has drawn and checked, and z3 sees only Booleans, exactly-one constraints and conflict clauses.
+     - dalyx_clkinv_1 in 3 sites and dalyx_detff_1 in at most 29, clean in signoff drc, lvs, abutment, lef, original and pex
+     - covered for dalyx_clkinv_1 (3 sites, Route.Inverter and signoff in make check). dalyx_detff_1 is not drawn yet (signoff/pending)
+   * - R2
+     - Two Via1 access points a pin cannot fit an inverter in 3 sites.
+     - high
+     - A pin holds one Via1 landing on the technology LEF's Metal2 and Metal1 tracks, and no column is kept for it.
+     - each pin's landings in the layout report, and signoff routed on the block
+     - covered by the landing check of every Route case and the landings in doc/layout_report.md. The routed block is not built yet
+   * - R3
+     - Listing whole routes explodes with the branch choices of a net such as CLK.
+     - high
+     - Elements are listed, never whole routes: a Boolean a trunk or dogleg, and one a branch of a terminal, tied by implications.
+     - the element and conflict counts in the layout report
+     - covered for dalyx_clkinv_1 in doc/layout_report.md. dalyx_detff_1 has about 2,100 elements and 400,000 conflict clauses (runs of this change, not committed as a report)
+   * - R4
+     - A gate contact in its own column cannot sit beside a drain strip that crosses the gap, and a lone pad is under the least Metal1 area.
+     - high
+     - Gate contacts may be shifted over a neighbouring column. Every element is drawn with its enclosures, end caps and least area and checked against the fixed shapes by the rule checker. Place keeps a gate beside such a strip far enough away to hold its pad.
+     - the inverter route case, the rule checker's tests, and signoff drc on dalyx_clkinv_1
+     - covered by Route.Inverter, the Rules tests and signoff drc in make check
+   * - R5
+     - Crossed pairings in the output mux ask two trunks to cross in one column.
+     - high
+     - Each signal net has a rank, and in every column whose PMOS and NMOS strips carry different signal nets the PMOS-side net ranks higher. A placement whose ranks can't hold is refused with the columns named.
+     - a route case of the output mux, and dalyx_detff_1 clean in signoff
+     - partly. Place.CrossingRanksAreRefusedWithTheColumns passes. Route.OutputMux is a listed miss in tests/cases/route_misses.txt
+   * - R6
+     - A landing beside another net's Metal2 passes a Metal1 test but leaves the block router too little Metal2 space.
+     - medium
+     - Each landing is drawn with the router's Via1 and a Metal2 piece of the least width, and checked against the cell's own Via1 and Metal2.
+     - a route case with a landing beside a Metal2 branch, and signoff routed on the block
+     - partly. The landing pieces take part in every conflict check, but no case yet forces a Metal2 branch beside a landing
+   * - R7
+     - Place ignored where a landing must sit, so a left-packed inverter could not route.
+     - medium
+     - Each pin's landing is a place variable on the Metal2 grid, within a set distance of one of the pin's own columns. Route offers the landings on every Metal2 track near the net as well.
+     - the inverter and lone-gate route cases, and each pin's landings in the layout report
+     - covered by Route.Inverter and Route.PinOnLoneGate in make check
+   * - R8
+     - Widening adds no lane where a column is full.
+     - high
+     - Place bounds the nets and the strip tracks at every diffusion column. Route asks under one assumption a diffusion column, the unsat core names the full ones, and place lowers the bound there and widens by a site, at most four times.
+     - a route case that is unsat for capacity and names the column, and the crossing counts of dalyx_detff_1 in the layout report
+     - covered by Route.TooFewTracksFailsAfterFourRetries. The counts of dalyx_detff_1 come with the cell

@@ -59,6 +59,22 @@ To draw one cell alone, call the program directly.
         --row build/row_template.json --gds build/gds/dalyx_detff_1.gds \
         --lef build/lef/dalyx_detff_1.lef --report build/report/dalyx_detff_1.json
 
+## How a cell is drawn
+
+The program reads the kit's rule values, layer numbers, technology LEF and CoreSite at run time, and the row template measured from sg13g2_fill_1. A missing file or key stops it with the name.
+
+| stage | what it does |
+|---|---|
+| fold | splits a device wider than its row into equal fingers |
+| group | keeps fingers that share diffusion together, at most eight a group |
+| place | z3 orders, mirrors and offsets the groups on one column model (gate columns and diffusion columns alternate), keeps the trunk ranks, bounds the tracks taken at every diffusion column, and sets every x and each pin's landing on the Metal2 grid |
+| route | the program lists trunks, doglegs, branches on Metal1 and Metal2, gate contacts (shifted over a neighbouring column too) and poly jogs, checks each against the fixed shapes with its rule checker, and z3 picks one trunk a net and one branch a terminal with a clause for every conflicting pair |
+| draw | checks the whole cell with the same rule checker and writes GDS and LEF |
+
+Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there and one more site, at most four times.
+
+Each signal pin is its net's own Metal1 and holds one Via1 landing centred on a Metal2 track (x a multiple of 0.48 um) and a Metal1 track of the technology LEF (y a multiple of 0.42 um). The landing's Via1 and Metal2 are checked but not drawn, because they belong to the block's router.
+
 ## Checking the library
 
     make check
@@ -83,4 +99,4 @@ The run writes its report and each tool's log under build/signoff/dalyx. To prin
 |---|---|
 | [Design review](doc/design_review.rst) | the findings of the plan's reviews and the test that covers each |
 | [Sizing of dalyx_detff_1](doc/detff_sizing.md) | how the transistors of the library's flip-flop were sized |
-| [Layout report](doc/layout_report.md) | the solver counts and draw time of each cell |
+| [Layout report](doc/layout_report.md) | each cell's width beside the kit's nearest cell, its pin landings, columns, track counts and every z3 answer |
