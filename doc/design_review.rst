@@ -165,7 +165,7 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
      - medium
      - Each landing is drawn with the router's Via1 and a Metal2 piece of the least width, and checked against the cell's own Via1 and Metal2.
      - a route case with a landing beside a Metal2 branch, and signoff routed on the block
-     - partly. The landing pieces take part in every conflict check, but no case yet forces a Metal2 branch beside a landing
+     - partly. The landing pieces take part in every conflict check. Route.LandingBesideMetal2 and Route.CrossingOnMetal2 are listed misses in tests/cases/route_misses.txt
    * - R7
      - Place ignored where a landing must sit, so a left-packed inverter could not route.
      - medium

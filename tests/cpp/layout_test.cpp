@@ -197,11 +197,16 @@ bool listed_miss(const std::string &name) {
 }
 
 // Lay out a case that must route clean, or that is listed as a miss while it fails.
-void route_case(const std::string &name, const std::string &options = "layout_options.toml") {
+void route_case(const std::string &name, const std::string &feature = "") {
     std::string message = error_of([&] {
-        Laid laid = lay_out(name + ".spice", options);
+        Laid laid = lay_out(name + ".spice");
         std::cout << "chosen: " << chosen_kinds(laid) << std::endl;
         check_layout(laid);
+        if (feature.empty()) return;
+        say(name + ": the route uses a " + feature);
+        bool used = false;
+        for (const Element &e : laid.layout.routing.chosen) used = used || contains(e.text, feature);
+        if (!used) throw Error("the route uses no " + feature);
     });
     if (listed_miss(name)) {
         EXPECT_NE(message, "<no error>") << name << " routes now; take it off tests/cases/route_misses.txt";
@@ -234,6 +239,18 @@ TEST(Route, PinOnLoneGate) {
 
 TEST(Route, NetBetweenTwoInverters) {
     route_case("layout_buffer");
+}
+
+TEST(Route, NetThatChangesTrack) {
+    route_case("layout_dogleg", "dogleg");
+}
+
+TEST(Route, CrossingOnMetal2) {
+    route_case("layout_metal2_crossing", "Metal2");
+}
+
+TEST(Route, LandingBesideMetal2) {
+    route_case("layout_landing_beside_metal2", "Metal2");
 }
 
 TEST(Route, OutputMux) {
