@@ -159,7 +159,7 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
      - high
      - Each signal net has a rank, and in every column whose PMOS and NMOS strips carry different signal nets the PMOS-side net ranks higher. A placement whose ranks can't hold is refused with the columns named.
      - a route case of the output mux, and dalyx_detff_1 clean in signoff
-     - partly. Place.CrossingRanksAreRefusedWithTheColumns passes. Route.OutputMux is a listed miss in tests/cases/route_misses.txt
+     - covered by Place.CrossingRanksAreRefusedWithTheColumns and Route.OutputMux in make check. The mux places TUN and TLP in one column, staggering the rows, which the ranks allow
    * - R6
      - A landing beside another net's Metal2 passes a Metal1 test but leaves the block router too little Metal2 space.
      - medium

@@ -398,6 +398,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     std::vector<z3::expr> x;
     for (int k = 0; k < columns; ++k) x.push_back(xc.int_const(("u" + std::to_string(k)).c_str()) * static_cast<int>(grid));
     xs.add(x[0] >= value(plan.margin));
+    std::vector<Coord> least_gap;
     std::vector<std::array<int, 2>> users(columns, {0, 0});
     for (int f = 0; f < count; ++f) {
         int r = fingers[f].type == Channel::N ? 0 : 1;
@@ -412,6 +413,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         for (int r = 0; r < 2; ++r)
             if (gate[g][r] && strip[d][r].present && contacted(d, r)) gap = plan.contacted_half;
         xs.add(x[k + 1] - x[k] >= value(gap));
+        least_gap.push_back(gap);
     }
     for (int r = 0; r < 2; ++r)
         for (int d = 0; d + 2 < columns; d += 2)
@@ -476,6 +478,23 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     if (sites == 0)
         throw Error(cell.name + ": columns and pin landings do not fit in " + std::to_string(options.max_sites) +
                     " sites");
+
+    // Share the spare width among the gaps, halving the share after each unsat
+    xs.add(x[columns - 1] <= value(sites * plan.site - plan.margin));
+    for (const z3::expr &l : landing) xs.add(l <= value(sites * plan.site - plan.margin));
+    Coord spare = sites * plan.site - 2 * plan.margin;
+    for (Coord gap : least_gap) spare -= gap;
+    Coord share = spare / (columns + 1) / grid * grid;
+    for (int step = 0; step < options.tighten_steps && share > 0; ++step) {
+        xs.push();
+        xs.add(x[0] >= value(plan.margin + share));
+        for (int k = 0; k + 1 < columns; ++k) xs.add(x[k + 1] - x[k] >= value(least_gap[k] + share));
+        bool sat = decide(xs, "x of " + cell.name + " with " + std::to_string(share) + " nm more in every gap", log);
+        if (sat) xmodel = std::make_unique<z3::model>(xs.get_model());
+        xs.pop();
+        if (sat) break;
+        share = share / 2 / grid * grid;
+    }
     for (int k = 0; k < columns; ++k) result.x.push_back(xmodel->eval(x[k], true).get_numeral_int64());
     for (size_t p = 0; p < pins.size(); ++p) result.landing[pins[p]] = xmodel->eval(landing[p], true).get_numeral_int64();
     result.sites = sites;

@@ -4,7 +4,6 @@
 #include "solver.hpp"
 
 #include <algorithm>
-#include <cstdlib>
 #include <iostream>
 #include <memory>
 #include <set>
@@ -154,12 +153,18 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
     Coord landing = -1;
     const std::string &name = fixed_.nets.names[net];
 
-    // Offer the landing that place kept and every Metal2 track near the net
+    // Offer the landing that place kept, the Metal2 tracks beside it and those beside the net's strips
     std::set<Coord> landings;
     if (is_pin) {
-        landings.insert(placement_.landing.at(name));
-        Coord pitch = plan_.access_pitch;
-        for (Coord l = (x(*columns.begin()) - pitch) / pitch * pitch; l <= x(*columns.rbegin()) + pitch; l += pitch)
+        Coord kept = placement_.landing.at(name), pitch = plan_.access_pitch;
+        std::vector<Coord> near_kept = {kept - 2 * pitch, kept - pitch, kept, kept + pitch, kept + 2 * pitch};
+        for (int t : terms)
+            if (!fixed_.terminals[t].gate) {
+                Coord xs = x(fixed_.terminals[t].column);
+                near_kept.push_back(xs / pitch * pitch);
+                near_kept.push_back((xs + pitch - 1) / pitch * pitch);
+            }
+        for (Coord l : near_kept)
             if (l >= plan_.margin && l <= placement_.width - plan_.margin) landings.insert(l);
     } else {
         landings.insert(-1);
@@ -244,16 +249,15 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
                         name + " trunk at y " + at(track_y_[t]) + " from x " + at(left) + " to " + at(right), right - left);
                 }
 
-    // Offer doglegs that change track at one of the net's own columns; they end on its outer columns
+    // Offer doglegs at the net's own columns, and to a neighbouring track at any column inside it
     grow = 0;
     landing = is_pin ? placement_.landing.at(name) : -1;
     Coord first = x(*columns.begin()), last = x(*columns.rbegin());
-    for (int j : columns) {
-        if (j == *columns.begin() || j == *columns.rbegin()) continue;
+    for (int j = *columns.begin() + 1; j < *columns.rbegin(); ++j) {
         Coord xj = x(j);
         for (int low = 0; low < general_; ++low)
             for (int high = 0; high < general_; ++high) {
-                if (low == high) continue;
+                if (low == high || (std::abs(low - high) != 1 && !columns.count(j))) continue;
                 for (int side = 0; side < (is_pin ? 2 : 1); ++side) {
                     bool on_left = is_pin && side == 0 && landing <= xj;
                     bool on_right = is_pin && side == 1 && landing >= xj;
@@ -369,23 +373,9 @@ void Router::add_gate_branches(int term_index, const std::set<int> &tracks) {
             std::vector<Piece> pieces = gate_poly(term, xc, yc);
             pieces.push_back(Piece{Layer::ContGate, around(xc, yc, size_.contact_half, size_.contact_half), term.net});
             if (legal_alone(pieces, term.net)) spots.push_back(Spot{xc, yc, pieces});
-            else if (std::getenv("DALYX_DEBUG")) {
-                for (const Piece &p : pieces)
-                    for (const Piece &f : fixed_.pieces) {
-                        auto finding = checker_.pair(p, f);
-                        if (finding) std::cout << "    spot " << fixed_.nets.names[term.net] << " col " << term.column << " (" << xc << "," << yc << ") " << RuleChecker::name(p.layer) << " vs " << RuleChecker::name(f.layer) << " " << (f.net >= 0 && f.net < (int)fixed_.nets.names.size() ? fixed_.nets.names[f.net] : "-") << " " << finding->rule << " same " << finding->same_net << " p " << p.rect.x0 << "," << p.rect.y0 << "," << p.rect.x1 << "," << p.rect.y1 << " f " << f.rect.x0 << "," << f.rect.y0 << "," << f.rect.x1 << "," << f.rect.y1 << "\n";
-                    }
-            }
         }
     }
 
-    if (std::getenv("DALYX_DEBUG")) {
-        std::cout << "    gate " << fixed_.nets.names[term.net] << " col " << term.column << " spots";
-        for (const Spot &sp : spots) std::cout << " (" << sp.xc << "," << sp.yc << ")";
-        std::cout << " tracks";
-        for (int t : tracks) std::cout << " " << track_y_[t];
-        std::cout << "\n";
-    }
     auto offer = [&](Element e) {
         if (!legal_alone(e.pieces, term.net)) return;
         choices_of[term_index].push_back(static_cast<int>(elements.size()));
@@ -549,13 +539,6 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
     std::cout << "route: " << cell.name << " " << routed_nets << " nets, " << fixed.terminals.size()
               << " terminals, " << count << " elements\n";
 
-    if (std::getenv("DALYX_DEBUG")) {
-        for (size_t k = 0; k < placement.x.size(); ++k) std::cout << "  x[" << k << "] = " << placement.x[k] << "\n";
-        for (size_t k = 1; k < fixed.column_text.size(); k += 2) std::cout << "  column " << k << " " << fixed.column_text[k] << "\n";
-        for (const Terminal &t : fixed.terminals) if (!t.gate) std::cout << "  strip " << fixed.nets.names[t.net] << " col " << t.column << " " << (t.row == Channel::N ? "N" : "P") << " y " << t.metal.y0 << ".." << t.metal.y1 << "\n";
-        for (auto &[pin, lx] : placement.landing) std::cout << "  landing " << pin << " " << lx << "\n";
-        for (int i = 0; i < count; ++i) std::cout << "  element " << i << " " << fixed.nets.names[elements[i].net] << " term " << elements[i].terminal << " track " << elements[i].track << " " << elements[i].text << "\n";
-    }
 
     // Give each element a Boolean, each diffusion column a guard
     z3::context c;
@@ -651,7 +634,6 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
         for (size_t b = a + 1; b < order.size() && box[order[b]].x0 < box[i].x1 + reach; ++b) {
             int j = order[b];
             if (!near(box[i], box[j], reach) || exclusive(elements[i], elements[j])) continue;
-            bool same = elements[i].net == elements[j].net;
             std::optional<Finding> clash;
             for (const Piece &p : elements[i].pieces) {
                 for (const Piece &q : elements[j].pieces) {
@@ -668,7 +650,6 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
                         z3::expr_vector fill = covering(p.net, p.layer, finding->gap, i, j);
                         z3::expr either = z3::mk_or(fill);
                         solver.add(!chosen[i] || !chosen[j] || (fill.empty() ? c.bool_val(false) : either));
-                        if (std::getenv("DALYX_DEBUG") && count < 300) std::cout << "    notch " << i << " " << j << " " << finding->rule << " fill " << fill.size() << "\n";
                         ++conflicts;
                         continue;
                     }
@@ -678,18 +659,11 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
                 if (clash) break;
             }
             if (!clash) continue;
-            (void)same;
             solver.add(!guards[guard_at(clash->gap)] || !chosen[i] || !chosen[j]);
-            if (std::getenv("DALYX_DEBUG") && count < 300) std::cout << "    conflict " << i << " " << j << " " << clash->rule << "\n";
             ++conflicts;
         }
     }
     result.conflicts = conflicts;
-    if (std::getenv("DALYX_DEBUG")) {
-        std::map<std::string, int> kinds;
-        for (const Element &e : elements) kinds[e.text.substr(0, e.text.find(" at ") == std::string::npos ? 20 : e.text.find(" at "))]++;
-        for (auto &[k, v] : kinds) std::cout << "    kind " << k << " " << v << "\n";
-    }
     std::cout << "route: " << cell.name << " " << conflicts << " conflict clauses\n";
 
     // Ask whether any route exists at this placement
