@@ -38,7 +38,7 @@ MACRO dalyx_clkinv_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 1.44 4 ;
-        RECT 1.105 2.21 1.265 4 ;
+        RECT 1.1 2.21 1.26 4 ;
     END
   END VDD
   PIN VSS
@@ -48,7 +48,7 @@ MACRO dalyx_clkinv_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.44 0.22 ;
-        RECT 1.105 -0.22 1.265 1.13 ;
+        RECT 1.1 -0.22 1.26 1.13 ;
     END
   END VSS
 END dalyx_clkinv_1

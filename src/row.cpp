@@ -61,8 +61,8 @@ RowPlan plan_row(const Kit &kit, const RowTemplate &row) {
     Coord activ_reach = contact_half + kit.rule_nm("Cnt_c");
     plan.break_pitch = std::max(2 * plan.contacted_half, 2 * activ_reach + kit.rule_nm("Act_b"));
 
-    // Keep Activ, poly and Metal1 half an Activ space from the sides, as the kit's cells do
-    Coord side = round_up(kit.rule_nm("Act_b") / 2, grid);
+    // Keep Activ half an Activ space from the sides, and inside the pSD that the row carries past them
+    Coord side = std::max(round_up(kit.rule_nm("Act_b") / 2, grid), kit.rule_nm("pSD_c") + row.psd_top.x0);
     Coord pad_half = contact_half + kit.rule_nm("Cnt_d");
     plan.margin = side + std::max({activ_reach, pad_half, kit.via1_size / 2 + kit.rule_nm("V1_c1")});
 

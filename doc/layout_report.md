@@ -7,7 +7,7 @@ under build/report. Do not edit it. The run times of each z3 call are in those r
 
 | cell | sites | width (um) | area (um2) | nearest kit cell | its sites | fingers | gate columns | retries | nets | elements | conflict clauses | Via1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dalyx_clkinv_1 | 3 | 1.44 | 5.44 | sg13g2_inv_1 | 3 | 2 | 1 | 0 | 2 | 124 | 2800 | 0 |
+| dalyx_clkinv_1 | 3 | 1.44 | 5.44 | sg13g2_inv_1 | 3 | 2 | 1 | 0 | 2 | 124 | 2814 | 0 |
 
 ## dalyx_clkinv_1
 
@@ -55,10 +55,10 @@ Options: place_rlimit 100000, route_rlimit 2000000.
 | x of dalyx_clkinv_1 in 4 sites | sat | 178 |
 | x of dalyx_clkinv_1 in 3 sites | sat | 171 |
 | x of dalyx_clkinv_1 in 2 sites | unsat | 87 |
-| x of dalyx_clkinv_1 with 105 nm more in every gap | unsat | 234 |
+| x of dalyx_clkinv_1 with 100 nm more in every gap | unsat | 234 |
 | x of dalyx_clkinv_1 with 50 nm more in every gap | sat | 226 |
-| route dalyx_clkinv_1 at 3 sites | sat | 68239 |
+| route dalyx_clkinv_1 at 3 sites | sat | 68575 |
 | route dalyx_clkinv_1 Metal1 length (10 nm) <= 186 | sat | 873 |
 | route dalyx_clkinv_1 Metal1 length (10 nm) <= 156 | unsat | 3803 |
 
-The largest count of one call is 68239.
+The largest count of one call is 68575.
