@@ -103,6 +103,7 @@ struct Options {
     std::int64_t place_rlimit = 0;           // z3 rlimit of each place call
     std::int64_t route_rlimit = 0;           // z3 rlimit of each route call
     int tighten_steps = 4;                   // decision steps for later objectives
+    int unpaired_gates = 1 << 30;            // most NMOS gates without their PMOS partner in the column
     unsigned seed = 1;
 };
 

@@ -277,6 +277,25 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         solver.add(z3::implies(n_net[d] == p_net[d] && signal(n_net[d]), count_here <= 1));
     }
 
+    // Pair NMOS and PMOS gates of one net in a column, and cross few gates of two nets
+    z3::expr unpaired = c.int_val(0);
+    for (int f = 0; f < count; ++f) {
+        if (fingers[f].type != Channel::N) continue;
+        bool partner = false;
+        z3::expr paired = c.bool_val(false);
+        for (int g = 0; g < count; ++g) {
+            if (fingers[g].type != Channel::P) continue;
+            if (fingers[f].gate == fingers[g].gate) {
+                partner = true;
+                paired = paired || slot[f] == slot[g];
+            } else {
+                unpaired = unpaired + z3::ite(slot[f] == slot[g], c.int_val(1), c.int_val(0));
+            }
+        }
+        if (partner) unpaired = unpaired + z3::ite(paired, c.int_val(0), c.int_val(1));
+    }
+    if (options.unpaired_gates < (1 << 30)) solver.add(unpaired <= options.unpaired_gates);
+
     // Come down from the upper bound until unsat
     auto bound = [&](int slots) {
         z3::expr_vector limits(c);
@@ -344,23 +363,6 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         solver.add(objective <= high);
     };
 
-    // Pair NMOS and PMOS gates of one net in a column, and cross few gates of two nets
-    z3::expr unpaired = c.int_val(0);
-    for (int f = 0; f < count; ++f) {
-        if (fingers[f].type != Channel::N) continue;
-        bool partner = false;
-        z3::expr paired = c.bool_val(false);
-        for (int g = 0; g < count; ++g) {
-            if (fingers[g].type != Channel::P) continue;
-            if (fingers[f].gate == fingers[g].gate) {
-                partner = true;
-                paired = paired || slot[f] == slot[g];
-            } else {
-                unpaired = unpaired + z3::ite(slot[f] == slot[g], c.int_val(1), c.int_val(0));
-            }
-        }
-        if (partner) unpaired = unpaired + z3::ite(paired, c.int_val(0), c.int_val(1));
-    }
     tighten(unpaired, "unpaired and crossed gates");
 
     // Shorten the nets

@@ -43,3 +43,13 @@ TEST(Options, GarbledFileFails) {
     EXPECT_TRUE(contains(message, "cannot parse")) << message;
     EXPECT_TRUE(contains(message, "garbled.spice")) << message;
 }
+
+TEST(Options, UnpairedGatesBound) {
+    say("unpaired_gates reads when given and leaves place unbounded when absent");
+    EXPECT_EQ(read_options(case_path("options_unpaired.toml")).unpaired_gates, 3);
+    EXPECT_GT(read_options(case_path("options.toml")).unpaired_gates, 1000000);
+
+    say("a negative unpaired_gates fails naming it");
+    std::string message = error_of([] { read_options(case_path("options_unpaired_negative.toml")); });
+    EXPECT_TRUE(contains(message, "unpaired_gates")) << message;
+}
