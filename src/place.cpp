@@ -277,7 +277,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         solver.add(z3::implies(n_net[d] == p_net[d] && signal(n_net[d]), count_here <= 1));
     }
 
-    // Pair NMOS and PMOS gates of one net in a column, and cross few gates of two nets
+    // Pair NMOS and PMOS gates of one net in a column, and cross few gates of two nets; count both rows
     z3::expr unpaired = c.int_val(0);
     for (int f = 0; f < count; ++f) {
         if (fingers[f].type != Channel::N) continue;
@@ -292,6 +292,17 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
                 unpaired = unpaired + z3::ite(slot[f] == slot[g], c.int_val(1), c.int_val(0));
             }
         }
+        if (partner) unpaired = unpaired + z3::ite(paired, c.int_val(0), c.int_val(1));
+    }
+    for (int g = 0; g < count; ++g) {
+        if (fingers[g].type != Channel::P) continue;
+        bool partner = false;
+        z3::expr paired = c.bool_val(false);
+        for (int f = 0; f < count; ++f)
+            if (fingers[f].type == Channel::N && fingers[f].gate == fingers[g].gate) {
+                partner = true;
+                paired = paired || slot[f] == slot[g];
+            }
         if (partner) unpaired = unpaired + z3::ite(paired, c.int_val(0), c.int_val(1));
     }
     if (options.unpaired_gates < (1 << 30)) solver.add(unpaired <= options.unpaired_gates);
@@ -343,12 +354,13 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     }
     solver.add(bound(slots));
 
-    // Tighten an objective by halving its gap to zero a fixed number of times
-    auto tighten = [&](const z3::expr &objective, const std::string &what) {
+    // Tighten an objective a fixed number of times, by halving or by a tenth
+    auto tighten = [&](const z3::expr &objective, const std::string &what, bool halve) {
         auto value = [&](z3::model &model) { return model.eval(objective, true).get_numeral_int(); };
         int low = 0, high = value(*kept);
         for (int step = 0; step < options.tighten_steps && low < high; ++step) {
-            int target = (low + high) / 2;
+            // A tenth keeps the question near sat answers, which z3 finds far faster than unsat proofs
+            int target = halve ? (low + high) / 2 : std::max(low, high - std::max(1, high / 10));
             solver.push();
             solver.add(objective <= target);
             bool sat = solver_decide(solver, rank_guards, "place " + cell.name + " " + what + " <= " + std::to_string(target), log);
@@ -363,13 +375,13 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         solver.add(objective <= high);
     };
 
-    tighten(unpaired, "unpaired and crossed gates");
+    tighten(unpaired, "unpaired and crossed gates", true);
 
     // Shorten the nets
     z3::expr_vector spans(c);
     for (size_t n = 0; n < nets.names.size(); ++n)
         if (routed[n] && !nets.supply[n]) spans.push_back(rightmost[n] - leftmost[n]);
-    tighten(z3::sum(spans), "net spans");
+    tighten(z3::sum(spans), "net spans", false);
 
     Placement result;
     for (int f = 0; f < count; ++f) {
