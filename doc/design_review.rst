@@ -55,7 +55,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - Place works on groups of at most eight fingers. Width falls one site at a time by decision queries until the first unsat. Each cell's rlimit comes from a measured count with a margin.
      - the per-cell rlimit counts and the draw time in the layout report
-     - partly. dalyx_clkinv_1 is drawn with every z3 count in doc/layout_report.md. dalyx_detff_1 places and routes to a decided answer, but its route is unsat at every placement tried so far, so it is not drawn and its counts are not fixed (signoff/pending)
+     - partly. dalyx_clkinv_1 is drawn with every z3 count in doc/layout_report.md. dalyx_detff_1 places and routes to decided answers, but its route is unsat at every placement tried so far, and its place questions take 3 to 70 s each, so it is not drawn and its counts are not fixed (signoff/pending)
    * - 7
      - Place packed gates at the contacted pitch where route could not reach them, and input pins had too little Metal1 for two Via1 access points.
      - high
@@ -147,7 +147,7 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
      - high
      - Elements are listed, never whole routes: a Boolean a trunk or dogleg, and one a branch of a terminal, tied by implications.
      - the element and conflict counts in the layout report
-     - covered for dalyx_clkinv_1 in doc/layout_report.md. dalyx_detff_1 has about 2,100 elements and 400,000 conflict clauses (runs of this change, not committed as a report)
+     - covered for dalyx_clkinv_1 in doc/layout_report.md. dalyx_detff_1 had 3,500 to 3,900 elements and 1.9 to 2.3 million conflict clauses in the runs of this change, which are not committed as a report because the cell did not route
    * - R4
      - A gate contact in its own column cannot sit beside a drain strip that crosses the gap, and a lone pad is under the least Metal1 area.
      - high
