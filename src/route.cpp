@@ -105,6 +105,23 @@ private:
     void add_jogs(int term);
     std::vector<Piece> gate_poly(const Terminal &term, Coord xc, Coord yc) const;
 
+    // Two Via1 and the Metal2 between them, from (xc, yv) to the trunk at y.
+    void add_metal2_join(Element &e, Coord xc, Coord yv, Coord y, const Rect &joined) const {
+        Coord low = std::min(yv, y) - size_.m2_along, high = std::max(yv, y) + size_.m2_along;
+        if (high - low < size_.m2_length) {
+            Coord grow = (size_.m2_length - (high - low) + 1) / 2;
+            grow = (grow + size_.grid - 1) / size_.grid * size_.grid;
+            low -= grow;
+            high += grow;
+        }
+        e.pieces.push_back(Piece{Layer::Metal1, tall_pad(xc, yv, y, joined), e.net});
+        e.pieces.push_back(Piece{Layer::Via1, around(xc, yv, size_.via_half, size_.via_half), e.net});
+        e.pieces.push_back(Piece{Layer::Metal2, Rect{xc - size_.m2_half, low, xc + size_.m2_half, high}, e.net});
+        e.pieces.push_back(Piece{Layer::Via1, around(xc, y, size_.via_half, size_.via_half), e.net});
+        e.pieces.push_back(Piece{Layer::Metal1, around(xc, y, size_.via_along, size_.via_across), e.net});
+        e.vias += 2;
+    }
+
     // A Via1 pad at (xc, yv) grown toward y until it and the metal it joins reach the least area.
     Rect tall_pad(Coord xc, Coord yv, Coord y, const Rect &joined) const {
         Rect pad = around(xc, yv, size_.via_across, size_.via_along);
@@ -312,23 +329,9 @@ void Router::add_strip_branches(int term_index, const std::set<int> &tracks) {
         m2.terminal = term_index;
         m2.track = t;
         m2.attach = xc;
-        m2.vias = 2;
         m2.text = "Metal2 from the strip";
         Coord yv = (term.metal.y0 + term.metal.y1) / 2 / size_.grid * size_.grid;
-        Coord low = std::min(yv, y) - size_.m2_along, high = std::max(yv, y) + size_.m2_along;
-        if (high - low < size_.m2_length) {
-            Coord grow = (size_.m2_length - (high - low) + 1) / 2;
-            grow = (grow + size_.grid - 1) / size_.grid * size_.grid;
-            low -= grow;
-            high += grow;
-        }
-        m2.pieces = {
-            Piece{Layer::Metal1, tall_pad(xc, yv, y, term.metal), term.net},
-            Piece{Layer::Via1, around(xc, yv, size_.via_half, size_.via_half), term.net},
-            Piece{Layer::Metal2, Rect{xc - size_.m2_half, low, xc + size_.m2_half, high}, term.net},
-            Piece{Layer::Via1, around(xc, y, size_.via_half, size_.via_half), term.net},
-            Piece{Layer::Metal1, around(xc, y, size_.via_along, size_.via_across), term.net},
-        };
+        add_metal2_join(m2, xc, yv, y, term.metal);
         if (legal_alone(m2.pieces, term.net)) {
             choices_of[term_index].push_back(static_cast<int>(elements.size()));
             elements.push_back(m2);
@@ -427,19 +430,7 @@ void Router::add_gate_branches(int term_index, const std::set<int> &tracks) {
 
             // Contact on another track, joined on Metal2
             Element m2 = e;
-            Coord low = std::min(spot.yc, y) - size_.m2_along, high = std::max(spot.yc, y) + size_.m2_along;
-            if (high - low < size_.m2_length) {
-                Coord grow = (size_.m2_length - (high - low) + 1) / 2;
-                grow = (grow + size_.grid - 1) / size_.grid * size_.grid;
-                low -= grow;
-                high += grow;
-            }
-            m2.pieces.push_back(Piece{Layer::Metal1, tall_pad(spot.xc, spot.yc, y, Rect{}), term.net});
-            m2.pieces.push_back(Piece{Layer::Via1, around(spot.xc, spot.yc, size_.via_half, size_.via_half), term.net});
-            m2.pieces.push_back(Piece{Layer::Metal2, Rect{spot.xc - size_.m2_half, low, spot.xc + size_.m2_half, high}, term.net});
-            m2.pieces.push_back(Piece{Layer::Via1, around(spot.xc, y, size_.via_half, size_.via_half), term.net});
-            m2.pieces.push_back(Piece{Layer::Metal1, around(spot.xc, y, size_.via_along, size_.via_across), term.net});
-            m2.vias = 2;
+            add_metal2_join(m2, spot.xc, spot.yc, y, Rect{});
             m2.text = "gate contact joined on Metal2";
             offer(m2);
         }
