@@ -299,14 +299,15 @@ void Router::add_strip_branches(int term_index, const std::set<int> &tracks) {
     Coord xc = x(term.column);
     for (int t : tracks) {
         Coord y = track_y_[t];
-        Element e;
-        e.kind = Element::Branch;
-        e.net = term.net;
-        e.terminal = term_index;
-        e.track = t;
-        e.attach = xc;
+        Element base;
+        base.kind = Element::Branch;
+        base.net = term.net;
+        base.terminal = term_index;
+        base.track = t;
+        base.attach = xc;
 
         // Join on Metal1 along the strip's own column
+        Element e = base;
         if (y - size_.m1_half >= term.metal.y0 && y + size_.m1_half <= term.metal.y1) {
             e.text = "strip on its own track";
         } else {
@@ -323,12 +324,7 @@ void Router::add_strip_branches(int term_index, const std::set<int> &tracks) {
         if (y >= term.metal.y0 && y <= term.metal.y1) continue;
 
         // Join on Metal2 between a Via1 on the strip and one on the trunk
-        Element m2;
-        m2.kind = Element::Branch;
-        m2.net = term.net;
-        m2.terminal = term_index;
-        m2.track = t;
-        m2.attach = xc;
+        Element m2 = base;
         m2.text = "Metal2 from the strip";
         Coord yv = (term.metal.y0 + term.metal.y1) / 2 / size_.grid * size_.grid;
         add_metal2_join(m2, xc, yv, y, term.metal);
