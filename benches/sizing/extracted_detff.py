@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from size_detff import (CORNERS, FLOP, MAX_CLOCK_SLEW, PATTERN_BITS, PATTERN_SEED, PHASE, REPO,
                         WARMUP_BITS, SizingError, kit_paths, pattern_deck, pattern_edges, ps,
-                        read_devices, run_deck)
+                        read_devices, run_deck, verdict)
 
 NETLIST = REPO / "build" / "extracted" / "dalyx_detff_1.spice"
 REPORT = REPO / "doc" / "detff_extracted.md"
@@ -159,16 +159,20 @@ def write_edges(path, runs):
     path.write_text("\n".join(lines) + "\n")
 
 
-def print_delays(runs):
-    print("CLK to Q, largest over the pattern (ps): extracted / schematic (change)", flush=True)
+def delay_rows(runs):
+    """Yield corner, clock, arc and the largest extracted and schematic CLK to Q of each arc."""
     for corner in CORNERS:
         for clock in CLOCKS:
             extracted = runs["extracted"][(corner["name"], clock)]
             schematic = runs["schematic"][(corner["name"], clock)]
             for rising, bit, arc in ARCS:
-                mine, theirs = worst_delay(extracted, rising, bit), worst_delay(schematic, rising, bit)
-                print(f"  {corner['name']} {clock:8} {arc}: {ps(mine)} / {ps(theirs)} ({change(mine, theirs)})",
-                      flush=True)
+                yield corner["name"], clock, arc, worst_delay(extracted, rising, bit), worst_delay(schematic, rising, bit)
+
+
+def print_delays(runs):
+    print("CLK to Q, largest over the pattern (ps): extracted / schematic (change)", flush=True)
+    for corner, clock, arc, mine, theirs in delay_rows(runs):
+        print(f"  {corner} {clock:8} {arc}: {ps(mine)} / {ps(theirs)} ({change(mine, theirs)})", flush=True)
 
 
 def write_report(netlist, summary, run_name, run_dir, runs, failures):
@@ -240,14 +244,8 @@ def write_report(netlist, summary, run_name, run_dir, runs, failures):
         "| corner | clock | arc | schematic (ps) | extracted (ps) | change (ps) |",
         "|---|---|---|---|---|---|",
     ]
-    for corner in CORNERS:
-        for clock in CLOCKS:
-            extracted = runs["extracted"][(corner["name"], clock)]
-            schematic = runs["schematic"][(corner["name"], clock)]
-            for rising, bit, arc in ARCS:
-                mine, theirs = worst_delay(extracted, rising, bit), worst_delay(schematic, rising, bit)
-                lines.append(f"| {corner['name']} | {clock} | {arc} | {ps(theirs)} | {ps(mine)} | "
-                             f"{change(mine, theirs)} |")
+    for corner, clock, arc, mine, theirs in delay_rows(runs):
+        lines.append(f"| {corner} | {clock} | {arc} | {ps(theirs)} | {ps(mine)} | {change(mine, theirs)} |")
     lines += ["", "## Result", ""]
     if failures:
         lines.append(f"Run {run_name} failed these checks.")
@@ -310,12 +308,7 @@ def main():
     except SizingError as error:
         print(f"extracted bench failed: {error}", file=sys.stderr)
         return 1
-    if failures:
-        for failure in failures:
-            print(f"check failed: {failure}", file=sys.stderr)
-        return 1
-    print("all checks passed", flush=True)
-    return 0
+    return verdict(failures)
 
 
 if __name__ == "__main__":

@@ -855,6 +855,16 @@ def write_report(run_dir, flop_devices, inverter_devices, layout_problems, inver
     REPORT.write_text("\n".join(lines))
 
 
+def verdict(failures):
+    """Print the failed checks, or that all passed, and return the exit code."""
+    for failure in failures:
+        print(f"check failed: {failure}", file=sys.stderr)
+    if failures:
+        return 1
+    print("all checks passed", flush=True)
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="detff", help="run folder under build/sizing")
@@ -904,12 +914,7 @@ def main():
     except SizingError as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
-    if failures:
-        for failure in failures:
-            print(f"check failed: {failure}", file=sys.stderr)
-        return 1
-    print("all checks passed", flush=True)
-    return 0
+    return verdict(failures)
 
 
 if __name__ == "__main__":
