@@ -24,7 +24,6 @@ struct RowPlan {
     Coord break_pitch = 0;           // contact strip to contact strip across an empty gate column
     Coord margin = 0;                // cell side to the nearest column
     Coord landing_offset = 0;        // how far a pin landing may sit from its own column
-    Coord landing_clearance = 0;     // least distance from a landing to another net's strip
     Coord wall_clearance = 0;        // gate to a column whose strips join both rows
     Coord access_pitch = 0;          // Metal2 track pitch of the block, from offset 0
 };

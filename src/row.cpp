@@ -70,7 +70,6 @@ RowPlan plan_row(const Kit &kit, const RowTemplate &row) {
     Coord landing_along = kit.via1_size / 2 + kit.rule_nm("V1_c1");
     plan.landing_offset = 2 * plan.contacted_half - landing_along - half - kit.rule_nm("M1_b");
     if (plan.landing_offset < 0) plan.landing_offset = 0;
-    plan.landing_clearance = landing_along + kit.rule_nm("M1_b") + half;
     plan.wall_clearance = contact_half + kit.rule_nm("M1_c1") + kit.rule_nm("M1_b") + half;
     plan.access_pitch = kit.metal2_pitch;
     return plan;
