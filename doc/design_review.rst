@@ -147,7 +147,7 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
      - high
      - Elements are listed, never whole routes: a Boolean a trunk or dogleg, and one a branch of a terminal, tied by implications.
      - the element and conflict counts in the layout report
-     - covered for dalyx_clkinv_1 in doc/layout_report.md. dalyx_detff_1 had 3,500 to 3,900 elements and 1.9 to 2.3 million conflict clauses in the runs of this change, which are not committed as a report because the cell did not route
+     - covered for dalyx_clkinv_1 in doc/layout_report.md. dalyx_detff_1 had 4,300 to 4,900 elements and 1.9 to 2.8 million conflict clauses in the runs of 2026-12-23, which are not committed as a report because the cell did not route
    * - R4
      - A gate contact in its own column cannot sit beside a drain strip that crosses the gap, and a lone pad is under the least Metal1 area.
      - high
@@ -159,7 +159,7 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
      - high
      - Each signal net has a rank, and in every column whose PMOS and NMOS strips carry different signal nets the PMOS-side net ranks higher. A placement whose ranks can't hold is refused with the columns named.
      - a route case of the output mux, and dalyx_detff_1 clean in signoff
-     - covered by Place.CrossingRanksAreRefusedWithTheColumns and Route.OutputMux in make check. The mux places TUN and TLP in one column, staggering the rows, which the ranks allow
+     - covered by Place.CrossingRanksAreRefusedWithTheColumns and Route.OutputMux in make check. Place keeps gates of two nets out of one column, so the mux is staggered with TLN and TUP on one CLK column, which the ranks allow. The pairing with the poly cut that the plan names found no route at 5 to 9 sites, and it stays open in signoff/pending
    * - R6
      - A landing beside another net's Metal2 passes a Metal1 test but leaves the block router too little Metal2 space.
      - medium

@@ -116,9 +116,8 @@ struct Finger {
     int group = -1;
 };
 
-// Fingers of one row that place keeps together, at most eight.
+// Fingers of both rows that place keeps together, at most eight.
 struct Group {
-    Channel type = Channel::N;
     std::vector<int> fingers;
 };
 

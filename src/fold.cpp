@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <iostream>
 #include <numeric>
+#include <set>
 
 namespace dalyx {
 
@@ -49,46 +50,95 @@ std::vector<Finger> fold(const Schematic &cell, const RowPlan &plan, const Kit &
 }
 
 std::vector<Group> group(std::vector<Finger> &fingers, const Schematic &cell) {
-    std::vector<int> parent(fingers.size());
+    int count = static_cast<int>(fingers.size());
+    std::vector<int> parent(count), size(count, 1);
     std::iota(parent.begin(), parent.end(), 0);
     auto find = [&](int a) {
         while (parent[a] != a) a = parent[a] = parent[parent[a]];
         return a;
     };
+    auto join = [&](int a, int b, size_t most) {
+        a = find(a);
+        b = find(b);
+        if (a == b || static_cast<size_t>(size[a] + size[b]) > most) return;
+        parent[b] = a;
+        size[a] += size[b];
+    };
+    auto signal_of = [](const Finger &f) {
+        std::set<std::string> nets;
+        for (const std::string &net : {f.left, f.right})
+            if (!is_supply(net)) nets.insert(net);
+        return nets;
+    };
+    auto shares = [&](int a, int b) {
+        for (const std::string &net : signal_of(fingers[a]))
+            if (signal_of(fingers[b]).count(net)) return true;
+        return false;
+    };
 
-    // Join fingers of one row through signal diffusion
-    for (size_t a = 0; a < fingers.size(); ++a)
-        for (size_t b = a + 1; b < fingers.size(); ++b) {
-            if (fingers[a].type != fingers[b].type) continue;
-            bool shared = fingers[a].device == fingers[b].device;
-            for (const std::string &net : {fingers[a].left, fingers[a].right})
-                if (!is_supply(net) && (net == fingers[b].left || net == fingers[b].right))
-                    shared = true;
-            if (shared) parent[find(static_cast<int>(a))] = find(static_cast<int>(b));
-        }
+    // Keep the fingers of one device together
+    for (int a = 0; a < count; ++a)
+        for (int b = a + 1; b < count; ++b)
+            if (fingers[a].device == fingers[b].device) join(a, b, 64);
 
-    // Split components into groups of at most eight
-    std::vector<Group> groups;
-    std::map<int, std::vector<int>> components;
-    for (size_t f = 0; f < fingers.size(); ++f) components[find(static_cast<int>(f))].push_back(static_cast<int>(f));
-    std::vector<std::vector<int>> ordered;
-    for (auto &entry : components) ordered.push_back(entry.second);
-    std::sort(ordered.begin(), ordered.end());
-    for (const auto &members : ordered)
-        for (size_t start = 0; start < members.size(); start += 8) {
-            Group g;
-            g.type = fingers[members[0]].type;
-            for (size_t i = start; i < std::min(members.size(), start + 8); ++i) {
-                g.fingers.push_back(members[i]);
-                fingers[members[i]].group = static_cast<int>(groups.size());
+    // Pair NMOS and PMOS fingers on one gate that share a signal net
+    for (int a = 0; a < count; ++a)
+        for (int b = a + 1; b < count; ++b)
+            if (fingers[a].type != fingers[b].type && fingers[a].gate == fingers[b].gate && shares(a, b))
+                join(a, b, 8);
+
+    // Pair the fingers still alone with a finger of the other row on their gate
+    for (int a = 0; a < count; ++a)
+        for (int b = a + 1; b < count; ++b)
+            if (fingers[a].type != fingers[b].type && fingers[a].gate == fingers[b].gate && size[find(a)] == 1 &&
+                size[find(b)] == 1)
+                join(a, b, 8);
+
+    // Join cross-coupled fingers of one row, as in a latch
+    for (int a = 0; a < count; ++a)
+        for (int b = a + 1; b < count; ++b)
+            if (fingers[a].type == fingers[b].type && signal_of(fingers[b]).count(fingers[a].gate) &&
+                signal_of(fingers[a]).count(fingers[b].gate))
+                join(a, b, 8);
+
+    // Join units that share a signal net in both rows, until none joins
+    for (bool joined = true; joined;) {
+        joined = false;
+        for (int a = 0; a < count; ++a)
+            for (int b = a + 1; b < count; ++b) {
+                if (find(a) == find(b) || fingers[a].type != fingers[b].type || !shares(a, b)) continue;
+                bool other_row = false;
+                for (int c = 0; c < count; ++c)
+                    for (int d = 0; d < count; ++d)
+                        if (find(c) == find(a) && find(d) == find(b) && fingers[c].type != fingers[a].type &&
+                            fingers[d].type == fingers[c].type && shares(c, d))
+                            other_row = true;
+                if (!other_row) continue;
+                join(a, b, 8);
+                joined = joined || find(a) == find(b);
             }
-            groups.push_back(g);
-        }
+    }
 
-    int n_groups = 0;
-    for (const Group &g : groups) n_groups += g.type == Channel::N;
-    std::cout << "group: " << cell.name << " has " << n_groups << " NMOS and "
-              << groups.size() - n_groups << " PMOS groups\n";
+    // Number the groups in the order of their first finger
+    std::vector<Group> groups;
+    std::map<int, int> index;
+    for (int f = 0; f < count; ++f) {
+        int root = find(f);
+        auto found = index.find(root);
+        if (found == index.end()) {
+            found = index.emplace(root, static_cast<int>(groups.size())).first;
+            groups.emplace_back();
+        }
+        groups[found->second].fingers.push_back(f);
+        fingers[f].group = found->second;
+    }
+    for (const Group &g : groups)
+        if (g.fingers.size() > 8)
+            throw Error("device " + cell.devices[fingers[g.fingers[0]].device].name + " has more than eight fingers");
+
+    std::cout << "group: " << cell.name << " has " << groups.size() << " groups of";
+    for (const Group &g : groups) std::cout << " " << g.fingers.size();
+    std::cout << " fingers\n";
     return groups;
 }
 

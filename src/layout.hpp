@@ -33,7 +33,7 @@ RowPlan plan_row(const Kit &kit, const RowTemplate &row);
 // fold: split wide devices into equal fingers on the grid.
 std::vector<Finger> fold(const Schematic &cell, const RowPlan &plan, const Kit &kit);
 
-// group: channel-connected fingers of one row, at most eight to a group.
+// group: pairs, latches and chains of both rows, at most eight fingers to a group.
 std::vector<Group> group(std::vector<Finger> &fingers, const Schematic &cell);
 
 // Columns alternate: diffusion columns are even (2 s), gate columns odd (2 s + 1).

@@ -13,11 +13,36 @@ namespace {
 
 struct Local {
     int span = 0;
+    std::string rank_columns;  // the group's own diffusion columns where ranks cost a slot
+    int unpaired = 0;
     std::vector<int> slot;     // per member
     std::vector<bool> flipped; // per member
 };
 
-// Order and orient the fingers of one group in the fewest slots.
+// Count gate columns that hold one row only, or two nets; only both-row pairs on one net count nothing.
+z3::expr unpaired_count(const std::vector<int> &members, const std::vector<Finger> &fingers,
+                        const std::vector<z3::expr> &slot, z3::context &c) {
+    z3::expr count = c.int_val(0);
+    for (size_t i = 0; i < members.size(); ++i) {
+        const Finger &a = fingers[members[i]];
+        bool partner = false;
+        z3::expr paired = c.bool_val(false);
+        for (size_t j = 0; j < members.size(); ++j) {
+            const Finger &b = fingers[members[j]];
+            if (b.type == a.type) continue;
+            if (a.gate == b.gate) {
+                partner = true;
+                paired = paired || slot[i] == slot[j];
+            } else if (a.type == Channel::N) {
+                count = count + z3::ite(slot[i] == slot[j], c.int_val(1), c.int_val(0));
+            }
+        }
+        if (partner) count = count + z3::ite(paired, c.int_val(0), c.int_val(1));
+    }
+    return count;
+}
+
+// Order and orient the fingers of one group in the fewest slots, then pair its gates.
 Local place_group(const Group &g, const std::vector<Finger> &fingers, const Options &options, SolverLog &log,
                   int index) {
     z3::context c;
@@ -29,7 +54,7 @@ Local place_group(const Group &g, const std::vector<Finger> &fingers, const Opti
     for (int i = 0; i < count; ++i) {
         slot.push_back(c.int_const(("s" + std::to_string(i)).c_str()));
         flipped.push_back(c.bool_const(("o" + std::to_string(i)).c_str()));
-        solver.add(slot[i] >= 0);
+        solver.add(slot[i] >= 0 && slot[i] < count);
     }
     auto side = [&](int i, bool right) {
         const Finger &f = fingers[g.fingers[i]];
@@ -37,37 +62,143 @@ Local place_group(const Group &g, const std::vector<Finger> &fingers, const Opti
         return z3::ite(flipped[i], c.int_val(turned), c.int_val(plain));
     };
 
-    // Keep fingers apart; abutting ones share a net
+    // Keep fingers of one row apart; abutting ones share a net
     for (int i = 0; i < count; ++i)
         for (int j = 0; j < count; ++j) {
-            if (i == j) continue;
+            if (i == j || fingers[g.fingers[i]].type != fingers[g.fingers[j]].type) continue;
             if (i < j) solver.add(slot[i] != slot[j]);
             solver.add(z3::implies(slot[j] == slot[i] + 1, side(i, true) == side(j, false)));
         }
 
+    // Keep gates of two nets out of one column, since route can't cross them there
+    for (int i = 0; i < count; ++i)
+        for (int j = 0; j < count; ++j) {
+            const Finger &n = fingers[g.fingers[i]], &p = fingers[g.fingers[j]];
+            if (n.type == Channel::N && p.type == Channel::P && n.gate != p.gate) solver.add(slot[i] != slot[j]);
+        }
+
+    // Rank the strips of each column as the whole cell will, under a guard a column
+    z3::sort int_sort = c.int_sort();
+    z3::func_decl rank = c.function("rank", int_sort, int_sort);
+    z3::expr_vector guards(c);
+    for (int d = 0; d <= count; ++d) guards.push_back(c.bool_const(("ranks_at_" + std::to_string(d)).c_str()));
+    for (int i = 0; i < count; ++i)
+        for (int j = 0; j < count; ++j) {
+            const Finger &n = fingers[g.fingers[i]], &p = fingers[g.fingers[j]];
+            if (n.type != Channel::N || p.type != Channel::P) continue;
+            for (int a = 0; a < 2; ++a)
+                for (int b = 0; b < 2; ++b) {
+                    z3::expr n_net = side(i, a != 0), p_net = side(j, b != 0);
+                    z3::expr signal = c.bool_val(true);
+                    for (auto &[name, number] : ids)
+                        if (is_supply(name)) signal = signal && n_net != number && p_net != number;
+                    for (int d = 0; d <= count; ++d)
+                        solver.add(z3::implies(guards[d] && slot[i] + a == d && slot[j] + b == d && signal && n_net != p_net,
+                                               rank(p_net) > rank(n_net)));
+                }
+        }
+
     // Come down from the loose bound until unsat
     Local best;
-    for (int span = 2 * count - 1; span >= count; --span) {
+    std::unique_ptr<z3::model> kept;
+    auto bound = [&](int span) {
+        z3::expr_vector limits(c);
+        for (int i = 0; i < count; ++i) limits.push_back(slot[i] <= span - 1);
+        return z3::mk_and(limits);
+    };
+    for (int span = count; span >= 1; --span) {
         solver.push();
-        for (int i = 0; i < count; ++i) solver.add(slot[i] <= span - 1);
-        bool sat = decide(solver, "place group " + std::to_string(index) + " in " + std::to_string(span) + " slots", log);
+        solver.add(bound(span));
+        bool sat = solver_decide(solver, guards, "place group " + std::to_string(index) + " in " + std::to_string(span) + " slots", log);
         if (sat) {
-            z3::model model = solver.get_model();
             best.span = span;
-            best.slot.clear();
-            best.flipped.clear();
-            for (int i = 0; i < count; ++i) {
-                best.slot.push_back(model.eval(slot[i], true).get_numeral_int());
-                best.flipped.push_back(model.eval(flipped[i], true).is_true());
-            }
+            kept = std::make_unique<z3::model>(solver.get_model());
         }
         solver.pop();
         if (!sat) break;
     }
     if (best.span == 0) throw Error("group " + std::to_string(index) + " has no placement");
+
+    // Name the columns where the ranks cost a slot
+    if (best.span > 1) {
+        solver.push();
+        solver.add(bound(best.span - 1));
+        if (decide(solver, "place group " + std::to_string(index) + " in " + std::to_string(best.span - 1) + " slots without ranks", log) &&
+            !solver_decide(solver, guards, "place group " + std::to_string(index) + " in " + std::to_string(best.span - 1) + " slots with every rank", log)) {
+            z3::expr_vector core = solver.unsat_core();
+            for (unsigned k = 0; k < core.size(); ++k) {
+                std::string name = core[k].to_string();
+                best.rank_columns += (best.rank_columns.empty() ? "" : ", ") + name.substr(name.rfind('_') + 1);
+            }
+        }
+        solver.pop();
+    }
+    for (unsigned d = 0; d < guards.size(); ++d) solver.add(guards[d]);
+    solver.add(bound(best.span));
+
+    // Pair gates by a search of fixed length over the count's range
+    z3::expr unpaired = unpaired_count(g.fingers, fingers, slot, c);
+    int low = 0, high = kept->eval(unpaired, true).get_numeral_int();
+    for (int range = 2 * count; range > 0 && low < high; range /= 2) {
+        int target = (low + high) / 2;
+        solver.push();
+        solver.add(unpaired <= target);
+        bool sat = decide(solver, "place group " + std::to_string(index) + " unpaired gates <= " + std::to_string(target), log);
+        if (sat) {
+            kept = std::make_unique<z3::model>(solver.get_model());
+            high = kept->eval(unpaired, true).get_numeral_int();
+        } else {
+            low = target + 1;
+        }
+        solver.pop();
+    }
+    solver.add(unpaired <= high);
+
+    // Shorten the group's own nets by a search of fixed length
+    std::map<int, std::pair<z3::expr, z3::expr>> reach;
+    auto touch = [&](int net, const z3::expr &when, const z3::expr &column) {
+        auto found = reach.find(net);
+        if (found == reach.end()) {
+            std::string name = "n" + std::to_string(net);
+            found = reach.emplace(net, std::make_pair(c.int_const((name + "_left").c_str()),
+                                                      c.int_const((name + "_right").c_str()))).first;
+        }
+        solver.add(z3::implies(when, found->second.first <= column && found->second.second >= column));
+    };
+    for (int i = 0; i < count; ++i) {
+        const Finger &f = fingers[g.fingers[i]];
+        touch(id(f.gate), c.bool_val(true), 2 * slot[i] + 1);
+        for (const std::string &net : {f.left, f.right})
+            if (!is_supply(net))
+                for (int right = 0; right < 2; ++right)
+                    touch(id(net), side(i, right != 0) == id(net), 2 * slot[i] + 2 * right);
+    }
+    z3::expr spread = c.int_val(0);
+    for (auto &[net, ends] : reach) spread = spread + (ends.second - ends.first);
+    low = 0;
+    high = 2 * count * static_cast<int>(reach.size());
+    for (int range = high; range > 0 && low < high; range /= 2) {
+        int target = (low + high) / 2;
+        solver.push();
+        solver.add(spread <= target);
+        bool sat = decide(solver, "place group " + std::to_string(index) + " net spans <= " + std::to_string(target), log);
+        if (sat) {
+            kept = std::make_unique<z3::model>(solver.get_model());
+            high = kept->eval(spread, true).get_numeral_int();
+        } else {
+            low = target + 1;
+        }
+        solver.pop();
+    }
+
+    for (int i = 0; i < count; ++i) {
+        best.slot.push_back(kept->eval(slot[i], true).get_numeral_int());
+        best.flipped.push_back(kept->eval(flipped[i], true).is_true());
+    }
     int lowest = *std::min_element(best.slot.begin(), best.slot.end());
     for (int &s : best.slot) s -= lowest;
     best.span = *std::max_element(best.slot.begin(), best.slot.end()) + 1;
+    best.unpaired = high;
     return best;
 }
 
@@ -155,41 +286,94 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         return z3::ite(flipped[f], c.int_val(turned), c.int_val(plain));
     };
 
-    // Keep groups of one row apart; abutting groups share their boundary net
-    auto boundary = [&](size_t g, bool right) {
-        int first = -1, last = -1;
+    // Find each group's end fingers in each row
+    struct End {
+        bool present = false;
+        int left = -1, right = -1;   // net ids at the group's first and last slot, as placed unmirrored
+    };
+    std::vector<std::array<End, 2>> ends(groups.size());
+    for (size_t g = 0; g < groups.size(); ++g)
         for (size_t m = 0; m < groups[g].fingers.size(); ++m) {
-            if (locals[g].slot[m] == 0) first = static_cast<int>(m);
-            if (locals[g].slot[m] == locals[g].span - 1) last = static_cast<int>(m);
+            const Finger &f = fingers[groups[g].fingers[m]];
+            End &end = ends[g][f.type == Channel::N ? 0 : 1];
+            int local = locals[g].slot[m];
+            if (local == 0) {
+                end.present = true;
+                end.left = nets.id(locals[g].flipped[m] ? f.right : f.left);
+            }
+            if (local == locals[g].span - 1) {
+                end.present = true;
+                end.right = nets.id(locals[g].flipped[m] ? f.left : f.right);
+            }
         }
-        const Finger &head = fingers[groups[g].fingers[first]];
-        const Finger &tail = fingers[groups[g].fingers[last]];
-        int head_left = nets.id(locals[g].flipped[first] ? head.right : head.left);
-        int tail_right = nets.id(locals[g].flipped[last] ? tail.left : tail.right);
-        return right ? z3::ite(mirror[g], c.int_val(head_left), c.int_val(tail_right))
-                     : z3::ite(mirror[g], c.int_val(tail_right), c.int_val(head_left));
+
+    // Keep groups apart; abutting groups share the nets where both rows meet
+    auto edge_net = [&](size_t g, int r, bool right) {
+        const End &end = ends[g][r];
+        return right ? z3::ite(mirror[g], c.int_val(end.left), c.int_val(end.right))
+                     : z3::ite(mirror[g], c.int_val(end.right), c.int_val(end.left));
+    };
+    auto edge_present = [&](size_t g, int r, bool right) {
+        const End &end = ends[g][r];
+        bool plain = right ? end.right >= 0 : end.left >= 0, turned = right ? end.left >= 0 : end.right >= 0;
+        return z3::ite(mirror[g], c.bool_val(turned), c.bool_val(plain));
+    };
+    auto meet = [&](size_t g, size_t h) {
+        z3::expr fits = c.bool_val(true);
+        for (int r = 0; r < 2; ++r)
+            fits = fits && z3::implies(edge_present(g, r, true) && edge_present(h, r, false),
+                                       edge_net(g, r, true) == edge_net(h, r, false));
+        return fits;
+    };
+    auto rows_of = [&](size_t g) {
+        int rows = 0;
+        for (int f : groups[g].fingers) rows |= fingers[f].type == Channel::N ? 1 : 2;
+        return rows;
     };
     for (size_t g = 0; g < groups.size(); ++g)
         for (size_t h = g + 1; h < groups.size(); ++h) {
-            if (groups[g].type != groups[h].type) continue;
+            if ((rows_of(g) & rows_of(h)) == 0) continue;
             int span_g = locals[g].span, span_h = locals[h].span;
             solver.add(offset[h] >= offset[g] + span_g + 1 || offset[g] >= offset[h] + span_h + 1 ||
-                       (offset[h] == offset[g] + span_g && boundary(g, true) == boundary(h, false)) ||
-                       (offset[g] == offset[h] + span_h && boundary(h, true) == boundary(g, false)));
+                       (offset[h] == offset[g] + span_g && meet(g, h)) ||
+                       (offset[g] == offset[h] + span_h && meet(h, g)));
         }
+
+    // Keep gates of two nets out of one column, as each group does
+    for (int f = 0; f < count; ++f)
+        for (int h = 0; h < count; ++h)
+            if (fingers[f].type == Channel::N && fingers[h].type == Channel::P && fingers[f].gate != fingers[h].gate)
+                solver.add(slot[f] != slot[h]);
+
+    // Start the cell at slot 0, where the bounds of earlier routes count their columns
+    z3::expr_vector at_start(c);
+    for (int f = 0; f < count; ++f) at_start.push_back(slot[f] == 0);
+    solver.add(z3::mk_or(at_start));
 
     // Bound the slots by the widest cell allowed
     int most = static_cast<int>((options.max_sites * plan.site - 2 * plan.margin) / (2 * plan.contacted_half));
     int least = std::max(1, bounds.min_slots);
-    for (Channel row : {Channel::N, Channel::P}) {
+    int unpaired = 0;
+    for (int row : {1, 2}) {
         int sum = 0;
         for (size_t g = 0; g < groups.size(); ++g)
-            if (groups[g].type == row) sum += locals[g].span;
+            if (rows_of(g) & row) sum += locals[g].span;
         least = std::max(least, sum);
     }
-    if (least > most)
+    for (size_t g = 0; g < groups.size(); ++g) unpaired += locals[g].unpaired;
+    if (least > most) {
+        for (size_t g = 0; g < groups.size(); ++g)
+            if (!locals[g].rank_columns.empty())
+                throw Error(cell.name + ": trunk ranks can't hold within " + std::to_string(most) +
+                            " slots; the PMOS and NMOS strips of group " + std::to_string(g) +
+                            " cross at its diffusion columns " + locals[g].rank_columns);
         throw Error(cell.name + ": needs " + std::to_string(least) + " slots but max_sites " +
                     std::to_string(options.max_sites) + " allows " + std::to_string(most));
+    }
+    if (unpaired > options.unpaired_gates)
+        throw Error(cell.name + ": its groups leave " + std::to_string(unpaired) +
+                    " unpaired or crossed gates, more than unpaired_gates " + std::to_string(options.unpaired_gates));
+    for (size_t g = 0; g < groups.size(); ++g) solver.add(offset[g] + locals[g].span <= most);
 
     // Name the strip nets of every diffusion column in both rows
     std::vector<z3::expr> n_net, p_net, n_cover, p_cover;
@@ -273,39 +457,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         if (lowered != bounds.capacity.end()) cap = std::min(cap, lowered->second);
         solver.add(count_here + n_cover[d] + p_cover[d] <= cap);
 
-        // A net on both strips of a column walls it off from all others
-        solver.add(z3::implies(n_net[d] == p_net[d] && signal(n_net[d]), count_here <= 1));
     }
-
-    // Pair NMOS and PMOS gates of one net in a column, and cross few gates of two nets; count both rows
-    z3::expr unpaired = c.int_val(0);
-    for (int f = 0; f < count; ++f) {
-        if (fingers[f].type != Channel::N) continue;
-        bool partner = false;
-        z3::expr paired = c.bool_val(false);
-        for (int g = 0; g < count; ++g) {
-            if (fingers[g].type != Channel::P) continue;
-            if (fingers[f].gate == fingers[g].gate) {
-                partner = true;
-                paired = paired || slot[f] == slot[g];
-            } else {
-                unpaired = unpaired + z3::ite(slot[f] == slot[g], c.int_val(1), c.int_val(0));
-            }
-        }
-        if (partner) unpaired = unpaired + z3::ite(paired, c.int_val(0), c.int_val(1));
-    }
-    for (int g = 0; g < count; ++g) {
-        if (fingers[g].type != Channel::P) continue;
-        bool partner = false;
-        z3::expr paired = c.bool_val(false);
-        for (int f = 0; f < count; ++f)
-            if (fingers[f].type == Channel::N && fingers[f].gate == fingers[g].gate) {
-                partner = true;
-                paired = paired || slot[f] == slot[g];
-            }
-        if (partner) unpaired = unpaired + z3::ite(paired, c.int_val(0), c.int_val(1));
-    }
-    if (options.unpaired_gates < (1 << 30)) solver.add(unpaired <= options.unpaired_gates);
 
     // Come down from the upper bound until unsat
     auto bound = [&](int slots) {
@@ -354,13 +506,13 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     }
     solver.add(bound(slots));
 
-    // Tighten an objective a fixed number of times, by halving or by a tenth
-    auto tighten = [&](const z3::expr &objective, const std::string &what, bool halve) {
+    // Tighten an objective a fixed number of times, by a tenth
+    auto tighten = [&](const z3::expr &objective, const std::string &what) {
         auto value = [&](z3::model &model) { return model.eval(objective, true).get_numeral_int(); };
         int low = 0, high = value(*kept);
         for (int step = 0; step < options.tighten_steps && low < high; ++step) {
             // A tenth keeps the question near sat answers, which z3 finds far faster than unsat proofs
-            int target = halve ? (low + high) / 2 : std::max(low, high - std::max(1, high / 10));
+            int target = std::max(low, high - std::max(1, high / 10));
             solver.push();
             solver.add(objective <= target);
             bool sat = solver_decide(solver, rank_guards, "place " + cell.name + " " + what + " <= " + std::to_string(target), log);
@@ -375,13 +527,11 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         solver.add(objective <= high);
     };
 
-    tighten(unpaired, "unpaired and crossed gates", true);
-
     // Shorten the nets
     z3::expr_vector spans(c);
     for (size_t n = 0; n < nets.names.size(); ++n)
         if (routed[n] && !nets.supply[n]) spans.push_back(rightmost[n] - leftmost[n]);
-    tighten(z3::sum(spans), "net spans", false);
+    tighten(z3::sum(spans), "net spans");
 
     Placement result;
     for (int f = 0; f < count; ++f) {
@@ -392,9 +542,17 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     for (int &s : result.slot) s -= lowest;
     result.slots = *std::max_element(result.slot.begin(), result.slot.end()) + 1;
     for (int d = lowest; d <= lowest + result.slots; ++d) {
-        result.demand.push_back(kept->eval(demand[d], true).get_numeral_int() +
-                                kept->eval(n_cover[d], true).get_numeral_int() +
-                                kept->eval(p_cover[d], true).get_numeral_int());
+        // Count the covers from the placement, since the model bounds them only from below
+        int covers[2] = {0, 0};
+        for (int f = 0; f < count; ++f)
+            for (int right = 0; right < 2; ++right) {
+                if (result.slot[f] + lowest + right != d) continue;
+                const std::string &net = (right != 0) != result.flipped[f] ? fingers[f].right : fingers[f].left;
+                int cover = internal(net) ? 0 : strip_cover(fingers[f].type, fingers[f].w, is_supply(net), plan, kit);
+                int &row_cover = covers[fingers[f].type == Channel::N ? 0 : 1];
+                row_cover = std::max(row_cover, cover);
+            }
+        result.demand.push_back(kept->eval(demand[d], true).get_numeral_int() + covers[0] + covers[1]);
         auto lowered = bounds.capacity.find(d - lowest);
         result.capacity.push_back(lowered == bounds.capacity.end() ? tracks : std::min(tracks, lowered->second));
     }
@@ -469,9 +627,13 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
             bool own = false;
             for (int r = 0; r < 2; ++r)
                 if (k % 2 == 0 && strip[k][r].present && strip[k][r].net == pin) own = true;
+            bool foreign = false;
+            for (int r = 0; r < 2; ++r)
+                if (k % 2 == 0 && strip[k][r].present && strip[k][r].net != pin && !is_supply(strip[k][r].net))
+                    foreign = true;
             for (int f = 0; f < count; ++f) {
                 int g = 2 * result.slot[f] + 1;
-                if (fingers[f].gate == pin && std::abs(k - g) <= 1) own = true;
+                if (fingers[f].gate == pin && (k == g || (std::abs(k - g) == 1 && !foreign))) own = true;
             }
             if (own)
                 near = near || (landing.back() - x[k] <= value(plan.landing_offset) &&
@@ -530,14 +692,67 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     return result;
 }
 
+// Print each column's strips and gates, NMOS first.
+static void print_columns(const Fixed &fixed, const Schematic &cell) {
+    std::vector<std::string> strips(fixed.column_text.size() + 1);
+    for (const Terminal &t : fixed.terminals) {
+        if (t.gate || t.column < 0 || t.column >= static_cast<int>(strips.size())) continue;
+        std::string &text = strips[t.column];
+        std::string side = t.both_rows ? "N+P " : t.row == Channel::N ? "N " : "P ";
+        text += (text.empty() ? "" : ", ") + side + fixed.nets.names[t.net];
+    }
+    std::cout << "place: " << cell.name << " columns";
+    for (size_t k = 0; k < fixed.column_text.size(); ++k) {
+        const std::string &text = k % 2 ? fixed.column_text[k] : strips[k];
+        std::cout << (k ? " | " : " ") << k << " " << (text.empty() ? "-" : text);
+    }
+    std::cout << "\n";
+}
+
 LayoutResult place_and_route(const std::vector<Finger> &fingers, const std::vector<Group> &groups,
                              const Schematic &cell, const RowPlan &plan, const RowTemplate &row, const Kit &kit,
                              const Options &options, SolverLog &log, const RouteStage &route_stage) {
     LayoutResult result;
     PlaceBounds bounds;
+
+    // Split each group into its rows for the later retries
+    std::vector<Group> rows;
+    for (const Group &g : groups)
+        for (Channel type : {Channel::N, Channel::P}) {
+            Group part;
+            for (int f : g.fingers)
+                if (fingers[f].type == type) part.fingers.push_back(f);
+            if (!part.fingers.empty()) rows.push_back(part);
+        }
+
+    bool split = false;
     for (int attempt = 0; attempt <= max_retries; ++attempt) {
-        result.placement = place(fingers, groups, cell, plan, kit, options, bounds, log);
+        // Keep the groups whole until their placement can't meet the bounds that route left
+        if (!split && attempt > 0 && rows.size() > groups.size()) {
+            try {
+                result.placement = place(fingers, groups, cell, plan, kit, options, bounds, log);
+            } catch (const Undecided &) {
+                throw;
+            } catch (const Error &error) {
+                std::cout << "place: " << error.what() << "; placing each row's fingers apart\n";
+                split = true;
+            }
+        }
+        if (split || attempt == 0 || rows.size() == groups.size()) {
+            try {
+                result.placement = place(fingers, split ? rows : groups, cell, plan, kit, options, bounds, log);
+            } catch (const Undecided &) {
+                throw;
+            } catch (const Error &error) {
+                // Lowered bounds that leave no placement are dropped, and the cell only widens
+                if (bounds.capacity.empty()) throw;
+                std::cout << "place: " << error.what() << "; dropping the lowered bounds\n";
+                bounds.capacity.clear();
+                result.placement = place(fingers, split ? rows : groups, cell, plan, kit, options, bounds, log);
+            }
+        }
         result.fixed = fixed_shapes(fingers, result.placement, cell, plan, row, kit);
+        print_columns(result.fixed, cell);
         result.routing = Routing();
         if (route_stage(result.fixed, result.placement, result.routing)) {
             result.retries = attempt;

@@ -202,6 +202,28 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
     };
     std::vector<Coord> left_ends = ends(*columns.begin()), right_ends = ends(*columns.rbegin());
 
+    // Let a trunk stop short of an end gate that a poly jog joins to the next gate
+    auto only_gates = [&](int column) {
+        bool gates = true, any = false;
+        for (int t : terms)
+            if (fixed_.terminals[t].column == column) {
+                any = true;
+                gates = gates && fixed_.terminals[t].gate;
+            }
+        return any && gates;
+    };
+    if (columns.size() > 2) {
+        int second = *std::next(columns.begin()), before_last = *std::next(columns.rbegin());
+        if (only_gates(*columns.begin()) && only_gates(second))
+            for (Coord end : ends(second)) left_ends.push_back(end);
+        if (only_gates(*columns.rbegin()) && only_gates(before_last))
+            for (Coord end : ends(before_last)) right_ends.push_back(end);
+    }
+    std::sort(left_ends.begin(), left_ends.end());
+    left_ends.erase(std::unique(left_ends.begin(), left_ends.end()), left_ends.end());
+    std::sort(right_ends.begin(), right_ends.end());
+    right_ends.erase(std::unique(right_ends.begin(), right_ends.end()), right_ends.end());
+
     // Runs of one track, stretched over a landing on a technology LEF track and to the least area
     int grow = 0;   // side that a short trunk grows to, for the least area
     auto run = [&](Coord from, Coord to, int track, Coord landing_y, std::vector<Piece> &pieces) {
@@ -263,7 +285,9 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
                     std::vector<Piece> pieces;
                     run(left, right, t, landing_y, pieces);
                     add(pieces, {{t, left, right}},
-                        name + " trunk at y " + at(track_y_[t]) + " from x " + at(left) + " to " + at(right), right - left);
+                        name + " trunk at y " + at(track_y_[t]) + " from x " + at(left) + " to " + at(right) +
+                            (landing_y >= 0 ? " with its landing at x " + at(landing) + " y " + at(landing_y) : ""),
+                        right - left);
                 }
 
     // Offer doglegs at the net's own columns, and to a neighbouring track at any column inside it
@@ -436,34 +460,37 @@ void Router::add_gate_branches(int term_index, const std::set<int> &tracks) {
 void Router::add_jogs(int term_index) {
     const Terminal &term = fixed_.terminals[term_index];
 
-    // Reach the nearest gate of the net on the left
-    int target = -1;
-    for (size_t i = 0; i < fixed_.terminals.size(); ++i) {
-        const Terminal &other = fixed_.terminals[i];
-        if (!other.gate || other.net != term.net || other.column >= term.column) continue;
-        if (target < 0 || other.column > fixed_.terminals[target].column) target = static_cast<int>(i);
-    }
-    if (target < 0) return;
-    const Terminal &other = fixed_.terminals[target];
-    std::set<Coord> heights(track_y_.begin(), track_y_.end());
-    heights.insert(lanes_.begin(), lanes_.end());
-    for (Coord y : heights) {
-        Element e;
-        e.kind = Element::Jog;
-        e.net = term.net;
-        e.terminal = term_index;
-        e.target = target;
-        e.text = "poly jog to column " + std::to_string(other.column);
-        e.pieces.push_back(Piece{Layer::Poly, Rect{other.metal.x0, y - size_.poly_half, term.metal.x1, y + size_.poly_half}, term.net});
-        for (const Terminal *line : {&term, &other})
-            if (y > line->metal.y1 || y < line->metal.y0)
-                e.pieces.push_back(Piece{Layer::Poly,
-                                         Rect{line->metal.x0, std::min(line->metal.y1, y - size_.poly_half), line->metal.x1,
-                                              std::max(line->metal.y0, y + size_.poly_half)},
-                                         term.net});
-        if (!legal_alone(e.pieces, term.net)) continue;
-        choices_of[term_index].push_back(static_cast<int>(elements.size()));
-        elements.push_back(std::move(e));
+    // Reach the nearest gate of the net on each side
+    for (int side : {-1, 1}) {
+        int target = -1;
+        for (size_t i = 0; i < fixed_.terminals.size(); ++i) {
+            const Terminal &other = fixed_.terminals[i];
+            if (!other.gate || other.net != term.net || (other.column - term.column) * side <= 0) continue;
+            if (target < 0 || (other.column - fixed_.terminals[target].column) * side < 0) target = static_cast<int>(i);
+        }
+        if (target < 0) continue;
+        const Terminal &other = fixed_.terminals[target];
+        Coord x0 = std::min(other.metal.x0, term.metal.x0), x1 = std::max(other.metal.x1, term.metal.x1);
+        std::set<Coord> heights(track_y_.begin(), track_y_.end());
+        heights.insert(lanes_.begin(), lanes_.end());
+        for (Coord y : heights) {
+            Element e;
+            e.kind = Element::Jog;
+            e.net = term.net;
+            e.terminal = term_index;
+            e.target = target;
+            e.text = "poly jog to column " + std::to_string(other.column) + " at y " + std::to_string(y);
+            e.pieces.push_back(Piece{Layer::Poly, Rect{x0, y - size_.poly_half, x1, y + size_.poly_half}, term.net});
+            for (const Terminal *line : {&term, &other})
+                if (y > line->metal.y1 || y < line->metal.y0)
+                    e.pieces.push_back(Piece{Layer::Poly,
+                                             Rect{line->metal.x0, std::min(line->metal.y1, y - size_.poly_half), line->metal.x1,
+                                                  std::max(line->metal.y0, y + size_.poly_half)},
+                                             term.net});
+            if (!legal_alone(e.pieces, term.net)) continue;
+            choices_of[term_index].push_back(static_cast<int>(elements.size()));
+            elements.push_back(std::move(e));
+        }
     }
 }
 
@@ -572,6 +599,17 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
         solver.add(z3::atmost(options_here, 1));
     }
     if (impossible) return false;
+
+    // Keep two gates from reaching each other by jogs alone
+    std::map<std::pair<int, int>, z3::expr_vector> jogs_between;
+    for (int i = 0; i < count; ++i)
+        if (elements[i].kind == Element::Jog)
+            jogs_between.try_emplace({elements[i].terminal, elements[i].target}, c).first->second.push_back(chosen[i]);
+    for (auto &[ends, forward] : jogs_between) {
+        auto back = jogs_between.find({ends.second, ends.first});
+        if (ends.first < ends.second && back != jogs_between.end())
+            solver.add(!z3::mk_or(forward) || !z3::mk_or(back->second));
+    }
 
     // Tie each branch to the trunks that pass its column on its track
     for (int i = 0; i < count; ++i) {

@@ -148,6 +148,13 @@ void check_layout(const Laid &laid) {
         EXPECT_TRUE(landed) << "port " << port << " has no landing";
     }
 
+    say(s.cell.name + ": no gate column holds gates of two nets");
+    for (size_t a = 0; a < s.fingers.size(); ++a)
+        for (size_t b = a + 1; b < s.fingers.size(); ++b)
+            if (layout.placement.slot[a] == layout.placement.slot[b] && s.fingers[a].gate != s.fingers[b].gate)
+                ADD_FAILURE() << "slot " << layout.placement.slot[a] << " holds gates of " << s.fingers[a].gate << " and "
+                              << s.fingers[b].gate;
+
     say(s.cell.name + ": the drawn cell passes the program's rule checker");
     std::vector<Piece> pieces = layout.fixed.pieces;
     for (const Element &e : layout.routing.chosen)

@@ -66,12 +66,12 @@ The program reads the kit's rule values, layer numbers, technology LEF and CoreS
 | stage | what it does |
 |---|---|
 | fold | splits a device wider than its row into equal fingers |
-| group | keeps fingers that share diffusion together, at most eight a group |
-| place | z3 orders, mirrors and offsets the groups on one column model (gate columns and diffusion columns alternate), keeps the trunk ranks, bounds the tracks taken at every diffusion column, and sets every x and each pin's landing on the Metal2 grid |
+| group | keeps fingers of both rows together where they share a gate or a net (an inverter, a latch, a pass pair, the output mux), at most eight a group |
+| place | z3 orders, mirrors and offsets the groups on one column model (gate columns and diffusion columns alternate), keeps gates of two nets out of one column, keeps the trunk ranks, bounds the tracks taken at every diffusion column, and sets every x and each pin's landing on the Metal2 grid. It prints what each column holds |
 | route | the program lists trunks, doglegs, branches on Metal1 and Metal2, gate contacts (shifted over a neighbouring column too) and poly jogs, checks each against the fixed shapes with its rule checker, and z3 picks one trunk a net and one branch a terminal with a clause for every conflicting pair |
 | draw | checks the whole cell with the same rule checker and writes GDS and LEF |
 
-Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there and one more site, at most four times.
+Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there and one more site, at most four times. If the groups can't meet the lowered bounds, place splits each group into its rows from then on, and if even that fails it drops the lowered bounds and only widens.
 
 Each signal pin is its net's own Metal1 and holds one Via1 landing centred on a Metal2 track (x a multiple of 0.48 um) and a Metal1 track of the technology LEF (y a multiple of 0.42 um). The landing's Via1 and Metal2 are checked but not drawn, because they belong to the block's router.
 

@@ -31,34 +31,35 @@ Options: place_rlimit 100000, route_rlimit 2000000.
 
 | question | answer | rlimit count |
 |---|---|---|
-| place group 0 in 1 slots | sat | 49 |
-| place group 1 in 1 slots | sat | 49 |
-| place dalyx_clkinv_1 in 10 slots | sat | 3538 |
-| place dalyx_clkinv_1 in 9 slots | sat | 2311 |
-| place dalyx_clkinv_1 in 8 slots | sat | 2378 |
-| place dalyx_clkinv_1 in 7 slots | sat | 2378 |
-| place dalyx_clkinv_1 in 6 slots | sat | 2282 |
-| place dalyx_clkinv_1 in 5 slots | sat | 2243 |
-| place dalyx_clkinv_1 in 4 slots | sat | 2270 |
-| place dalyx_clkinv_1 in 3 slots | sat | 2313 |
-| place dalyx_clkinv_1 in 2 slots | sat | 2338 |
-| place dalyx_clkinv_1 in 1 slots | sat | 2240 |
-| place dalyx_clkinv_1 net spans <= 0 | sat | 2082 |
-| x of dalyx_clkinv_1 in 12 sites | sat | 174 |
-| x of dalyx_clkinv_1 in 11 sites | sat | 166 |
-| x of dalyx_clkinv_1 in 10 sites | sat | 170 |
-| x of dalyx_clkinv_1 in 9 sites | sat | 178 |
-| x of dalyx_clkinv_1 in 8 sites | sat | 167 |
-| x of dalyx_clkinv_1 in 7 sites | sat | 175 |
-| x of dalyx_clkinv_1 in 6 sites | sat | 179 |
-| x of dalyx_clkinv_1 in 5 sites | sat | 171 |
-| x of dalyx_clkinv_1 in 4 sites | sat | 178 |
-| x of dalyx_clkinv_1 in 3 sites | sat | 171 |
+| place group 0 in 2 slots | sat | 310 |
+| place group 0 in 1 slots | sat | 218 |
+| place group 0 net spans <= 4 | sat | 268 |
+| place group 0 net spans <= 0 | sat | 284 |
+| place dalyx_clkinv_1 in 10 slots | sat | 1424 |
+| place dalyx_clkinv_1 in 9 slots | sat | 1287 |
+| place dalyx_clkinv_1 in 8 slots | sat | 1265 |
+| place dalyx_clkinv_1 in 7 slots | sat | 1257 |
+| place dalyx_clkinv_1 in 6 slots | sat | 1236 |
+| place dalyx_clkinv_1 in 5 slots | sat | 1281 |
+| place dalyx_clkinv_1 in 4 slots | sat | 1248 |
+| place dalyx_clkinv_1 in 3 slots | sat | 1312 |
+| place dalyx_clkinv_1 in 2 slots | sat | 1288 |
+| place dalyx_clkinv_1 in 1 slots | sat | 1321 |
+| x of dalyx_clkinv_1 in 12 sites | sat | 213 |
+| x of dalyx_clkinv_1 in 11 sites | sat | 150 |
+| x of dalyx_clkinv_1 in 10 sites | sat | 165 |
+| x of dalyx_clkinv_1 in 9 sites | sat | 150 |
+| x of dalyx_clkinv_1 in 8 sites | sat | 165 |
+| x of dalyx_clkinv_1 in 7 sites | sat | 150 |
+| x of dalyx_clkinv_1 in 6 sites | sat | 165 |
+| x of dalyx_clkinv_1 in 5 sites | sat | 150 |
+| x of dalyx_clkinv_1 in 4 sites | sat | 165 |
+| x of dalyx_clkinv_1 in 3 sites | sat | 150 |
 | x of dalyx_clkinv_1 in 2 sites | unsat | 87 |
-| x of dalyx_clkinv_1 with 100 nm more in every gap | unsat | 234 |
-| x of dalyx_clkinv_1 with 50 nm more in every gap | sat | 226 |
+| x of dalyx_clkinv_1 with 100 nm more in every gap | unsat | 201 |
+| x of dalyx_clkinv_1 with 50 nm more in every gap | sat | 189 |
 | route dalyx_clkinv_1 at 3 sites | sat | 68575 |
 | route dalyx_clkinv_1 Metal1 length (10 nm) <= 186 | sat | 873 |
-| route dalyx_clkinv_1 Metal1 length (10 nm) <= 156 | unsat | 3803 |
+| route dalyx_clkinv_1 Metal1 length (10 nm) <= 156 | unsat | 2981 |
 
 The largest count of one call is 68575.
