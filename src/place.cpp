@@ -136,23 +136,29 @@ Local place_group(const Group &g, const std::vector<Finger> &fingers, const Opti
     for (unsigned d = 0; d < guards.size(); ++d) solver.add(guards[d]);
     solver.add(bound(best.span));
 
-    // Pair gates by a search of fixed length over the count's range
-    z3::expr unpaired = unpaired_count(g.fingers, fingers, slot, c);
-    int low = 0, high = kept->eval(unpaired, true).get_numeral_int();
-    for (int range = 2 * count; range > 0 && low < high; range /= 2) {
-        int target = (low + high) / 2;
-        solver.push();
-        solver.add(unpaired <= target);
-        bool sat = decide(solver, "place group " + std::to_string(index) + " unpaired gates <= " + std::to_string(target), log);
-        if (sat) {
-            kept = std::make_unique<z3::model>(solver.get_model());
-            high = kept->eval(unpaired, true).get_numeral_int();
-        } else {
-            low = target + 1;
+    // Halve the range of an objective a fixed number of times
+    auto search = [&](const z3::expr &objective, int high, int range, const std::string &what) {
+        int low = 0;
+        for (; range > 0 && low < high; range /= 2) {
+            int target = (low + high) / 2;
+            solver.push();
+            solver.add(objective <= target);
+            bool sat = decide(solver, "place group " + std::to_string(index) + " " + what + " <= " + std::to_string(target), log);
+            if (sat) {
+                kept = std::make_unique<z3::model>(solver.get_model());
+                high = kept->eval(objective, true).get_numeral_int();
+            } else {
+                low = target + 1;
+            }
+            solver.pop();
         }
-        solver.pop();
-    }
-    solver.add(unpaired <= high);
+        solver.add(objective <= high);
+        return high;
+    };
+
+    // Pair the gates
+    z3::expr unpaired = unpaired_count(g.fingers, fingers, slot, c);
+    int paired_best = search(unpaired, kept->eval(unpaired, true).get_numeral_int(), 2 * count, "unpaired gates");
 
     // Shorten the group's own nets by a search of fixed length
     std::map<int, std::pair<z3::expr, z3::expr>> reach;
@@ -175,21 +181,8 @@ Local place_group(const Group &g, const std::vector<Finger> &fingers, const Opti
     }
     z3::expr spread = c.int_val(0);
     for (auto &[net, ends] : reach) spread = spread + (ends.second - ends.first);
-    low = 0;
-    high = 2 * count * static_cast<int>(reach.size());
-    for (int range = high; range > 0 && low < high; range /= 2) {
-        int target = (low + high) / 2;
-        solver.push();
-        solver.add(spread <= target);
-        bool sat = decide(solver, "place group " + std::to_string(index) + " net spans <= " + std::to_string(target), log);
-        if (sat) {
-            kept = std::make_unique<z3::model>(solver.get_model());
-            high = kept->eval(spread, true).get_numeral_int();
-        } else {
-            low = target + 1;
-        }
-        solver.pop();
-    }
+    int most_spread = 2 * count * static_cast<int>(reach.size());
+    search(spread, most_spread, most_spread, "net spans");
 
     for (int i = 0; i < count; ++i) {
         best.slot.push_back(kept->eval(slot[i], true).get_numeral_int());
@@ -198,7 +191,7 @@ Local place_group(const Group &g, const std::vector<Finger> &fingers, const Opti
     int lowest = *std::min_element(best.slot.begin(), best.slot.end());
     for (int &s : best.slot) s -= lowest;
     best.span = *std::max_element(best.slot.begin(), best.slot.end()) + 1;
-    best.unpaired = high;
+    best.unpaired = paired_best;
     return best;
 }
 
