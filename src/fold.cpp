@@ -64,15 +64,13 @@ std::vector<Group> group(std::vector<Finger> &fingers, const Schematic &cell) {
         parent[b] = a;
         size[a] += size[b];
     };
-    auto signal_of = [](const Finger &f) {
-        std::set<std::string> nets;
-        for (const std::string &net : {f.left, f.right})
-            if (!is_supply(net)) nets.insert(net);
-        return nets;
-    };
+    std::vector<std::set<std::string>> signals(count);
+    for (int f = 0; f < count; ++f)
+        for (const std::string &net : {fingers[f].left, fingers[f].right})
+            if (!is_supply(net)) signals[f].insert(net);
     auto shares = [&](int a, int b) {
-        for (const std::string &net : signal_of(fingers[a]))
-            if (signal_of(fingers[b]).count(net)) return true;
+        for (const std::string &net : signals[a])
+            if (signals[b].count(net)) return true;
         return false;
     };
 
@@ -97,8 +95,8 @@ std::vector<Group> group(std::vector<Finger> &fingers, const Schematic &cell) {
     // Join cross-coupled fingers of one row, as in a latch
     for (int a = 0; a < count; ++a)
         for (int b = a + 1; b < count; ++b)
-            if (fingers[a].type == fingers[b].type && signal_of(fingers[b]).count(fingers[a].gate) &&
-                signal_of(fingers[a]).count(fingers[b].gate))
+            if (fingers[a].type == fingers[b].type && signals[b].count(fingers[a].gate) &&
+                signals[a].count(fingers[b].gate))
                 join(a, b, 8);
 
     // Join units that share a signal net in both rows, until none joins

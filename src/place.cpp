@@ -252,6 +252,9 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     auto internal = [&](const std::string &net) {
         return !is_supply(net) && !ports.count(net) && !gate_nets.count(net) && diffusion_uses[net] == 2;
     };
+    auto cover_of = [&](int f, const std::string &net) {
+        return internal(net) ? 0 : strip_cover(fingers[f].type, fingers[f].w, is_supply(net), plan, kit);
+    };
 
     z3::context c;
     z3::solver solver = make_solver(c, options.place_rlimit, options.seed);
@@ -381,10 +384,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         for (int right = 0; right < 2; ++right) {
             const std::string &plain = right ? fingers[f].right : fingers[f].left;
             const std::string &turned = right ? fingers[f].left : fingers[f].right;
-            auto cover_of = [&](const std::string &net) {
-                return internal(net) ? 0 : strip_cover(fingers[f].type, fingers[f].w, is_supply(net), plan, kit);
-            };
-            z3::expr cover = z3::ite(flipped[f], c.int_val(cover_of(turned)), c.int_val(cover_of(plain)));
+            z3::expr cover = z3::ite(flipped[f], c.int_val(cover_of(f, turned)), c.int_val(cover_of(f, plain)));
             bool n_row = fingers[f].type == Channel::N;
             for (int d = 0; d <= most; ++d) {
                 z3::expr here = slot[f] + right == d;
@@ -541,9 +541,8 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
             for (int right = 0; right < 2; ++right) {
                 if (result.slot[f] + lowest + right != d) continue;
                 const std::string &net = (right != 0) != result.flipped[f] ? fingers[f].right : fingers[f].left;
-                int cover = internal(net) ? 0 : strip_cover(fingers[f].type, fingers[f].w, is_supply(net), plan, kit);
                 int &row_cover = covers[fingers[f].type == Channel::N ? 0 : 1];
-                row_cover = std::max(row_cover, cover);
+                row_cover = std::max(row_cover, cover_of(f, net));
             }
         result.demand.push_back(kept->eval(demand[d], true).get_numeral_int() + covers[0] + covers[1]);
         auto lowered = bounds.capacity.find(d - lowest);
@@ -718,12 +717,28 @@ LayoutResult place_and_route(const std::vector<Finger> &fingers, const std::vect
             if (!part.fingers.empty()) rows.push_back(part);
         }
 
+    // Place, dropping lowered bounds that leave no placement, so that the cell only widens
+    auto place_within_bounds = [&](const std::vector<Group> &units) {
+        try {
+            return place(fingers, units, cell, plan, kit, options, bounds, log);
+        } catch (const Undecided &) {
+            throw;
+        } catch (const Error &error) {
+            if (bounds.capacity.empty()) throw;
+            std::cout << "place: " << error.what() << "; dropping the lowered bounds\n";
+            bounds.capacity.clear();
+            return place(fingers, units, cell, plan, kit, options, bounds, log);
+        }
+    };
+
     bool split = false;
     for (int attempt = 0; attempt <= max_retries; ++attempt) {
         // Keep the groups whole until their placement can't meet the bounds that route left
+        bool placed = false;
         if (!split && attempt > 0 && rows.size() > groups.size()) {
             try {
                 result.placement = place(fingers, groups, cell, plan, kit, options, bounds, log);
+                placed = true;
             } catch (const Undecided &) {
                 throw;
             } catch (const Error &error) {
@@ -731,19 +746,7 @@ LayoutResult place_and_route(const std::vector<Finger> &fingers, const std::vect
                 split = true;
             }
         }
-        if (split || attempt == 0 || rows.size() == groups.size()) {
-            try {
-                result.placement = place(fingers, split ? rows : groups, cell, plan, kit, options, bounds, log);
-            } catch (const Undecided &) {
-                throw;
-            } catch (const Error &error) {
-                // Lowered bounds that leave no placement are dropped, and the cell only widens
-                if (bounds.capacity.empty()) throw;
-                std::cout << "place: " << error.what() << "; dropping the lowered bounds\n";
-                bounds.capacity.clear();
-                result.placement = place(fingers, split ? rows : groups, cell, plan, kit, options, bounds, log);
-            }
-        }
+        if (!placed) result.placement = place_within_bounds(split ? rows : groups);
         result.fixed = fixed_shapes(fingers, result.placement, cell, plan, row, kit);
         print_columns(result.fixed, cell);
         result.routing = Routing();
