@@ -177,4 +177,39 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
      - high
      - Place bounds the nets and the strip tracks at every diffusion column. Route asks under one assumption a diffusion column, the unsat core names the full ones, and place lowers the bound there and widens by a site, at most four times.
      - a route case that is unsat for capacity and names the column, and the crossing counts of dalyx_detff_1 in the layout report
-     - covered by Route.TooFewTracksFailsAfterFourRetries. The counts of dalyx_detff_1 come with the cell
+     - covered by Route.TooFewTracksFailsAfterFourRetries. Place now bounds every gate column too, since a net at a lone gate, such as D, was counted at no diffusion column. The counts of dalyx_detff_1 come with the cell
+
+Findings while drawing dalyx_detff_1
+------------------------------------
+
+Routes of dalyx_detff_1 that answered unsat were taken apart in a copy of the program outside the repository. It asked z3 for the least set of nets that can't be routed together, and for the fewest conflicts that a route of those nets must break. Each finding below came from one such answer and changed the program. None of them eases a rule. D1 departs from the plan's nine tracks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 20 16
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+     - covered here
+   * - D1
+     - Tracks laid from the rail at 0.34 um leave five tracks between the strips of two one-contact devices, since a strip's end caps reach the second track from each rail. At the first placement of 25 sites the latch and data chain need five.
+     - A strip with one contact is covered by Metal1 with its end caps across the column, and the tracks are laid from the first track that clears a lone NMOS contact. The row then holds eight tracks, and six lie between one-contact strips.
+     - signoff drc on a cell with one-contact strips
+     - partly. dalyx_clkinv_1 is clean in signoff with the new tracks, but its strips have several contacts, so the kit's deck has not judged a one-contact strip yet. The program's rule checker passes them in every route case
+   * - D2
+     - A column whose NMOS and PMOS strips carry one net, such as an inverter's output, joins both strips to its trunk on Metal1 and closes the column to every other trunk.
+     - Route offers Metal2 between the two strips, so that the net's trunk needs only one of them on Metal1.
+     - a route case that uses it
+     - covered by Route.WallJoinedOnMetal2, the output mux case
+   * - D3
+     - A Via1 pad centred on a one-contact strip took the first track of the gap, and a short trunk whose strips were joined only on Metal2 was under M1.d. The program's final check found the second on the DR net.
+     - The pad on a short strip lies along it, flush with its side toward the gap, and grows toward the rail until it meets M1.d. A short trunk of a net without a strip of the least area grows to it, and no trunk comes closer than half of M1_b to a cell side. Route also checks each element's pieces against each other.
+     - the route cases, and signoff drc and abutment on dalyx_clkinv_1
+     - covered by every Route case and by signoff in make check
+   * - D4
+     - Place ignored the order that strips impose on trunks. The least unsat net sets at 25 sites were N1, N3 and N4, then N1, N2 and N3, then CLK, N3, CLKB, UP and X in the output mux. In each, one net must lie below a trunk at one column and above it at another.
+     - Place keeps the net of an NMOS strip below every trunk that passes its column and that of a PMOS strip above, or one of them at a column whose strips carry one net. The options key strip_crossings lets that many trunks pass on the wrong side, and each such column counts two more tracks for the Via1 pad of the Metal2 branch. If no placement keeps the bound, place says so and leaves Metal2 to cross any strip.
+     - a placement that keeps the bound and one that must leave it
+     - covered by Place.StripsStayOutermostWhereTheyCan. The output mux needs one crossing. dalyx_detff_1 still has no route (signoff/pending)

@@ -15,10 +15,10 @@ MACRO dalyx_clkinv_1
     PORT
       LAYER Metal1 ;
         RECT 0.295 0.53 0.455 1.13 ;
-        RECT 0.295 0.74 0.455 3.15 ;
-        RECT 0.295 0.74 0.625 0.9 ;
+        RECT 0.295 0.89 0.455 3.15 ;
+        RECT 0.295 0.89 0.625 1.05 ;
         RECT 0.295 2.21 0.455 3.15 ;
-        RECT 0.335 0.735 0.625 0.945 ;
+        RECT 0.335 0.735 0.625 1.05 ;
     END
   END Y
   PIN A
@@ -26,9 +26,9 @@ MACRO dalyx_clkinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.655 1.42 1.225 1.58 ;
-        RECT 0.725 1.42 0.985 1.58 ;
-        RECT 0.815 1.42 1.105 1.785 ;
+        RECT 0.655 1.57 1.225 1.73 ;
+        RECT 0.725 1.57 0.985 1.73 ;
+        RECT 0.815 1.57 1.105 1.785 ;
     END
   END A
   PIN VDD

@@ -159,16 +159,24 @@ Fixed fixed_shapes(const std::vector<Finger> &fingers, const Placement &placemen
             int count = static_cast<int>((s.w - 2 * enclosure - contact) / (contact + contact_space)) + 1;
             Coord total = count * contact + (count - 1) * contact_space;
             Coord start = activ0 + (s.w - total) / 2 / grid * grid;
+            if (count == 1) start = r == 0 ? activ0 + enclosure : plan.p_top - enclosure - contact;
             for (int i = 0; i < count; ++i) {
                 Coord y = start + i * (contact + contact_space);
                 fixed.pieces.push_back(Piece{Layer::ContDiff, Rect{x[d] - contact_half, y, x[d] + contact_half, y + contact}, s.net});
             }
-            Coord y0 = start - endcap, y1 = start + total + endcap;
-            if (nets.supply[s.net]) {
-                if (r == 0) y0 = kit.vss_rail.y0;
-                else y1 = kit.vdd_rail.y1;
+            // Cover a lone contact with end caps across the column, so that it takes no track of the gap
+            Rect metal{x[d] - m1_half, start - endcap, x[d] + m1_half, start + total + endcap};
+            if (count == 1) {
+                metal = Rect{x[d] - contact_half - endcap, start, x[d] + contact_half + endcap, start + contact};
+                if (nets.supply[s.net]) {
+                    Rect bar{x[d] - m1_half, r == 0 ? kit.vss_rail.y0 : start, x[d] + m1_half,
+                             r == 0 ? start + contact : kit.vdd_rail.y1};
+                    fixed.pieces.push_back(Piece{Layer::Metal1, bar, s.net});
+                }
+            } else if (nets.supply[s.net]) {
+                if (r == 0) metal.y0 = kit.vss_rail.y0;
+                else metal.y1 = kit.vdd_rail.y1;
             }
-            Rect metal{x[d] - m1_half, y0, x[d] + m1_half, y1};
             fixed.pieces.push_back(Piece{Layer::Metal1, metal, s.net});
             if (!nets.supply[s.net])
                 fixed.terminals.push_back(Terminal{s.net, d, false, r == 0 ? Channel::N : Channel::P, false, metal});

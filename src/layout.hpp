@@ -45,6 +45,7 @@ struct Placement {
     std::map<std::string, Coord> landing;   // pin net -> x of its Metal2 track
     std::vector<int> demand;         // per diffusion column: nets present
     std::vector<int> capacity;       // per diffusion column: the bound place kept
+    bool strips_outermost = false;   // every strip's net is outermost at its column, but for strip_crossings
     Coord width = 0;
     int sites = 0;
 };

@@ -204,6 +204,11 @@ std::pair<Coord, Coord> strip_span(Channel row, Coord w, bool supply, const RowP
     Coord total = count * contact + (count - 1) * space;
     Coord start = activ0 + (w - total) / 2 / grid * grid;
     Coord y0 = start - kit.rule_nm("M1_c1"), y1 = start + total + kit.rule_nm("M1_c1");
+    if (count == 1) {
+        start = row == Channel::N ? activ0 + enclosure : plan.p_top - enclosure - contact;
+        y0 = start;
+        y1 = start + contact;
+    }
     if (supply) {
         if (row == Channel::N) y0 = kit.vss_rail.y1;
         else y1 = kit.vdd_rail.y0;
@@ -434,6 +439,32 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         }
     }
 
+    // Keep each strip's net outermost among the trunks that pass its column, so no branch crosses them
+    z3::expr outermost = c.bool_const("strips_outermost");
+    z3::expr_vector crossings(c);
+    std::vector<z3::expr_vector> crossings_at;
+    for (int d = 0; d <= most; ++d) {
+        crossings_at.emplace_back(c);
+        z3::expr guard = rank_guards[d] && outermost;
+        z3::expr wall = signal(n_net[d]) && n_net[d] == p_net[d];
+        z3::expr from_below = c.bool_const(("wall_from_below_" + std::to_string(d)).c_str());
+        for (size_t n = 0; n < nets.names.size(); ++n) {
+            if (!routed[n] || nets.supply[n]) continue;
+            z3::expr net = c.int_val(static_cast<int>(n));
+            z3::expr passes = leftmost[n] < 2 * d && rightmost[n] > 2 * d;
+            for (int side = 0; side < 2; ++side) {
+                z3::expr crossed = c.bool_const(("cross_" + std::to_string(d) + "_" + nets.names[n] + (side ? "_p" : "_n")).c_str());
+                crossings.push_back(crossed);
+                crossings_at[d].push_back(crossed);
+                const z3::expr &strip_net = side ? p_net[d] : n_net[d];
+                z3::expr applies = guard && passes && signal(strip_net) && strip_net != net && !crossed &&
+                                   (side ? !wall || !from_below : !wall || from_below);
+                solver.add(z3::implies(applies, side ? rank(strip_net) > rank(net) : rank(strip_net) < rank(net)));
+            }
+        }
+    }
+    solver.add(z3::implies(outermost, z3::atmost(crossings, options.strip_crossings)));
+
     // Bound the nets at every diffusion column by its free tracks
     int tracks = static_cast<int>(plan.tracks.size());
     std::vector<z3::expr> demand;
@@ -448,8 +479,20 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         int cap = tracks;
         auto lowered = bounds.capacity.find(d);
         if (lowered != bounds.capacity.end()) cap = std::min(cap, lowered->second);
-        solver.add(count_here + n_cover[d] + p_cover[d] <= cap);
+        // A crossing's Via1 on the strip net's trunk blocks the tracks on both sides of it
+        z3::expr crossed_here = outermost && z3::mk_or(crossings_at[d]);
+        solver.add(count_here + n_cover[d] + p_cover[d] + z3::ite(crossed_here, c.int_val(2), c.int_val(0)) <= cap);
+    }
 
+    // Bound the nets at every gate column, whose contacts either neighbour's strips block
+    auto larger = [](const z3::expr &a, const z3::expr &b) { return z3::ite(a >= b, a, b); };
+    for (int d = 0; d < most; ++d) {
+        int g = 2 * d + 1;
+        z3::expr count_here = c.int_val(0);
+        for (size_t n = 0; n < nets.names.size(); ++n)
+            if (routed[n] && !nets.supply[n])
+                count_here = count_here + z3::ite(leftmost[n] <= g && rightmost[n] >= g, c.int_val(1), c.int_val(0));
+        solver.add(count_here + larger(n_cover[d], n_cover[d + 1]) + larger(p_cover[d], p_cover[d + 1]) <= tracks);
     }
 
     // Come down from the upper bound until unsat
@@ -461,16 +504,28 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     int slots = 0;
     std::unique_ptr<z3::model> kept;
     int start = most;
-    for (int s = start; s >= least; --s) {
-        solver.push();
-        solver.add(bound(s));
-        bool sat = solver_decide(solver, rank_guards, "place " + cell.name + " in " + std::to_string(s) + " slots", log);
-        if (sat) {
-            slots = s;
-            kept = std::make_unique<z3::model>(solver.get_model());
+    z3::expr_vector assumed(c);
+    for (unsigned i = 0; i < rank_guards.size(); ++i) assumed.push_back(rank_guards[i]);
+    assumed.push_back(outermost);
+    for (int pass = 0; pass < 2 && slots == 0; ++pass) {
+        // A placement whose strips must be crossed leaves those crossings to Metal2
+        if (pass == 1) {
+            assumed.pop_back();
+            std::cout << "place: " << cell.name << " can't keep the strips' nets outermost with at most "
+                      << options.strip_crossings << " crossings within " << start << " slots; Metal2 may cross any strip\n";
         }
-        solver.pop();
-        if (!sat) break;
+        std::string how = pass == 0 ? " slots, strips outermost" : " slots";
+        for (int s = start; s >= least; --s) {
+            solver.push();
+            solver.add(bound(s));
+            bool sat = solver_decide(solver, assumed, "place " + cell.name + " in " + std::to_string(s) + how, log);
+            if (sat) {
+                slots = s;
+                kept = std::make_unique<z3::model>(solver.get_model());
+            }
+            solver.pop();
+            if (!sat) break;
+        }
     }
     if (slots == 0) {
         // Name the columns where the ranks fail
@@ -508,7 +563,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
             int target = std::max(low, high - std::max(1, high / 10));
             solver.push();
             solver.add(objective <= target);
-            bool sat = solver_decide(solver, rank_guards, "place " + cell.name + " " + what + " <= " + std::to_string(target), log);
+            bool sat = solver_decide(solver, assumed, "place " + cell.name + " " + what + " <= " + std::to_string(target), log);
             if (sat) {
                 kept = std::make_unique<z3::model>(solver.get_model());
                 high = value(*kept);
@@ -527,6 +582,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     tighten(z3::sum(spans), "net spans");
 
     Placement result;
+    result.strips_outermost = assumed.size() > rank_guards.size();
     for (int f = 0; f < count; ++f) {
         result.slot.push_back(kept->eval(slot[f], true).get_numeral_int());
         result.flipped.push_back(kept->eval(flipped[f], true).is_true());

@@ -69,6 +69,8 @@ public:
         for (Coord y : plan.tracks) track_y_.push_back(y);
         general_ = static_cast<int>(track_y_.size());
         metal1_area_ = kit.rule("M1_d") * 1e6;
+        lowest_pad_ = kit.vss_rail.y1 + kit.rule_nm("M1_b");
+        highest_pad_ = kit.vdd_rail.y0 - kit.rule_nm("M1_b");
         lanes_ = {plan.n_bottom - kit.rule_nm("Gat_d") - size_.poly_half,
                   plan.p_top + kit.rule_nm("Gat_d") + size_.poly_half};
     }
@@ -91,6 +93,7 @@ private:
     int general_ = 0;
     std::vector<Coord> lanes_;
     double metal1_area_ = 0;
+    Coord lowest_pad_ = 0, highest_pad_ = 0;   // pad edges that keep M1_b from the rails
 
     Coord x(int column) const { return placement_.x[column]; }
     bool pin(int net) const {
@@ -103,10 +106,12 @@ private:
     void add_strip_branches(int term, const std::set<int> &tracks);
     void add_gate_branches(int term, const std::set<int> &tracks);
     void add_jogs(int term);
+    void add_strip_joins(int term);
     std::vector<Piece> gate_poly(const Terminal &term, Coord xc, Coord yc) const;
 
     // Two Via1 and the Metal2 between them, from (xc, yv) to the trunk at y.
     void add_metal2_join(Element &e, Coord xc, Coord yv, Coord y, const Rect &joined) const {
+        Rect pad = joined.width() > 0 ? strip_pad(xc, yv, joined) : tall_pad(xc, yv, y, joined);
         Coord low = std::min(yv, y) - size_.m2_along, high = std::max(yv, y) + size_.m2_along;
         if (high - low < size_.m2_length) {
             Coord grow = (size_.m2_length - (high - low) + 1) / 2;
@@ -114,12 +119,32 @@ private:
             low -= grow;
             high += grow;
         }
-        e.pieces.push_back(Piece{Layer::Metal1, tall_pad(xc, yv, y, joined), e.net});
+        e.pieces.push_back(Piece{Layer::Metal1, pad, e.net});
         e.pieces.push_back(Piece{Layer::Via1, around(xc, yv, size_.via_half, size_.via_half), e.net});
         e.pieces.push_back(Piece{Layer::Metal2, Rect{xc - size_.m2_half, low, xc + size_.m2_half, high}, e.net});
         e.pieces.push_back(Piece{Layer::Via1, around(xc, y, size_.via_half, size_.via_half), e.net});
         e.pieces.push_back(Piece{Layer::Metal1, around(xc, y, size_.via_along, size_.via_across), e.net});
         e.vias += 2;
+    }
+
+    // A Via1 pad on a strip that stays within the strip's side toward the gap; sets yv.
+    // A short strip takes the pad lengthwise, flush with its gap side, and grows it toward the rail for the least area.
+    Rect strip_pad(Coord xc, Coord &yv, const Rect &strip) const {
+        yv = (strip.y0 + strip.y1) / 2 / size_.grid * size_.grid;
+        if (strip.height() >= 2 * size_.via_along) return tall_pad(xc, yv, yv, strip);
+        bool n_row = (strip.y0 + strip.y1) / 2 < plan_.height / 2;
+        yv = n_row ? strip.y1 - size_.via_across : strip.y0 + size_.via_across;
+        yv = n_row ? yv / size_.grid * size_.grid : (yv + size_.grid - 1) / size_.grid * size_.grid;
+        Rect pad = around(xc, yv, size_.via_along, size_.via_across);
+        while (union_area({pad, strip}) < metal1_area_) {
+            if (n_row && pad.y0 - size_.grid >= lowest_pad_) pad.y0 -= size_.grid;
+            else if (!n_row && pad.y1 + size_.grid <= highest_pad_) pad.y1 += size_.grid;
+            else {
+                pad.x0 -= size_.grid;
+                pad.x1 += size_.grid;
+            }
+        }
+        return pad;
     }
 
     // A Via1 pad at (xc, yv) grown toward y until it and the metal it joins reach the least area.
@@ -155,16 +180,32 @@ bool Router::legal_alone(const std::vector<Piece> &pieces, int net) const {
             }
             return false;
         }
+
+    // Check the pieces against each other, for notches that none of the net's metal fills
+    for (size_t i = 0; i < pieces.size(); ++i)
+        for (size_t j = i + 1; j < pieces.size(); ++j) {
+            const Piece &p = pieces[i], &q = pieces[j];
+            if (p.layer != q.layer || !p.drawn || !q.drawn || !near(p.rect, q.rect, reach)) continue;
+            auto finding = checker_.pair(p, q);
+            if (!finding) continue;
+            bool filled = false;
+            for (const Piece &f : fixed_.pieces)
+                if (f.layer == p.layer && f.net == net && covers(f.rect, finding->gap)) filled = true;
+            for (const Piece &f : pieces)
+                if (f.layer == p.layer && covers(f.rect, finding->gap)) filled = true;
+            if (!filled) return false;
+        }
     return true;
 }
 
 void Router::add_trunks(int net, const std::vector<int> &terms) {
     bool is_pin = pin(net);
     std::set<int> columns;
-    bool has_strip = false;
+    bool big_strip = false;
     for (int t : terms) {
-        columns.insert(fixed_.terminals[t].column);
-        has_strip = has_strip || !fixed_.terminals[t].gate;
+        const Terminal &term = fixed_.terminals[t];
+        columns.insert(term.column);
+        big_strip = big_strip || (!term.gate && union_area({term.metal}) >= metal1_area_);
     }
     int columns_in_cell = static_cast<int>(placement_.x.size());
     Coord landing = -1;
@@ -238,7 +279,8 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
             pieces.push_back(Piece{Layer::Via1, around(landing, landing_y, size_.via_half, size_.via_half), net, false});
             pieces.push_back(Piece{Layer::Metal2, around(landing, landing_y, size_.m2_half, size_.m2_along), net, false});
         }
-        if (!has_strip && x1 - x0 < size_.m1_length) {
+        // A short trunk of a net without a strip of the least area reaches that area by itself
+        if (!big_strip && x1 - x0 < size_.m1_length) {
             Coord missing = (size_.m1_length - (x1 - x0) + size_.grid - 1) / size_.grid * size_.grid;
             Coord half = (missing / 2 + size_.grid - 1) / size_.grid * size_.grid;
             if (grow < 0) x0 -= missing;
@@ -259,7 +301,11 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
             if (std::abs(pin_y - track_y_[track]) <= size_.via_across + size_.m1_half) heights.push_back(pin_y);
         return heights;
     };
+    // Keep half of M1_b from the cell's sides, where the next cell's Metal1 may sit as close
+    Coord side = (checker_.metal1_space() + 1) / 2;
     auto add = [&](std::vector<Piece> pieces, std::vector<Element::Run> runs, const std::string &text, Coord metal1) {
+        for (const Piece &p : pieces)
+            if (p.drawn && p.layer == Layer::Metal1 && (p.rect.x0 < side || p.rect.x1 > placement_.width - side)) return;
         if (!legal_alone(pieces, net)) return;
         Element e;
         e.kind = Element::Trunk;
@@ -277,11 +323,12 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
     // Offer one trunk a track and a pair of ends
     for (Coord landing_x : landings)
     for (int t = 0; t < general_; ++t)
-        for (grow = has_strip ? 0 : -1; grow <= (has_strip ? 0 : 1); ++grow)
+        for (grow = big_strip ? 0 : -1; grow <= (big_strip ? 0 : 1); ++grow)
         for (Coord landing_y : (landing = landing_x, landings_near(t)))
             for (Coord left : left_ends)
                 for (Coord right : right_ends) {
                     if (left > right) continue;
+                    if (grow != 0 && right - left + 2 * size_.m1_half >= size_.m1_length) continue;
                     std::vector<Piece> pieces;
                     run(left, right, t, landing_y, pieces);
                     add(pieces, {{t, left, right}},
@@ -494,6 +541,39 @@ void Router::add_jogs(int term_index) {
     }
 }
 
+// Metal2 from one strip to the other row's strip of the same net in the same column.
+// It leaves every track between the rows free, where a branch from each strip would close the column.
+void Router::add_strip_joins(int term_index) {
+    const Terminal &term = fixed_.terminals[term_index];
+    for (size_t i = 0; i < fixed_.terminals.size(); ++i) {
+        const Terminal &other = fixed_.terminals[i];
+        if (other.gate || other.net != term.net || other.column != term.column || other.row == term.row) continue;
+        Coord xc = x(term.column);
+        Coord y_here = 0, y_there = 0;
+        Rect pad_here = strip_pad(xc, y_here, term.metal), pad_there = strip_pad(xc, y_there, other.metal);
+        Element e;
+        e.kind = Element::Jog;
+        e.net = term.net;
+        e.terminal = term_index;
+        e.target = static_cast<int>(i);
+        e.text = "Metal2 to the other row's strip";
+        e.pieces.push_back(Piece{Layer::Metal1, pad_here, term.net});
+        e.pieces.push_back(Piece{Layer::Metal1, pad_there, term.net});
+        e.pieces.push_back(Piece{Layer::Via1, around(xc, y_here, size_.via_half, size_.via_half), term.net});
+        e.pieces.push_back(Piece{Layer::Via1, around(xc, y_there, size_.via_half, size_.via_half), term.net});
+        e.pieces.push_back(Piece{Layer::Metal2, span(xc, y_here, xc, y_there, 0), term.net});
+        Rect &metal2 = e.pieces.back().rect;
+        metal2.x0 -= size_.m2_half;
+        metal2.x1 += size_.m2_half;
+        metal2.y0 -= size_.m2_along;
+        metal2.y1 += size_.m2_along;
+        e.vias = 2;
+        if (!legal_alone(e.pieces, term.net)) continue;
+        choices_of[term_index].push_back(static_cast<int>(elements.size()));
+        elements.push_back(std::move(e));
+    }
+}
+
 void Router::build() {
     int nets = static_cast<int>(fixed_.nets.names.size());
     trunks_of.assign(nets, {});
@@ -533,6 +613,7 @@ void Router::build() {
                 add_jogs(t);
             } else {
                 add_strip_branches(t, tracks);
+                add_strip_joins(t);
             }
         }
     }

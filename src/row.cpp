@@ -38,11 +38,15 @@ RowPlan plan_row(const Kit &kit, const RowTemplate &row) {
     if (plan.max_finger_n < kit.rule_nm("Act_a") || plan.max_finger_p < kit.rule_nm("Act_a"))
         throw Error("row template leaves no room for a transistor");
 
-    // Lay Metal1 tracks at the least pitch, clear of both rails
+    // Lay Metal1 tracks at the least pitch, clear of both rails and of a lone NMOS contact
+    // Starting from the contact rather than the rail leaves six tracks between single-contact strips, where nine from the rail leave five.
     Coord half = kit.rule_nm("M1_a") / 2;
     Coord lowest = kit.vss_rail.y1 + kit.rule_nm("M1_b") + half;
     Coord highest = kit.vdd_rail.y0 - kit.rule_nm("M1_b") - half;
     Coord pitch = kit.rule_nm("M1_a") + kit.rule_nm("M1_b");
+    Coord above_contact = plan.n_bottom + kit.rule_nm("Cnt_c") + kit.rule_nm("Cnt_a") + kit.rule_nm("M1_b") + half;
+    while (above_contact - pitch >= lowest) above_contact -= pitch;
+    lowest = above_contact;
     for (Coord y = lowest; y <= highest; y += pitch) plan.tracks.push_back(y);
     if (plan.tracks.size() < 3) throw Error("fewer than three Metal1 tracks fit in the row");
 

@@ -35,6 +35,7 @@ public:
 
     // Largest distance at which two shapes can interact.
     Coord reach() const { return reach_; }
+    Coord metal1_space() const { return metal1_space_; }
 
     static std::string name(Layer layer);
 

@@ -155,6 +155,15 @@ void check_layout(const Laid &laid) {
                 ADD_FAILURE() << "slot " << layout.placement.slot[a] << " holds gates of " << s.fingers[a].gate << " and "
                               << s.fingers[b].gate;
 
+    Coord side = (s.kit.rule_nm("M1_b") + 1) / 2;
+    say(s.cell.name + ": routed Metal1 keeps half of M1_b = " + std::to_string(side) + " nm from both cell sides");
+    for (const Element &e : layout.routing.chosen)
+        for (const Piece &p : e.pieces)
+            if (p.drawn && p.layer == Layer::Metal1)
+                EXPECT_TRUE(p.rect.x0 >= side && p.rect.x1 <= layout.placement.width - side)
+                    << e.text << " has Metal1 from x " << p.rect.x0 << " to " << p.rect.x1 << " in a cell "
+                    << layout.placement.width << " nm wide";
+
     say(s.cell.name + ": the drawn cell passes the program's rule checker");
     std::vector<Piece> pieces = layout.fixed.pieces;
     for (const Element &e : layout.routing.chosen)
@@ -311,6 +320,29 @@ TEST(Place, CrossingRanksAreRefusedWithTheColumns) {
     std::cout << "error: " << message << std::endl;
     EXPECT_TRUE(contains(message, "trunk ranks can't hold")) << message;
     EXPECT_TRUE(contains(message, "diffusion columns")) << message;
+}
+
+TEST(Place, StripsStayOutermostWhereTheyCan) {
+    say("the buffer keeps every strip's net outermost with no crossing");
+    Laid buffer = lay_out("layout_buffer.spice");
+    EXPECT_TRUE(buffer.layout.placement.strips_outermost);
+
+    say("the output mux needs one trunk across a strip: none allowed lets Metal2 cross any strip, one keeps the rest outermost");
+    for (const char *options : {"layout_options.toml", "layout_options_one_crossing.toml"}) {
+        Stages s = prepare("layout_output_mux.spice", options);
+        SolverLog log;
+        Placement placement = place(s.fingers, s.groups, s.cell, s.plan, s.kit, s.options, PlaceBounds{}, log);
+        EXPECT_EQ(placement.strips_outermost, s.options.strip_crossings == 1) << options;
+    }
+
+    say("with two crossings allowed the output mux keeps its strips outermost after a retry and routes clean");
+    Laid mux = lay_out("layout_output_mux.spice", "layout_options_crossings.toml");
+    EXPECT_TRUE(mux.layout.placement.strips_outermost);
+    check_layout(mux);
+}
+
+TEST(Route, WallJoinedOnMetal2) {
+    route_case("layout_output_mux", "other row's strip");
 }
 
 namespace {

@@ -53,3 +53,13 @@ TEST(Options, UnpairedGatesBound) {
     std::string message = error_of([] { read_options(case_path("options_unpaired_negative.toml")); });
     EXPECT_TRUE(contains(message, "unpaired_gates")) << message;
 }
+
+TEST(Options, StripCrossingsBound) {
+    say("strip_crossings reads when given and is 0 when absent");
+    EXPECT_EQ(read_options(case_path("options_crossings.toml")).strip_crossings, 2);
+    EXPECT_EQ(read_options(case_path("options.toml")).strip_crossings, 0);
+
+    say("a negative strip_crossings fails naming it");
+    std::string message = error_of([] { read_options(case_path("options_crossings_negative.toml")); });
+    EXPECT_TRUE(contains(message, "strip_crossings")) << message;
+}

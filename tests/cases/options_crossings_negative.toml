@@ -1,0 +1,5 @@
+# Options whose strip crossing bound is below zero
+max_sites = 12
+place_rlimit = 50000000
+route_rlimit = 80000000
+strip_crossings = -1

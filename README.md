@@ -59,6 +59,18 @@ To draw one cell alone, call the program directly.
         --row build/row_template.json --gds build/gds/dalyx_detff_1.gds \
         --lef build/lef/dalyx_detff_1.lef --report build/report/dalyx_detff_1.json
 
+The options file of a cell (cells/NAME.toml) holds these keys. An unknown key, a missing required key or a value out of range stops the program with the key's name.
+
+| key | required | meaning |
+|---|---|---|
+| max_sites | yes | widest cell that place tries, where the width search starts |
+| place_rlimit | yes | z3 rlimit of each place call, set from a measured count with a margin |
+| route_rlimit | yes | z3 rlimit of each route call, set the same way |
+| tighten_steps | no (4) | decision steps for each objective after width |
+| seed | no (1) | z3's random seed |
+| unpaired_gates | no (no bound) | most gates placed without their partner of the other row, or across a gate of another net |
+| strip_crossings | no (0) | most trunks that may pass a strip on its row's side, each crossed on Metal2 |
+
 ## How a cell is drawn
 
 The program reads the kit's rule values, layer numbers, technology LEF and CoreSite at run time, and the row template measured from sg13g2_fill_1. A missing file or key stops it with the name.
@@ -67,11 +79,15 @@ The program reads the kit's rule values, layer numbers, technology LEF and CoreS
 |---|---|
 | fold | splits a device wider than its row into equal fingers |
 | group | keeps fingers of both rows together where they share a gate or a net (an inverter, a latch, a pass pair, the output mux), at most eight a group |
-| place | z3 orders, mirrors and offsets the groups on one column model (gate columns and diffusion columns alternate), keeps gates of two nets out of one column, keeps the trunk ranks, bounds the tracks taken at every diffusion column, and sets every x and each pin's landing on the Metal2 grid. It prints what each column holds |
-| route | the program lists trunks, doglegs, branches on Metal1 and Metal2, gate contacts (shifted over a neighbouring column too) and poly jogs, checks each against the fixed shapes with its rule checker, and z3 picks one trunk a net and one branch a terminal with a clause for every conflicting pair |
+| place | z3 orders, mirrors and offsets the groups on one column model (gate columns and diffusion columns alternate), keeps gates of two nets out of one column, keeps the trunk ranks, bounds the tracks taken at every diffusion column and every gate column, and sets every x and each pin's landing on the Metal2 grid. It prints what each column holds |
+| route | the program lists trunks, doglegs, branches on Metal1 and Metal2, Metal2 between the two strips of one net in a column, gate contacts (shifted over a neighbouring column too) and poly jogs, checks each against the fixed shapes and itself with its rule checker, and z3 picks one trunk a net and one branch a terminal with a clause for every conflicting pair |
 | draw | checks the whole cell with the same rule checker and writes GDS and LEF |
 
 Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there and one more site, at most four times. If the groups can't meet the lowered bounds, place splits each group into its rows from then on, and if even that fails it drops the lowered bounds and only widens.
+
+Place also keeps the net of each strip outermost among the trunks that pass its column, below them for an NMOS strip and above them for a PMOS strip, so that its branch crosses none of them. A column whose two strips carry one net has it below or above them all, and its other strip is joined on Metal2. The options key strip_crossings (0 when absent) lets that many trunks pass a strip on the wrong side, each crossed by a Metal2 branch, and place counts two more tracks at such a column for the Via1 pad on the trunk. If no placement within max_sites keeps that bound, place prints so and lets Metal2 cross any strip.
+
+Metal1 tracks lie at the least pitch (0.34 um) from the first track that clears a lone NMOS contact. A strip with one contact is covered by Metal1 with its end caps across the column, so that the tracks between two such strips are all free. That gives eight tracks between the rails and six between the strips of narrow devices.
 
 Each signal pin is its net's own Metal1 and holds one Via1 landing centred on a Metal2 track (x a multiple of 0.48 um) and a Metal1 track of the technology LEF (y a multiple of 0.42 um). The landing's Via1 and Metal2 are checked but not drawn, because they belong to the block's router.
 

@@ -7,7 +7,7 @@ under build/report. Do not edit it. The run times of each z3 call are in those r
 
 | cell | sites | width (um) | area (um2) | nearest kit cell | its sites | fingers | gate columns | retries | nets | elements | conflict clauses | Via1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dalyx_clkinv_1 | 3 | 1.44 | 5.44 | sg13g2_inv_1 | 3 | 2 | 1 | 0 | 2 | 124 | 2814 | 0 |
+| dalyx_clkinv_1 | 3 | 1.44 | 5.44 | sg13g2_inv_1 | 3 | 2 | 1 | 0 | 2 | 49 | 344 | 0 |
 
 ## dalyx_clkinv_1
 
@@ -24,10 +24,10 @@ Tracks that place counted at each diffusion column (nets present and tracks unde
 
 | diffusion column | tracks taken | bound |
 |---|---|---|
-| 0 | 8 | 9 |
-| 2 | 7 | 9 |
+| 0 | 8 | 8 |
+| 2 | 7 | 8 |
 
-Options: place_rlimit 100000, route_rlimit 2000000.
+Options: place_rlimit 4000000, route_rlimit 450000.
 
 | question | answer | rlimit count |
 |---|---|---|
@@ -35,16 +35,16 @@ Options: place_rlimit 100000, route_rlimit 2000000.
 | place group 0 in 1 slots | sat | 218 |
 | place group 0 net spans <= 4 | sat | 268 |
 | place group 0 net spans <= 0 | sat | 284 |
-| place dalyx_clkinv_1 in 10 slots | sat | 1424 |
-| place dalyx_clkinv_1 in 9 slots | sat | 1287 |
-| place dalyx_clkinv_1 in 8 slots | sat | 1265 |
-| place dalyx_clkinv_1 in 7 slots | sat | 1257 |
-| place dalyx_clkinv_1 in 6 slots | sat | 1236 |
-| place dalyx_clkinv_1 in 5 slots | sat | 1281 |
-| place dalyx_clkinv_1 in 4 slots | sat | 1248 |
-| place dalyx_clkinv_1 in 3 slots | sat | 1312 |
-| place dalyx_clkinv_1 in 2 slots | sat | 1288 |
-| place dalyx_clkinv_1 in 1 slots | sat | 1321 |
+| place dalyx_clkinv_1 in 10 slots, strips outermost | sat | 135518 |
+| place dalyx_clkinv_1 in 9 slots, strips outermost | sat | 44828 |
+| place dalyx_clkinv_1 in 8 slots, strips outermost | sat | 48557 |
+| place dalyx_clkinv_1 in 7 slots, strips outermost | sat | 32307 |
+| place dalyx_clkinv_1 in 6 slots, strips outermost | sat | 4810 |
+| place dalyx_clkinv_1 in 5 slots, strips outermost | sat | 4570 |
+| place dalyx_clkinv_1 in 4 slots, strips outermost | sat | 15428 |
+| place dalyx_clkinv_1 in 3 slots, strips outermost | sat | 10492 |
+| place dalyx_clkinv_1 in 2 slots, strips outermost | sat | 4912 |
+| place dalyx_clkinv_1 in 1 slots, strips outermost | sat | 10671 |
 | x of dalyx_clkinv_1 in 12 sites | sat | 213 |
 | x of dalyx_clkinv_1 in 11 sites | sat | 150 |
 | x of dalyx_clkinv_1 in 10 sites | sat | 165 |
@@ -58,8 +58,8 @@ Options: place_rlimit 100000, route_rlimit 2000000.
 | x of dalyx_clkinv_1 in 2 sites | unsat | 87 |
 | x of dalyx_clkinv_1 with 100 nm more in every gap | unsat | 201 |
 | x of dalyx_clkinv_1 with 50 nm more in every gap | sat | 189 |
-| route dalyx_clkinv_1 at 3 sites | sat | 68575 |
-| route dalyx_clkinv_1 Metal1 length (10 nm) <= 186 | sat | 873 |
-| route dalyx_clkinv_1 Metal1 length (10 nm) <= 156 | unsat | 2981 |
+| route dalyx_clkinv_1 at 3 sites | sat | 9483 |
+| route dalyx_clkinv_1 Metal1 length (10 nm) <= 172 | sat | 340 |
+| route dalyx_clkinv_1 Metal1 length (10 nm) <= 143 | unsat | 473 |
 
-The largest count of one call is 68575.
+The largest count of one call is 135518.
