@@ -210,6 +210,6 @@ Routes of dalyx_detff_1 that answered unsat were taken apart in a copy of the pr
      - covered by every Route case and by signoff in make check
    * - D4
      - Place ignored the order that strips impose on trunks. The least unsat net sets at 25 sites were N1, N3 and N4, then N1, N2 and N3, then CLK, N3, CLKB, UP and X in the output mux. In each, one net must lie below a trunk at one column and above it at another.
-     - Place keeps the net of an NMOS strip below every trunk that passes its column and that of a PMOS strip above, or one of them at a column whose strips carry one net. The options key strip_crossings lets that many trunks pass on the wrong side, and each such column counts two more tracks for the Via1 pad of the Metal2 branch. If no placement keeps the bound, place says so and leaves Metal2 to cross any strip.
+     - Place keeps the net of an NMOS strip below every trunk that passes its column and that of a PMOS strip above, or one of them at a column whose strips carry one net. The options key strip_crossings lets that many trunks pass on the wrong side, and each such column counts two more tracks for the Via1 pad of the Metal2 branch and keeps its gate columns 0.37 um away, which a gate contact pad on the next track needs. If no placement keeps the bound, place says so and leaves Metal2 to cross any strip.
      - a placement that keeps the bound and one that must leave it
-     - covered by Place.StripsStayOutermostWhereTheyCan. The output mux needs one crossing. dalyx_detff_1 still has no route (signoff/pending)
+     - covered by Place.StripsStayOutermostWhereTheyCan and, for the 0.37 um worked by hand, Place.RowPlanMatchesHandValues. The output mux needs one crossing. dalyx_detff_1 still has no route (signoff/pending)

@@ -25,6 +25,7 @@ struct RowPlan {
     Coord margin = 0;                // cell side to the nearest column
     Coord landing_offset = 0;        // how far a pin landing may sit from its own column
     Coord wall_clearance = 0;        // gate to a column whose strips join both rows
+    Coord crossing_clearance = 0;    // gate to a column whose strip a trunk crosses on Metal2
     Coord access_pitch = 0;          // Metal2 track pitch of the block, from offset 0
 };
 
@@ -46,6 +47,7 @@ struct Placement {
     std::vector<int> demand;         // per diffusion column: nets present
     std::vector<int> capacity;       // per diffusion column: the bound place kept
     bool strips_outermost = false;   // every strip's net is outermost at its column, but for strip_crossings
+    std::vector<int> crossed;        // diffusion columns where a trunk crosses a strip on Metal2
     Coord width = 0;
     int sites = 0;
 };

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <iostream>
 #include <memory>
+#include <set>
 #include <sstream>
 
 namespace dalyx {
@@ -590,6 +591,14 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     int lowest = *std::min_element(result.slot.begin(), result.slot.end());
     for (int &s : result.slot) s -= lowest;
     result.slots = *std::max_element(result.slot.begin(), result.slot.end()) + 1;
+
+    // Find the diffusion columns where a trunk crosses a strip
+    std::set<int> crossed_columns;
+    if (result.strips_outermost)
+        for (int d = lowest; d <= lowest + result.slots; ++d)
+            for (unsigned i = 0; i < crossings_at[d].size(); ++i)
+                if (kept->eval(crossings_at[d][i], true).is_true()) crossed_columns.insert(2 * (d - lowest));
+    result.crossed.assign(crossed_columns.begin(), crossed_columns.end());
     for (int d = lowest; d <= lowest + result.slots; ++d) {
         // Count the covers from the placement, since the model bounds them only from below
         int covers[2] = {0, 0};
@@ -643,6 +652,8 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         Coord gap = plan.shared_half;
         for (int r = 0; r < 2; ++r)
             if (gate[g][r] && strip[d][r].present && contacted(d, r)) gap = plan.contacted_half;
+        // A crossing's Via1 pad and a gate contact pad on the next track need more than the contacted pitch
+        if (crossed_columns.count(d)) gap = std::max(gap, plan.crossing_clearance);
         xs.add(x[k + 1] - x[k] >= value(gap));
         least_gap.push_back(gap);
     }

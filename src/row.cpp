@@ -76,6 +76,13 @@ RowPlan plan_row(const Kit &kit, const RowTemplate &row) {
     if (plan.landing_offset < 0) plan.landing_offset = 0;
     plan.wall_clearance = contact_half + kit.rule_nm("M1_c1") + kit.rule_nm("M1_b") + half;
     plan.access_pitch = kit.metal2_pitch;
+
+    // Keep a gate contact pad corner to corner M1_b from a Via1 pad on the next track
+    Coord via_along = kit.via1_size / 2 + kit.rule_nm("V1_c1"), via_across = kit.via1_size / 2 + kit.rule_nm("V1_c");
+    Coord contact_end = contact_half + kit.rule_nm("M1_c1");
+    Coord rise = pitch - half - via_across, space = kit.rule_nm("M1_b");
+    Coord run = rise >= space ? 0 : static_cast<Coord>(std::ceil(std::sqrt(static_cast<double>(space * space - rise * rise))));
+    plan.crossing_clearance = round_up(contact_end + via_along + run, grid);
     return plan;
 }
 

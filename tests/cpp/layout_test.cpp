@@ -158,11 +158,12 @@ void check_layout(const Laid &laid) {
     Coord side = (s.kit.rule_nm("M1_b") + 1) / 2;
     say(s.cell.name + ": routed Metal1 keeps half of M1_b = " + std::to_string(side) + " nm from both cell sides");
     for (const Element &e : layout.routing.chosen)
-        for (const Piece &p : e.pieces)
-            if (p.drawn && p.layer == Layer::Metal1)
-                EXPECT_TRUE(p.rect.x0 >= side && p.rect.x1 <= layout.placement.width - side)
-                    << e.text << " has Metal1 from x " << p.rect.x0 << " to " << p.rect.x1 << " in a cell "
-                    << layout.placement.width << " nm wide";
+        for (const Piece &p : e.pieces) {
+            if (!p.drawn || p.layer != Layer::Metal1) continue;
+            EXPECT_TRUE(p.rect.x0 >= side && p.rect.x1 <= layout.placement.width - side)
+                << e.text << " has Metal1 from x " << p.rect.x0 << " to " << p.rect.x1 << " in a cell "
+                << layout.placement.width << " nm wide";
+        }
 
     say(s.cell.name + ": the drawn cell passes the program's rule checker");
     std::vector<Piece> pieces = layout.fixed.pieces;
@@ -322,6 +323,19 @@ TEST(Place, CrossingRanksAreRefusedWithTheColumns) {
     EXPECT_TRUE(contains(message, "diffusion columns")) << message;
 }
 
+TEST(Place, RowPlanMatchesHandValues) {
+    say("tracks start at 0.97 um less whole pitches, above a lone NMOS contact at 0.55 to 0.71 um");
+    Stages s = prepare("layout_inverter.spice", "layout_options.toml");
+    ASSERT_EQ(s.plan.tracks.size(), 8u);
+    EXPECT_EQ(s.plan.tracks.front(), 630);
+    EXPECT_EQ(s.plan.tracks[1], 970);
+    EXPECT_EQ(s.plan.tracks.back(), 3010);
+
+    say("a gate contact pad (0.13 um half length) and a Via1 pad (0.145 um) on the next track, 0.155 um apart in y, "
+        "need 0.0915 um more in x for M1_b = 0.18 um: 0.37 um on the grid");
+    EXPECT_EQ(s.plan.crossing_clearance, 370);
+}
+
 TEST(Place, StripsStayOutermostWhereTheyCan) {
     say("the buffer keeps every strip's net outermost with no crossing");
     Laid buffer = lay_out("layout_buffer.spice");
@@ -337,8 +351,19 @@ TEST(Place, StripsStayOutermostWhereTheyCan) {
 
     say("with two crossings allowed the output mux keeps its strips outermost after a retry and routes clean");
     Laid mux = lay_out("layout_output_mux.spice", "layout_options_crossings.toml");
-    EXPECT_TRUE(mux.layout.placement.strips_outermost);
+    const Placement &placed = mux.layout.placement;
+    EXPECT_TRUE(placed.strips_outermost);
     check_layout(mux);
+
+    say("each crossed column keeps the crossing clearance from the gate columns beside it");
+    EXPECT_FALSE(placed.crossed.empty());
+    for (int k : placed.crossed) {
+        Coord before = k > 0 ? placed.x[k] - placed.x[k - 1] : mux.stages.plan.crossing_clearance;
+        Coord after = k + 1 < static_cast<int>(placed.x.size()) ? placed.x[k + 1] - placed.x[k]
+                                                                 : mux.stages.plan.crossing_clearance;
+        EXPECT_GE(before, mux.stages.plan.crossing_clearance) << "column " << k;
+        EXPECT_GE(after, mux.stages.plan.crossing_clearance) << "column " << k;
+    }
 }
 
 TEST(Route, WallJoinedOnMetal2) {

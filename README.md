@@ -85,7 +85,7 @@ The program reads the kit's rule values, layer numbers, technology LEF and CoreS
 
 Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there and one more site, at most four times. If the groups can't meet the lowered bounds, place splits each group into its rows from then on, and if even that fails it drops the lowered bounds and only widens.
 
-Place also keeps the net of each strip outermost among the trunks that pass its column, below them for an NMOS strip and above them for a PMOS strip, so that its branch crosses none of them. A column whose two strips carry one net has it below or above them all, and its other strip is joined on Metal2. The options key strip_crossings (0 when absent) lets that many trunks pass a strip on the wrong side, each crossed by a Metal2 branch, and place counts two more tracks at such a column for the Via1 pad on the trunk. If no placement within max_sites keeps that bound, place prints so and lets Metal2 cross any strip.
+Place also keeps the net of each strip outermost among the trunks that pass its column, below them for an NMOS strip and above them for a PMOS strip, so that its branch crosses none of them. A column whose two strips carry one net has it below or above them all, and its other strip is joined on Metal2. The options key strip_crossings (0 when absent) lets that many trunks pass a strip on the wrong side, each crossed by a Metal2 branch, and place counts two more tracks at such a column for the Via1 pad on the trunk. It also sets the gate columns beside it 0.37 um away instead of 0.255 um, so that a gate contact on the next track clears that pad. If no placement within max_sites keeps that bound, place prints so and lets Metal2 cross any strip.
 
 Metal1 tracks lie at the least pitch (0.34 um) from the first track that clears a lone NMOS contact. A strip with one contact is covered by Metal1 with its end caps across the column, so that the tracks between two such strips are all free. That gives eight tracks between the rails and six between the strips of narrow devices.
 
