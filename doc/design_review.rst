@@ -147,7 +147,7 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
      - high
      - Elements are listed, never whole routes: a Boolean a trunk or dogleg, and one a branch of a terminal, tied by implications.
      - the element and conflict counts in the layout report
-     - covered for dalyx_clkinv_1 in doc/layout_report.md. dalyx_detff_1 had 4,300 to 4,900 elements and 1.9 to 3.2 million conflict clauses in the runs of 2026-12-23, which are not committed as a report because the cell did not route
+     - covered for dalyx_clkinv_1 in doc/layout_report.md. dalyx_detff_1 had 2,550 to 2,930 elements and 0.77 to 1.08 million conflict clauses in the later runs of 2026-12-23, which are not committed as a report because the cell did not route
    * - R4
      - A gate contact in its own column cannot sit beside a drain strip that crosses the gap, and a lone pad is under the least Metal1 area.
      - high

@@ -27,7 +27,7 @@ Tracks that place counted at each diffusion column (nets present and tracks unde
 | 0 | 8 | 8 |
 | 2 | 7 | 8 |
 
-Options: place_rlimit 4000000, route_rlimit 450000.
+Options: place_rlimit 4000000, route_rlimit 300000.
 
 | question | answer | rlimit count |
 |---|---|---|
