@@ -182,7 +182,7 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
 Findings while drawing dalyx_detff_1
 ------------------------------------
 
-Routes of dalyx_detff_1 that answered unsat were taken apart in a copy of the program outside the repository. It asked z3 for the least set of nets that can't be routed together, and for the fewest conflicts that a route of those nets must break. Each finding below came from one such answer and changed the program. None of them eases a rule. D1 departs from the plan's nine tracks.
+Routes of dalyx_detff_1 that answered unsat were taken apart in a copy of the program outside the repository. It asked z3 for the least set of nets that can't be routed together, and for the fewest conflicts that a route of those nets must break. Each finding below came from one such answer. D1 to D4 changed the program, and D5 is still open. None of them eases a rule. D1 departs from the plan's nine tracks.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +213,8 @@ Routes of dalyx_detff_1 that answered unsat were taken apart in a copy of the pr
      - Place keeps the net of an NMOS strip below every trunk that passes its column and that of a PMOS strip above, or one of them at a column whose strips carry one net. The options key strip_crossings lets that many trunks pass on the wrong side, and each such column counts two more tracks for the Via1 pad of the Metal2 branch and keeps its gate columns 0.37 um away, which a gate contact pad on the next track needs. If no placement keeps the bound, place says so and leaves Metal2 to cross any strip.
      - a placement that keeps the bound and one that must leave it
      - covered by Place.StripsStayOutermostWhereTheyCan and, for the 0.37 um worked by hand, Place.RowPlanMatchesHandValues. The output mux needs one crossing. dalyx_detff_1 still has no route (signoff/pending)
+   * - D5
+     - At the least gaps between columns the route of dalyx_detff_1 stays unsat at 25 to 29 sites. A copy of the program that set one placement 34 sites wide, with 85 nm more in every gap and the rest of the slack where z3's model left it, found a route in 13 s. A fixed 85 to 175 nm more in every gap, at the least width that holds it, stayed unsat.
+     - none yet. Which gaps the pads of neighbouring columns need wider is not known
+     - dalyx_detff_1 clean in signoff
+     - open (signoff/pending)
