@@ -214,7 +214,7 @@ Routes of dalyx_detff_1 that answered unsat were taken apart in a copy of the pr
      - a placement that keeps the bound and one that must leave it
      - covered by Place.StripsStayOutermostWhereTheyCan and, for the 0.37 um worked by hand, Place.RowPlanMatchesHandValues. The output mux needs one crossing. dalyx_detff_1 still has no route (signoff/pending)
    * - D5
-     - At the least gaps between columns the route of dalyx_detff_1 stays unsat at 25 to 29 sites. A copy of the program that set one placement 34 sites wide, with 85 nm more in every gap and the rest of the slack where z3's model left it, found a route in 13 s. A fixed 85 to 175 nm more in every gap, at the least width that holds it, stayed unsat.
-     - none yet. Which gaps the pads of neighbouring columns need wider is not known
+     - At the least gaps between columns the route of dalyx_detff_1 stays unsat at 25 to 29 sites. A copy of the program that set one placement 34 sites wide, with 85 nm more in every gap and the rest of the slack where z3's model left it, found a route in 13 s. A fixed 85 to 175 nm more in every gap, at the least width that holds it, stayed unsat. The routed model had 430 nm in every gap beside a contacted strip and 545 to 550 nm beside the two crossed columns, where the fixed margins had left 430 nm.
+     - none yet. The gaps beside a crossed column seem to need more than the 0.37 um that place keeps, but that is not shown
      - dalyx_detff_1 clean in signoff
      - open (signoff/pending)
