@@ -20,6 +20,27 @@ int Nets::add(const std::string &name) {
     return static_cast<int>(names.size()) - 1;
 }
 
+StripShape strip_shape(Channel row, Coord w, const RowPlan &plan, const Kit &kit) {
+    Coord contact = kit.rule_nm("Cnt_a"), space = kit.rule_nm("Cnt_b"), enclosure = kit.rule_nm("Cnt_c");
+    Coord grid = kit.rule_nm("grid"), endcap = kit.rule_nm("M1_c1");
+    Coord activ0 = row == Channel::N ? plan.n_bottom : plan.p_top - w;
+    StripShape shape;
+    shape.contacts = static_cast<int>((w - 2 * enclosure - contact) / (contact + space)) + 1;
+    Coord total = shape.contacts * contact + (shape.contacts - 1) * space;
+    shape.start = activ0 + (w - total) / 2 / grid * grid;
+    shape.y0 = shape.start - endcap;
+    shape.y1 = shape.start + total + endcap;
+
+    // Push a lone contact to the rail side, so that it takes no track of the gap
+    if (shape.contacts == 1) {
+        shape.lone = true;
+        shape.start = row == Channel::N ? activ0 + enclosure : plan.p_top - enclosure - contact;
+        shape.y0 = shape.start;
+        shape.y1 = shape.start + contact;
+    }
+    return shape;
+}
+
 Fixed fixed_shapes(const std::vector<Finger> &fingers, const Placement &placement, const Schematic &cell,
                    const RowPlan &plan, const RowTemplate &row, const Kit &kit) {
     Fixed fixed;
@@ -36,7 +57,6 @@ Fixed fixed_shapes(const std::vector<Finger> &fingers, const Placement &placemen
     Coord contact_space = kit.rule_nm("Cnt_b"), enclosure = kit.rule_nm("Cnt_c");
     Coord endcap = kit.rule_nm("M1_c1"), m1_half = kit.rule_nm("M1_a") / 2;
     Coord extension = kit.rule_nm("Gat_c");
-    Coord grid = kit.rule_nm("grid");
     Coord activ_reach = contact_half + enclosure;
 
     // Find the strips: net and narrowest finger at each column and row
@@ -155,24 +175,19 @@ Fixed fixed_shapes(const std::vector<Finger> &fingers, const Placement &placemen
         for (int r = 0; r < 2; ++r) {
             const Strip &s = strips[d][r];
             if (s.net < 0 || !contacted(d, r)) continue;
-            Coord activ0 = r == 0 ? plan.n_bottom : plan.p_top - s.w;
-            int count = static_cast<int>((s.w - 2 * enclosure - contact) / (contact + contact_space)) + 1;
-            Coord total = count * contact + (count - 1) * contact_space;
-            Coord start = activ0 + (s.w - total) / 2 / grid * grid;
-            if (count == 1) start = r == 0 ? activ0 + enclosure : plan.p_top - enclosure - contact;
-            for (int i = 0; i < count; ++i) {
-                Coord y = start + i * (contact + contact_space);
+            StripShape shape = strip_shape(r == 0 ? Channel::N : Channel::P, s.w, plan, kit);
+            for (int i = 0; i < shape.contacts; ++i) {
+                Coord y = shape.start + i * (contact + contact_space);
                 fixed.pieces.push_back(Piece{Layer::ContDiff, Rect{x[d] - contact_half, y, x[d] + contact_half, y + contact}, s.net});
             }
-            // Cover a lone contact with end caps across the column, so that it takes no track of the gap
-            Rect metal{x[d] - m1_half, start - endcap, x[d] + m1_half, start + total + endcap};
-            if (count == 1) {
-                metal = Rect{x[d] - contact_half - endcap, start, x[d] + contact_half + endcap, start + contact};
-                if (nets.supply[s.net]) {
-                    Rect bar{x[d] - m1_half, r == 0 ? kit.vss_rail.y0 : start, x[d] + m1_half,
-                             r == 0 ? start + contact : kit.vdd_rail.y1};
-                    fixed.pieces.push_back(Piece{Layer::Metal1, bar, s.net});
-                }
+
+            // Cover a lone contact with end caps across the column, and join a supply's to its rail by a bar
+            Coord metal_half = shape.lone ? contact_half + endcap : m1_half;
+            Rect metal{x[d] - metal_half, shape.y0, x[d] + metal_half, shape.y1};
+            if (shape.lone && nets.supply[s.net]) {
+                Rect bar{x[d] - m1_half, r == 0 ? kit.vss_rail.y0 : shape.y0, x[d] + m1_half,
+                         r == 0 ? shape.y1 : kit.vdd_rail.y1};
+                fixed.pieces.push_back(Piece{Layer::Metal1, bar, s.net});
             } else if (nets.supply[s.net]) {
                 if (r == 0) metal.y0 = kit.vss_rail.y0;
                 else metal.y1 = kit.vdd_rail.y1;

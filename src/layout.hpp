@@ -109,6 +109,16 @@ struct Fixed {
     std::vector<std::string> column_text;   // per gate column: "N finger / P finger"
 };
 
+// Contacts and Metal1 of one contacted strip, before a supply's bar to its rail.
+struct StripShape {
+    Coord start = 0;        // bottom of the lowest contact
+    int contacts = 0;
+    Coord y0 = 0, y1 = 0;   // Metal1 over the contacts
+    bool lone = false;      // one contact, covered with its end caps across the column
+};
+
+StripShape strip_shape(Channel row, Coord w, const RowPlan &plan, const Kit &kit);
+
 Fixed fixed_shapes(const std::vector<Finger> &fingers, const Placement &placement, const Schematic &cell,
                    const RowPlan &plan, const RowTemplate &row, const Kit &kit);
 

@@ -198,18 +198,8 @@ Local place_group(const Group &g, const std::vector<Finger> &fingers, const Opti
 
 // Metal1 span of a contacted strip; supplies run to their rail.
 std::pair<Coord, Coord> strip_span(Channel row, Coord w, bool supply, const RowPlan &plan, const Kit &kit) {
-    Coord contact = kit.rule_nm("Cnt_a"), space = kit.rule_nm("Cnt_b"), enclosure = kit.rule_nm("Cnt_c");
-    Coord grid = kit.rule_nm("grid");
-    Coord activ0 = row == Channel::N ? plan.n_bottom : plan.p_top - w;
-    int count = static_cast<int>((w - 2 * enclosure - contact) / (contact + space)) + 1;
-    Coord total = count * contact + (count - 1) * space;
-    Coord start = activ0 + (w - total) / 2 / grid * grid;
-    Coord y0 = start - kit.rule_nm("M1_c1"), y1 = start + total + kit.rule_nm("M1_c1");
-    if (count == 1) {
-        start = row == Channel::N ? activ0 + enclosure : plan.p_top - enclosure - contact;
-        y0 = start;
-        y1 = start + contact;
-    }
+    StripShape shape = strip_shape(row, w, plan, kit);
+    Coord y0 = shape.y0, y1 = shape.y1;
     if (supply) {
         if (row == Channel::N) y0 = kit.vss_rail.y1;
         else y1 = kit.vdd_rail.y0;

@@ -163,6 +163,15 @@ private:
 // Does a set of pieces keep every rule against another net's fixed shapes?
 bool Router::legal_alone(const std::vector<Piece> &pieces, int net) const {
     Coord reach = checker_.reach();
+
+    // A gap of one net is allowed where the net's fixed metal or these pieces fill it
+    auto filled = [&](Layer layer, const Rect &gap) {
+        for (const Piece &q : fixed_.pieces)
+            if (q.layer == layer && q.net == net && covers(q.rect, gap)) return true;
+        for (const Piece &q : pieces)
+            if (q.layer == layer && covers(q.rect, gap)) return true;
+        return false;
+    };
     for (const Piece &p : pieces)
         for (const Piece &f : fixed_.pieces) {
             if (!near(p.rect, f.rect, reach)) continue;
@@ -170,14 +179,7 @@ bool Router::legal_alone(const std::vector<Piece> &pieces, int net) const {
             auto finding = checker_.pair(p, f);
             if (!finding) continue;
             if (finding->rule == "Gat.d" && gate_of_island(p, f, fixed_.pieces)) continue;
-            if (finding->same_net) {
-                bool filled = false;
-                for (const Piece &q : fixed_.pieces)
-                    if (q.layer == p.layer && q.net == net && covers(q.rect, finding->gap)) filled = true;
-                for (const Piece &q : pieces)
-                    if (q.layer == p.layer && covers(q.rect, finding->gap)) filled = true;
-                if (filled) continue;
-            }
+            if (finding->same_net && filled(p.layer, finding->gap)) continue;
             return false;
         }
 
@@ -187,13 +189,7 @@ bool Router::legal_alone(const std::vector<Piece> &pieces, int net) const {
             const Piece &p = pieces[i], &q = pieces[j];
             if (p.layer != q.layer || !p.drawn || !q.drawn || !near(p.rect, q.rect, reach)) continue;
             auto finding = checker_.pair(p, q);
-            if (!finding) continue;
-            bool filled = false;
-            for (const Piece &f : fixed_.pieces)
-                if (f.layer == p.layer && f.net == net && covers(f.rect, finding->gap)) filled = true;
-            for (const Piece &f : pieces)
-                if (f.layer == p.layer && covers(f.rect, finding->gap)) filled = true;
-            if (!filled) return false;
+            if (finding && !filled(p.layer, finding->gap)) return false;
         }
     return true;
 }
@@ -205,7 +201,7 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
     for (int t : terms) {
         const Terminal &term = fixed_.terminals[t];
         columns.insert(term.column);
-        big_strip = big_strip || (!term.gate && union_area({term.metal}) >= metal1_area_);
+        big_strip = big_strip || (!term.gate && static_cast<double>(term.metal.width()) * term.metal.height() >= metal1_area_);
     }
     int columns_in_cell = static_cast<int>(placement_.x.size());
     Coord landing = -1;
@@ -561,12 +557,10 @@ void Router::add_strip_joins(int term_index) {
         e.pieces.push_back(Piece{Layer::Metal1, pad_there, term.net});
         e.pieces.push_back(Piece{Layer::Via1, around(xc, y_here, size_.via_half, size_.via_half), term.net});
         e.pieces.push_back(Piece{Layer::Via1, around(xc, y_there, size_.via_half, size_.via_half), term.net});
-        e.pieces.push_back(Piece{Layer::Metal2, span(xc, y_here, xc, y_there, 0), term.net});
-        Rect &metal2 = e.pieces.back().rect;
-        metal2.x0 -= size_.m2_half;
-        metal2.x1 += size_.m2_half;
-        metal2.y0 -= size_.m2_along;
-        metal2.y1 += size_.m2_along;
+        e.pieces.push_back(Piece{Layer::Metal2,
+                                 Rect{xc - size_.m2_half, std::min(y_here, y_there) - size_.m2_along, xc + size_.m2_half,
+                                      std::max(y_here, y_there) + size_.m2_along},
+                                 term.net});
         e.vias = 2;
         if (!legal_alone(e.pieces, term.net)) continue;
         choices_of[term_index].push_back(static_cast<int>(elements.size()));
