@@ -218,3 +218,50 @@ Routes of dalyx_detff_1 that answered unsat were taken apart in a copy of the pr
      - none yet. The gaps beside a crossed column seem to need more than the 0.37 um that place keeps, but that is not shown
      - dalyx_detff_1 clean in signoff
      - open (signoff/pending)
+
+Review of the compaction change
+-------------------------------
+
+Routes of dalyx_detff_1 stayed unsat at the least gaps between columns over three rounds of place changes. The plan now routes on columns without x, in z3's finite-domain solver, and sets x afterwards by compaction. One reviewer who had no part in the change read it against the rule values and the kit's sg13g2_inv_1, and a diagnosis run and a prototype of compaction in copies of the program gave the rest. The rows below that are built so far come from the route and place part of that change. No rule was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 20 16
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+     - covered here
+   * - C5
+     - With 0.8 um between all columns the route of dalyx_detff_1 was still unsat. No column held more nets than free tracks, but D's lone gate can be contacted on four tracks only, and its landing's pad blocks the next track, which place counted nowhere.
+     - Place counts a landing as one more track where two or more nets meet, at a column of the pin's net or beside its ends. At a gate column the gate's own net, with a landing counted there, must fit on the tracks where the gate can be contacted. Route offers a landing at every column of a pin's net, on a straight trunk, on either run of a dogleg, on a branch or on the net's strip.
+     - a case just at the bound that routes and one just past it that place refuses naming the columns, a gate whose contactable tracks are fewer than its free ones, and a pin whose only landing lies on a dogleg's second run
+     - covered by Place.LandingJustAtTheTrackBound, Place.LandingJustPastTheTrackBound, Place.GateCountsItsContactableTracks and Route.LandingOnlyOnDoglegSecondRun. The blocked track counts only where another net meets it, because dalyx_clkinv_1's gate can be contacted on one track and its pin is alone there
+   * - C6
+     - z3's default solver left route questions of dalyx_detff_1 undecided for 10 to 27 minutes that its finite-domain solver decided in 8 to 200 s.
+     - Route asks z3's finite-domain solver (QF_FD). Each cell's route_rlimit is set again from counts measured on it.
+     - the route questions of both cells with their counts in the layout report and the options files
+     - covered for dalyx_clkinv_1 (its options file and doc/layout_report.md). The answers for dalyx_detff_1 are in signoff/pending
+   * - C9
+     - A placement of dalyx_detff_1 that meets every bound stays unsat on Metal1, because CLK's gate contacts can't all reach one Metal1 trunk.
+     - Route offers horizontal Metal2 trunks on tracks at Mn_a + Mn_b, joined to each terminal by one Via1, and tightens their count before the Via1 count.
+     - a route case that passes a full column only on a Metal2 trunk, whose trunk is a Metal2 obstruction in the LEF
+     - covered by Route.Metal2TrunkPassesFullColumn, and by Route.WallCrossedOnMetal2 for the order of tightening. The Metal2 trunk count of each cell is in the layout report
+   * - C10
+     - A landing checked with a Metal2 piece of 0.20 by 0.29 um passed beside a Metal2 trunk 0.04 um from the router's real piece of 0.20 by 0.72 um.
+     - Each landing is checked with the router's Via1 and a centred Metal2 piece of the least width and area, 0.20 by 0.72 um.
+     - a landing between two Metal2 bars of another net 0.67 um away, which routes, and 0.665 um away, which is refused
+     - covered by Route.LandingBetweenMetal2Bars
+   * - C11
+     - A landing could merge with its own net's Metal2 trunk, but the LEF writes every cell Metal2 as an obstruction, so the router's Via1 there can't reach the pin.
+     - The landing's pieces are checked against every Via1 and Metal2 of the cell as another net's, with the full Mn_b and no merging. A pin whose every landing meets its own net's Metal2 trunk is refused with its name.
+     - a pin whose Metal2 trunk takes another landing, and one refused with its name
+     - covered by Route.Metal2TrunkPassesFullColumn (the landing keeps Mn_b from the pin's own trunk) and Route.OwnMetal2TrunkRefusesItsLanding
+   * - C12
+     - The block's power grid puts Metal2 on the rails up to 0.22 um from their centre wherever a stripe crosses them. A cell Metal2 0.30 um from a rail would break Mn.b or short to the supply.
+     - All of a cell's Metal2 keeps 0.43 um, half the rail plus Mn_b, from the cell's top and bottom edges, which leaves seven Metal2 tracks.
+     - signoff routed and drc on the block
+     - partly. Route drops every element whose Metal2 leaves that band, and Route.Metal2TrunkPassesFullColumn checks its trunk against it. The block is not built yet
+
+The outline of every cell moved from prBoundary.drawing to prBoundary.boundary (189/4), where the kit's cells draw theirs, since the kit's density deck takes any prBoundary.drawing shape as the chip's area. Kit.ReadsInstalledKit and Gds.RoundTripThroughKlayout cover it.

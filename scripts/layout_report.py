@@ -16,7 +16,7 @@ NEAREST = {
 }
 
 FIELDS = ["cell", "sites", "width_um", "area_um2", "fingers", "slots", "retries", "nets", "terminals", "elements",
-          "conflicts", "vias", "place_rlimit", "route_rlimit", "z3_calls", "landings", "gate_columns", "crossings"]
+          "conflicts", "vias", "metal2_trunks", "place_rlimit", "route_rlimit", "z3_calls", "landings", "gate_columns", "crossings"]
 
 
 def read_report(path):
@@ -48,11 +48,15 @@ def cell_sections(report):
     for column in report["gate_columns"]:
         lines.append(f"| {column['column']} | {column['x_um']:.3f} | {column['gates'] or 'empty'} |")
 
-    # Set the tracks taken at each diffusion column beside its bound
-    lines += ["", "Tracks that place counted at each diffusion column (nets present and tracks under strips), "
-              "beside the bound it kept:", "", "| diffusion column | tracks taken | bound |", "|---|---|---|"]
+    # Set the tracks taken at each column beside its bound
+    lines += ["", "Tracks that place counted at each column: those that nets, landings and crossing pads take, "
+              "those that the strips leave free, those where a gate column's gates can be contacted (which bound "
+              "the gate's own net with its landing), and the bound it kept for all nets:", "",
+              "| column | tracks taken | free | contactable | bound |", "|---|---|---|---|---|"]
     for crossing in report["crossings"]:
-        lines.append(f"| {crossing['column']} | {crossing['tracks_taken']} | {crossing['tracks']} |")
+        contactable = crossing["tracks_contactable"]
+        lines.append(f"| {crossing['column']} | {crossing['tracks_taken']} | {crossing['tracks_free']} "
+                     f"| {contactable if contactable >= 0 else ''} | {crossing['tracks']} |")
 
     # List every z3 call
     lines += ["", f"Options: place_rlimit {report['place_rlimit']}, route_rlimit {report['route_rlimit']}.", "",
@@ -80,15 +84,16 @@ def main():
         "## Cells",
         "",
         "| cell | sites | width (um) | area (um2) | nearest kit cell | its sites | fingers | gate columns "
-        "| retries | nets | elements | conflict clauses | Via1 |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| retries | nets | elements | conflict clauses | Via1 | Metal2 trunks |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for report in reports:
         kit_cell, kit_sites = NEAREST.get(report["cell"], ("", ""))
         lines.append(
             f"| {report['cell']} | {report['sites']} | {report['width_um']:.2f} | {report['area_um2']:.2f} "
             f"| {kit_cell} | {kit_sites} | {report['fingers']} | {report['slots']} | {report['retries']} "
-            f"| {report['nets']} | {report['elements']} | {report['conflicts']} | {report['vias']} |")
+            f"| {report['nets']} | {report['elements']} | {report['conflicts']} | {report['vias']} "
+            f"| {report['metal2_trunks']} |")
     for report in reports:
         lines += cell_sections(report)
 

@@ -55,6 +55,7 @@ struct Kit {
     std::string root;                        // $PDK_ROOT/ihp-sg13g2
     std::map<std::string, double> rules;     // sg13g2_tech_default.json, micrometres
     std::map<std::string, LayerId> layers;   // layers_def.drc, such as metal1_drw -> 8/0
+    LayerId outline;                         // prBoundary.boundary of sg13g2.lyp, where the kit's cells draw their outline
     // Technology LEF
     Coord metal1_pitch = 0, metal2_pitch = 0;
     Coord metal1_width = 0, metal2_width = 0;

@@ -85,7 +85,7 @@ CellView draw(const Fixed &fixed, const Placement &placement, const Routing &rou
         }
         bool labelled = false;
         for (const Element &e : routing.chosen)
-            if (e.kind == Element::Trunk && fixed.nets.names[e.net] == port)
+            if (e.kind == Element::Landing && fixed.nets.names[e.net] == port)
                 for (const Piece &p : e.pieces)
                     if (p.layer == Layer::Via1 && !p.drawn && !labelled) {
                         view.labels.push_back(Label{"metal1_text", (p.rect.x0 + p.rect.x1) / 2, (p.rect.y0 + p.rect.y1) / 2, port});

@@ -153,7 +153,7 @@ void write_gds(const std::string &path, const CellView &cell, const Kit &kit) {
         stream.text(STRING, label.text);
         stream.record(ENDEL);
     }
-    boundary(stream, kit.layer("prboundary_drw"), Rect{0, 0, cell.width, cell.height});
+    boundary(stream, kit.outline, Rect{0, 0, cell.width, cell.height});
     stream.record(ENDSTR);
     stream.record(ENDLIB);
 

@@ -15,6 +15,7 @@ struct KitFiles {
     std::string layers_drc;   // libs.tech/klayout/tech/drc/rule_decks/layers_def.drc
     std::string tech_lef;     // libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
     std::string cells_lef;    // libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+    std::string layer_properties;   // libs.tech/klayout/tech/sg13g2.lyp
 };
 
 // Find the kit under $PDK_ROOT; only ihp-sg13g2 is accepted.

@@ -127,6 +127,27 @@ std::map<std::string, LayerId> read_layers(const std::string &path) {
     return layers;
 }
 
+// The layer of one named entry of KLayout layer properties, such as prBoundary.boundary.
+LayerId read_layer_property(const std::string &path, const std::string &name) {
+    static const std::regex source(R"(<source>\s*(\d+)/(\d+)(@\d+)?\s*</source>)");
+    std::string text = read_text(path);
+    std::string tag = "<name>" + name + "</name>";
+    std::size_t at = text.find(tag);
+    if (at == std::string::npos)
+        throw Error("layer '" + name + "' missing from " + path);
+
+    // Look for the source inside the same properties entry
+    std::size_t begin = text.rfind("<properties>", at);
+    std::size_t end = text.find("</properties>", at);
+    if (begin == std::string::npos || end == std::string::npos)
+        throw Error("cannot parse the entry of layer '" + name + "' in " + path);
+    std::string entry = text.substr(begin, end - begin);
+    std::smatch match;
+    if (!std::regex_search(entry, match, source))
+        throw Error("layer '" + name + "' has no source in " + path);
+    return LayerId{std::stoi(match[1]), std::stoi(match[2])};
+}
+
 // Split a LEF line into tokens, with ';' always a token of its own.
 std::vector<std::string> lef_tokens(std::string line) {
     std::size_t comment = line.find('#');
@@ -254,7 +275,9 @@ KitFiles find_kit(const std::string &kit_name) {
     files.layers_drc = files.root + "/libs.tech/klayout/tech/drc/rule_decks/layers_def.drc";
     files.tech_lef = files.root + "/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
     files.cells_lef = files.root + "/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
-    for (const std::string &path : {files.rules_json, files.layers_drc, files.tech_lef, files.cells_lef})
+    files.layer_properties = files.root + "/libs.tech/klayout/tech/sg13g2.lyp";
+    for (const std::string &path : {files.rules_json, files.layers_drc, files.tech_lef, files.cells_lef,
+                                    files.layer_properties})
         if (!std::filesystem::is_regular_file(path))
             throw Error("kit file " + path + " not found");
     return files;
@@ -270,6 +293,9 @@ Kit read_kit(const std::string &kit_name, const KitFiles &files) {
     // Read rules and layers
     kit.rules = read_rules(files.rules_json);
     kit.layers = read_layers(files.layers_drc);
+
+    // Read the outline layer; the density deck takes prBoundary.drawing as the chip's area, so cells avoid it
+    kit.outline = read_layer_property(files.layer_properties, "prBoundary.boundary");
 
     // Read routing layers of the technology LEF
     std::vector<std::string> tech = split_lines(read_text(files.tech_lef));

@@ -19,11 +19,14 @@ struct RowPlan {
     Coord max_finger_n = 0, max_finger_p = 0;
     std::vector<Coord> tracks;       // Metal1 tracks at M1_a + M1_b between the rails
     std::vector<Coord> pin_tracks;   // Metal1 tracks of the technology LEF between the rails
+    std::vector<Coord> metal2_tracks;  // horizontal Metal2 tracks at Mn_a + Mn_b inside the Metal2 band
+    Coord metal2_low = 0, metal2_high = 0;   // the band that all of a cell's Metal2 keeps to
     Coord contacted_half = 0;        // gate to contact strip, half the contacted gate pitch
     Coord shared_half = 0;           // gate to uncontacted shared diffusion
     Coord break_pitch = 0;           // contact strip to contact strip across an empty gate column
     Coord margin = 0;                // cell side to the nearest column
     Coord landing_offset = 0;        // how far a pin landing may sit from its own column
+    Coord landing_metal2_half = 0;   // half length of the block router's Metal2 piece at a landing
     Coord wall_clearance = 0;        // gate to a column whose strips join both rows
     Coord crossing_clearance = 0;    // gate to a column whose strip a trunk crosses on Metal2
     Coord access_pitch = 0;          // Metal2 track pitch of the block, from offset 0
@@ -44,8 +47,11 @@ struct Placement {
     std::vector<bool> flipped;       // per finger: drawn right side on the left
     std::vector<Coord> x;            // per column, 2 * slots + 1 of them
     std::map<std::string, Coord> landing;   // pin net -> x of its Metal2 track
-    std::vector<int> demand;         // per diffusion column: nets present
-    std::vector<int> capacity;       // per diffusion column: the bound place kept
+    // Per column: tracks that nets, landings and crossing pads take, tracks that the strips leave free,
+    // tracks where a gate column's gates can be contacted (-1 at a diffusion column), which bound the gate's own
+    // net and its landing, and the bound that place kept for all nets (free, or lower after an unsat route)
+    std::vector<int> taken, free, contactable, bound;
+    std::map<std::string, int> landing_column;   // pin net -> column where place counted its landing
     bool strips_outermost = false;   // every strip's net is outermost at its column, but for strip_crossings
     std::vector<int> crossed;        // diffusion columns where a trunk crosses a strip on Metal2
     Coord width = 0;
@@ -63,7 +69,7 @@ struct SolverLog {
 
 // Bounds that earlier unsat routes left for the next placement.
 struct PlaceBounds {
-    std::map<int, int> capacity;     // diffusion column -> at most this many nets
+    std::map<int, int> capacity;     // diffusion column -> at most this many tracks taken by nets and landings
     int min_slots = 0;
     int min_sites = 0;
 };
@@ -122,22 +128,24 @@ StripShape strip_shape(Channel row, Coord w, const RowPlan &plan, const Kit &kit
 Fixed fixed_shapes(const std::vector<Finger> &fingers, const Placement &placement, const Schematic &cell,
                    const RowPlan &plan, const RowTemplate &row, const Kit &kit);
 
-// One routing choice: a trunk of a net, or a branch of a terminal.
+// One routing choice: a trunk of a net, a branch of a terminal, or a pin's landing.
 struct Element {
-    enum Kind { Trunk, Branch, Jog } kind = Trunk;
+    enum Kind { Trunk, Branch, Jog, Landing } kind = Trunk;
     int net = 0;
     int terminal = -1;               // for branches and jogs
     int target = -1;                 // for jogs: the terminal reached
     struct Run {
-        int track;
+        int track;                   // Metal1 tracks first, then Metal2 tracks
         Coord x0, x1;
     };
-    std::vector<Run> runs;           // for trunks: the Metal1 runs that branches may join
+    std::vector<Run> runs;           // for trunks: the runs that branches may join
     int track = -1;                  // for branches: the track of the trunk it joins
     Coord attach = 0;                // for branches: where it meets the trunk
     int vias = 0;                    // drawn Via1 count
-    Coord metal1 = 0;                // Metal1 length, for tightening
-    Coord landing = -1;              // for pin trunks: x of the landing
+    Coord metal1 = 0;                // Metal1 length
+    bool metal2 = false;             // for trunks: a horizontal Metal2 trunk
+    int column = -1;                 // for landings: the column whose Metal1 holds it
+    std::vector<int> hosts;          // for landings: elements whose Metal1 holds it; empty where a fixed shape does
     std::string text;                // for the report
     std::vector<Piece> pieces;
 };

@@ -94,14 +94,16 @@ int main(int argc, char **argv) {
             report["terminals"] = layout.fixed.terminals.size();
             report["elements"] = layout.routing.elements;
             report["conflicts"] = layout.routing.conflicts;
-            int vias = 0;
+            int vias = 0, metal2_trunks = 0;
             std::set<int> nets;
             for (const Element &e : layout.routing.chosen) {
                 vias += e.vias;
+                metal2_trunks += e.metal2;
                 nets.insert(e.net);
             }
             report["nets"] = nets.size();
             report["vias"] = vias;
+            report["metal2_trunks"] = metal2_trunks;
             report["seconds"] = seconds;
             report["place_rlimit"] = options.place_rlimit;
             report["route_rlimit"] = options.route_rlimit;
@@ -114,7 +116,7 @@ int main(int argc, char **argv) {
             report["z3_calls"] = calls;
             nlohmann::json landings = nlohmann::json::object();
             for (const Element &e : layout.routing.chosen)
-                if (e.kind == Element::Trunk && e.landing >= 0)
+                if (e.kind == Element::Landing)
                     for (const Piece &p : e.pieces)
                         if (p.layer == Layer::Via1 && !p.drawn)
                             landings[layout.fixed.nets.names[e.net]].push_back(
@@ -125,8 +127,9 @@ int main(int argc, char **argv) {
                 columns.push_back({{"column", k}, {"x_um", placed.x[k] / 1000.0}, {"gates", layout.fixed.column_text[k]}});
             report["gate_columns"] = columns;
             nlohmann::json crossings = nlohmann::json::array();
-            for (size_t d = 0; d < placed.demand.size(); ++d)
-                crossings.push_back({{"column", 2 * d}, {"tracks_taken", placed.demand[d]}, {"tracks", placed.capacity[d]}});
+            for (size_t k = 0; k < placed.taken.size(); ++k)
+                crossings.push_back({{"column", k}, {"tracks_taken", placed.taken[k]}, {"tracks_free", placed.free[k]},
+                                     {"tracks_contactable", placed.contactable[k]}, {"tracks", placed.bound[k]}});
             report["crossings"] = crossings;
             make_parent(args.report);
             std::ofstream out(args.report);

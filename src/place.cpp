@@ -456,34 +456,100 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     }
     solver.add(z3::implies(outermost, z3::atmost(crossings, options.strip_crossings)));
 
-    // Bound the nets at every diffusion column by its free tracks
-    int tracks = static_cast<int>(plan.tracks.size());
-    std::vector<z3::expr> demand;
-    for (int d = 0; d <= most; ++d) {
-        z3::expr_vector present(c);
+    // Count a landing at one column of each pin, or beside its ends where a trunk may reach over a shifted contact.
+    // Its pad blocks the next track too, which matters only to another net, so it counts where two or more nets meet.
+    std::map<std::string, z3::expr> landing_column;
+    std::map<std::string, int> pin_net;
+    for (const std::string &port : cell.ports) {
+        int n = nets.id(port);
+        if (nets.supply[n] || !routed[n]) continue;
+        z3::expr column = c.int_const(("landing_" + port).c_str());
+
+        // Keep it within one column of the net's real terminals, since leftmost and rightmost bound them only loosely
+        z3::expr right_of_some = c.bool_val(false), left_of_some = c.bool_val(false);
+        for (int f = 0; f < count; ++f) {
+            std::vector<z3::expr> own;
+            if (fingers[f].gate == port) own.push_back(2 * slot[f] + 1);
+            for (int right = 0; right < 2; ++right)
+                if ((right ? fingers[f].right : fingers[f].left) == port && !internal(port))
+                    own.push_back(z3::ite(side_net(f, right != 0) == n, 2 * slot[f] + 2 * right, 2 * slot[f] + 2 * (1 - right)));
+            for (const z3::expr &at : own) {
+                right_of_some = right_of_some || at <= column + 1;
+                left_of_some = left_of_some || at >= column - 1;
+            }
+        }
+        solver.add(right_of_some && left_of_some && column >= 0);
+        landing_column.emplace(port, column);
+        pin_net[port] = n;
+    }
+    auto nets_at = [&](int column) {
+        z3::expr count_here = c.int_val(0);
         for (size_t n = 0; n < nets.names.size(); ++n)
             if (routed[n] && !nets.supply[n])
-                present.push_back(leftmost[n] <= 2 * d && rightmost[n] >= 2 * d);
+                count_here = count_here + z3::ite(leftmost[n] <= column && rightmost[n] >= column, c.int_val(1), c.int_val(0));
+        for (auto &[port, at] : landing_column) {
+            int n = pin_net[port];
+            count_here = count_here + z3::ite(at == column && (column < leftmost[n] || column > rightmost[n]),
+                                              c.int_val(1), c.int_val(0));
+        }
+        return count_here;
+    };
+    auto landing_here = [&](const std::string &port, int column, const z3::expr &nets_here) {
+        return nets_here >= 2 && landing_column.at(port) == column;
+    };
+    auto landings_at = [&](int column, const z3::expr &nets_here) {
         z3::expr count_here = c.int_val(0);
-        for (unsigned i = 0; i < present.size(); ++i) count_here = count_here + z3::ite(present[i], c.int_val(1), c.int_val(0));
-        demand.push_back(count_here);
-        int cap = tracks;
-        auto lowered = bounds.capacity.find(d);
-        if (lowered != bounds.capacity.end()) cap = std::min(cap, lowered->second);
+        for (auto &[port, at] : landing_column)
+            count_here = count_here + z3::ite(landing_here(port, column, nets_here), c.int_val(1), c.int_val(0));
+        return count_here;
+    };
+
+    // Guard the track bound of every column, so that a refusal can name the full ones
+    int tracks = static_cast<int>(plan.tracks.size());
+    z3::expr_vector track_guards(c);
+    for (int k = 0; k <= 2 * most; ++k) track_guards.push_back(c.bool_const(("tracks_at_" + std::to_string(k)).c_str()));
+
+    // Bound the nets at every diffusion column by its free tracks
+    for (int d = 0; d <= most; ++d) {
         // A crossing's Via1 on the strip net's trunk blocks the tracks on both sides of it
         z3::expr crossed_here = outermost && z3::mk_or(crossings_at[d]);
-        solver.add(count_here + n_cover[d] + p_cover[d] + z3::ite(crossed_here, c.int_val(2), c.int_val(0)) <= cap);
+        z3::expr present = nets_at(2 * d);
+        z3::expr taken = present + landings_at(2 * d, present) + z3::ite(crossed_here, c.int_val(2), c.int_val(0));
+        solver.add(z3::implies(track_guards[2 * d], taken + n_cover[d] + p_cover[d] <= tracks));
+        auto lowered = bounds.capacity.find(d);
+        if (lowered != bounds.capacity.end()) solver.add(z3::implies(track_guards[2 * d], taken <= lowered->second));
     }
 
-    // Bound the nets at every gate column, whose contacts either neighbour's strips block
+    // Bound the nets at every gate column by the tracks that either neighbour's strips leave free.
+    // The gate's own net, with its landing's blocked track, counts only on the tracks where the gate can be contacted.
     auto larger = [](const z3::expr &a, const z3::expr &b) { return z3::ite(a >= b, a, b); };
+    Coord contact_reach = kit.rule_nm("Cnt_a") / 2 + kit.rule_nm("Cnt_e");
+    std::vector<z3::expr> contactable;
     for (int d = 0; d < most; ++d) {
         int g = 2 * d + 1;
-        z3::expr count_here = c.int_val(0);
-        for (size_t n = 0; n < nets.names.size(); ++n)
-            if (routed[n] && !nets.supply[n])
-                count_here = count_here + z3::ite(leftmost[n] <= g && rightmost[n] >= g, c.int_val(1), c.int_val(0));
-        solver.add(count_here + larger(n_cover[d], n_cover[d + 1]) + larger(p_cover[d], p_cover[d + 1]) <= tracks);
+        z3::expr present = nets_at(g);
+        z3::expr taken = present + landings_at(g, present);
+        solver.add(z3::implies(track_guards[g], taken + larger(n_cover[d], n_cover[d + 1]) +
+                                                    larger(p_cover[d], p_cover[d + 1]) <= tracks));
+        z3::expr open = c.int_val(0);
+        for (Coord y : plan.tracks) {
+            z3::expr blocked = c.bool_val(false);
+            for (int f = 0; f < count; ++f) {
+                bool n_row = fingers[f].type == Channel::N;
+                bool blocks = n_row ? y < plan.n_bottom + fingers[f].w + contact_reach
+                                    : y > plan.p_top - fingers[f].w - contact_reach;
+                if (blocks) blocked = blocked || slot[f] == d;
+            }
+            open = open + z3::ite(blocked, c.int_val(0), c.int_val(1));
+        }
+        contactable.push_back(open);
+        z3::expr own = c.int_val(0);
+        for (int f = 0; f < count; ++f) {
+            z3::expr landed = c.bool_val(false);
+            if (landing_column.count(fingers[f].gate)) landed = landing_here(fingers[f].gate, g, present);
+            own = z3::ite(slot[f] == d, z3::ite(landed, c.int_val(2), c.int_val(1)), own);
+        }
+        solver.add(z3::implies(track_guards[g], own <= open));
     }
 
     // Come down from the upper bound until unsat
@@ -496,6 +562,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     std::unique_ptr<z3::model> kept;
     int start = most;
     z3::expr_vector assumed(c);
+    for (unsigned i = 0; i < track_guards.size(); ++i) assumed.push_back(track_guards[i]);
     for (unsigned i = 0; i < rank_guards.size(); ++i) assumed.push_back(rank_guards[i]);
     assumed.push_back(outermost);
     for (int pass = 0; pass < 2 && slots == 0; ++pass) {
@@ -519,28 +586,36 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         }
     }
     if (slots == 0) {
-        // Name the columns where the ranks fail
+        // Name the columns whose tracks can't hold their nets, else those where the ranks fail
         solver.push();
         solver.add(bound(start));
-        bool free_of_ranks = decide(solver, "place " + cell.name + " in " + std::to_string(start) +
-                                                " slots without ranks", log);
-        std::string columns;
-        if (free_of_ranks) {
-            z3::expr_vector all(c);
-            for (unsigned i = 0; i < rank_guards.size(); ++i) all.push_back(rank_guards[i]);
-            bool sat = solver_decide(solver, all, "place " + cell.name + " with every rank", log);
-            if (!sat) {
-                z3::expr_vector core = solver.unsat_core();
-                for (unsigned i = 0; i < core.size(); ++i) {
-                    std::string name = core[i].to_string();
+        auto named = [&](const std::string &prefix) {
+            std::string columns;
+            z3::expr_vector core = solver.unsat_core();
+            for (unsigned i = 0; i < core.size(); ++i) {
+                std::string name = core[i].to_string();
+                if (name.rfind(prefix, 0) == 0)
                     columns += (columns.empty() ? "" : ", ") + name.substr(name.rfind('_') + 1);
-                }
             }
+            return columns;
+        };
+        std::string full, crossing;
+        if (!solver_decide(solver, track_guards, "place " + cell.name + " in " + std::to_string(start) +
+                                                     " slots with every track bound", log)) {
+            full = named("tracks_at_");
+        } else {
+            z3::expr_vector all(c);
+            for (unsigned i = 0; i < track_guards.size(); ++i) all.push_back(track_guards[i]);
+            for (unsigned i = 0; i < rank_guards.size(); ++i) all.push_back(rank_guards[i]);
+            if (!solver_decide(solver, all, "place " + cell.name + " with every rank", log)) crossing = named("ranks_at_");
         }
         solver.pop();
-        if (!columns.empty())
+        if (!full.empty())
+            throw Error(cell.name + ": the tracks at columns " + full + " can't hold their nets, strips, landings and gate "
+                        "contacts within " + std::to_string(start) + " slots");
+        if (!crossing.empty())
             throw Error(cell.name + ": trunk ranks can't hold within " + std::to_string(start) +
-                        " slots; the PMOS and NMOS strips cross at diffusion columns " + columns);
+                        " slots; the PMOS and NMOS strips cross at diffusion columns " + crossing);
         throw Error(cell.name + ": no placement within " + std::to_string(start) + " slots");
     }
     solver.add(bound(slots));
@@ -573,7 +648,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     tighten(z3::sum(spans), "net spans");
 
     Placement result;
-    result.strips_outermost = assumed.size() > rank_guards.size();
+    result.strips_outermost = assumed.size() > rank_guards.size() + track_guards.size();
     for (int f = 0; f < count; ++f) {
         result.slot.push_back(kept->eval(slot[f], true).get_numeral_int());
         result.flipped.push_back(kept->eval(flipped[f], true).is_true());
@@ -589,21 +664,64 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
             for (unsigned i = 0; i < crossings_at[d].size(); ++i)
                 if (kept->eval(crossings_at[d][i], true).is_true()) crossed_columns.insert(2 * (d - lowest));
     result.crossed.assign(crossed_columns.begin(), crossed_columns.end());
-    for (int d = lowest; d <= lowest + result.slots; ++d) {
-        // Count the covers from the placement, since the model bounds them only from below
-        int covers[2] = {0, 0};
-        for (int f = 0; f < count; ++f)
-            for (int right = 0; right < 2; ++right) {
-                if (result.slot[f] + lowest + right != d) continue;
-                const std::string &net = (right != 0) != result.flipped[f] ? fingers[f].right : fingers[f].left;
-                int &row_cover = covers[fingers[f].type == Channel::N ? 0 : 1];
-                row_cover = std::max(row_cover, cover_of(f, net));
-            }
-        result.demand.push_back(kept->eval(demand[d], true).get_numeral_int() + covers[0] + covers[1]);
-        auto lowered = bounds.capacity.find(d - lowest);
-        result.capacity.push_back(lowered == bounds.capacity.end() ? tracks : std::min(tracks, lowered->second));
-    }
+    // Count the covers from the placement, since the model bounds them only from below
+    std::vector<std::array<int, 2>> cover_at(result.slots + 1, {0, 0});
+    for (int f = 0; f < count; ++f)
+        for (int right = 0; right < 2; ++right) {
+            const std::string &net = (right != 0) != result.flipped[f] ? fingers[f].right : fingers[f].left;
+            int &row_cover = cover_at[result.slot[f] + right][fingers[f].type == Channel::N ? 0 : 1];
+            row_cover = std::max(row_cover, cover_of(f, net));
+        }
 
+    // Count the nets at each column from their real spans, which the model bounds only from outside
+    std::vector<int> first(nets.names.size(), 1 << 30), last(nets.names.size(), -1);
+    auto reach = [&](const std::string &name, int column) {
+        int n = nets.id(name);
+        if (!routed[n] || nets.supply[n]) return;
+        first[n] = std::min(first[n], column);
+        last[n] = std::max(last[n], column);
+    };
+    for (int f = 0; f < count; ++f) {
+        reach(fingers[f].gate, 2 * result.slot[f] + 1);
+        for (int right = 0; right < 2; ++right) {
+            const std::string &net = (right != 0) != result.flipped[f] ? fingers[f].right : fingers[f].left;
+            if (!internal(net)) reach(net, 2 * result.slot[f] + 2 * right);
+        }
+    }
+    std::vector<int> landings_here(2 * result.slots + 1, 0);
+    for (auto &[port, at] : landing_column) {
+        int column = kept->eval(at, true).get_numeral_int() - 2 * lowest;
+        result.landing_column[port] = column;
+        if (column >= 0 && column <= 2 * result.slots) ++landings_here[column];
+    }
+    auto taken_at = [&](int column) {
+        int present = 0;
+        for (size_t n = 0; n < nets.names.size(); ++n) present += first[n] <= column && last[n] >= column;
+        for (auto &[port, at] : result.landing_column) {
+            int n = nets.id(port);
+            present += at == column && (column < first[n] || column > last[n]);
+        }
+        bool crossed = column % 2 == 0 && crossed_columns.count(column);
+        return present + (present >= 2 ? landings_here[column] : 0) + (crossed ? 2 : 0);
+    };
+    for (int k = 0; k <= 2 * result.slots; ++k) {
+        int d = k / 2;
+        if (k % 2 == 0) {
+            int free = tracks - cover_at[d][0] - cover_at[d][1];
+            auto lowered = bounds.capacity.find(d);
+            result.taken.push_back(taken_at(k));
+            result.free.push_back(free);
+            result.contactable.push_back(-1);
+            result.bound.push_back(lowered == bounds.capacity.end() ? free : std::min(free, lowered->second));
+        } else {
+            int free = tracks - std::max(cover_at[d][0], cover_at[d + 1][0]) - std::max(cover_at[d][1], cover_at[d + 1][1]);
+            int open = kept->eval(contactable[d + lowest], true).get_numeral_int();
+            result.taken.push_back(taken_at(k));
+            result.free.push_back(free);
+            result.contactable.push_back(open);
+            result.bound.push_back(free);
+        }
+    }
     // Find what each column holds in each row
     int columns = 2 * result.slots + 1;
     struct Side {
@@ -816,8 +934,8 @@ LayoutResult place_and_route(const std::vector<Finger> &fingers, const std::vect
         // Lower the bound where the core says the cell is full, else widen
         std::ostringstream named;
         for (int d : result.routing.full_columns) {
-            if (d < 0 || d >= static_cast<int>(result.placement.demand.size())) continue;
-            int lowered = std::max(0, result.placement.demand[d] - 1);
+            if (d < 0 || 2 * d >= static_cast<int>(result.placement.taken.size())) continue;
+            int lowered = std::max(0, result.placement.taken[2 * d] - 1);
             auto found = bounds.capacity.find(d);
             bounds.capacity[d] = found == bounds.capacity.end() ? lowered : std::min(found->second, lowered);
             named << " " << d;

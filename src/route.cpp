@@ -36,6 +36,17 @@ bool near(const Rect &a, const Rect &b, Coord reach) {
     return gap_x(a, b) < reach && gap_y(a, b) < reach;
 }
 
+// A rule finding between two pieces. The block router's landing pieces are only checked against
+// shapes of their own layer, and always as another net's, because the LEF makes every cell Metal2 an obstruction.
+std::optional<Finding> clash(const RuleChecker &checker, const Piece &a, const Piece &b) {
+    if (a.drawn && b.drawn) return checker.pair(a, b);
+    if (a.layer != b.layer) return std::nullopt;
+    Piece own = a, other = b;
+    own.net = -5;
+    other.net = -3;
+    return checker.pair(own, other);
+}
+
 // Sizes of every drawn piece, from the kit's rules.
 struct Sizes {
     Coord m1_half, contact_half, pad_half, contact_end, via_half, via_along, via_across, m2_half, m2_along;
@@ -68,19 +79,28 @@ public:
         : fixed_(fixed), placement_(placement), cell_(cell), plan_(plan), checker_(kit), size_(kit) {
         for (Coord y : plan.tracks) track_y_.push_back(y);
         general_ = static_cast<int>(track_y_.size());
+        for (Coord y : plan.metal2_tracks) track_y_.push_back(y);
         metal1_area_ = kit.rule("M1_d") * 1e6;
         lowest_pad_ = kit.vss_rail.y1 + kit.rule_nm("M1_b");
         highest_pad_ = kit.vdd_rail.y0 - kit.rule_nm("M1_b");
         lanes_ = {plan.n_bottom - kit.rule_nm("Gat_d") - size_.poly_half,
                   plan.p_top + kit.rule_nm("Gat_d") + size_.poly_half};
+        metal1_side_ = (checker_.metal1_space() + 1) / 2;
+        metal2_side_ = (kit.rule_nm("Mn_b") + 1) / 2;
     }
 
     std::vector<Element> elements;
     std::vector<std::vector<int>> trunks_of;      // per net
     std::vector<std::vector<int>> choices_of;     // per terminal
+    std::vector<std::vector<int>> landings_of;    // per net
     std::vector<bool> routed;                     // per net
 
     void build();
+    bool pin(int net) const {
+        for (const std::string &port : cell_.ports)
+            if (port == fixed_.nets.names[net]) return !fixed_.nets.supply[net];
+        return false;
+    }
 
 private:
     const Fixed &fixed_;
@@ -89,24 +109,24 @@ private:
     const RowPlan &plan_;
     RuleChecker checker_;
     Sizes size_;
-    std::vector<Coord> track_y_;
-    int general_ = 0;
+    std::vector<Coord> track_y_;                  // Metal1 tracks, then Metal2 tracks
+    int general_ = 0;                             // count of Metal1 tracks
     std::vector<Coord> lanes_;
     double metal1_area_ = 0;
-    Coord lowest_pad_ = 0, highest_pad_ = 0;   // pad edges that keep M1_b from the rails
+    Coord lowest_pad_ = 0, highest_pad_ = 0;      // pad edges that keep M1_b from the rails
+    Coord metal1_side_ = 0, metal2_side_ = 0;     // least distance of routed metal from the cell sides
 
     Coord x(int column) const { return placement_.x[column]; }
-    bool pin(int net) const {
-        for (const std::string &port : cell_.ports)
-            if (port == fixed_.nets.names[net]) return true;
-        return false;
-    }
+    bool metal2(int track) const { return track >= general_; }
+    int columns() const { return static_cast<int>(placement_.x.size()); }
     bool legal_alone(const std::vector<Piece> &pieces, int net) const;
+    bool inside_cell(const std::vector<Piece> &pieces) const;
     void add_trunks(int net, const std::vector<int> &terms);
     void add_strip_branches(int term, const std::set<int> &tracks);
     void add_gate_branches(int term, const std::set<int> &tracks);
     void add_jogs(int term);
     void add_strip_joins(int term);
+    void add_landings(int net, const std::vector<int> &terms);
     std::vector<Piece> gate_poly(const Terminal &term, Coord xc, Coord yc) const;
 
     // Two Via1 and the Metal2 between them, from (xc, yv) to the trunk at y.
@@ -125,6 +145,14 @@ private:
         e.pieces.push_back(Piece{Layer::Via1, around(xc, y, size_.via_half, size_.via_half), e.net});
         e.pieces.push_back(Piece{Layer::Metal1, around(xc, y, size_.via_along, size_.via_across), e.net});
         e.vias += 2;
+    }
+
+    // One Via1 at (xc, y) onto a horizontal Metal2 trunk, with a Metal1 pad that joins the metal below it.
+    void add_trunk_via(Element &e, Coord xc, Coord y, const Rect &joined) const {
+        Rect pad = tall_pad(xc, y, y, joined);
+        e.pieces.push_back(Piece{Layer::Metal1, pad, e.net});
+        e.pieces.push_back(Piece{Layer::Via1, around(xc, y, size_.via_half, size_.via_half), e.net});
+        e.vias += 1;
     }
 
     // A Via1 pad on a strip that stays within the strip's side toward the gap; sets yv.
@@ -164,19 +192,23 @@ private:
 bool Router::legal_alone(const std::vector<Piece> &pieces, int net) const {
     Coord reach = checker_.reach();
 
+    // Keep all drawn Metal2 inside the band that the block's power grid leaves free
+    for (const Piece &p : pieces)
+        if (p.drawn && p.layer == Layer::Metal2 && (p.rect.y0 < plan_.metal2_low || p.rect.y1 > plan_.metal2_high))
+            return false;
+
     // A gap of one net is allowed where the net's fixed metal or these pieces fill it
     auto filled = [&](Layer layer, const Rect &gap) {
         for (const Piece &q : fixed_.pieces)
             if (q.layer == layer && q.net == net && covers(q.rect, gap)) return true;
         for (const Piece &q : pieces)
-            if (q.layer == layer && covers(q.rect, gap)) return true;
+            if (q.layer == layer && q.drawn && covers(q.rect, gap)) return true;
         return false;
     };
     for (const Piece &p : pieces)
         for (const Piece &f : fixed_.pieces) {
             if (!near(p.rect, f.rect, reach)) continue;
-            if (!p.drawn && p.layer != f.layer) continue;
-            auto finding = checker_.pair(p, f);
+            auto finding = clash(checker_, p, f);
             if (!finding) continue;
             if (finding->rule == "Gat.d" && gate_of_island(p, f, fixed_.pieces)) continue;
             if (finding->same_net && filled(p.layer, finding->gap)) continue;
@@ -187,42 +219,35 @@ bool Router::legal_alone(const std::vector<Piece> &pieces, int net) const {
     for (size_t i = 0; i < pieces.size(); ++i)
         for (size_t j = i + 1; j < pieces.size(); ++j) {
             const Piece &p = pieces[i], &q = pieces[j];
-            if (p.layer != q.layer || !p.drawn || !q.drawn || !near(p.rect, q.rect, reach)) continue;
-            auto finding = checker_.pair(p, q);
-            if (finding && !filled(p.layer, finding->gap)) return false;
+            if (p.layer != q.layer || !near(p.rect, q.rect, reach)) continue;
+            if (!p.drawn && !q.drawn) continue;
+            auto finding = clash(checker_, p, q);
+            if (!finding) continue;
+            if (p.drawn && q.drawn && filled(p.layer, finding->gap)) continue;
+            return false;
         }
     return true;
 }
 
+// Does routed metal keep half of its space rule from the cell's sides, where the next cell's may sit as close?
+bool Router::inside_cell(const std::vector<Piece> &pieces) const {
+    for (const Piece &p : pieces) {
+        if (!p.drawn) continue;
+        Coord side = p.layer == Layer::Metal1 ? metal1_side_ : p.layer == Layer::Metal2 ? metal2_side_ : 0;
+        if (side > 0 && (p.rect.x0 < side || p.rect.x1 > placement_.width - side)) return false;
+    }
+    return true;
+}
+
 void Router::add_trunks(int net, const std::vector<int> &terms) {
-    bool is_pin = pin(net);
-    std::set<int> columns;
+    std::set<int> own_columns;
     bool big_strip = false;
     for (int t : terms) {
         const Terminal &term = fixed_.terminals[t];
-        columns.insert(term.column);
+        own_columns.insert(term.column);
         big_strip = big_strip || (!term.gate && static_cast<double>(term.metal.width()) * term.metal.height() >= metal1_area_);
     }
-    int columns_in_cell = static_cast<int>(placement_.x.size());
-    Coord landing = -1;
     const std::string &name = fixed_.nets.names[net];
-
-    // Offer the landing that place kept, the Metal2 tracks beside it and those beside the net's strips
-    std::set<Coord> landings;
-    if (is_pin) {
-        Coord kept = placement_.landing.at(name), pitch = plan_.access_pitch;
-        std::vector<Coord> near_kept = {kept - 2 * pitch, kept - pitch, kept, kept + pitch, kept + 2 * pitch};
-        for (int t : terms)
-            if (!fixed_.terminals[t].gate) {
-                Coord xs = x(fixed_.terminals[t].column);
-                near_kept.push_back(xs / pitch * pitch);
-                near_kept.push_back((xs + pitch - 1) / pitch * pitch);
-            }
-        for (Coord l : near_kept)
-            if (l >= plan_.margin && l <= placement_.width - plan_.margin) landings.insert(l);
-    } else {
-        landings.insert(-1);
-    }
 
     // Let a trunk end over a gate's own column or a neighbour, where its contact may sit
     auto ends = [&](int column) {
@@ -232,12 +257,12 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
         std::vector<Coord> options;
         for (int shift : {0, -1, 1}) {
             if (strip && shift != 0) continue;
-            if (column + shift < 0 || column + shift >= columns_in_cell) continue;
+            if (column + shift < 0 || column + shift >= columns()) continue;
             options.push_back(x(column + shift));
         }
         return options;
     };
-    std::vector<Coord> left_ends = ends(*columns.begin()), right_ends = ends(*columns.rbegin());
+    std::vector<Coord> left_ends = ends(*own_columns.begin()), right_ends = ends(*own_columns.rbegin());
 
     // Let a trunk stop short of an end gate that a poly jog joins to the next gate
     auto only_gates = [&](int column) {
@@ -249,11 +274,11 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
             }
         return any && gates;
     };
-    if (columns.size() > 2) {
-        int second = *std::next(columns.begin()), before_last = *std::next(columns.rbegin());
-        if (only_gates(*columns.begin()) && only_gates(second))
+    if (own_columns.size() > 2) {
+        int second = *std::next(own_columns.begin()), before_last = *std::next(own_columns.rbegin());
+        if (only_gates(*own_columns.begin()) && only_gates(second))
             for (Coord end : ends(second)) left_ends.push_back(end);
-        if (only_gates(*columns.rbegin()) && only_gates(before_last))
+        if (only_gates(*own_columns.rbegin()) && only_gates(before_last))
             for (Coord end : ends(before_last)) right_ends.push_back(end);
     }
     std::sort(left_ends.begin(), left_ends.end());
@@ -261,20 +286,11 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
     std::sort(right_ends.begin(), right_ends.end());
     right_ends.erase(std::unique(right_ends.begin(), right_ends.end()), right_ends.end());
 
-    // Runs of one track, stretched over a landing on a technology LEF track and to the least area
+    // Runs of one Metal1 track, stretched to the least area
     int grow = 0;   // side that a short trunk grows to, for the least area
-    auto run = [&](Coord from, Coord to, int track, Coord landing_y, std::vector<Piece> &pieces) {
+    auto run = [&](Coord from, Coord to, int track, std::vector<Piece> &pieces) {
         Coord y = track_y_[track];
         Coord x0 = from - size_.m1_half, x1 = to + size_.m1_half;
-        if (landing_y >= 0) {
-            x0 = std::min(x0, landing - size_.via_along);
-            x1 = std::max(x1, landing + size_.via_along);
-            Rect pad{landing - size_.via_along, std::min(landing_y - size_.via_across, y - size_.m1_half),
-                     landing + size_.via_along, std::max(landing_y + size_.via_across, y + size_.m1_half)};
-            pieces.push_back(Piece{Layer::Metal1, pad, net});
-            pieces.push_back(Piece{Layer::Via1, around(landing, landing_y, size_.via_half, size_.via_half), net, false});
-            pieces.push_back(Piece{Layer::Metal2, around(landing, landing_y, size_.m2_half, size_.m2_along), net, false});
-        }
         // A short trunk of a net without a strip of the least area reaches that area by itself
         if (!big_strip && x1 - x0 < size_.m1_length) {
             Coord missing = (size_.m1_length - (x1 - x0) + size_.grid - 1) / size_.grid * size_.grid;
@@ -289,76 +305,72 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
         pieces.push_back(Piece{Layer::Metal1, Rect{x0, y - size_.m1_half, x1, y + size_.m1_half}, net});
     };
 
-    // Landing heights that a pad from the track can reach
-    auto landings_near = [&](int track) {
-        std::vector<Coord> heights;
-        if (!is_pin) return std::vector<Coord>{-1};
-        for (Coord pin_y : plan_.pin_tracks)
-            if (std::abs(pin_y - track_y_[track]) <= size_.via_across + size_.m1_half) heights.push_back(pin_y);
-        return heights;
-    };
-    // Keep half of M1_b from the cell's sides, where the next cell's Metal1 may sit as close
-    Coord side = (checker_.metal1_space() + 1) / 2;
-    auto add = [&](std::vector<Piece> pieces, std::vector<Element::Run> runs, const std::string &text, Coord metal1) {
-        for (const Piece &p : pieces)
-            if (p.drawn && p.layer == Layer::Metal1 && (p.rect.x0 < side || p.rect.x1 > placement_.width - side)) return;
-        if (!legal_alone(pieces, net)) return;
+    auto add = [&](std::vector<Piece> pieces, std::vector<Element::Run> runs, const std::string &text, Coord metal1,
+                   bool on_metal2) {
+        if (!inside_cell(pieces) || !legal_alone(pieces, net)) return;
         Element e;
         e.kind = Element::Trunk;
         e.net = net;
         e.runs = std::move(runs);
         e.pieces = std::move(pieces);
         e.metal1 = metal1;
-        e.landing = landing;
+        e.metal2 = on_metal2;
         e.text = text;
         trunks_of[net].push_back(static_cast<int>(elements.size()));
         elements.push_back(std::move(e));
     };
     auto at = [&](Coord value) { return std::to_string(value); };
 
-    // Offer one trunk a track and a pair of ends
-    for (Coord landing_x : landings)
+    // Offer one Metal1 trunk a track and a pair of ends
     for (int t = 0; t < general_; ++t)
         for (grow = big_strip ? 0 : -1; grow <= (big_strip ? 0 : 1); ++grow)
-        for (Coord landing_y : (landing = landing_x, landings_near(t)))
             for (Coord left : left_ends)
                 for (Coord right : right_ends) {
                     if (left > right) continue;
                     if (grow != 0 && right - left + 2 * size_.m1_half >= size_.m1_length) continue;
                     std::vector<Piece> pieces;
-                    run(left, right, t, landing_y, pieces);
+                    run(left, right, t, pieces);
                     add(pieces, {{t, left, right}},
-                        name + " trunk at y " + at(track_y_[t]) + " from x " + at(left) + " to " + at(right) +
-                            (landing_y >= 0 ? " with its landing at x " + at(landing) + " y " + at(landing_y) : ""),
-                        right - left);
+                        name + " trunk at y " + at(track_y_[t]) + " from x " + at(left) + " to " + at(right),
+                        right - left, false);
                 }
 
     // Offer doglegs at the net's own columns, and to a neighbouring track at any column inside it
     grow = 0;
-    landing = is_pin ? placement_.landing.at(name) : -1;
-    Coord first = x(*columns.begin()), last = x(*columns.rbegin());
-    for (int j = *columns.begin() + 1; j < *columns.rbegin(); ++j) {
+    Coord first = x(*own_columns.begin()), last = x(*own_columns.rbegin());
+    for (int j = *own_columns.begin() + 1; j < *own_columns.rbegin(); ++j) {
         Coord xj = x(j);
         for (int low = 0; low < general_; ++low)
             for (int high = 0; high < general_; ++high) {
-                if (low == high || (std::abs(low - high) != 1 && !columns.count(j))) continue;
-                for (int side = 0; side < (is_pin ? 2 : 1); ++side) {
-                    bool on_left = is_pin && side == 0 && landing <= xj;
-                    bool on_right = is_pin && side == 1 && landing >= xj;
-                    if (is_pin && !on_left && !on_right) continue;
-                    for (Coord landing_y : landings_near(side == 0 ? low : high)) {
-                        std::vector<Piece> pieces;
-                        run(first, xj, low, on_left ? landing_y : -1, pieces);
-                        run(xj, last, high, on_right ? landing_y : -1, pieces);
-                        pieces.push_back(Piece{Layer::Metal1, span(xj, track_y_[low], xj, track_y_[high], size_.m1_half), net});
-                        add(pieces, {{low, first, xj}, {high, xj, last}},
-                            name + " dogleg at column " + std::to_string(j) + " from y " + at(track_y_[low]) + " to " +
-                                at(track_y_[high]),
-                            last - first + std::abs(track_y_[high] - track_y_[low]));
-                    }
-                }
+                if (low == high || (std::abs(low - high) != 1 && !own_columns.count(j))) continue;
+                std::vector<Piece> pieces;
+                run(first, xj, low, pieces);
+                run(xj, last, high, pieces);
+                pieces.push_back(Piece{Layer::Metal1, span(xj, track_y_[low], xj, track_y_[high], size_.m1_half), net});
+                add(pieces, {{low, first, xj}, {high, xj, last}},
+                    name + " dogleg at column " + std::to_string(j) + " from y " + at(track_y_[low]) + " to " +
+                        at(track_y_[high]),
+                    last - first + std::abs(track_y_[high] - track_y_[low]), false);
             }
     }
+
+    // Offer horizontal Metal2 trunks, for nets that Metal1 can't carry past a full column
+    if (terms.size() < 2) return;
+    for (int t = general_; t < static_cast<int>(track_y_.size()); ++t)
+        for (Coord left : left_ends)
+            for (Coord right : right_ends) {
+                if (left > right) continue;
+                Coord y = track_y_[t];
+                Coord x0 = left - size_.m2_along, x1 = right + size_.m2_along;
+                if (x1 - x0 < size_.m2_length) {
+                    Coord half = ((size_.m2_length - (x1 - x0) + 1) / 2 + size_.grid - 1) / size_.grid * size_.grid;
+                    x0 -= half;
+                    x1 += half;
+                }
+                std::vector<Piece> pieces{Piece{Layer::Metal2, Rect{x0, y - size_.m2_half, x1, y + size_.m2_half}, net}};
+                add(pieces, {{t, left, right}},
+                    name + " Metal2 trunk at y " + at(y) + " from x " + at(left) + " to " + at(right), 0, true);
+            }
 }
 
 void Router::add_strip_branches(int term_index, const std::set<int> &tracks) {
@@ -372,22 +384,31 @@ void Router::add_strip_branches(int term_index, const std::set<int> &tracks) {
         base.terminal = term_index;
         base.track = t;
         base.attach = xc;
-
-        // Join on Metal1 along the strip's own column
-        Element e = base;
-        if (y - size_.m1_half >= term.metal.y0 && y + size_.m1_half <= term.metal.y1) {
-            e.text = "strip on its own track";
-        } else {
-            Rect bar{xc - size_.m1_half, std::min(term.metal.y0, y - size_.m1_half), xc + size_.m1_half,
-                     std::max(term.metal.y1, y + size_.m1_half)};
-            e.pieces.push_back(Piece{Layer::Metal1, bar, term.net});
-            e.metal1 = bar.height() - term.metal.height();
-            e.text = "Metal1 from the strip";
-        }
-        if (e.pieces.empty() || legal_alone(e.pieces, term.net)) {
+        auto offer = [&](const Element &e) {
+            if (!e.pieces.empty() && !legal_alone(e.pieces, term.net)) return;
             choices_of[term_index].push_back(static_cast<int>(elements.size()));
             elements.push_back(e);
+        };
+
+        // Reach the track on Metal1 along the strip's own column
+        Element e = base;
+        bool on_strip = y - size_.m1_half >= term.metal.y0 && y + size_.m1_half <= term.metal.y1;
+        Rect bar{xc - size_.m1_half, std::min(term.metal.y0, y - size_.m1_half), xc + size_.m1_half,
+                 std::max(term.metal.y1, y + size_.m1_half)};
+        if (!on_strip) {
+            e.pieces.push_back(Piece{Layer::Metal1, bar, term.net});
+            e.metal1 = bar.height() - term.metal.height();
         }
+
+        // Drop onto a Metal2 trunk through one Via1
+        if (metal2(t)) {
+            add_trunk_via(e, xc, y, on_strip ? term.metal : bar);
+            e.text = "Via1 from the strip to a Metal2 trunk";
+            offer(e);
+            continue;
+        }
+        e.text = on_strip ? "strip on its own track" : "Metal1 from the strip";
+        offer(e);
         if (y >= term.metal.y0 && y <= term.metal.y1) continue;
 
         // Join on Metal2 between a Via1 on the strip and one on the trunk
@@ -395,10 +416,7 @@ void Router::add_strip_branches(int term_index, const std::set<int> &tracks) {
         m2.text = "Metal2 from the strip";
         Coord yv = (term.metal.y0 + term.metal.y1) / 2 / size_.grid * size_.grid;
         add_metal2_join(m2, xc, yv, y, term.metal);
-        if (legal_alone(m2.pieces, term.net)) {
-            choices_of[term_index].push_back(static_cast<int>(elements.size()));
-            elements.push_back(m2);
-        }
+        offer(m2);
     }
 }
 
@@ -422,7 +440,6 @@ std::vector<Piece> Router::gate_poly(const Terminal &term, Coord xc, Coord yc) c
 void Router::add_gate_branches(int term_index, const std::set<int> &tracks) {
     const Terminal &term = fixed_.terminals[term_index];
     Coord xg = x(term.column);
-    int columns = static_cast<int>(placement_.x.size());
 
     // Find every legal contact position, in the gate's column or shifted over a neighbour
     struct Spot {
@@ -430,10 +447,10 @@ void Router::add_gate_branches(int term_index, const std::set<int> &tracks) {
         std::vector<Piece> pieces;
     };
     std::vector<Spot> spots;
-    std::set<Coord> heights(track_y_.begin(), track_y_.end());
+    std::set<Coord> heights(track_y_.begin(), track_y_.begin() + general_);
     for (int shift : {0, -1, 1}) {
         int column = term.column + shift;
-        if (column < 0 || column >= columns) continue;
+        if (column < 0 || column >= columns()) continue;
         Coord xc = x(column);
         for (Coord yc : heights) {
             std::vector<Piece> pieces = gate_poly(term, xc, yc);
@@ -454,7 +471,7 @@ void Router::add_gate_branches(int term_index, const std::set<int> &tracks) {
         std::set<std::pair<Coord, Coord>> nearest;
         for (int below = 0; below < 2; ++below)
             for (Coord xc : {x(term.column), term.column > 0 ? x(term.column - 1) : -1,
-                             term.column + 1 < columns ? x(term.column + 1) : -1}) {
+                             term.column + 1 < columns() ? x(term.column + 1) : -1}) {
                 const Spot *best = nullptr;
                 for (const Spot &spot : spots) {
                     if (spot.xc != xc || spot.yc == y || (spot.yc < y) != (below == 1)) continue;
@@ -482,12 +499,18 @@ void Router::add_gate_branches(int term_index, const std::set<int> &tracks) {
                 continue;
             }
 
-            // Contact on another track, joined on Metal1
+            // Contact joined on Metal1 to another track, or to a Via1 onto a Metal2 trunk
             Element m1 = e;
             Rect bar{spot.xc - size_.m1_half, std::min(spot.yc - size_.contact_end, y - size_.m1_half),
                      spot.xc + size_.m1_half, std::max(spot.yc + size_.contact_end, y + size_.m1_half)};
             m1.pieces.push_back(Piece{Layer::Metal1, bar, term.net});
             m1.metal1 = bar.height();
+            if (metal2(t)) {
+                add_trunk_via(m1, spot.xc, y, bar);
+                m1.text = "gate contact with a Via1 to a Metal2 trunk";
+                offer(m1);
+                continue;
+            }
             m1.text = "gate contact joined on Metal1";
             offer(m1);
 
@@ -514,7 +537,7 @@ void Router::add_jogs(int term_index) {
         if (target < 0) continue;
         const Terminal &other = fixed_.terminals[target];
         Coord x0 = std::min(other.metal.x0, term.metal.x0), x1 = std::max(other.metal.x1, term.metal.x1);
-        std::set<Coord> heights(track_y_.begin(), track_y_.end());
+        std::set<Coord> heights(track_y_.begin(), track_y_.begin() + general_);
         heights.insert(lanes_.begin(), lanes_.end());
         for (Coord y : heights) {
             Element e;
@@ -568,28 +591,93 @@ void Router::add_strip_joins(int term_index) {
     }
 }
 
+// Pin landings: a Via1 on a technology LEF Metal1 track and a Metal2 track, on the net's Metal1 at any of its columns.
+void Router::add_landings(int net, const std::vector<int> &terms) {
+    int first = columns(), last = -1;
+    for (int t : terms) {
+        first = std::min(first, fixed_.terminals[t].column);
+        last = std::max(last, fixed_.terminals[t].column);
+    }
+    const std::string &name = fixed_.nets.names[net];
+    Coord pitch = plan_.access_pitch;
+
+    // Metal1 of the net that may hold a landing: fixed strips, and the trunks and branches offered
+    std::vector<int> own;
+    for (size_t e = 0; e < elements.size(); ++e)
+        if (elements[e].net == net && elements[e].kind != Element::Landing) own.push_back(static_cast<int>(e));
+    auto hosts_of = [&](const Rect &spot, bool &fixed_host) {
+        std::vector<int> hosts;
+        fixed_host = false;
+        for (const Piece &f : fixed_.pieces)
+            if (f.layer == Layer::Metal1 && f.net == net && covers(f.rect, spot)) fixed_host = true;
+        if (fixed_host) return hosts;
+        for (int e : own)
+            for (const Piece &p : elements[e].pieces)
+                if (p.drawn && p.layer == Layer::Metal1 && covers(p.rect, spot)) {
+                    hosts.push_back(e);
+                    break;
+                }
+        return hosts;
+    };
+
+    for (int c = std::max(0, first - 1); c <= std::min(columns() - 1, last + 1); ++c) {
+        Coord xc = x(c);
+        Coord lowest = (xc - plan_.landing_offset + pitch - 1) / pitch * pitch;
+        for (Coord landing = std::max(lowest, pitch); landing <= xc + plan_.landing_offset; landing += pitch) {
+            // Join the landing to a Metal1 track of the net, or to the net's strip at the landing's own height
+            std::set<std::pair<Coord, Coord>> anchors;   // (height joined, pin track)
+            for (int t = 0; t < general_; ++t)
+                for (Coord pin_y : plan_.pin_tracks)
+                    if (std::abs(pin_y - track_y_[t]) <= size_.via_across + size_.m1_half) anchors.insert({track_y_[t], pin_y});
+            for (Coord pin_y : plan_.pin_tracks) anchors.insert({pin_y, pin_y});
+            for (auto [joined, pin_y] : anchors) {
+                bool fixed_host = false;
+                std::vector<int> hosts =
+                    hosts_of(around(xc, joined, size_.m1_half, size_.m1_half), fixed_host);
+                if (!fixed_host && hosts.empty()) continue;
+                std::vector<Piece> pieces;
+                pieces.push_back(Piece{Layer::Metal1,
+                                       Rect{xc - size_.m1_half, std::min(joined - size_.m1_half, pin_y - size_.via_across),
+                                            xc + size_.m1_half, std::max(joined + size_.m1_half, pin_y + size_.via_across)},
+                                       net});
+                pieces.push_back(Piece{Layer::Metal1, around(landing, pin_y, size_.via_along, size_.via_across), net});
+                pieces.push_back(Piece{Layer::Via1, around(landing, pin_y, size_.via_half, size_.via_half), net, false});
+                pieces.push_back(Piece{Layer::Metal2, around(landing, pin_y, size_.m2_half, plan_.landing_metal2_half),
+                                       net, false});
+                if (!inside_cell(pieces) || !legal_alone(pieces, net)) continue;
+                Element e;
+                e.kind = Element::Landing;
+                e.net = net;
+                e.column = c;
+                e.hosts = std::move(hosts);
+                e.pieces = std::move(pieces);
+                e.text = name + " landing at x " + std::to_string(landing) + " y " + std::to_string(pin_y) +
+                         " on column " + std::to_string(c) + " joined at y " + std::to_string(joined);
+                landings_of[net].push_back(static_cast<int>(elements.size()));
+                elements.push_back(std::move(e));
+            }
+        }
+    }
+}
+
 void Router::build() {
     int nets = static_cast<int>(fixed_.nets.names.size());
     trunks_of.assign(nets, {});
     choices_of.assign(fixed_.terminals.size(), {});
+    landings_of.assign(nets, {});
     routed.assign(nets, false);
     std::vector<std::vector<int>> terms_of(nets);
     for (size_t t = 0; t < fixed_.terminals.size(); ++t) terms_of[fixed_.terminals[t].net].push_back(static_cast<int>(t));
 
     for (int n = 0; n < nets; ++n) {
         if (terms_of[n].empty()) {
-            if (pin(n) && !fixed_.nets.supply[n])
-                throw Error(cell_.name + ": pin " + fixed_.nets.names[n] + " has no terminal");
+            if (pin(n)) throw Error(cell_.name + ": pin " + fixed_.nets.names[n] + " has no terminal");
             continue;
         }
         if (terms_of[n].size() < 2 && !pin(n)) continue;
         routed[n] = true;
         add_trunks(n, terms_of[n]);
-        if (trunks_of[n].empty()) {
-            if (pin(n))
-                throw Error(cell_.name + ": pin " + fixed_.nets.names[n] + " has no legal landing on a Metal2 track");
-            continue;
-        }
+        if (trunks_of[n].empty()) continue;
 
         // Offer branches to every track that a trunk offers at the terminal's column
         for (int t : terms_of[n]) {
@@ -599,8 +687,7 @@ void Router::build() {
                 for (const Element::Run &r : elements[e].runs)
                     for (int shift : {-1, 0, 1}) {
                         int k = column + shift;
-                        if (k >= 0 && k < static_cast<int>(placement_.x.size()) && r.x0 <= x(k) && r.x1 >= x(k))
-                            tracks.insert(r.track);
+                        if (k >= 0 && k < columns() && r.x0 <= x(k) && r.x1 >= x(k)) tracks.insert(r.track);
                     }
             if (fixed_.terminals[t].gate) {
                 add_gate_branches(t, tracks);
@@ -610,6 +697,26 @@ void Router::build() {
                 add_strip_joins(t);
             }
         }
+
+        // Offer the pin's landings on the Metal1 just offered
+        if (!pin(n)) continue;
+        add_landings(n, terms_of[n]);
+        if (landings_of[n].empty())
+            throw Error(cell_.name + ": pin " + fixed_.nets.names[n] + " has no legal landing on a Metal2 track");
+
+        // Refuse a pin whose every landing meets every trunk of its own net, which the LEF makes an obstruction
+        bool clear = false;
+        for (int l : landings_of[n])
+            for (int t : trunks_of[n]) {
+                bool meets = false;
+                for (const Piece &p : elements[l].pieces)
+                    for (const Piece &q : elements[t].pieces)
+                        if (!p.drawn && clash(checker_, p, q)) meets = true;
+                clear = clear || !meets;
+            }
+        if (!clear)
+            throw Error(cell_.name + ": pin " + fixed_.nets.names[n] +
+                        ": every landing comes within a rule's space of the net's own trunk on Metal2");
     }
 }
 
@@ -623,15 +730,19 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
     std::vector<Element> &elements = router.elements;
     int count = static_cast<int>(elements.size());
     result.elements = count;
-    int routed_nets = 0;
+    int routed_nets = 0, metal2_trunks = 0, landings = 0;
     for (bool r : router.routed) routed_nets += r;
+    for (const Element &e : elements) {
+        metal2_trunks += e.metal2;
+        landings += e.kind == Element::Landing;
+    }
     std::cout << "route: " << cell.name << " " << routed_nets << " nets, " << fixed.terminals.size()
-              << " terminals, " << count << " elements\n";
-
+              << " terminals, " << count << " elements (" << metal2_trunks << " Metal2 trunks, " << landings
+              << " landings)\n";
 
     // Give each element a Boolean, each diffusion column a guard
     z3::context c;
-    z3::solver solver = make_solver(c, options.route_rlimit, options.seed);
+    z3::solver solver = make_boolean_solver(c, options.route_rlimit, options.seed);
     std::vector<z3::expr> chosen;
     for (int i = 0; i < count; ++i) chosen.push_back(c.bool_const(("e" + std::to_string(i)).c_str()));
     int diffusion_columns = placement.slots + 1;
@@ -645,35 +756,45 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
         return best;
     };
 
-    // Pick exactly one trunk a net and one branch a terminal
+    // Pick exactly one trunk a net, one branch a terminal and one landing a pin
     bool impossible = false;
+    auto exactly_one = [&](const std::vector<int> &options_here) {
+        z3::expr_vector literals(c);
+        for (int e : options_here) literals.push_back(chosen[e]);
+        solver.add(z3::mk_or(literals));
+        solver.add(z3::atmost(literals, 1));
+    };
     for (size_t n = 0; n < router.trunks_of.size(); ++n) {
         if (!router.routed[n]) continue;
-        z3::expr_vector options_here(c);
-        for (int e : router.trunks_of[n]) options_here.push_back(chosen[e]);
-        if (options_here.empty()) {
+        if (router.trunks_of[n].empty()) {
             std::cout << "route: net " << fixed.nets.names[n] << " has no legal trunk\n";
             impossible = true;
             continue;
         }
-        solver.add(z3::mk_or(options_here));
-        solver.add(z3::atmost(options_here, 1));
+        exactly_one(router.trunks_of[n]);
+        if (router.pin(static_cast<int>(n))) exactly_one(router.landings_of[n]);
     }
     for (size_t t = 0; t < fixed.terminals.size(); ++t) {
         if (!router.routed[fixed.terminals[t].net]) continue;
-        z3::expr_vector options_here(c);
-        for (int e : router.choices_of[t]) options_here.push_back(chosen[e]);
-        if (options_here.empty()) {
+        if (router.choices_of[t].empty()) {
             std::cout << "route: the " << (fixed.terminals[t].gate ? "gate" : "strip") << " of "
                       << fixed.nets.names[fixed.terminals[t].net] << " at column " << fixed.terminals[t].column
                       << " has no legal branch\n";
             impossible = true;
             continue;
         }
-        solver.add(z3::mk_or(options_here));
-        solver.add(z3::atmost(options_here, 1));
+        exactly_one(router.choices_of[t]);
     }
     if (impossible) return false;
+
+    // Hold each landing on Metal1 that is chosen
+    for (int i = 0; i < count; ++i) {
+        const Element &e = elements[i];
+        if (e.kind != Element::Landing || e.hosts.empty()) continue;
+        z3::expr_vector hosts(c);
+        for (int h : e.hosts) hosts.push_back(chosen[h]);
+        solver.add(z3::implies(chosen[i], z3::mk_or(hosts)));
+    }
 
     // Keep two gates from reaching each other by jogs alone
     std::map<std::pair<int, int>, z3::expr_vector> jogs_between;
@@ -714,6 +835,7 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
     auto exclusive = [&](const Element &a, const Element &b) {
         if (a.net != b.net) return false;
         if (a.kind == Element::Trunk && b.kind == Element::Trunk) return true;
+        if (a.kind == Element::Landing && b.kind == Element::Landing) return true;
         return a.terminal >= 0 && a.terminal == b.terminal;
     };
     auto covering = [&](int net, Layer layer, const Rect &gap, int skip_a, int skip_b) {
@@ -734,18 +856,20 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
         for (size_t b = a + 1; b < order.size() && box[order[b]].x0 < box[i].x1 + reach; ++b) {
             int j = order[b];
             if (!near(box[i], box[j], reach) || exclusive(elements[i], elements[j])) continue;
-            std::optional<Finding> clash;
+            std::optional<Finding> found;
             for (const Piece &p : elements[i].pieces) {
                 for (const Piece &q : elements[j].pieces) {
                     if (!near(p.rect, q.rect, reach)) continue;
-                    if ((!p.drawn || !q.drawn) && p.layer != q.layer) continue;
-                    auto finding = checker.pair(p, q);
+                    auto finding = clash(checker, p, q);
                     if (!finding) continue;
                     if (finding->same_net) {
-                        // A gap of one net is allowed where a fixed shape of the net fills it
+                        // A gap of one net is allowed where a fixed shape of the net or a piece of either element fills it
                         bool filled = false;
                         for (const Piece &f : fixed.pieces)
                             if (f.layer == p.layer && f.net == p.net && covers(f.rect, finding->gap)) filled = true;
+                        for (int k : {i, j})
+                            for (const Piece &f : elements[k].pieces)
+                                if (f.drawn && f.layer == p.layer && covers(f.rect, finding->gap)) filled = true;
                         if (filled) continue;
                         z3::expr_vector fill = covering(p.net, p.layer, finding->gap, i, j);
                         z3::expr either = z3::mk_or(fill);
@@ -753,13 +877,13 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
                         ++conflicts;
                         continue;
                     }
-                    clash = finding;
+                    found = finding;
                     break;
                 }
-                if (clash) break;
+                if (found) break;
             }
-            if (!clash) continue;
-            solver.add(!guards[guard_at(clash->gap)] || !chosen[i] || !chosen[j]);
+            if (!found) continue;
+            solver.add(!guards[guard_at(found->gap)] || !chosen[i] || !chosen[j]);
             ++conflicts;
         }
     }
@@ -783,13 +907,12 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
     std::unique_ptr<z3::model> kept = std::make_unique<z3::model>(solver.get_model());
     for (unsigned k = 0; k < guards.size(); ++k) solver.add(guards[k]);
 
-    // Tighten the Via1 count, then the Metal1 length
+    // Tighten the Metal2 trunk count first, since each blocks the block's Metal2 over the cell, then the Via1 count
     z3::expr_vector literals(c);
     for (int i = 0; i < count; ++i) literals.push_back(chosen[i]);
     for (int objective = 0; objective < 2; ++objective) {
         std::vector<int> weights;
-        for (const Element &e : elements)
-            weights.push_back(objective == 0 ? e.vias : static_cast<int>((e.metal1 + 9) / 10));
+        for (const Element &e : elements) weights.push_back(objective == 0 ? (e.metal2 ? 1 : 0) : e.vias);
         auto total = [&]() {
             long sum = 0;
             for (int i = 0; i < count; ++i)
@@ -797,9 +920,9 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
             return sum;
         };
         long current = total();
-        const char *what = objective == 0 ? "Via1 count" : "Metal1 length (10 nm)";
+        const char *what = objective == 0 ? "Metal2 trunks" : "Via1 count";
         for (int step = 0; step < options.tighten_steps && current > 0; ++step) {
-            long target = current - std::max(1L, current / 10);
+            long target = objective == 0 ? current - 1 : current - std::max(1L, current / 10);
             solver.push();
             solver.add(z3::pble(literals, weights.data(), static_cast<int>(target)));
             bool sat = decide(solver, "route " + cell.name + " " + what + " <= " + std::to_string(target), log);

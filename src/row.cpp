@@ -57,6 +57,17 @@ RowPlan plan_row(const Kit &kit, const RowTemplate &row) {
             plan.pin_tracks.push_back(y);
     if (plan.pin_tracks.empty()) throw Error("no technology LEF Metal1 track holds a pin landing");
 
+    // Keep all Metal2 half the rail plus Mn_b from the rails, where the block's power grid puts its own Metal2
+    plan.metal2_low = kit.vss_rail.y1 + kit.rule_nm("Mn_b");
+    plan.metal2_high = kit.vdd_rail.y0 - kit.rule_nm("Mn_b");
+    Coord metal2_half = kit.rule_nm("Mn_a") / 2, metal2_pitch = kit.rule_nm("Mn_a") + kit.rule_nm("Mn_b");
+    for (Coord y = plan.metal2_low + metal2_half; y + metal2_half <= plan.metal2_high; y += metal2_pitch)
+        plan.metal2_tracks.push_back(y);
+
+    // Size the router's Metal2 piece at a landing for the least Metal2 width and area
+    double least_length = kit.rule("Mn_d") * 1e6 / static_cast<double>(kit.rule_nm("Mn_a"));
+    plan.landing_metal2_half = round_up(static_cast<Coord>(std::ceil(least_length - 1e-6)), 2 * grid) / 2;
+
     // Space the columns
     Coord contact_half = kit.rule_nm("Cnt_a") / 2;
     Coord gate_half = kit.rule_nm("Gat_a") / 2;

@@ -16,16 +16,27 @@ static std::uint64_t rlimit_count(z3::solver &solver) {
     return 0;
 }
 
-z3::solver make_solver(z3::context &context, std::int64_t rlimit, unsigned seed) {
+namespace {
+
+z3::solver configured(z3::solver solver, z3::context &context, std::int64_t rlimit, unsigned seed) {
     if (rlimit <= 0 || rlimit > 4000000000LL)
         throw Error("rlimit must lie between 1 and 4000000000, not " + std::to_string(rlimit));
-    z3::solver solver(context);
     z3::params parameters(context);
     parameters.set("rlimit", static_cast<unsigned>(rlimit));
     parameters.set("random_seed", seed);
     parameters.set("core.minimize", true);
     solver.set(parameters);
     return solver;
+}
+
+}  // namespace
+
+z3::solver make_solver(z3::context &context, std::int64_t rlimit, unsigned seed) {
+    return configured(z3::solver(context), context, rlimit, seed);
+}
+
+z3::solver make_boolean_solver(z3::context &context, std::int64_t rlimit, unsigned seed) {
+    return configured(z3::solver(context, "QF_FD"), context, rlimit, seed);
 }
 
 bool decide(z3::solver &solver, const std::string &question, SolverLog &log) {
@@ -41,6 +52,7 @@ bool solver_decide(z3::solver &solver, const z3::expr_vector &assumptions, const
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::uint64_t used = rlimit_count(solver) - before;
 
+    // The finite-domain solver gives no reason when it stops at its rlimit
     if (answer == z3::unknown)
         throw Undecided(question + ": z3 answered unknown (" + solver.reason_unknown() + ") after " +
                         std::to_string(used) + " rlimit");

@@ -10,6 +10,9 @@ namespace dalyx {
 // Make a single-threaded solver with a fixed seed and a count limit.
 z3::solver make_solver(z3::context &context, std::int64_t rlimit, unsigned seed);
 
+// The same for pure Boolean and cardinality questions, on z3's finite-domain solver (QF_FD).
+z3::solver make_boolean_solver(z3::context &context, std::int64_t rlimit, unsigned seed);
+
 // Ask one question; unknown throws Undecided with z3's reason.
 bool decide(z3::solver &solver, const std::string &question, SolverLog &log);
 

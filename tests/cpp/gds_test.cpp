@@ -22,6 +22,7 @@ Kit small_kit() {
     kit.name = "ihp-sg13g2";
     kit.layers = {{"gatpoly_drw", {5, 0}},  {"metal1_drw", {8, 0}},  {"metal1_text", {8, 25}},
                   {"metal2_drw", {10, 0}},  {"prboundary_drw", {189, 0}}};
+    kit.outline = {189, 4};
     return kit;
 }
 
@@ -68,7 +69,7 @@ TEST(Gds, RoundTripThroughKlayout) {
 
     std::vector<std::string> expected = {
         "cell roundtrip_cell",    "dbu 0.001",          "8/0 0 -220 960 220", "8/0 100 1000 260 2000",
-        "5/0 300 500 430 3000",   "10/0 -50 100 150 900", "8/25 TEXT A 180 1500", "189/0 0 0 960 3780",
+        "5/0 300 500 430 3000",   "10/0 -50 100 150 900", "8/25 TEXT A 180 1500", "189/4 0 0 960 3780",
     };
     std::sort(expected.begin(), expected.end());
 
@@ -78,7 +79,7 @@ TEST(Gds, RoundTripThroughKlayout) {
     for (std::string line; std::getline(in, line);)
         actual.push_back(line);
 
-    say("every rectangle, text, the outline and the 1 nm unit come back as written");
+    say("every rectangle, text, the outline on prBoundary.boundary (189/4) and the 1 nm unit come back as written");
     EXPECT_EQ(actual, expected);
 }
 

@@ -71,6 +71,9 @@ TEST(Kit, ReadsInstalledKit) {
     EXPECT_EQ(kit.layer("metal1_text"), (LayerId{8, 25}));
     EXPECT_EQ(kit.layer("prboundary_drw"), (LayerId{189, 0}));
 
+    say("the outline layer is prBoundary.boundary of the kit's layer properties, 189/4, where the kit's cells draw theirs");
+    EXPECT_EQ(kit.outline, (LayerId{189, 4}));
+
     say("an unknown rule or layer fails naming it");
     EXPECT_TRUE(contains(error_of([&] { kit.rule("Gat_zz"); }), "'Gat_zz'"));
     EXPECT_TRUE(contains(error_of([&] { kit.layer("metal9_drw"); }), "'metal9_drw'"));
@@ -117,4 +120,23 @@ TEST(Kit, MissingFileFails) {
     files.tech_lef = case_path("absent_tech.lef");
     std::string message = error_of([&] { read_kit("ihp-sg13g2", files); });
     EXPECT_TRUE(contains(message, "absent_tech.lef")) << message;
+}
+
+TEST(Kit, MissingOutlineLayerFails) {
+    say("layer properties without prBoundary.boundary fail naming the layer and the file");
+    KitFiles files = real_files();
+    files.layer_properties = case_path("layer_properties_no_boundary.lyp");
+    std::string message = error_of([&] { read_kit("ihp-sg13g2", files); });
+    EXPECT_TRUE(contains(message, "layer 'prBoundary.boundary' missing from")) << message;
+    EXPECT_TRUE(contains(message, "layer_properties_no_boundary.lyp")) << message;
+
+    say("an entry of prBoundary.boundary without a source fails as well");
+    files.layer_properties = case_path("layer_properties_no_source.lyp");
+    message = error_of([&] { read_kit("ihp-sg13g2", files); });
+    EXPECT_TRUE(contains(message, "has no source")) << message;
+
+    say("a missing layer properties file fails naming its path");
+    files.layer_properties = case_path("absent.lyp");
+    message = error_of([&] { read_kit("ihp-sg13g2", files); });
+    EXPECT_TRUE(contains(message, "absent.lyp")) << message;
 }

@@ -15,6 +15,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <iterator>
 #include <set>
 #include <sstream>
@@ -110,10 +111,12 @@ struct Laid {
     CellView view;
 };
 
-Laid lay_out(const std::string &spice, const std::string &options = "layout_options.toml") {
+Laid lay_out(const std::string &spice, const std::string &options = "layout_options.toml",
+             const std::function<void(RowPlan &)> &change = nullptr) {
     auto start = std::chrono::steady_clock::now();
     Laid laid{prepare(spice, options), {}, {}};
     Stages &s = laid.stages;
+    if (change) change(s.plan);
     SolverLog log;
     RouteStage route_stage = [&](const Fixed &fixed, const Placement &placement, Routing &routing) {
         return route(fixed, placement, s.cell, s.plan, s.kit, s.options, log, routing);
@@ -137,7 +140,7 @@ void check_layout(const Laid &laid) {
         if (is_supply(port)) continue;
         bool landed = false;
         for (const Element &e : layout.routing.chosen)
-            if (e.kind == Element::Trunk && layout.fixed.nets.names[e.net] == port)
+            if (e.kind == Element::Landing && layout.fixed.nets.names[e.net] == port)
                 for (const Piece &p : e.pieces)
                     if (p.layer == Layer::Via1 && !p.drawn) {
                         Coord x = (p.rect.x0 + p.rect.x1) / 2, y = (p.rect.y0 + p.rect.y1) / 2;
@@ -275,10 +278,12 @@ TEST(Route, OutputMux) {
 }
 
 TEST(Route, TooFewTracksFailsAfterFourRetries) {
-    say("with one track in the gap for two crossing nets, route is unsat, names full columns, and place retries four times");
+    say("with one Metal1 track in the gap for two crossing nets and no Metal2 track, route is unsat, names full columns, "
+        "and place retries four times");
     Stages s = prepare("layout_cross_coupled.spice", "layout_options.toml");
     RowPlan narrow = s.plan;
     narrow.tracks = {s.plan.tracks.front(), s.plan.tracks[s.plan.tracks.size() / 2 - 1], s.plan.tracks.back()};
+    narrow.metal2_tracks.clear();
     SolverLog log;
     std::vector<int> sites;
     int named = 0;
@@ -366,9 +371,6 @@ TEST(Place, StripsStayOutermostWhereTheyCan) {
     }
 }
 
-TEST(Route, WallJoinedOnMetal2) {
-    route_case("layout_output_mux", "other row's strip");
-}
 
 namespace {
 
@@ -423,4 +425,275 @@ TEST(Program, RefusesOtherKit) {
     EXPECT_NE(status, 0) << output;
     EXPECT_NE(status, -1) << "dalyx did not exit by itself\n" << output;
     EXPECT_TRUE(contains(output, "nokit")) << output;
+}
+
+namespace {
+
+// Keep only the Metal1 tracks from 1.31 um up, or from 1.65 um up, so that the NAND's crossed gate has its landing
+// on three free tracks beside it, or on two.
+void tracks_from(RowPlan &plan, Coord lowest) {
+    std::vector<Coord> kept;
+    for (Coord y : plan.tracks)
+        if (y >= lowest) kept.push_back(y);
+    plan.tracks = kept;
+}
+
+}  // namespace
+
+TEST(Place, GateCountsItsContactableTracks) {
+    say("a gate of 0.30 um fingers has six free tracks (0.97 to 2.67 um) and can be contacted on five (1.31 to 2.67 um)");
+    Stages s = prepare("layout_inverter_narrow.spice", "layout_options.toml");
+    SolverLog log;
+    Placement placed = place(s.fingers, s.groups, s.cell, s.plan, s.kit, s.options, PlaceBounds{}, log);
+    ASSERT_EQ(placed.slots, 1);
+    EXPECT_EQ(placed.free[1], 6);
+    EXPECT_EQ(placed.contactable[1], 5);
+    EXPECT_EQ(placed.contactable[0], -1);
+
+    say("in the NAND of 0.62 and 1.12 um fingers, the gate that Y crosses has four free tracks and one contactable, "
+        "so its pin's landing, which counts two tracks there, is counted at a neighbouring column");
+    Stages nand = prepare("layout_nand2_narrow_gates.spice", "layout_options.toml");
+    Placement crossed = place(nand.fingers, nand.groups, nand.cell, nand.plan, nand.kit, nand.options, PlaceBounds{}, log);
+    int checked = 0;
+    for (size_t f = 0; f < nand.fingers.size(); ++f) {
+        int g = 2 * crossed.slot[f] + 1;
+        if (crossed.taken[g] < 2) continue;
+        const std::string &pin = nand.fingers[f].gate;
+        std::cout << "gate " << pin << " at column " << g << ": " << crossed.taken[g] << " nets, " << crossed.free[g]
+                  << " free, " << crossed.contactable[g] << " contactable, landing counted at column "
+                  << crossed.landing_column.at(pin) << std::endl;
+        EXPECT_EQ(crossed.contactable[g], 1);
+        EXPECT_GE(crossed.free[g], 3) << "the free tracks alone would hold the landing";
+        EXPECT_NE(crossed.landing_column.at(pin), g);
+        EXPECT_LE(std::abs(crossed.landing_column.at(pin) - g), 1);
+        ++checked;
+    }
+    EXPECT_GT(checked, 0) << "Y crosses no gate column";
+}
+
+TEST(Place, LandingJustAtTheTrackBound) {
+    say("with tracks from 1.31 um, the columns beside the NAND's crossed gate have three free tracks for two nets and a "
+        "landing: place keeps the bound and the cell routes");
+    Laid laid = lay_out("layout_nand2_narrow_gates.spice", "layout_options_six_sites.toml",
+                        [](RowPlan &plan) { tracks_from(plan, 1310); });
+    check_layout(laid);
+    const Placement &placed = laid.layout.placement;
+    bool at_bound = false;
+    for (const auto &[pin, column] : placed.landing_column) {
+        std::cout << "landing of " << pin << " counted at column " << column << ": " << placed.taken[column]
+                  << " taken of " << placed.bound[column] << std::endl;
+        EXPECT_LE(placed.taken[column], placed.bound[column]);
+        at_bound = at_bound || (placed.taken[column] == 3 && placed.bound[column] == 3);
+    }
+    EXPECT_TRUE(at_bound) << "no landing sits at a column whose three free tracks it fills";
+}
+
+TEST(Place, LandingJustPastTheTrackBound) {
+    say("with tracks from 1.65 um, those columns have two free tracks for two nets and a landing, and place refuses "
+        "naming the columns");
+    Stages s = prepare("layout_nand2_narrow_gates.spice", "layout_options_six_sites.toml");
+    tracks_from(s.plan, 1650);
+    SolverLog log;
+    std::string message = error_of([&] {
+        Placement placed = place(s.fingers, s.groups, s.cell, s.plan, s.kit, s.options, PlaceBounds{}, log);
+        for (size_t k = 0; k < placed.taken.size(); ++k)
+            std::cout << "column " << k << ": " << placed.taken[k] << " taken of " << placed.bound[k] << ", "
+                      << placed.contactable[k] << " contactable" << std::endl;
+        for (const auto &[pin, column] : placed.landing_column)
+            std::cout << "landing of " << pin << " counted at column " << column << std::endl;
+        Fixed fixed = fixed_shapes(s.fingers, placed, s.cell, s.plan, s.row, s.kit);
+        for (const std::string &text : fixed.column_text) std::cout << "gates: " << text << std::endl;
+    });
+    std::cout << "error: " << message << std::endl;
+    EXPECT_TRUE(contains(message, "the tracks at columns")) << message;
+    EXPECT_TRUE(contains(message, "landings")) << message;
+}
+
+namespace {
+
+// A placement set by hand: each finger's slot and flip, and the x of every column.
+struct HandPlaced {
+    Stages stages;
+    Placement placement;
+    Fixed fixed;
+    Routing routing;
+    SolverLog log;
+};
+
+HandPlaced place_by_hand(const std::string &spice, const std::vector<int> &slots, const std::vector<bool> &flips,
+                         const std::vector<Coord> &x, int sites) {
+    HandPlaced hand{prepare(spice, "layout_options.toml"), {}, {}, {}, {}};
+    Placement &placed = hand.placement;
+    placed.slot = slots;
+    placed.flipped = flips;
+    placed.slots = *std::max_element(slots.begin(), slots.end()) + 1;
+    placed.x = x;
+    placed.sites = sites;
+    placed.width = sites * hand.stages.kit.site_width;
+    if (static_cast<int>(x.size()) != 2 * placed.slots + 1) throw Error("the hand placement needs one x a column");
+    hand.fixed = fixed_shapes(hand.stages.fingers, placed, hand.stages.cell, hand.stages.plan, hand.stages.row,
+                              hand.stages.kit);
+    return hand;
+}
+
+// Block Metal1 with a rectangle of VSS, as another cell's shapes would.
+void block(HandPlaced &hand, const Rect &rect, Layer layer = Layer::Metal1) {
+    hand.fixed.pieces.push_back(Piece{layer, rect, hand.fixed.nets.id("VSS")});
+}
+
+bool route_by_hand(HandPlaced &hand) {
+    Stages &s = hand.stages;
+    return route(hand.fixed, hand.placement, s.cell, s.plan, s.kit, s.options, hand.log, hand.routing);
+}
+
+// Check the whole hand-placed cell with the program's rule checker and return its landings.
+std::vector<const Element *> check_by_hand(const HandPlaced &hand) {
+    std::vector<Piece> pieces = hand.fixed.pieces;
+    std::vector<const Element *> landings;
+    for (const Element &e : hand.routing.chosen) {
+        std::cout << "chosen: " << e.text << std::endl;
+        for (const Piece &p : e.pieces) pieces.push_back(p);
+        if (e.kind == Element::Landing) landings.push_back(&e);
+    }
+    RuleChecker checker(hand.stages.kit);
+    for (const std::string &fault : checker.check(pieces)) ADD_FAILURE() << fault;
+    return landings;
+}
+
+Rect piece_of(const Element &e, Layer layer, bool drawn) {
+    for (const Piece &p : e.pieces)
+        if (p.layer == layer && p.drawn == drawn) return p.rect;
+    throw Error("element '" + e.text + "' has no such piece");
+}
+
+// Columns 240 nm off the 0.48 um grid up to column 4, on it from column 5, so that only those can hold a landing.
+std::vector<Coord> off_grid_then_on() {
+    std::vector<Coord> x;
+    for (int k = 0; k <= 4; ++k) x.push_back(720 + 480 * k);
+    for (int k = 5; k <= 8; ++k) x.push_back(3360 + 480 * (k - 5));
+    return x;
+}
+
+std::vector<Coord> on_grid(int columns, Coord first = 960) {
+    std::vector<Coord> x;
+    for (int k = 0; k < columns; ++k) x.push_back(first + 480 * k);
+    return x;
+}
+
+}  // namespace
+
+TEST(Route, LandingOnlyOnDoglegSecondRun) {
+    say("P runs from column 0 to column 8; tracks from 1.65 um are blocked over columns 2 and 3 and tracks up to "
+        "1.31 um over columns 5 and 6, so P must step from 1.31 to 1.65 um at column 4");
+    HandPlaced hand = place_by_hand("route_two_strips.spice", {0, 3}, {false, false}, off_grid_then_on(), 12);
+    const std::vector<Coord> &x = hand.placement.x;
+    block(hand, Rect{x[2] - 80, 1570, x[3] + 80, 3090});
+    block(hand, Rect{x[5] - 80, 550, x[6] + 130, 1390});
+
+    say("only columns 5 to 8 lie within 0.105 um of a Metal2 track, so the landing can sit only on the second run");
+    ASSERT_TRUE(route_by_hand(hand));
+    std::vector<const Element *> landings = check_by_hand(hand);
+    ASSERT_EQ(landings.size(), 1u);
+    Rect via = piece_of(*landings.front(), Layer::Via1, false);
+    Coord landing_x = (via.x0 + via.x1) / 2, landing_y = (via.y0 + via.y1) / 2;
+    std::cout << "landing at x " << landing_x << " y " << landing_y << std::endl;
+    EXPECT_GE(landing_x, x[5]);
+    EXPECT_EQ(landing_x % hand.stages.kit.metal2_pitch, 0);
+    EXPECT_EQ(landing_y, 1680);
+    bool dogleg = false;
+    for (const Element &e : hand.routing.chosen) {
+        EXPECT_FALSE(e.metal2) << e.text;
+        if (e.kind == Element::Trunk && e.runs.size() == 2 && e.runs[1].track == 3 && e.runs[0].track == 2) dogleg = true;
+    }
+    EXPECT_TRUE(dogleg) << "P's trunk is not a dogleg from 1.31 to 1.65 um";
+}
+
+TEST(Route, Metal2TrunkPassesFullColumn) {
+    say("every Metal1 track over columns 3 to 5 is blocked, so P passes them only on a horizontal Metal2 trunk");
+    HandPlaced hand = place_by_hand("route_two_strips.spice", {0, 3}, {false, false}, on_grid(9), 12);
+    const std::vector<Coord> &x = hand.placement.x;
+    block(hand, Rect{x[3] - 80, 550, x[5] + 80, 3090});
+    ASSERT_TRUE(route_by_hand(hand));
+    std::vector<const Element *> landings = check_by_hand(hand);
+    const Element *trunk = nullptr;
+    for (const Element &e : hand.routing.chosen)
+        if (e.metal2) trunk = &e;
+    ASSERT_NE(trunk, nullptr) << "no Metal2 trunk chosen";
+    Rect metal2 = piece_of(*trunk, Layer::Metal2, true);
+    EXPECT_GE(metal2.y0, hand.stages.plan.metal2_low);
+    EXPECT_LE(metal2.y1, hand.stages.plan.metal2_high);
+
+    say("the landing's Metal2 piece keeps Mn_b from P's own Metal2 trunk, since the LEF makes the trunk an obstruction");
+    ASSERT_EQ(landings.size(), 1u);
+    Rect piece = piece_of(*landings.front(), Layer::Metal2, false);
+    Coord space = hand.stages.kit.rule_nm("Mn_b");
+    EXPECT_TRUE(gap_x(piece, metal2) >= space || gap_y(piece, metal2) >= space)
+        << "landing piece " << piece.x0 << " " << piece.y0 << " " << piece.x1 << " " << piece.y1;
+
+    say("the trunk is written to the LEF as a Metal2 obstruction");
+    Stages &s = hand.stages;
+    CellView view = draw(hand.fixed, hand.placement, hand.routing, s.cell, s.plan, s.row, s.kit);
+    std::string lef = output_folder() + "/route_metal2_trunk.lef";
+    write_lef(lef, view, s.kit);
+    std::string text = read_text(lef);
+    std::ostringstream rect;
+    rect << "RECT " << metal2.x0 / 1000.0 << " " << metal2.y0 / 1000.0 << " " << metal2.x1 / 1000.0 << " "
+         << metal2.y1 / 1000.0 << " ;";
+    size_t obstruction = text.find("  OBS"), metal2_layer = text.find("LAYER Metal2", obstruction);
+    ASSERT_NE(obstruction, std::string::npos) << text;
+    ASSERT_NE(metal2_layer, std::string::npos) << text;
+    EXPECT_NE(text.find(rect.str(), metal2_layer), std::string::npos) << rect.str() << " not in\n" << text;
+}
+
+TEST(Route, OwnMetal2TrunkRefusesItsLanding) {
+    say("with one pin track (1.68 um) and one Metal2 track (1.76 um), every landing of P lies under its own Metal2 "
+        "trunk, and route refuses naming the pin");
+    HandPlaced hand = place_by_hand("route_two_strips.spice", {0, 3}, {false, false}, on_grid(9), 12);
+    hand.stages.plan.pin_tracks = {1680};
+    hand.stages.plan.metal2_tracks = {1760};
+    const std::vector<Coord> &x = hand.placement.x;
+    block(hand, Rect{x[3] - 80, 550, x[5] + 80, 3090});
+    std::string message = error_of([&] { route_by_hand(hand); });
+    std::cout << "error: " << message << std::endl;
+    EXPECT_TRUE(contains(message, "pin P")) << message;
+    EXPECT_TRUE(contains(message, "own")) << message;
+}
+
+TEST(Route, LandingBetweenMetal2Bars) {
+    say("P's only landing is at 1.68 um; Metal2 bars of another net 0.67 um above and below leave its 0.72 um "
+        "piece Mn_b = 0.21 um, and route takes it");
+    for (Coord distance : {670, 665}) {
+        HandPlaced hand = place_by_hand("route_lone_strip.spice", {0}, {false}, on_grid(3), 5);
+        hand.stages.plan.pin_tracks = {1680};
+        const std::vector<Coord> &x = hand.placement.x;
+        for (Coord y : {1680 - distance, 1680 + distance})
+            block(hand, Rect{x[0] - 480, y - 100, x[2] + 480, y + 100}, Layer::Metal2);
+        std::string message = error_of([&] {
+            if (!route_by_hand(hand)) throw Error("route is unsat");
+            check_by_hand(hand);
+        });
+        std::cout << "bars " << distance << " nm from the landing: " << message << std::endl;
+        if (distance == 670) {
+            EXPECT_EQ(message, "<no error>");
+        } else {
+            say("0.665 um leaves 0.205 um, and P is refused");
+            EXPECT_TRUE(contains(message, "pin P has no legal landing")) << message;
+        }
+    }
+}
+
+TEST(Route, WallCrossedOnMetal2) {
+    say("X and Z pass over W's column, where W's strips in both rows leave no Metal1 track if W joins them on Metal1; "
+        "with Metal2 trunks tightened first, W joins its rows through Metal2 and X and Z stay on Metal1");
+    HandPlaced hand =
+        place_by_hand("route_wall.spice", {0, 2, 2, 3}, {false, false, false, false}, on_grid(9), 12);
+    ASSERT_TRUE(route_by_hand(hand));
+    check_by_hand(hand);
+    bool crossed = false;
+    for (const Element &e : hand.routing.chosen) {
+        EXPECT_FALSE(e.metal2) << e.text;
+        if (hand.fixed.nets.names[e.net] != "W") continue;
+        for (const Piece &p : e.pieces) crossed = crossed || p.layer == Layer::Metal2;
+    }
+    EXPECT_TRUE(crossed) << "W's rows are not joined through Metal2";
 }

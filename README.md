@@ -80,16 +80,22 @@ The program reads the kit's rule values, layer numbers, technology LEF and CoreS
 | fold | splits a device wider than its row into equal fingers |
 | group | keeps fingers of both rows together where they share a gate or a net (an inverter, a latch, a pass pair, the output mux), at most eight a group |
 | place | z3 orders, mirrors and offsets the groups on one column model (gate columns and diffusion columns alternate), keeps gates of two nets out of one column, keeps the trunk ranks, bounds the tracks taken at every diffusion column and every gate column, and sets every x and each pin's landing on the Metal2 grid. It prints what each column holds |
-| route | the program lists trunks, doglegs, branches on Metal1 and Metal2, Metal2 between the two strips of one net in a column, gate contacts (shifted over a neighbouring column too) and poly jogs, checks each against the fixed shapes and itself with its rule checker, and z3 picks one trunk a net and one branch a terminal with a clause for every conflicting pair |
+| route | the program lists Metal1 trunks, doglegs, horizontal Metal2 trunks, branches on Metal1 and Metal2, Metal2 between the two strips of one net in a column, gate contacts (shifted over a neighbouring column too), poly jogs and pin landings, checks each against the fixed shapes and itself with its rule checker, and z3's finite-domain solver (QF_FD) picks one trunk a net, one branch a terminal and one landing a pin, with a clause for every conflicting pair |
 | draw | checks the whole cell with the same rule checker and writes GDS and LEF |
 
-Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there and one more site, at most four times. If the groups can't meet the lowered bounds, place splits each group into its rows from then on, and if even that fails it drops the lowered bounds and only widens.
+Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. Place's questions hold integers and go to z3's default solver. Route's question is pure Boolean and goes to z3's finite-domain solver, and route then tightens the count of Metal2 trunks first, since each one blocks the block router's Metal2 over the cell, and the Via1 count second. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there and one more site, at most four times. If the groups can't meet the lowered bounds, place splits each group into its rows from then on, and if even that fails it drops the lowered bounds and only widens.
 
 Place also keeps the net of each strip outermost among the trunks that pass its column, below them for an NMOS strip and above them for a PMOS strip, so that its branch crosses none of them. A column whose two strips carry one net has it below or above them all, and its other strip is joined on Metal2. The options key strip_crossings (0 when absent) lets that many trunks pass a strip on the wrong side, each crossed by a Metal2 branch, and place counts two more tracks at such a column for the Via1 pad on the trunk. It also sets the gate columns beside it 0.37 um away instead of 0.255 um, so that a gate contact on the next track clears that pad. If no placement within max_sites keeps that bound, place prints so and lets Metal2 cross any strip.
 
 Metal1 tracks lie at the least pitch (0.34 um) from the first track that clears a lone NMOS contact. A strip with one contact is covered by Metal1 with its end caps across the column, so that the tracks between two such strips are all free. That gives eight tracks between the rails and six between the strips of narrow devices.
 
-Each signal pin is its net's own Metal1 and holds one Via1 landing centred on a Metal2 track (x a multiple of 0.48 um) and a Metal1 track of the technology LEF (y a multiple of 0.42 um). The landing's Via1 and Metal2 are checked but not drawn, because they belong to the block's router.
+Each signal pin is its net's own Metal1 and holds one Via1 landing centred on a Metal2 track (x a multiple of 0.48 um) and a Metal1 track of the technology LEF (y a multiple of 0.42 um). Route offers a landing at every column of the pin's net and beside its ends, within 0.105 um of the column, on a straight trunk, on either run of a dogleg, on a branch or on the net's strip. The landing's Via1 and a Metal2 piece of the least width and area (0.20 by 0.72 um, as the router's Via1_YY_s) are checked but not drawn, because they belong to the block's router. They are checked against every Via1 and Metal2 shape of the cell as another net's, with the full Mn_b, because the LEF writes all of the cell's Metal2 as obstructions. A pin whose every landing meets its own net's Metal2 trunk is refused with its name.
+
+Horizontal Metal2 trunks lie on seven tracks at Mn_a + Mn_b (0.41 um). All of a cell's Metal2 keeps 0.43 um from its top and bottom edges (half the rail and Mn_b), where the block's power grid puts its own Metal2 on the rails.
+
+Place counts the tracks at every column. A landing counts one more track where two or more nets meet, since its pad blocks the next track (0.155 um from a 0.21 um pad on the 0.34 um pitch, against M1_b of 0.18 um). At a gate column the gate's own net, with a landing counted there, must also fit on the tracks where the gate can be contacted, which keep Cnt_e from both actives. A placement that no width can hold is refused with the columns named.
+
+The cell's outline is drawn on prBoundary.boundary (189/4), read from the kit's layer properties (sg13g2.lyp), as the kit's cells draw theirs. The kit's density deck takes prBoundary.drawing as the chip's area.
 
 ## Checking the library
 

@@ -5,29 +5,30 @@ under build/report. Do not edit it. The run times of each z3 call are in those r
 
 ## Cells
 
-| cell | sites | width (um) | area (um2) | nearest kit cell | its sites | fingers | gate columns | retries | nets | elements | conflict clauses | Via1 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dalyx_clkinv_1 | 3 | 1.44 | 5.44 | sg13g2_inv_1 | 3 | 2 | 1 | 0 | 2 | 49 | 344 | 0 |
+| cell | sites | width (um) | area (um2) | nearest kit cell | its sites | fingers | gate columns | retries | nets | elements | conflict clauses | Via1 | Metal2 trunks |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| dalyx_clkinv_1 | 3 | 1.44 | 5.44 | sg13g2_inv_1 | 3 | 2 | 1 | 0 | 2 | 54 | 299 | 0 | 0 |
 
 ## dalyx_clkinv_1
 
 | pin | Via1 landings (x, y in um) |
 |---|---|
-| A | (0.96, 1.68) |
-| Y | (0.48, 0.84) |
+| A | (0.48, 1.68) |
+| Y | (0.96, 2.94) |
 
 | gate column | x (um) | NMOS / PMOS gates (gate net) |
 |---|---|---|
-| 1 | 0.855 | XMN (A) / XMP (A) |
+| 1 | 0.630 | XMN (A) / XMP (A) |
 
-Tracks that place counted at each diffusion column (nets present and tracks under strips), beside the bound it kept:
+Tracks that place counted at each column: those that nets, landings and crossing pads take, those that the strips leave free, those where a gate column's gates can be contacted (which bound the gate's own net with its landing), and the bound it kept for all nets:
 
-| diffusion column | tracks taken | bound |
-|---|---|---|
-| 0 | 8 | 8 |
-| 2 | 7 | 8 |
+| column | tracks taken | free | contactable | bound |
+|---|---|---|---|---|
+| 0 | 1 | 1 |  | 1 |
+| 1 | 1 | 1 | 1 | 1 |
+| 2 | 1 | 1 |  | 1 |
 
-Options: place_rlimit 4000000, route_rlimit 300000.
+Options: place_rlimit 6000000, route_rlimit 170000.
 
 | question | answer | rlimit count |
 |---|---|---|
@@ -35,31 +36,30 @@ Options: place_rlimit 4000000, route_rlimit 300000.
 | place group 0 in 1 slots | sat | 218 |
 | place group 0 net spans <= 4 | sat | 268 |
 | place group 0 net spans <= 0 | sat | 284 |
-| place dalyx_clkinv_1 in 10 slots, strips outermost | sat | 135518 |
-| place dalyx_clkinv_1 in 9 slots, strips outermost | sat | 44828 |
-| place dalyx_clkinv_1 in 8 slots, strips outermost | sat | 48557 |
-| place dalyx_clkinv_1 in 7 slots, strips outermost | sat | 32307 |
-| place dalyx_clkinv_1 in 6 slots, strips outermost | sat | 4810 |
-| place dalyx_clkinv_1 in 5 slots, strips outermost | sat | 4570 |
-| place dalyx_clkinv_1 in 4 slots, strips outermost | sat | 15428 |
-| place dalyx_clkinv_1 in 3 slots, strips outermost | sat | 10492 |
-| place dalyx_clkinv_1 in 2 slots, strips outermost | sat | 4912 |
-| place dalyx_clkinv_1 in 1 slots, strips outermost | sat | 10671 |
-| x of dalyx_clkinv_1 in 12 sites | sat | 213 |
-| x of dalyx_clkinv_1 in 11 sites | sat | 150 |
-| x of dalyx_clkinv_1 in 10 sites | sat | 165 |
-| x of dalyx_clkinv_1 in 9 sites | sat | 150 |
-| x of dalyx_clkinv_1 in 8 sites | sat | 165 |
-| x of dalyx_clkinv_1 in 7 sites | sat | 150 |
-| x of dalyx_clkinv_1 in 6 sites | sat | 165 |
-| x of dalyx_clkinv_1 in 5 sites | sat | 150 |
-| x of dalyx_clkinv_1 in 4 sites | sat | 165 |
-| x of dalyx_clkinv_1 in 3 sites | sat | 150 |
+| place dalyx_clkinv_1 in 10 slots, strips outermost | sat | 129073 |
+| place dalyx_clkinv_1 in 9 slots, strips outermost | sat | 164438 |
+| place dalyx_clkinv_1 in 8 slots, strips outermost | sat | 7099 |
+| place dalyx_clkinv_1 in 7 slots, strips outermost | sat | 65675 |
+| place dalyx_clkinv_1 in 6 slots, strips outermost | sat | 30504 |
+| place dalyx_clkinv_1 in 5 slots, strips outermost | sat | 54624 |
+| place dalyx_clkinv_1 in 4 slots, strips outermost | sat | 7313 |
+| place dalyx_clkinv_1 in 3 slots, strips outermost | sat | 12630 |
+| place dalyx_clkinv_1 in 2 slots, strips outermost | sat | 7961 |
+| place dalyx_clkinv_1 in 1 slots, strips outermost | sat | 7936 |
+| place dalyx_clkinv_1 net spans <= 0 | sat | 9892 |
+| x of dalyx_clkinv_1 in 12 sites | sat | 184 |
+| x of dalyx_clkinv_1 in 11 sites | sat | 154 |
+| x of dalyx_clkinv_1 in 10 sites | sat | 179 |
+| x of dalyx_clkinv_1 in 9 sites | sat | 154 |
+| x of dalyx_clkinv_1 in 8 sites | sat | 179 |
+| x of dalyx_clkinv_1 in 7 sites | sat | 154 |
+| x of dalyx_clkinv_1 in 6 sites | sat | 179 |
+| x of dalyx_clkinv_1 in 5 sites | sat | 154 |
+| x of dalyx_clkinv_1 in 4 sites | sat | 179 |
+| x of dalyx_clkinv_1 in 3 sites | sat | 162 |
 | x of dalyx_clkinv_1 in 2 sites | unsat | 87 |
-| x of dalyx_clkinv_1 with 100 nm more in every gap | unsat | 201 |
-| x of dalyx_clkinv_1 with 50 nm more in every gap | sat | 189 |
-| route dalyx_clkinv_1 at 3 sites | sat | 9483 |
-| route dalyx_clkinv_1 Metal1 length (10 nm) <= 172 | sat | 340 |
-| route dalyx_clkinv_1 Metal1 length (10 nm) <= 143 | unsat | 473 |
+| x of dalyx_clkinv_1 with 100 nm more in every gap | unsat | 123 |
+| x of dalyx_clkinv_1 with 50 nm more in every gap | unsat | 230 |
+| route dalyx_clkinv_1 at 3 sites | sat | 5577 |
 
-The largest count of one call is 135518.
+The largest count of one call is 164438.
