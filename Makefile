@@ -5,8 +5,7 @@ PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 export PYTHON_EXE PDK_ROOT
 
-# dalyx_detff_1 is not drawn yet: the router does not finish it (signoff/pending)
-CELLS = dalyx_clkinv_1
+CELLS = dalyx_clkinv_1 dalyx_detff_1
 
 
 PROGRAM = build/cmake/dalyx
@@ -14,12 +13,13 @@ ROW = build/row_template.json
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 REPORTS = $(CELLS:%=build/report/%.json)
+CHECKED = $(CELLS:%=build/report/%.checked)
 PICTURES = $(CELLS:%=doc/%.png)
 
 .PHONY: all check pending clean FORCE
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF) $(REPORTS) $(PICTURES) doc/layout_report.md
+all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md
 	@echo "== all: $(words $(CELLS)) cells drawn"
 
 # Build the program
@@ -42,6 +42,12 @@ build/gds/%.gds build/lef/%.lef build/report/%.json: cells/%.spice cells/%.toml 
 	@mkdir -p build/gds build/lef build/report
 	$(PROGRAM) --kit ihp-sg13g2 --cell cells/$*.spice --options cells/$*.toml --row $(ROW) \
 		--gds build/gds/$*.gds --lef build/lef/$*.lef --report build/report/$*.json
+
+# Stop on the program's own findings
+# Draw writes the GDS even with findings, so that a fault's build that draws only still reaches the kit's deck.
+build/report/%.checked: build/report/%.json scripts/check_findings.py
+	@echo "== check the findings of $*"
+	python3 scripts/check_findings.py $< $@
 
 # Write the layout report
 doc/layout_report.md: $(REPORTS) scripts/layout_report.py

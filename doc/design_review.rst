@@ -135,7 +135,7 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
      - high
      - Route is track assignment. Each net picks one trunk and each terminal one branch from elements that the program has drawn and checked, and z3 sees only Booleans, exactly-one constraints and conflict clauses.
      - dalyx_clkinv_1 in 3 sites and dalyx_detff_1 in at most 29, clean in signoff drc, lvs, abutment, lef, original and pex
-     - covered for dalyx_clkinv_1 (3 sites, Route.Inverter and signoff in make check). dalyx_detff_1 is not drawn yet (signoff/pending)
+     - covered for dalyx_clkinv_1 (3 sites) and dalyx_detff_1 (26 sites), Route.Inverter and signoff in make check
    * - R2
      - Two Via1 access points a pin cannot fit an inverter in 3 sites.
      - high
@@ -159,7 +159,7 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
      - high
      - Each signal net has a rank, and in every column whose PMOS and NMOS strips carry different signal nets the PMOS-side net ranks higher. A placement whose ranks can't hold is refused with the columns named.
      - a route case of the output mux, and dalyx_detff_1 clean in signoff
-     - covered by Place.CrossingRanksAreRefusedWithTheColumns and Route.OutputMux in make check. Place keeps gates of two nets out of one column, so the mux is staggered with TLN and TUP on one CLK column, which the ranks allow. The pairing with the poly cut that the plan names found no route at 5 to 9 sites, and it stays open in signoff/pending
+     - covered by Place.CrossingRanksAreRefusedWithTheColumns and Route.OutputMux in make check. Place keeps gates of two nets out of one column, so the mux is staggered with TLN and TUP on one CLK column, which the ranks allow. The pairing with the poly cut that the plan names, placed by hand in Route.OutputMuxWithPolyCut, is unsat at the route pitch and is listed as a miss, and it stays open in signoff/pending
    * - R6
      - A landing beside another net's Metal2 passes a Metal1 test but leaves the block router too little Metal2 space.
      - medium
@@ -177,7 +177,7 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
      - high
      - Place bounds the nets and the strip tracks at every diffusion column. Route asks under one assumption a diffusion column, the unsat core names the full ones, and place lowers the bound there and widens by a site, at most four times.
      - a route case that is unsat for capacity and names the column, and the crossing counts of dalyx_detff_1 in the layout report
-     - covered by Route.TooFewTracksFailsAfterFourRetries. Place now bounds every gate column too, since a net at a lone gate, such as D, was counted at no diffusion column. The counts of dalyx_detff_1 come with the cell
+     - covered by Route.TooFewTracksFailsAfterFourRetries. Place now bounds every gate column too, since a net at a lone gate, such as D, was counted at no diffusion column. The nets crossing every column boundary of both cells are in doc/layout_report.md beside the Metal1 and Metal2 lanes there
 
 Findings while drawing dalyx_detff_1
 ------------------------------------
@@ -197,12 +197,12 @@ Routes of dalyx_detff_1 that answered unsat were taken apart in a copy of the pr
      - Tracks laid from the rail at 0.34 um leave five tracks between the strips of two one-contact devices, since a strip's end caps reach the second track from each rail. At the first placement of 25 sites the latch and data chain need five.
      - A strip with one contact is covered by Metal1 with its end caps across the column, and the tracks are laid from the first track that clears a lone NMOS contact. The row then holds eight tracks, and six lie between one-contact strips.
      - signoff drc on a cell with one-contact strips
-     - partly. dalyx_clkinv_1 is clean in signoff with the new tracks, but its strips have several contacts, so the kit's deck has not judged a one-contact strip yet. The program's rule checker passes them in every route case
+     - covered. dalyx_detff_1, whose narrow fingers have one-contact strips, is clean in signoff drc in make check
    * - D2
      - A column whose NMOS and PMOS strips carry one net, such as an inverter's output, joins both strips to its trunk on Metal1 and closes the column to every other trunk.
      - Route offers Metal2 between the two strips, so that the net's trunk needs only one of them on Metal1.
      - a route case that uses it
-     - covered by Route.WallJoinedOnMetal2, the output mux case
+     - covered by Route.WallCrossedOnMetal2, a hand placement where the wall's rows join through Metal2 so that two nets pass on Metal1
    * - D3
      - A Via1 pad centred on a one-contact strip took the first track of the gap, and a short trunk whose strips were joined only on Metal2 was under M1.d. The program's final check found the second on the DR net.
      - The pad on a short strip lies along it, flush with its side toward the gap, and grows toward the rail until it meets M1.d. A short trunk of a net without a strip of the least area grows to it, and no trunk comes closer than half of M1_b to a cell side. Route also checks each element's pieces against each other.
@@ -210,19 +210,19 @@ Routes of dalyx_detff_1 that answered unsat were taken apart in a copy of the pr
      - covered by every Route case and by signoff in make check
    * - D4
      - Place ignored the order that strips impose on trunks. The least unsat net sets at 25 sites were N1, N3 and N4, then N1, N2 and N3, then CLK, N3, CLKB, UP and X in the output mux. In each, one net must lie below a trunk at one column and above it at another.
-     - Place keeps the net of an NMOS strip below every trunk that passes its column and that of a PMOS strip above, or one of them at a column whose strips carry one net. The options key strip_crossings lets that many trunks pass on the wrong side, and each such column counts two more tracks for the Via1 pad of the Metal2 branch and keeps its gate columns 0.37 um away, which a gate contact pad on the next track needs. If no placement keeps the bound, place says so and leaves Metal2 to cross any strip.
+     - Place keeps the net of an NMOS strip below every trunk that passes its column and that of a PMOS strip above, or one of them at a column whose strips carry one net. The options key strip_crossings lets that many trunks pass on the wrong side, and each such column counts two more tracks for the Via1 pad of the Metal2 branch. Compaction now gives that pad its room from a gate contact pad on the next track, where place used to keep the gate columns 0.37 um away. If no placement keeps the bound, place says so and leaves Metal2 to cross any strip.
      - a placement that keeps the bound and one that must leave it
-     - covered by Place.StripsStayOutermostWhereTheyCan and, for the 0.37 um worked by hand, Place.RowPlanMatchesHandValues. The output mux needs one crossing. dalyx_detff_1 still has no route (signoff/pending)
+     - covered by Place.StripsStayOutermostWhereTheyCan. The output mux needs one crossing
    * - D5
      - At the least gaps between columns the route of dalyx_detff_1 stays unsat at 25 to 29 sites. A copy of the program that set one placement 34 sites wide, with 85 nm more in every gap and the rest of the slack where z3's model left it, found a route in 13 s. A fixed 85 to 175 nm more in every gap, at the least width that holds it, stayed unsat. The routed model had 430 nm in every gap beside a contacted strip and 545 to 550 nm beside the two crossed columns, where the fixed margins had left 430 nm.
-     - none yet. The gaps beside a crossed column seem to need more than the 0.37 um that place keeps, but that is not shown
+     - Route on columns at the route pitch, where the gaps do not bind, and set every gap afterwards by compaction from the shapes that route chose (the review of the compaction change below)
      - dalyx_detff_1 clean in signoff
-     - open (signoff/pending)
+     - covered. dalyx_detff_1 routes at the route pitch and compacts to 26 sites, clean in signoff's drc, lvs, abutment, lef, original and pex in make check
 
 Review of the compaction change
 -------------------------------
 
-Routes of dalyx_detff_1 stayed unsat at the least gaps between columns over three rounds of place changes. The plan now routes on columns without x, in z3's finite-domain solver, and sets x afterwards by compaction. One reviewer who had no part in the change read it against the rule values and the kit's sg13g2_inv_1, and a diagnosis run and a prototype of compaction in copies of the program gave the rest. The rows below that are built so far come from the route and place part of that change. No rule was eased.
+Routes of dalyx_detff_1 stayed unsat at the least gaps between columns over three rounds of place changes. The plan now routes on columns without x, in z3's finite-domain solver, and sets x afterwards by compaction. One reviewer who had no part in the change read it against the rule values and the kit's sg13g2_inv_1, and a diagnosis run and a prototype of compaction in copies of the program gave the rest. No rule was eased.
 
 .. list-table::
    :header-rows: 1
@@ -233,6 +233,26 @@ Routes of dalyx_detff_1 stayed unsat at the least gaps between columns over thre
      - fix
      - covered by
      - covered here
+   * - C1
+     - With Gat_b dropped from compaction, the program's own whole-cell check would still stop the fault's build before the GDS, which counts as no catch, and slack left by z3's model could keep the stacked gates legal. Gates of different nets allowed to touch merge into one legal gate that only LVS sees.
+     - Draw writes its findings to the cell's report and a make step after drawing fails on them, so a build that draws only still reaches the kit's deck. At the proved width every column is set to its least x by a longest-path pass, and poly of different nets keeps a grid step apart apart from Gat_b.
+     - the poly_spacing fault with dalyx_detffc_1, and a compaction case where the least x does not depend on z3's model
+     - partly. scripts/check_findings.py is the make step (tests/test_check_findings.py), and Compact.LeastXDoesNotDependOnTheModel covers the least x. The fault comes with dalyx_detffc_1 (signoff/pending)
+   * - C2
+     - A landing fixed to its column leaves the Via1 no room where the columns lie off the 0.48 um grid, and dalyx_clkinv_1 would grow to 4 sites.
+     - A landing's pad, Via1 and Metal2 piece hang on its own x, a multiple of 0.48 um within 0.105 um of its column, and route checks them at both ends of that window.
+     - a landing that must leave its column, and dalyx_clkinv_1 in 3 sites
+     - covered by Compact.LandingLeavesItsColumnForTheGrid and Route.Inverter, and dalyx_clkinv_1 is 3 sites in doc/layout_report.md
+   * - C3
+     - Place came down to its first unsat in 11 whole-cell questions of 3 to 70 s for dalyx_detff_1, and a retry started again from the top.
+     - Place finds the first column count that holds and halves the distance to the least count a fixed number of times, with no final unsat. A retry starts from the count the last placement reached.
+     - draw times in build/report and the layout report
+     - covered by the z3 calls in doc/layout_report.md. Drawing both cells within the budget stays in signoff/pending
+   * - C4
+     - A trunk that ends over a neighbouring column, where a shifted contact sits, could miss a clause with another net's strip bar on that column, and compaction must then part two rectangles on one column.
+     - Route checks elements at the route pitch by their shapes, so a trunk ending over a column meets every element there. Compaction leaves facing edges on one column at the offsets that route checked.
+     - a trunk ending over a shifted contact beside another net's strip, routed and compacted
+     - covered by Route.TrunkEndsOverShiftedContact
    * - C5
      - With 0.8 um between all columns the route of dalyx_detff_1 was still unsat. No column held more nets than free tracks, but D's lone gate can be contacted on four tracks only, and its landing's pad blocks the next track, which place counted nowhere.
      - Place counts a landing as one more track where two or more nets meet, at a column of the pin's net or beside its ends. At a gate column the gate's own net, with a landing counted there, must fit on the tracks where the gate can be contacted. Route offers a landing at every column of a pin's net, on a straight trunk, on either run of a dogleg, on a branch or on the net's strip.
@@ -243,6 +263,16 @@ Routes of dalyx_detff_1 stayed unsat at the least gaps between columns over thre
      - Route asks z3's finite-domain solver (QF_FD). Each cell's route_rlimit is set again from counts measured on it.
      - the route questions of both cells with their counts in the layout report and the options files
      - covered for dalyx_clkinv_1 (its options file and doc/layout_report.md). The answers for dalyx_detff_1 are in signoff/pending
+   * - C7
+     - A prototype compacted one route of dalyx_detff_1 from 62 to 27 sites with no error in the kit's deck, and dropping M1_b, Cnt_f, Gat_b, Gat_d or Act_b made the deck report each.
+     - none needed
+     - dalyx_detff_1 drawn and clean in signoff, with its width in the layout report
+     - see signoff/pending and doc/layout_report.md for the width this program reaches
+   * - C8
+     - Least area held per rectangle widened two gaps, and counted on a lone rectangle it let a trunk and its pad break M1.d. Spacing edges that another shape of the same layer covers cost two sites. Gat_d between a gate and an Activ it does not cross was missing. Corner spaces applied in full along x cost 0.27 um.
+     - Least area is checked on merged polygons and made up in further rounds. A gap that a third shape of the net covers is not spaced. Gat_d is in the list. Corner spaces use the rest of the rule along x, from the fixed y distance.
+     - a short trunk and its pad reaching M1_d after a round, and an edge covered by a shape of the same layer
+     - covered by Compact.TouchingPiecesReachTheLeastArea, Compact.CoveredEdgeIsNotSpaced and Compact.DifferentNetsKeepExactlyTheirSpace
    * - C9
      - A placement of dalyx_detff_1 that meets every bound stays unsat on Metal1, because CLK's gate contacts can't all reach one Metal1 trunk.
      - Route offers horizontal Metal2 trunks on tracks at Mn_a + Mn_b, joined to each terminal by one Via1, and tightens their count before the Via1 count.
@@ -265,3 +295,5 @@ Routes of dalyx_detff_1 stayed unsat at the least gaps between columns over thre
      - partly. Route drops every element whose Metal2 leaves that band, and Route.Metal2TrunkPassesFullColumn checks its trunk against it. The block is not built yet
 
 The outline of every cell moved from prBoundary.drawing to prBoundary.boundary (189/4), where the kit's cells draw theirs, since the kit's density deck takes any prBoundary.drawing shape as the chip's area. Kit.ReadsInstalledKit and Gds.RoundTripThroughKlayout cover it.
+
+Two choices were made while building compaction that the plan does not name. A trunk of one column that a net needs for its least Metal1 area is drawn short, and compaction gives its two ends variables of their own and the length that reaches the least area by itself, so that it grows on whichever side has room. And since route does not see what compaction can pack, the cell is routed and compacted again a fixed number of times (tighten_steps), each time without every route element that held a wide gap before, and the narrowest clean cell is kept. dalyx_clkinv_1 needs both to stay at 3 sites: its first route left it at 4.

@@ -14,12 +14,12 @@ MACRO dalyx_clkinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 2.835 1.105 3.045 ;
-        RECT 0.94 0.53 1.1 1.13 ;
-        RECT 0.94 0.89 1.1 1.05 ;
-        RECT 0.94 0.89 1.1 3.15 ;
-        RECT 0.94 2.21 1.1 3.15 ;
-        RECT 0.94 2.835 1.1 3.09 ;
+        RECT 0.295 0.53 0.455 1.13 ;
+        RECT 0.295 0.53 0.455 3.09 ;
+        RECT 0.295 2.21 0.455 3.15 ;
+        RECT 0.295 2.93 0.455 3.09 ;
+        RECT 0.335 0.735 0.625 1.05 ;
+        RECT 0.4 0.735 0.56 1.05 ;
     END
   END Y
   PIN A
@@ -27,10 +27,10 @@ MACRO dalyx_clkinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.145 1.57 0.71 1.73 ;
-        RECT 0.245 1.57 0.505 1.73 ;
-        RECT 0.295 1.57 0.455 1.785 ;
-        RECT 0.335 1.575 0.625 1.785 ;
+        RECT 0.635 1.57 0.895 1.73 ;
+        RECT 0.685 1.57 1.1 1.73 ;
+        RECT 0.815 1.57 1.105 1.785 ;
+        RECT 0.88 1.57 1.04 1.785 ;
     END
   END A
   PIN VDD
@@ -40,7 +40,7 @@ MACRO dalyx_clkinv_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 1.44 4 ;
-        RECT 0.295 2.21 0.455 4 ;
+        RECT 0.94 2.21 1.1 4 ;
     END
   END VDD
   PIN VSS
@@ -50,7 +50,7 @@ MACRO dalyx_clkinv_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.44 0.22 ;
-        RECT 0.295 -0.22 0.455 1.13 ;
+        RECT 0.94 -0.22 1.1 1.13 ;
     END
   END VSS
 END dalyx_clkinv_1

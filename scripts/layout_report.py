@@ -16,7 +16,9 @@ NEAREST = {
 }
 
 FIELDS = ["cell", "sites", "width_um", "area_um2", "fingers", "slots", "retries", "nets", "terminals", "elements",
-          "conflicts", "vias", "metal2_trunks", "place_rlimit", "route_rlimit", "z3_calls", "landings", "gate_columns", "crossings"]
+          "conflicts", "vias", "metal2_trunks", "place_rlimit", "route_rlimit", "compact_rlimit", "route_pitch_um",
+          "route_sites", "compaction_rounds", "wide_gaps", "findings", "z3_calls", "landings", "gate_columns", "crossings",
+          "boundaries"]
 
 
 def read_report(path):
@@ -58,8 +60,27 @@ def cell_sections(report):
         lines.append(f"| {crossing['column']} | {crossing['tracks_taken']} | {crossing['tracks_free']} "
                      f"| {contactable if contactable >= 0 else ''} | {crossing['tracks']} |")
 
+    # Set the nets crossing each column boundary beside its lanes
+    lines += ["", "Signal nets whose Metal1 or Metal2 crosses each boundary between neighbouring columns, beside the "
+              "Metal1 tracks that the strips leave free on both sides and the Metal2 tracks:", "",
+              "| boundary | nets crossing | Metal1 lanes | Metal2 lanes |", "|---|---|---|---|"]
+    for boundary in report["boundaries"]:
+        lines.append(f"| {boundary['left_column']} to {boundary['left_column'] + 1} | {boundary['nets']} "
+                     f"| {boundary['metal1_lanes']} | {boundary['metal2_lanes']} |")
+
+    # Set each gap that compaction left wide beside the shapes that hold it
+    lines += ["", f"Compaction took the route pitch's {report['route_sites']} sites ({report['route_pitch_um']:.2f} um "
+              f"between columns) to {report['sites']} sites in {report['compaction_rounds']} rounds. "
+              "Gaps between neighbouring columns that it left wider than the contacted half pitch:", "",
+              "| column | gap (um) | held by |", "|---|---|---|"]
+    for gap in report["wide_gaps"]:
+        lines.append(f"| {gap['column']} | {gap['gap_um']:.3f} | {gap['held_by']} |")
+    if report["findings"]:
+        lines += ["", "Findings of the program's own rule check:", ""] + [f"- {f}" for f in report["findings"]]
+
     # List every z3 call
-    lines += ["", f"Options: place_rlimit {report['place_rlimit']}, route_rlimit {report['route_rlimit']}.", "",
+    lines += ["", f"Options: place_rlimit {report['place_rlimit']}, route_rlimit {report['route_rlimit']}, "
+              f"compact_rlimit {report['compact_rlimit']}.", "",
               "| question | answer | rlimit count |", "|---|---|---|"]
     for call in report["z3_calls"]:
         lines.append(f"| {call['question']} | {call['answer']} | {call['rlimit']} |")
@@ -83,15 +104,16 @@ def main():
         "",
         "## Cells",
         "",
-        "| cell | sites | width (um) | area (um2) | nearest kit cell | its sites | fingers | gate columns "
-        "| retries | nets | elements | conflict clauses | Via1 | Metal2 trunks |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | sites | width (um) | area (um2) | nearest kit cell | its sites | at the route pitch | fingers "
+        "| gate columns | retries | nets | elements | conflict clauses | Via1 | Metal2 trunks |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for report in reports:
         kit_cell, kit_sites = NEAREST.get(report["cell"], ("", ""))
         lines.append(
             f"| {report['cell']} | {report['sites']} | {report['width_um']:.2f} | {report['area_um2']:.2f} "
-            f"| {kit_cell} | {kit_sites} | {report['fingers']} | {report['slots']} | {report['retries']} "
+            f"| {kit_cell} | {kit_sites} | {report['route_sites']} | {report['fingers']} | {report['slots']} "
+            f"| {report['retries']} "
             f"| {report['nets']} | {report['elements']} | {report['conflicts']} | {report['vias']} "
             f"| {report['metal2_trunks']} |")
     for report in reports:

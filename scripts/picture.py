@@ -18,7 +18,7 @@ def main():
     parser.add_argument("gds", help="GDS file to draw")
     parser.add_argument("png", help="PNG file to write")
     parser.add_argument("--cell", help="cell to draw (default: the only top cell)")
-    parser.add_argument("--width", type=int, default=600, help="picture width in pixels")
+    parser.add_argument("--height", type=int, default=560, help="picture height in pixels; the width follows the cell")
     parser.add_argument("--dark", action="store_true", help="black background instead of white")
     arguments = parser.parse_args()
 
@@ -68,8 +68,8 @@ def main():
         fail(f"cell {cell.name} is empty")
     margin = 0.03 * max(box.width(), box.height())
     box = box.enlarged(margin, margin)
-    width = arguments.width
-    height = max(1, round(width * box.height() / box.width()))
+    height = arguments.height
+    width = max(1, round(height * box.width() / box.height()))
     print(f"cell box {cell.dbbox().width():.3f} x {cell.dbbox().height():.3f} um, "
           f"picture {width} x {height} px")
 
@@ -92,7 +92,7 @@ def main():
     size = os.path.getsize(arguments.png)
     print(f"wrote {arguments.png} ({size} bytes)")
     if size > 100_000:
-        print(f"warning: {arguments.png} is over 100 kB; use a smaller --width")
+        print(f"warning: {arguments.png} is over 100 kB; use a smaller --height")
 
 if __name__ == "__main__":
     main()

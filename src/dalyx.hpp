@@ -103,6 +103,7 @@ struct Options {
     int max_sites = 0;                       // upper bound of the width search
     std::int64_t place_rlimit = 0;           // z3 rlimit of each place call
     std::int64_t route_rlimit = 0;           // z3 rlimit of each route call
+    std::int64_t compact_rlimit = 0;         // z3 rlimit of each compaction call
     int tighten_steps = 4;                   // decision steps for later objectives
     int unpaired_gates = 1 << 30;            // most gates placed without their partner of the other row, or across a gate of another net
     unsigned seed = 1;

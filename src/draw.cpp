@@ -41,13 +41,11 @@ CellView draw(const Fixed &fixed, const Placement &placement, const Routing &rou
     std::vector<Piece> pieces = fixed.pieces;
     for (const Element &e : routing.chosen)
         for (const Piece &p : e.pieces) pieces.push_back(p);
+    // The findings go to the cell's report, and a make step after drawing fails on them, so that a cell with a
+    // finding still reaches the kit's deck in a fault's build
     RuleChecker checker(kit);
-    std::vector<std::string> faults = checker.check(pieces);
-    if (!faults.empty()) {
-        std::string text;
-        for (size_t i = 0; i < faults.size() && i < 20; ++i) text += "\n  " + faults[i];
-        throw Error(cell.name + ": the routed cell breaks " + std::to_string(faults.size()) + " rules:" + text);
-    }
+    view.findings = checker.check(pieces);
+    for (size_t i = 0; i < view.findings.size() && i < 20; ++i) std::cout << "draw: finding " << view.findings[i] << "\n";
 
     // Draw wells, implants and tap contacts from the template
     auto add = [&](const std::string &layer, const Rect &r, const std::string &net = "") {
@@ -104,8 +102,10 @@ CellView draw(const Fixed &fixed, const Placement &placement, const Routing &rou
                 break;
             }
     }
-    std::cout << "draw: " << cell.name << " " << view.shapes.size() << " shapes, " << view.labels.size()
-              << " labels, clean in the program's own rule check\n";
+    std::cout << "draw: " << cell.name << " " << view.shapes.size() << " shapes, " << view.labels.size() << " labels, "
+              << (view.findings.empty() ? std::string("clean in the program's own rule check")
+                                        : std::to_string(view.findings.size()) + " findings of the program's own rule check")
+              << "\n";
     return view;
 }
 

@@ -107,20 +107,18 @@ Fixed fixed_shapes(const std::vector<Finger> &fingers, const Placement &placemen
                 island[find(static_cast<int>(a))] = find(static_cast<int>(b));
     int island_base = static_cast<int>(nets.names.size()) + 1000;
 
-    // Draw diffusion of every finger; a wider one stops Gat_d short of a narrower neighbour's gate
+    // Draw diffusion of every finger; a wider one ends Gat_d short of a narrower neighbour's gate, hung on that
+    // gate, whose own diffusion encloses the shared contacts
     std::map<std::pair<int, int>, int> finger_at;   // (row, slot) -> finger
     for (size_t f = 0; f < fingers.size(); ++f)
         finger_at[{fingers[f].type == Channel::N ? 0 : 1, placement.slot[f]}] = static_cast<int>(f);
     auto end_at = [&](size_t f, int r, int side) {
         int g = 2 * placement.slot[f] + 1;
         int d = g + side;
-        Coord end = x[d] + side * (contacted(d, r) ? activ_reach : 0);
         auto next = finger_at.find({r, placement.slot[f] + side});
-        if (next != finger_at.end() && fingers[next->second].w < fingers[f].w) {
-            Coord gate_edge = x[g + 2 * side] - side * (fingers[next->second].l / 2 + kit.rule_nm("Gat_d"));
-            end = side > 0 ? std::min(end, gate_edge) : std::max(end, gate_edge);
-        }
-        return end;
+        if (next != finger_at.end() && fingers[next->second].w < fingers[f].w)
+            return x[g + 2 * side] - side * (fingers[next->second].l / 2 + kit.rule_nm("Gat_d"));
+        return x[d] + side * (contacted(d, r) ? activ_reach : 0);
     };
     for (size_t f = 0; f < fingers.size(); ++f) {
         int r = fingers[f].type == Channel::N ? 0 : 1;
@@ -205,13 +203,16 @@ Fixed fixed_shapes(const std::vector<Finger> &fingers, const Placement &placemen
         return nets.add(name[1] == 'd' ? "VDD" : "VSS");
     };
     int vss = rail_net("vss"), vdd = rail_net("vdd");
-    fixed.pieces.push_back(Piece{Layer::Metal1, Rect{0, kit.vss_rail.y0, width, kit.vss_rail.y1}, vss});
-    fixed.pieces.push_back(Piece{Layer::Metal1, Rect{0, kit.vdd_rail.y0, width, kit.vdd_rail.y1}, vdd});
     Coord stretch = width - plan.site;
-    fixed.pieces.push_back(Piece{Layer::Activ, Rect{row.tap_bottom.x0, row.tap_bottom.y0, row.tap_bottom.x1 + stretch,
-                                                    row.tap_bottom.y1}, island_base - 1});
-    fixed.pieces.push_back(Piece{Layer::Activ, Rect{row.tap_top.x0, row.tap_top.y0, row.tap_top.x1 + stretch,
-                                                    row.tap_top.y1}, island_base - 2});
+    for (Piece piece : {Piece{Layer::Metal1, Rect{0, kit.vss_rail.y0, width, kit.vss_rail.y1}, vss},
+                        Piece{Layer::Metal1, Rect{0, kit.vdd_rail.y0, width, kit.vdd_rail.y1}, vdd},
+                        Piece{Layer::Activ, Rect{row.tap_bottom.x0, row.tap_bottom.y0, row.tap_bottom.x1 + stretch,
+                                                 row.tap_bottom.y1}, island_base - 1},
+                        Piece{Layer::Activ, Rect{row.tap_top.x0, row.tap_top.y0, row.tap_top.x1 + stretch,
+                                                 row.tap_top.y1}, island_base - 2}}) {
+        piece.stretches = true;
+        fixed.pieces.push_back(piece);
+    }
     return fixed;
 }
 

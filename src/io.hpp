@@ -39,6 +39,7 @@ struct CellView {
     std::vector<Label> labels;
     std::vector<std::string> signal_ports;   // pins in the schematic's order, rails excluded
     std::vector<std::string> output_ports;   // signal ports driven by the cell
+    std::vector<std::string> findings;       // what the program's own rule check found in the whole cell
 };
 
 void write_gds(const std::string &path, const CellView &cell, const Kit &kit);

@@ -11,6 +11,9 @@
 
 namespace dalyx {
 
+// Shapes as the rule checker sees them; ContGate is a contact on poly.
+enum class Layer { Activ, Poly, ContDiff, ContGate, Metal1, Via1, Metal2 };
+
 // Vertical plan of the row, the column model and the routing grids, from the rules.
 struct RowPlan {
     Coord site = 0, height = 0;
@@ -22,14 +25,12 @@ struct RowPlan {
     std::vector<Coord> metal2_tracks;  // horizontal Metal2 tracks at Mn_a + Mn_b inside the Metal2 band
     Coord metal2_low = 0, metal2_high = 0;   // the band that all of a cell's Metal2 keeps to
     Coord contacted_half = 0;        // gate to contact strip, half the contacted gate pitch
-    Coord shared_half = 0;           // gate to uncontacted shared diffusion
-    Coord break_pitch = 0;           // contact strip to contact strip across an empty gate column
-    Coord margin = 0;                // cell side to the nearest column
+    Coord margin = 0;                // cell side to the nearest column, for the widest cell that place tries
     Coord landing_offset = 0;        // how far a pin landing may sit from its own column
     Coord landing_metal2_half = 0;   // half length of the block router's Metal2 piece at a landing
-    Coord wall_clearance = 0;        // gate to a column whose strips join both rows
-    Coord crossing_clearance = 0;    // gate to a column whose strip a trunk crosses on Metal2
     Coord access_pitch = 0;          // Metal2 track pitch of the block, from offset 0
+    Coord route_pitch = 0;           // column distance at which no shape of one column reaches another's
+    std::map<Layer, Coord> side;     // least distance of each layer from the cell's sides
 };
 
 RowPlan plan_row(const Kit &kit, const RowTemplate &row);
@@ -45,8 +46,7 @@ struct Placement {
     int slots = 0;                   // gate columns
     std::vector<int> slot;           // per finger
     std::vector<bool> flipped;       // per finger: drawn right side on the left
-    std::vector<Coord> x;            // per column, 2 * slots + 1 of them
-    std::map<std::string, Coord> landing;   // pin net -> x of its Metal2 track
+    std::vector<Coord> x;            // per column, 2 * slots + 1 of them: at the route pitch, then as compacted
     // Per column: tracks that nets, landings and crossing pads take, tracks that the strips leave free,
     // tracks where a gate column's gates can be contacted (-1 at a diffusion column), which bound the gate's own
     // net and its landing, and the bound that place kept for all nets (free, or lower after an unsat route)
@@ -70,23 +70,22 @@ struct SolverLog {
 // Bounds that earlier unsat routes left for the next placement.
 struct PlaceBounds {
     std::map<int, int> capacity;     // diffusion column -> at most this many tracks taken by nets and landings
-    int min_slots = 0;
-    int min_sites = 0;
+    int start_slots = 0;             // the column count that the last placement reached, where a retry starts
 };
 
-// place: order, orient and set x of every finger.
+// place: order, orient and pair the fingers, and set the columns at the route pitch.
 Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &groups,
                 const Schematic &cell, const RowPlan &plan, const Kit &kit,
                 const Options &options, const PlaceBounds &bounds, SolverLog &log);
-
-// Shapes as the rule checker sees them; ContGate is a contact on poly.
-enum class Layer { Activ, Poly, ContDiff, ContGate, Metal1, Via1, Metal2 };
 
 struct Piece {
     Layer layer = Layer::Metal1;
     Rect rect;
     int net = -1;          // -1 for shapes of no net
     bool drawn = true;     // false for the block router's landing, which is only checked
+    int landing = -1;      // the pin net whose landing x this piece hangs on, instead of a column
+    bool stretches = false;   // rails and taps, which run across the whole cell
+    bool grows = false;    // a short trunk whose ends compaction sets, for the least area
 };
 
 // Net names of one cell; supplies are marked.
@@ -148,18 +147,55 @@ struct Element {
     std::vector<int> hosts;          // for landings: elements whose Metal1 holds it; empty where a fixed shape does
     std::string text;                // for the report
     std::vector<Piece> pieces;
+    std::vector<Piece> window;       // for landings: the pad and the router's pieces at both ends of the window, checked only
 };
 
 struct Routing {
     std::vector<Element> chosen;
+    std::vector<int> chosen_index;   // each chosen element's index in route's list, which a placement repeats
     int elements = 0;
     std::int64_t conflicts = 0;
     std::vector<int> full_columns;   // diffusion columns named by an unsat core
 };
 
-// route: pick one trunk a net and one branch a terminal; false when unsat.
+// route: pick one trunk a net and one branch a terminal; false when unsat. No chosen set may hold all of the
+// elements of one forbidden list.
 bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell, const RowPlan &plan,
-           const Kit &kit, const Options &options, SolverLog &log, Routing &result);
+           const Kit &kit, const Options &options, SolverLog &log, Routing &result,
+           const std::vector<std::vector<int>> &forbidden = {});
+
+// A pin's landing, which compaction sets on the Metal2 grid within the window of its column.
+struct LandingSpot {
+    int net = 0;
+    int column = 0;
+};
+
+// A gap between two neighbouring columns that compaction left wider than the contacted half pitch.
+struct WideGap {
+    int column = 0;                  // the right column of the pair
+    Coord gap = 0;
+    std::string held_by;             // the two shapes whose rule holds it
+    int a = -1, b = -1;              // those shapes, as indices of the pieces given, or -1 for a side
+    std::vector<int> elements;       // the route elements among them, as indices of route's list
+};
+
+struct Compaction {
+    std::vector<Coord> x;            // per column
+    std::map<int, Coord> landing;    // pin net -> x of its landing
+    std::vector<Piece> pieces;       // the shapes given, moved
+    int sites = 0;
+    Coord width = 0;
+    int route_sites = 0;             // the width at the route pitch
+    int rounds = 0;                  // solve rounds, with the least areas and spaces that each added
+    std::vector<WideGap> wide_gaps;
+    std::vector<std::string> left_over;   // least areas that no column gap can make up
+};
+
+// compact: set the x of every column and landing, keeping every shape's offsets from the columns it hangs on.
+// Rails and taps (pieces that stretch) are left out and drawn again at the new width.
+Compaction compact(const std::vector<Coord> &route_x, const std::vector<Piece> &pieces,
+                   const std::vector<std::string> &owners, const std::vector<LandingSpot> &landings,
+                   const RowPlan &plan, const Kit &kit, const Options &options, SolverLog &log);
 
 CellView draw(const Fixed &fixed, const Placement &placement, const Routing &routing, const Schematic &cell,
               const RowPlan &plan, const RowTemplate &row, const Kit &kit);
@@ -171,12 +207,22 @@ struct LayoutResult {
     Fixed fixed;
     Routing routing;
     int retries = 0;
+    Compaction compaction;
 };
 LayoutResult place_and_route(const std::vector<Finger> &fingers, const std::vector<Group> &groups,
                              const Schematic &cell, const RowPlan &plan, const RowTemplate &row, const Kit &kit,
                              const Options &options, SolverLog &log, const RouteStage &route_stage);
 
 constexpr int max_retries = 4;
+
+// Compact a routed cell, then route and compact it again a fixed number of times (tighten_steps), each without the
+// route elements that held a wide gap, and keep the narrowest clean one.
+void compact_rounds(LayoutResult &layout, const std::vector<Finger> &fingers, const Schematic &cell,
+                    const RowPlan &plan, const RowTemplate &row, const Kit &kit, const Options &options, SolverLog &log);
+
+// Compact a routed cell in place: columns, landings and every shape move, and the rails and taps are drawn again.
+void compact_layout(LayoutResult &layout, const std::vector<Finger> &fingers, const Schematic &cell,
+                    const RowPlan &plan, const RowTemplate &row, const Kit &kit, const Options &options, SolverLog &log);
 
 bool is_supply(const std::string &net);
 std::string lower(std::string text);

@@ -68,6 +68,9 @@ int main(int argc, char **argv) {
         };
         LayoutResult layout = place_and_route(fingers, groups, cell, plan, row, kit, options, log, route_stage);
 
+        // Compact the routed cell, routing again without the elements that held wide gaps
+        compact_rounds(layout, fingers, cell, plan, row, kit, options, log);
+
         // Draw and write
         CellView view = draw(layout.fixed, layout.placement, layout.routing, cell, plan, row, kit);
         make_parent(args.gds);
@@ -107,6 +110,16 @@ int main(int argc, char **argv) {
             report["seconds"] = seconds;
             report["place_rlimit"] = options.place_rlimit;
             report["route_rlimit"] = options.route_rlimit;
+            report["compact_rlimit"] = options.compact_rlimit;
+            report["route_pitch_um"] = plan.route_pitch / 1000.0;
+            report["route_sites"] = layout.compaction.route_sites;
+            report["compaction_rounds"] = layout.compaction.rounds;
+            nlohmann::json gaps = nlohmann::json::array();
+            for (const WideGap &gap : layout.compaction.wide_gaps)
+                gaps.push_back({{"column", gap.column}, {"gap_um", gap.gap / 1000.0}, {"held_by", gap.held_by}});
+            report["wide_gaps"] = gaps;
+            report["findings"] = view.findings;
+            report["left_over"] = layout.compaction.left_over;
 
             // Record the z3 calls, the pin landings, the columns and the crossings
             nlohmann::json calls = nlohmann::json::array();
@@ -131,6 +144,22 @@ int main(int argc, char **argv) {
                 crossings.push_back({{"column", k}, {"tracks_taken", placed.taken[k]}, {"tracks_free", placed.free[k]},
                                      {"tracks_contactable", placed.contactable[k]}, {"tracks", placed.bound[k]}});
             report["crossings"] = crossings;
+
+            // Count the signal nets that cross each column boundary beside its Metal1 and Metal2 lanes
+            nlohmann::json boundaries = nlohmann::json::array();
+            for (size_t k = 0; k + 1 < placed.x.size(); ++k) {
+                Coord middle = (placed.x[k] + placed.x[k + 1]) / 2;
+                std::set<int> crossing;
+                for (const Element &e : layout.routing.chosen)
+                    for (const Piece &p : e.pieces)
+                        if (p.drawn && (p.layer == Layer::Metal1 || p.layer == Layer::Metal2) && p.rect.x0 < middle &&
+                            p.rect.x1 > middle && !layout.fixed.nets.supply[e.net])
+                            crossing.insert(e.net);
+                int metal1 = k + 1 < placed.free.size() ? std::min(placed.free[k], placed.free[k + 1]) : 0;
+                boundaries.push_back({{"left_column", k}, {"nets", crossing.size()}, {"metal1_lanes", metal1},
+                                      {"metal2_lanes", plan.metal2_tracks.size()}});
+            }
+            report["boundaries"] = boundaries;
             make_parent(args.report);
             std::ofstream out(args.report);
             out << report.dump(2) << "\n";

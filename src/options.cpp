@@ -45,8 +45,8 @@ Options read_options(const std::string &path) {
     }
 
     // Reject keys that the program does not know, so that a misspelt key is not ignored.
-    const std::set<std::string> known = {"max_sites", "place_rlimit", "route_rlimit", "tighten_steps", "seed",
-                                           "unpaired_gates", "strip_crossings"};
+    const std::set<std::string> known = {"max_sites", "place_rlimit", "route_rlimit", "compact_rlimit", "tighten_steps",
+                                           "seed", "unpaired_gates", "strip_crossings"};
     for (const auto &[key, node] : table)
         if (known.count(std::string(key.str())) == 0)
             throw Error("unknown key '" + std::string(key.str()) + "' in " + path);
@@ -59,6 +59,7 @@ Options read_options(const std::string &path) {
     options.max_sites = static_cast<int>(integer(table, "max_sites", true, 0, 1, most_int, path));
     options.place_rlimit = integer(table, "place_rlimit", true, 0, 1, most, path);
     options.route_rlimit = integer(table, "route_rlimit", true, 0, 1, most, path);
+    options.compact_rlimit = integer(table, "compact_rlimit", true, 0, 1, most, path);
     options.tighten_steps = static_cast<int>(integer(table, "tighten_steps", false, 4, 0, most_int, path));
     options.unpaired_gates = static_cast<int>(integer(table, "unpaired_gates", false, most_int, 0, most_int, path));
     options.seed = static_cast<unsigned>(integer(table, "seed", false, 1, 0, most_unsigned, path));

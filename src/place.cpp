@@ -344,7 +344,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
 
     // Bound the slots by the widest cell allowed
     int most = static_cast<int>((options.max_sites * plan.site - 2 * plan.margin) / (2 * plan.contacted_half));
-    int least = std::max(1, bounds.min_slots);
+    int least = 1;
     int unpaired = 0;
     for (int row : {1, 2}) {
         int sum = 0;
@@ -552,15 +552,21 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         solver.add(z3::implies(track_guards[g], own <= open));
     }
 
-    // Come down from the upper bound until unsat
+    // Find the first column count that holds, from where the last placement stopped, then tighten it a fixed
+    // number of steps. Compaction, not place, proves the width, so no step asks for a final unsat.
     auto bound = [&](int slots) {
         z3::expr_vector limits(c);
         for (int f = 0; f < count; ++f) limits.push_back(slot[f] <= slots - 1);
         return z3::mk_and(limits);
     };
+    auto used = [&](z3::model &model) {
+        int widest = 0;
+        for (int f = 0; f < count; ++f) widest = std::max(widest, model.eval(slot[f], true).get_numeral_int() + 1);
+        return widest;
+    };
     int slots = 0;
     std::unique_ptr<z3::model> kept;
-    int start = most;
+    int start = bounds.start_slots > 0 ? std::max(least, std::min(bounds.start_slots, most)) : most;
     z3::expr_vector assumed(c);
     for (unsigned i = 0; i < track_guards.size(); ++i) assumed.push_back(track_guards[i]);
     for (unsigned i = 0; i < rank_guards.size(); ++i) assumed.push_back(rank_guards[i]);
@@ -570,25 +576,39 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         if (pass == 1) {
             assumed.pop_back();
             std::cout << "place: " << cell.name << " can't keep the strips' nets outermost with at most "
-                      << options.strip_crossings << " crossings within " << start << " slots; Metal2 may cross any strip\n";
+                      << options.strip_crossings << " crossings within " << most << " slots; Metal2 may cross any strip\n";
         }
         std::string how = pass == 0 ? " slots, strips outermost" : " slots";
-        for (int s = start; s >= least; --s) {
+        for (int s = start; s <= most && slots == 0; ++s) {
             solver.push();
             solver.add(bound(s));
-            bool sat = solver_decide(solver, assumed, "place " + cell.name + " in " + std::to_string(s) + how, log);
-            if (sat) {
-                slots = s;
+            if (solver_decide(solver, assumed, "place " + cell.name + " in " + std::to_string(s) + how, log)) {
                 kept = std::make_unique<z3::model>(solver.get_model());
+                slots = used(*kept);
             }
             solver.pop();
-            if (!sat) break;
+        }
+        if (slots == 0) continue;
+
+        // Halve the distance to the least count, a fixed number of times
+        int low = least;
+        for (int step = 0; step < options.tighten_steps && low < slots; ++step) {
+            int target = std::max(low, slots - std::max(1, (slots - low) / 2));
+            solver.push();
+            solver.add(bound(target));
+            if (solver_decide(solver, assumed, "place " + cell.name + " in " + std::to_string(target) + how, log)) {
+                kept = std::make_unique<z3::model>(solver.get_model());
+                slots = used(*kept);
+            } else {
+                low = target + 1;
+            }
+            solver.pop();
         }
     }
     if (slots == 0) {
         // Name the columns whose tracks can't hold their nets, else those where the ranks fail
         solver.push();
-        solver.add(bound(start));
+        solver.add(bound(most));
         auto named = [&](const std::string &prefix) {
             std::string columns;
             z3::expr_vector core = solver.unsat_core();
@@ -600,7 +620,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
             return columns;
         };
         std::string full, crossing;
-        if (!solver_decide(solver, track_guards, "place " + cell.name + " in " + std::to_string(start) +
+        if (!solver_decide(solver, track_guards, "place " + cell.name + " in " + std::to_string(most) +
                                                      " slots with every track bound", log)) {
             full = named("tracks_at_");
         } else {
@@ -612,11 +632,11 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
         solver.pop();
         if (!full.empty())
             throw Error(cell.name + ": the tracks at columns " + full + " can't hold their nets, strips, landings and gate "
-                        "contacts within " + std::to_string(start) + " slots");
+                        "contacts within " + std::to_string(most) + " slots");
         if (!crossing.empty())
-            throw Error(cell.name + ": trunk ranks can't hold within " + std::to_string(start) +
+            throw Error(cell.name + ": trunk ranks can't hold within " + std::to_string(most) +
                         " slots; the PMOS and NMOS strips cross at diffusion columns " + crossing);
-        throw Error(cell.name + ": no placement within " + std::to_string(start) + " slots");
+        throw Error(cell.name + ": no placement within " + std::to_string(most) + " slots");
     }
     solver.add(bound(slots));
 
@@ -722,140 +742,14 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
             result.bound.push_back(free);
         }
     }
-    // Find what each column holds in each row
+    // Set the columns at the route pitch, on the Metal2 grid, where no shape of one column reaches another
     int columns = 2 * result.slots + 1;
-    struct Side {
-        std::string net;
-        bool present = false;
-    };
-    std::vector<std::array<Side, 2>> strip(columns);
-    std::vector<std::array<bool, 2>> gate(columns, {false, false});
-    for (int f = 0; f < count; ++f) {
-        int r = fingers[f].type == Channel::N ? 0 : 1;
-        int g = 2 * result.slot[f] + 1;
-        gate[g][r] = true;
-        strip[g - 1][r] = Side{result.flipped[f] ? fingers[f].right : fingers[f].left, true};
-        strip[g + 1][r] = Side{result.flipped[f] ? fingers[f].left : fingers[f].right, true};
-    }
+    for (int k = 0; k < columns; ++k) result.x.push_back(plan.route_pitch * (k + 1));
+    result.width = plan.route_pitch * (columns + 1);
+    result.sites = static_cast<int>(result.width / plan.site);
 
-    // Set every x coordinate on the grid
-    z3::context xc;
-    z3::solver xs = make_solver(xc, options.place_rlimit, options.seed);
-    Coord grid = kit.rule_nm("grid");
-    auto value = [&](Coord nm) { return xc.int_val(static_cast<int>(nm)); };
-    std::vector<z3::expr> x;
-    for (int k = 0; k < columns; ++k) x.push_back(xc.int_const(("u" + std::to_string(k)).c_str()) * static_cast<int>(grid));
-    xs.add(x[0] >= value(plan.margin));
-    std::vector<Coord> least_gap;
-    std::vector<std::array<int, 2>> users(columns, {0, 0});
-    for (int f = 0; f < count; ++f) {
-        int r = fingers[f].type == Channel::N ? 0 : 1;
-        ++users[2 * result.slot[f]][r];
-        ++users[2 * result.slot[f] + 2][r];
-    }
-    auto contacted = [&](int d, int r) { return !(internal(strip[d][r].net) && users[d][r] == 2); };
-    for (int k = 0; k + 1 < columns; ++k) {
-        int g = k % 2 == 1 ? k : k + 1;
-        int d = k % 2 == 1 ? k + 1 : k;
-        Coord gap = plan.shared_half;
-        for (int r = 0; r < 2; ++r)
-            if (gate[g][r] && strip[d][r].present && contacted(d, r)) gap = plan.contacted_half;
-        // A crossing's Via1 pad and a gate contact pad on the next track need more than the contacted pitch
-        if (crossed_columns.count(d)) gap = std::max(gap, plan.crossing_clearance);
-        xs.add(x[k + 1] - x[k] >= value(gap));
-        least_gap.push_back(gap);
-    }
-    for (int r = 0; r < 2; ++r)
-        for (int d = 0; d + 2 < columns; d += 2)
-            if (strip[d][r].present && strip[d + 2][r].present && !gate[d + 1][r])
-                xs.add(x[d + 2] - x[d] >= value(plan.break_pitch));
-
-    // Leave room for a gate contact beside a net that joins both rows in one column
-    std::vector<std::string> gate_net(columns);
-    for (int f = 0; f < count; ++f) gate_net[2 * result.slot[f] + 1] = fingers[f].gate;
-    for (int d = 0; d < columns; d += 2) {
-        const Side &n = strip[d][0], &p = strip[d][1];
-        if (!n.present || !p.present || n.net != p.net || is_supply(n.net)) continue;
-        for (int g : {d - 1, d + 1})
-            if (g > 0 && g < columns && !gate_net[g].empty() && gate_net[g] != n.net)
-                xs.add(g > d ? x[g] - x[d] >= value(plan.wall_clearance) : x[d] - x[g] >= value(plan.wall_clearance));
-    }
-
-    // Put each pin's landing on a Metal2 track over one of its own columns
-    std::vector<std::string> pins;
-    for (const std::string &port : cell.ports)
-        if (!is_supply(port)) pins.push_back(port);
-    std::vector<z3::expr> landing;
-    for (const std::string &pin : pins) {
-        z3::expr m = xc.int_const(("landing_" + pin).c_str());
-        landing.push_back(m * static_cast<int>(plan.access_pitch));
-        z3::expr near = xc.bool_val(false);
-        for (int k = 0; k < columns; ++k) {
-            bool own = false;
-            for (int r = 0; r < 2; ++r)
-                if (k % 2 == 0 && strip[k][r].present && strip[k][r].net == pin) own = true;
-            bool foreign = false;
-            for (int r = 0; r < 2; ++r)
-                if (k % 2 == 0 && strip[k][r].present && strip[k][r].net != pin && !is_supply(strip[k][r].net))
-                    foreign = true;
-            for (int f = 0; f < count; ++f) {
-                int g = 2 * result.slot[f] + 1;
-                if (fingers[f].gate == pin && (k == g || (std::abs(k - g) == 1 && !foreign))) own = true;
-            }
-            if (own)
-                near = near || (landing.back() - x[k] <= value(plan.landing_offset) &&
-                                x[k] - landing.back() <= value(plan.landing_offset));
-        }
-        xs.add(near);
-        xs.add(landing.back() >= value(plan.margin));
-    }
-    for (size_t a = 0; a < landing.size(); ++a)
-        for (size_t b = a + 1; b < landing.size(); ++b) xs.add(landing[a] != landing[b]);
-
-    // Come down in sites until unsat
-    int sites = 0;
-    std::unique_ptr<z3::model> xmodel;
-    int least_sites = std::max(1, bounds.min_sites);
-    for (int s = options.max_sites; s >= least_sites; --s) {
-        xs.push();
-        z3::expr edge = value(s * plan.site - plan.margin);
-        xs.add(x[columns - 1] <= edge);
-        for (const z3::expr &l : landing) xs.add(l <= edge);
-        bool sat = decide(xs, "x of " + cell.name + " in " + std::to_string(s) + " sites", log);
-        if (sat) {
-            sites = s;
-            xmodel = std::make_unique<z3::model>(xs.get_model());
-        }
-        xs.pop();
-        if (!sat) break;
-    }
-    if (sites == 0)
-        throw Error(cell.name + ": columns and pin landings do not fit in " + std::to_string(options.max_sites) +
-                    " sites");
-
-    // Share the spare width among the gaps, halving the share after each unsat
-    xs.add(x[columns - 1] <= value(sites * plan.site - plan.margin));
-    for (const z3::expr &l : landing) xs.add(l <= value(sites * plan.site - plan.margin));
-    Coord spare = sites * plan.site - 2 * plan.margin;
-    for (Coord gap : least_gap) spare -= gap;
-    Coord share = spare / (columns + 1) / grid * grid;
-    for (int step = 0; step < options.tighten_steps && share > 0; ++step) {
-        xs.push();
-        xs.add(x[0] >= value(plan.margin + share));
-        for (int k = 0; k + 1 < columns; ++k) xs.add(x[k + 1] - x[k] >= value(least_gap[k] + share));
-        bool sat = decide(xs, "x of " + cell.name + " with " + std::to_string(share) + " nm more in every gap", log);
-        if (sat) xmodel = std::make_unique<z3::model>(xs.get_model());
-        xs.pop();
-        if (sat) break;
-        share = share / 2 / grid * grid;
-    }
-    for (int k = 0; k < columns; ++k) result.x.push_back(xmodel->eval(x[k], true).get_numeral_int64());
-    for (size_t p = 0; p < pins.size(); ++p) result.landing[pins[p]] = xmodel->eval(landing[p], true).get_numeral_int64();
-    result.sites = sites;
-    result.width = sites * plan.site;
-
-    std::cout << "place: " << cell.name << " in " << result.slots << " slots, " << sites << " sites ("
-              << result.width / 1000.0 << " um)\n";
+    std::cout << "place: " << cell.name << " in " << result.slots << " slots, " << result.sites
+              << " sites at the route pitch of " << plan.route_pitch / 1000.0 << " um\n";
     return result;
 }
 
@@ -900,8 +794,9 @@ LayoutResult place_and_route(const std::vector<Finger> &fingers, const std::vect
             throw;
         } catch (const Error &error) {
             if (bounds.capacity.empty()) throw;
-            std::cout << "place: " << error.what() << "; dropping the lowered bounds\n";
+            std::cout << "place: " << error.what() << "; dropping the lowered bounds and adding a column\n";
             bounds.capacity.clear();
+            ++bounds.start_slots;
             return place(fingers, units, cell, plan, kit, options, bounds, log);
         }
     };
@@ -940,9 +835,9 @@ LayoutResult place_and_route(const std::vector<Finger> &fingers, const std::vect
             bounds.capacity[d] = found == bounds.capacity.end() ? lowered : std::min(found->second, lowered);
             named << " " << d;
         }
-        bounds.min_sites = result.placement.sites + 1;
+        bounds.start_slots = result.placement.slots + (named.str().empty() ? 1 : 0);
         std::cout << "route: unsat, full diffusion columns" << (named.str().empty() ? " none named" : named.str())
-                  << "; placing again with lower bounds in at least " << bounds.min_sites << " sites\n";
+                  << "; placing again with lower bounds from " << bounds.start_slots << " slots\n";
     }
     throw Error(cell.name + ": route is unsat after " + std::to_string(max_retries) + " retries");
 }

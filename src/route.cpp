@@ -85,8 +85,6 @@ public:
         highest_pad_ = kit.vdd_rail.y0 - kit.rule_nm("M1_b");
         lanes_ = {plan.n_bottom - kit.rule_nm("Gat_d") - size_.poly_half,
                   plan.p_top + kit.rule_nm("Gat_d") + size_.poly_half};
-        metal1_side_ = (checker_.metal1_space() + 1) / 2;
-        metal2_side_ = (kit.rule_nm("Mn_b") + 1) / 2;
     }
 
     std::vector<Element> elements;
@@ -114,7 +112,6 @@ private:
     std::vector<Coord> lanes_;
     double metal1_area_ = 0;
     Coord lowest_pad_ = 0, highest_pad_ = 0;      // pad edges that keep M1_b from the rails
-    Coord metal1_side_ = 0, metal2_side_ = 0;     // least distance of routed metal from the cell sides
 
     Coord x(int column) const { return placement_.x[column]; }
     bool metal2(int track) const { return track >= general_; }
@@ -229,12 +226,12 @@ bool Router::legal_alone(const std::vector<Piece> &pieces, int net) const {
     return true;
 }
 
-// Does routed metal keep half of its space rule from the cell's sides, where the next cell's may sit as close?
+// Does every drawn piece keep its layer's distance from the cell's sides, where the next cell's shapes may sit?
 bool Router::inside_cell(const std::vector<Piece> &pieces) const {
     for (const Piece &p : pieces) {
         if (!p.drawn) continue;
-        Coord side = p.layer == Layer::Metal1 ? metal1_side_ : p.layer == Layer::Metal2 ? metal2_side_ : 0;
-        if (side > 0 && (p.rect.x0 < side || p.rect.x1 > placement_.width - side)) return false;
+        Coord side = plan_.side.at(p.layer);
+        if (p.rect.x0 < side || p.rect.x1 > placement_.width - side) return false;
     }
     return true;
 }
@@ -286,23 +283,13 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
     std::sort(right_ends.begin(), right_ends.end());
     right_ends.erase(std::unique(right_ends.begin(), right_ends.end()), right_ends.end());
 
-    // Runs of one Metal1 track, stretched to the least area
-    int grow = 0;   // side that a short trunk grows to, for the least area
+    // Runs of one Metal1 track. A short run of a net without a strip of the least area is left to compaction,
+    // which sets its ends for the area of the merged polygon.
     auto run = [&](Coord from, Coord to, int track, std::vector<Piece> &pieces) {
         Coord y = track_y_[track];
-        Coord x0 = from - size_.m1_half, x1 = to + size_.m1_half;
-        // A short trunk of a net without a strip of the least area reaches that area by itself
-        if (!big_strip && x1 - x0 < size_.m1_length) {
-            Coord missing = (size_.m1_length - (x1 - x0) + size_.grid - 1) / size_.grid * size_.grid;
-            Coord half = (missing / 2 + size_.grid - 1) / size_.grid * size_.grid;
-            if (grow < 0) x0 -= missing;
-            else if (grow > 0) x1 += missing;
-            else {
-                x0 -= half;
-                x1 += half;
-            }
-        }
-        pieces.push_back(Piece{Layer::Metal1, Rect{x0, y - size_.m1_half, x1, y + size_.m1_half}, net});
+        Piece piece{Layer::Metal1, Rect{from - size_.m1_half, y - size_.m1_half, to + size_.m1_half, y + size_.m1_half}, net};
+        piece.grows = !big_strip && piece.rect.width() < size_.m1_length;
+        pieces.push_back(piece);
     };
 
     auto add = [&](std::vector<Piece> pieces, std::vector<Element::Run> runs, const std::string &text, Coord metal1,
@@ -323,11 +310,9 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
 
     // Offer one Metal1 trunk a track and a pair of ends
     for (int t = 0; t < general_; ++t)
-        for (grow = big_strip ? 0 : -1; grow <= (big_strip ? 0 : 1); ++grow)
             for (Coord left : left_ends)
                 for (Coord right : right_ends) {
                     if (left > right) continue;
-                    if (grow != 0 && right - left + 2 * size_.m1_half >= size_.m1_length) continue;
                     std::vector<Piece> pieces;
                     run(left, right, t, pieces);
                     add(pieces, {{t, left, right}},
@@ -336,7 +321,6 @@ void Router::add_trunks(int net, const std::vector<int> &terms) {
                 }
 
     // Offer doglegs at the net's own columns, and to a neighbouring track at any column inside it
-    grow = 0;
     Coord first = x(*own_columns.begin()), last = x(*own_columns.rbegin());
     for (int j = *own_columns.begin() + 1; j < *own_columns.rbegin(); ++j) {
         Coord xj = x(j);
@@ -505,19 +489,20 @@ void Router::add_gate_branches(int term_index, const std::set<int> &tracks) {
                      spot.xc + size_.m1_half, std::max(spot.yc + size_.contact_end, y + size_.m1_half)};
             m1.pieces.push_back(Piece{Layer::Metal1, bar, term.net});
             m1.metal1 = bar.height();
+            std::string contact = spot.xc == xg ? "gate contact" : "shifted gate contact";
             if (metal2(t)) {
                 add_trunk_via(m1, spot.xc, y, bar);
-                m1.text = "gate contact with a Via1 to a Metal2 trunk";
+                m1.text = contact + " with a Via1 to a Metal2 trunk";
                 offer(m1);
                 continue;
             }
-            m1.text = "gate contact joined on Metal1";
+            m1.text = contact + " joined on Metal1";
             offer(m1);
 
             // Contact on another track, joined on Metal2
             Element m2 = e;
             add_metal2_join(m2, spot.xc, spot.yc, y, Rect{});
-            m2.text = "gate contact joined on Metal2";
+            m2.text = contact + " joined on Metal2";
             offer(m2);
         }
     }
@@ -620,42 +605,53 @@ void Router::add_landings(int net, const std::vector<int> &terms) {
         return hosts;
     };
 
+    // Put the landing on the Metal2 track nearest its column, and check it at both ends of its window,
+    // where compaction may move it
+    Coord window = plan_.landing_offset;
+    // The pad covers the band of the metal it joins, so that it merges with a trunk however far the trunk grows
+    auto landing_pieces = [&](Coord landing, Coord pin_y, Coord joined, std::vector<Piece> &pieces) {
+        pieces.push_back(Piece{Layer::Metal1,
+                               Rect{landing - size_.via_along, std::min(pin_y - size_.via_across, joined - size_.m1_half),
+                                    landing + size_.via_along, std::max(pin_y + size_.via_across, joined + size_.m1_half)},
+                               net});
+        pieces.push_back(Piece{Layer::Via1, around(landing, pin_y, size_.via_half, size_.via_half), net, false});
+        pieces.push_back(Piece{Layer::Metal2, around(landing, pin_y, size_.m2_half, plan_.landing_metal2_half), net, false});
+        for (Piece &p : pieces) p.landing = net;
+    };
     for (int c = std::max(0, first - 1); c <= std::min(columns() - 1, last + 1); ++c) {
         Coord xc = x(c);
-        Coord lowest = (xc - plan_.landing_offset + pitch - 1) / pitch * pitch;
-        for (Coord landing = std::max(lowest, pitch); landing <= xc + plan_.landing_offset; landing += pitch) {
-            // Join the landing to a Metal1 track of the net, or to the net's strip at the landing's own height
-            std::set<std::pair<Coord, Coord>> anchors;   // (height joined, pin track)
-            for (int t = 0; t < general_; ++t)
-                for (Coord pin_y : plan_.pin_tracks)
-                    if (std::abs(pin_y - track_y_[t]) <= size_.via_across + size_.m1_half) anchors.insert({track_y_[t], pin_y});
-            for (Coord pin_y : plan_.pin_tracks) anchors.insert({pin_y, pin_y});
-            for (auto [joined, pin_y] : anchors) {
-                bool fixed_host = false;
-                std::vector<int> hosts =
-                    hosts_of(around(xc, joined, size_.m1_half, size_.m1_half), fixed_host);
-                if (!fixed_host && hosts.empty()) continue;
-                std::vector<Piece> pieces;
-                pieces.push_back(Piece{Layer::Metal1,
-                                       Rect{xc - size_.m1_half, std::min(joined - size_.m1_half, pin_y - size_.via_across),
-                                            xc + size_.m1_half, std::max(joined + size_.m1_half, pin_y + size_.via_across)},
-                                       net});
-                pieces.push_back(Piece{Layer::Metal1, around(landing, pin_y, size_.via_along, size_.via_across), net});
-                pieces.push_back(Piece{Layer::Via1, around(landing, pin_y, size_.via_half, size_.via_half), net, false});
-                pieces.push_back(Piece{Layer::Metal2, around(landing, pin_y, size_.m2_half, plan_.landing_metal2_half),
-                                       net, false});
-                if (!inside_cell(pieces) || !legal_alone(pieces, net)) continue;
-                Element e;
-                e.kind = Element::Landing;
-                e.net = net;
-                e.column = c;
-                e.hosts = std::move(hosts);
-                e.pieces = std::move(pieces);
-                e.text = name + " landing at x " + std::to_string(landing) + " y " + std::to_string(pin_y) +
-                         " on column " + std::to_string(c) + " joined at y " + std::to_string(joined);
-                landings_of[net].push_back(static_cast<int>(elements.size()));
-                elements.push_back(std::move(e));
-            }
+        Coord landing = (xc + pitch / 2) / pitch * pitch;
+        if (std::abs(landing - xc) > window || landing < pitch) continue;
+
+        // Join the landing to a Metal1 track of the net, or to the net's strip at the landing's own height
+        std::set<std::pair<Coord, Coord>> anchors;   // (height joined, pin track)
+        for (int t = 0; t < general_; ++t)
+            for (Coord pin_y : plan_.pin_tracks)
+                if (std::abs(pin_y - track_y_[t]) <= size_.via_across + size_.m1_half) anchors.insert({track_y_[t], pin_y});
+        for (Coord pin_y : plan_.pin_tracks) anchors.insert({pin_y, pin_y});
+        for (auto [joined, pin_y] : anchors) {
+            bool fixed_host = false;
+            std::vector<int> hosts = hosts_of(around(xc, joined, size_.m1_half, size_.m1_half), fixed_host);
+            if (!fixed_host && hosts.empty()) continue;
+            Element e;
+            e.kind = Element::Landing;
+            e.net = net;
+            e.column = c;
+            e.hosts = std::move(hosts);
+            e.pieces.push_back(Piece{Layer::Metal1,
+                                     Rect{xc - size_.m1_half, std::min(joined - size_.m1_half, pin_y - size_.via_across),
+                                          xc + size_.m1_half, std::max(joined + size_.m1_half, pin_y + size_.via_across)},
+                                     net});
+            landing_pieces(landing, pin_y, joined, e.pieces);
+            for (Coord end : {xc - window, xc + window})
+                if (end != landing) landing_pieces(end, pin_y, joined, e.window);
+            std::vector<Piece> all = e.pieces;
+            all.insert(all.end(), e.window.begin(), e.window.end());
+            if (!inside_cell(all) || !legal_alone(all, net)) continue;
+            e.text = name + " landing at x " + std::to_string(landing) + " y " + std::to_string(pin_y) +
+                     " on column " + std::to_string(c) + " joined at y " + std::to_string(joined);
+            landings_of[net].push_back(static_cast<int>(elements.size()));
+            elements.push_back(std::move(e));
         }
     }
 }
@@ -709,9 +705,10 @@ void Router::build() {
         for (int l : landings_of[n])
             for (int t : trunks_of[n]) {
                 bool meets = false;
-                for (const Piece &p : elements[l].pieces)
-                    for (const Piece &q : elements[t].pieces)
-                        if (!p.drawn && clash(checker_, p, q)) meets = true;
+                for (const std::vector<Piece> *pieces : {&elements[l].pieces, &elements[l].window})
+                    for (const Piece &p : *pieces)
+                        for (const Piece &q : elements[t].pieces)
+                            if (!p.drawn && clash(checker_, p, q)) meets = true;
                 clear = clear || !meets;
             }
         if (!clear)
@@ -723,7 +720,8 @@ void Router::build() {
 }  // namespace
 
 bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell, const RowPlan &plan,
-           const Kit &kit, const Options &options, SolverLog &log, Routing &result) {
+           const Kit &kit, const Options &options, SolverLog &log, Routing &result,
+           const std::vector<std::vector<int>> &forbidden) {
     result = Routing();
     Router router(fixed, placement, cell, plan, kit);
     router.build();
@@ -787,6 +785,14 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
     }
     if (impossible) return false;
 
+    // Leave out the sets of elements that earlier compactions found holding a wide gap
+    for (const std::vector<int> &set : forbidden) {
+        z3::expr_vector none(c);
+        for (int e : set)
+            if (e >= 0 && e < count) none.push_back(!chosen[e]);
+        if (!none.empty()) solver.add(z3::mk_or(none));
+    }
+
     // Hold each landing on Metal1 that is chosen
     for (int i = 0; i < count; ++i) {
         const Element &e = elements[i];
@@ -822,13 +828,16 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
     }
 
     // Forbid every pair of elements whose shapes break a rule
+    std::vector<std::vector<Piece>> checked(count);
     std::vector<Rect> box(count);
     std::vector<int> order;
-    for (int i = 0; i < count; ++i)
-        if (!elements[i].pieces.empty()) {
-            box[i] = bounds_of(elements[i].pieces);
-            order.push_back(i);
-        }
+    for (int i = 0; i < count; ++i) {
+        checked[i] = elements[i].pieces;
+        checked[i].insert(checked[i].end(), elements[i].window.begin(), elements[i].window.end());
+        if (checked[i].empty()) continue;
+        box[i] = bounds_of(checked[i]);
+        order.push_back(i);
+    }
     std::sort(order.begin(), order.end(), [&](int a, int b) { return box[a].x0 < box[b].x0; });
     RuleChecker checker(kit);
     Coord reach = checker.reach();
@@ -857,8 +866,8 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
             int j = order[b];
             if (!near(box[i], box[j], reach) || exclusive(elements[i], elements[j])) continue;
             std::optional<Finding> found;
-            for (const Piece &p : elements[i].pieces) {
-                for (const Piece &q : elements[j].pieces) {
+            for (const Piece &p : checked[i]) {
+                for (const Piece &q : checked[j]) {
                     if (!near(p.rect, q.rect, reach)) continue;
                     auto finding = clash(checker, p, q);
                     if (!finding) continue;
@@ -891,7 +900,9 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
     std::cout << "route: " << cell.name << " " << conflicts << " conflict clauses\n";
 
     // Ask whether any route exists at this placement
-    if (!solver_decide(solver, guards, "route " + cell.name + " at " + std::to_string(placement.sites) + " sites", log)) {
+    std::string question = "route " + cell.name + " in " + std::to_string(placement.slots) + " slots" +
+                           (forbidden.empty() ? "" : " without " + std::to_string(forbidden.size()) + " sets");
+    if (!solver_decide(solver, guards, question, log)) {
         z3::expr_vector core = solver.unsat_core();
         std::ostringstream named;
         for (unsigned k = 0; k < core.size(); ++k) {
@@ -939,7 +950,10 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
 
     // Read the chosen elements back
     for (int i = 0; i < count; ++i)
-        if (kept->eval(chosen[i], true).is_true()) result.chosen.push_back(elements[i]);
+        if (kept->eval(chosen[i], true).is_true()) {
+            result.chosen.push_back(elements[i]);
+            result.chosen_index.push_back(i);
+        }
     result.elements = count;
     std::cout << "route: " << cell.name << " chose " << result.chosen.size() << " elements\n";
     return true;

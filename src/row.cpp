@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <iostream>
 
 namespace dalyx {
 
@@ -68,32 +69,54 @@ RowPlan plan_row(const Kit &kit, const RowTemplate &row) {
     double least_length = kit.rule("Mn_d") * 1e6 / static_cast<double>(kit.rule_nm("Mn_a"));
     plan.landing_metal2_half = round_up(static_cast<Coord>(std::ceil(least_length - 1e-6)), 2 * grid) / 2;
 
-    // Space the columns
+    // Find half the contacted gate pitch
     Coord contact_half = kit.rule_nm("Cnt_a") / 2;
     Coord gate_half = kit.rule_nm("Gat_a") / 2;
     plan.contacted_half = gate_half + kit.rule_nm("Cnt_f") + contact_half;
-    plan.shared_half = round_up(gate_half + (kit.rule_nm("Gat_b") + 1) / 2, grid);
     Coord activ_reach = contact_half + kit.rule_nm("Cnt_c");
-    plan.break_pitch = std::max(2 * plan.contacted_half, 2 * activ_reach + kit.rule_nm("Act_b"));
 
-    // Keep Activ half an Activ space from the sides, and inside the pSD that the row carries past them
-    Coord side = std::max(round_up(kit.rule_nm("Act_b") / 2, grid), kit.rule_nm("pSD_c") + row.psd_top.x0);
+    // Keep each layer from the cell's sides as far as the kit's cells do, and half its space rule
+    // Activ must also stay inside the pSD that the row carries past the sides.
+    Coord kit_side = to_nm(0.105);
+    auto half_rule = [&](const char *rule) { return round_up((kit.rule_nm(rule) + 1) / 2, grid); };
+    plan.side[Layer::Activ] = std::max({kit_side, half_rule("Act_b"), kit.rule_nm("pSD_c") + row.psd_top.x0});
+    plan.side[Layer::Poly] = std::max(kit_side, half_rule("Gat_b"));
+    plan.side[Layer::ContDiff] = plan.side[Layer::ContGate] = half_rule("Cnt_b");
+    plan.side[Layer::Metal1] = std::max(kit_side, half_rule("M1_b"));
+    plan.side[Layer::Via1] = half_rule("V1_b");
+    plan.side[Layer::Metal2] = half_rule("Mn_b");
     Coord pad_half = contact_half + kit.rule_nm("Cnt_d");
-    plan.margin = side + std::max({activ_reach, pad_half, kit.via1_size / 2 + kit.rule_nm("V1_c1")});
+    plan.margin = plan.side[Layer::Activ] + std::max({activ_reach, pad_half, kit.via1_size / 2 + kit.rule_nm("V1_c1")});
 
     // Let a landing pad sit off its column while it keeps M1_b from the next strip
+    Coord m1_half = kit.rule_nm("M1_a") / 2;
     Coord landing_along = kit.via1_size / 2 + kit.rule_nm("V1_c1");
-    plan.landing_offset = 2 * plan.contacted_half - landing_along - half - kit.rule_nm("M1_b");
+    plan.landing_offset = 2 * plan.contacted_half - landing_along - m1_half - kit.rule_nm("M1_b");
     if (plan.landing_offset < 0) plan.landing_offset = 0;
-    plan.wall_clearance = contact_half + kit.rule_nm("M1_c1") + kit.rule_nm("M1_b") + half;
     plan.access_pitch = kit.metal2_pitch;
 
-    // Keep a gate contact pad corner to corner M1_b from a Via1 pad on the next track
-    Coord via_along = kit.via1_size / 2 + kit.rule_nm("V1_c1"), via_across = kit.via1_size / 2 + kit.rule_nm("V1_c");
-    Coord contact_end = contact_half + kit.rule_nm("M1_c1");
-    Coord rise = pitch - half - via_across, space = kit.rule_nm("M1_b");
-    Coord run = rise >= space ? 0 : static_cast<Coord>(std::ceil(std::sqrt(static_cast<double>(space * space - rise * rise))));
-    plan.crossing_clearance = round_up(contact_end + via_along + run, grid);
+    // Find the route pitch from the widest reach of any element beside its column
+    // A one-column trunk that grows to the least Metal1 area on one side reaches furthest.
+    Coord metal1_length = round_up(static_cast<Coord>(std::ceil(kit.rule("M1_d") * 1e6 / kit.rule_nm("M1_a"))), grid);
+    Coord metal2_length = round_up(static_cast<Coord>(std::ceil(kit.rule("Mn_d") * 1e6 / kit.rule_nm("Mn_a"))), grid);
+    std::vector<std::pair<const char *, Coord>> reaches = {
+        {"lone contact strip", contact_half + kit.rule_nm("M1_c1")},
+        {"gate contact pad", pad_half},
+        {"diffusion past its contact", activ_reach},
+        {"Via1 pad", landing_along},
+        {"landing pad at the end of its window", plan.landing_offset + landing_along},
+        {"one-column trunk grown to the least Metal1 area", metal1_length - m1_half},
+        {"Metal2 trunk grown to the least Metal2 area", round_up((metal2_length - 2 * landing_along + 1) / 2, grid) + landing_along},
+    };
+    Coord widest = 0;
+    for (const auto &[what, reach] : reaches) widest = std::max(widest, reach);
+    Coord space = std::max({kit.rule_nm("Gat_b"), kit.rule_nm("Cnt_e"), kit.rule_nm("Cnt_b"), kit.rule_nm("Act_b"),
+                            kit.rule_nm("M1_e"), kit.rule_nm("V1_b"), kit.rule_nm("Mn_b")});
+    // A pitch of whole sites puts every column on the Metal2 grid, so each landing fits its window
+    plan.route_pitch = round_up(2 * widest + space, plan.site);
+    std::cout << "row: route pitch " << plan.route_pitch / 1000.0 << " um from the widest reach " << widest / 1000.0
+              << " um and the largest space " << space / 1000.0 << " um\n";
+    for (const auto &[what, reach] : reaches) std::cout << "row:   " << what << " reaches " << reach / 1000.0 << " um\n";
     return plan;
 }
 

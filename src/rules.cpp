@@ -263,9 +263,12 @@ std::vector<std::string> RuleChecker::areas(const std::vector<Piece> &pieces) co
 bool gate_of_island(const Piece &a, const Piece &b, const std::vector<Piece> &pieces) {
     const Piece &poly = a.layer == Layer::Poly ? a : b;
     const Piece &activ = a.layer == Layer::Poly ? b : a;
+    // The Activ beside the gate must lie within the band of the diffusion that the gate crosses. A wider piece of
+    // the island sticks out of that band, and its step faces the gate, which the kit's deck measures.
     for (const Piece &p : pieces)
         if (p.layer == Layer::Activ && p.net == activ.net && poly.rect.y0 < p.rect.y0 && poly.rect.y1 > p.rect.y1 &&
-            poly.rect.x0 >= p.rect.x0 && poly.rect.x1 <= p.rect.x1)
+            poly.rect.x0 >= p.rect.x0 && poly.rect.x1 <= p.rect.x1 && activ.rect.y0 >= p.rect.y0 &&
+            activ.rect.y1 <= p.rect.y1)
             return true;
     return false;
 }

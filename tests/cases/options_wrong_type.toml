@@ -2,3 +2,4 @@
 max_sites = "12"
 place_rlimit = 50000000
 route_rlimit = 80000000
+compact_rlimit = 50000000

@@ -122,6 +122,7 @@ Laid lay_out(const std::string &spice, const std::string &options = "layout_opti
         return route(fixed, placement, s.cell, s.plan, s.kit, s.options, log, routing);
     };
     laid.layout = place_and_route(s.fingers, s.groups, s.cell, s.plan, s.row, s.kit, s.options, log, route_stage);
+    compact_rounds(laid.layout, s.fingers, s.cell, s.plan, s.row, s.kit, s.options, log);
     laid.view = draw(laid.layout.fixed, laid.layout.placement, laid.layout.routing, s.cell, s.plan, s.row, s.kit);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::cout << "time: " << s.cell.name << " laid out in " << seconds << " s, " << laid.layout.placement.sites
@@ -158,8 +159,8 @@ void check_layout(const Laid &laid) {
                 ADD_FAILURE() << "slot " << layout.placement.slot[a] << " holds gates of " << s.fingers[a].gate << " and "
                               << s.fingers[b].gate;
 
-    Coord side = (s.kit.rule_nm("M1_b") + 1) / 2;
-    say(s.cell.name + ": routed Metal1 keeps half of M1_b = " + std::to_string(side) + " nm from both cell sides");
+    Coord side = s.plan.side.at(Layer::Metal1);
+    say(s.cell.name + ": routed Metal1 keeps " + std::to_string(side) + " nm from both cell sides");
     for (const Element &e : layout.routing.chosen)
         for (const Piece &p : e.pieces) {
             if (!p.drawn || p.layer != Layer::Metal1) continue;
@@ -285,10 +286,10 @@ TEST(Route, TooFewTracksFailsAfterFourRetries) {
     narrow.tracks = {s.plan.tracks.front(), s.plan.tracks[s.plan.tracks.size() / 2 - 1], s.plan.tracks.back()};
     narrow.metal2_tracks.clear();
     SolverLog log;
-    std::vector<int> sites;
+    std::vector<int> slots;
     int named = 0;
     RouteStage route_stage = [&](const Fixed &fixed, const Placement &placement, Routing &routing) {
-        sites.push_back(placement.sites);
+        slots.push_back(placement.slots);
         bool done = route(fixed, placement, s.cell, narrow, s.kit, s.options, log, routing);
         named += routing.full_columns.empty() ? 0 : 1;
         return done;
@@ -296,8 +297,9 @@ TEST(Route, TooFewTracksFailsAfterFourRetries) {
     std::string message = error_of(
         [&] { place_and_route(s.fingers, s.groups, s.cell, s.plan, s.row, s.kit, s.options, log, route_stage); });
     std::cout << "error: " << message << std::endl;
-    ASSERT_EQ(sites.size(), static_cast<size_t>(1 + max_retries));
-    for (size_t i = 1; i < sites.size(); ++i) EXPECT_GT(sites[i], sites[i - 1]) << "placement " << i;
+    ASSERT_EQ(slots.size(), static_cast<size_t>(1 + max_retries));
+    say("each retry starts from the columns that the last placement reached, lowering the bounds before it adds one");
+    for (size_t i = 1; i < slots.size(); ++i) EXPECT_GE(slots[i], slots[i - 1]) << "placement " << i;
     EXPECT_GT(named, 0) << "no unsat core named a full column";
     EXPECT_TRUE(contains(message, "retries")) << message;
 }
@@ -336,9 +338,17 @@ TEST(Place, RowPlanMatchesHandValues) {
     EXPECT_EQ(s.plan.tracks[1], 970);
     EXPECT_EQ(s.plan.tracks.back(), 3010);
 
-    say("a gate contact pad (0.13 um half length) and a Via1 pad (0.145 um) on the next track, 0.155 um apart in y, "
-        "need 0.0915 um more in x for M1_b = 0.18 um: 0.37 um on the grid");
-    EXPECT_EQ(s.plan.crossing_clearance, 370);
+    say("a one-column trunk grown to 0.09 um2 on one side reaches 0.565 - 0.08 = 0.485 um from its column; with the "
+        "largest space of 0.22 um the route pitch is 2 x 0.485 + 0.22 = 1.19 um, rounded up to whole sites: 1.44 um");
+    EXPECT_EQ(s.plan.route_pitch, 1440);
+
+    say("the cell sides keep Activ 0.11 um (inside the row's pSD), poly and Metal1 0.105 um as the kit's cells do, "
+        "and Via1 and Metal2 half their spaces");
+    EXPECT_EQ(s.plan.side.at(Layer::Activ), 110);
+    EXPECT_EQ(s.plan.side.at(Layer::Poly), 105);
+    EXPECT_EQ(s.plan.side.at(Layer::Metal1), 105);
+    EXPECT_EQ(s.plan.side.at(Layer::Via1), 110);
+    EXPECT_EQ(s.plan.side.at(Layer::Metal2), 105);
 }
 
 TEST(Place, StripsStayOutermostWhereTheyCan) {
@@ -360,15 +370,8 @@ TEST(Place, StripsStayOutermostWhereTheyCan) {
     EXPECT_TRUE(placed.strips_outermost);
     check_layout(mux);
 
-    say("each crossed column keeps the crossing clearance from the gate columns beside it");
+    say("the crossed columns are listed; compaction gives the Via1 pads beside them their room");
     EXPECT_FALSE(placed.crossed.empty());
-    for (int k : placed.crossed) {
-        Coord before = k > 0 ? placed.x[k] - placed.x[k - 1] : mux.stages.plan.crossing_clearance;
-        Coord after = k + 1 < static_cast<int>(placed.x.size()) ? placed.x[k + 1] - placed.x[k]
-                                                                 : mux.stages.plan.crossing_clearance;
-        EXPECT_GE(before, mux.stages.plan.crossing_clearance) << "column " << k;
-        EXPECT_GE(after, mux.stages.plan.crossing_clearance) << "column " << k;
-    }
 }
 
 
@@ -541,9 +544,19 @@ void block(HandPlaced &hand, const Rect &rect, Layer layer = Layer::Metal1) {
     hand.fixed.pieces.push_back(Piece{layer, rect, hand.fixed.nets.id("VSS")});
 }
 
+// Route the hand placement, and compact it when it routes, so that short trunks reach their least area.
 bool route_by_hand(HandPlaced &hand) {
     Stages &s = hand.stages;
-    return route(hand.fixed, hand.placement, s.cell, s.plan, s.kit, s.options, hand.log, hand.routing);
+    if (!route(hand.fixed, hand.placement, s.cell, s.plan, s.kit, s.options, hand.log, hand.routing)) return false;
+    LayoutResult layout;
+    layout.placement = hand.placement;
+    layout.fixed = hand.fixed;
+    layout.routing = hand.routing;
+    compact_layout(layout, s.fingers, s.cell, s.plan, s.row, s.kit, s.options, hand.log);
+    hand.placement = layout.placement;
+    hand.fixed = layout.fixed;
+    hand.routing = layout.routing;
+    return true;
 }
 
 // Check the whole hand-placed cell with the program's rule checker and return its landings.
@@ -574,9 +587,9 @@ std::vector<Coord> off_grid_then_on() {
     return x;
 }
 
-std::vector<Coord> on_grid(int columns, Coord first = 960) {
+std::vector<Coord> on_grid(int columns, Coord first = 960, Coord step = 480) {
     std::vector<Coord> x;
-    for (int k = 0; k < columns; ++k) x.push_back(first + 480 * k);
+    for (int k = 0; k < columns; ++k) x.push_back(first + step * k);
     return x;
 }
 
@@ -596,8 +609,9 @@ TEST(Route, LandingOnlyOnDoglegSecondRun) {
     ASSERT_EQ(landings.size(), 1u);
     Rect via = piece_of(*landings.front(), Layer::Via1, false);
     Coord landing_x = (via.x0 + via.x1) / 2, landing_y = (via.y0 + via.y1) / 2;
-    std::cout << "landing at x " << landing_x << " y " << landing_y << std::endl;
-    EXPECT_GE(landing_x, x[5]);
+    std::cout << "landing at x " << landing_x << " y " << landing_y << " on column " << landings.front()->column
+              << std::endl;
+    EXPECT_GE(landings.front()->column, 5);
     EXPECT_EQ(landing_x % hand.stages.kit.metal2_pitch, 0);
     EXPECT_EQ(landing_y, 1680);
     bool dogleg = false;
@@ -696,4 +710,39 @@ TEST(Route, WallCrossedOnMetal2) {
         for (const Piece &p : e.pieces) crossed = crossed || p.layer == Layer::Metal2;
     }
     EXPECT_TRUE(crossed) << "W's rows are not joined through Metal2";
+}
+
+TEST(Route, TrunkEndsOverShiftedContact) {
+    say("G's gate column is blocked on every track between the rows, so its contact shifts over the next column, "
+        "where T's strip and its branch sit; G's trunk ends over that column, and the cell routes and compacts clean");
+    HandPlaced hand =
+        place_by_hand("route_shifted_contact.spice", {0, 0, 2}, {false, false, false}, on_grid(7, 960, 960), 16);
+    const std::vector<Coord> &x = hand.placement.x;
+    block(hand, Rect{x[1] - 80, 890, x[1] + 80, 2750});
+    ASSERT_TRUE(route_by_hand(hand));
+    check_by_hand(hand);
+    bool shifted = false;
+    for (const Element &e : hand.routing.chosen)
+        shifted = shifted || (hand.fixed.nets.names[e.net] == "G" && contains(e.text, "shifted gate contact"));
+    EXPECT_TRUE(shifted) << "G's contact did not shift";
+    std::cout << "compacted to " << hand.placement.sites << " sites" << std::endl;
+}
+
+TEST(Route, OutputMuxWithPolyCut) {
+    say("the output mux with TUN over TUP and TLN over TLP, the plan's pairing, where each gate column holds an NMOS "
+        "gate on one clock and a PMOS gate on the other with the poly cut between the rows");
+    std::string message = error_of([] {
+        HandPlaced hand = place_by_hand("layout_output_mux.spice", {0, 0, 1, 1}, {true, true, false, false},
+                                        on_grid(5, 1440, 1440), 18);
+        for (const std::string &text : hand.fixed.column_text) std::cout << "column: " << text << std::endl;
+        if (!route_by_hand(hand)) throw Error("route is unsat");
+        check_by_hand(hand);
+        std::cout << "compacted to " << hand.placement.sites << " sites" << std::endl;
+    });
+    if (listed_miss("layout_output_mux_poly_cut")) {
+        EXPECT_NE(message, "<no error>") << "the mux with the poly cut routes now; take it off tests/cases/route_misses.txt";
+        std::cout << "listed miss: layout_output_mux_poly_cut: " << message << std::endl;
+        return;
+    }
+    EXPECT_EQ(message, "<no error>");
 }

@@ -14,6 +14,7 @@ TEST(Options, ReadsWithDefaults) {
     EXPECT_EQ(options.max_sites, 12);
     EXPECT_EQ(options.place_rlimit, 50000000);
     EXPECT_EQ(options.route_rlimit, 80000000);
+    EXPECT_EQ(options.compact_rlimit, 50000000);
     EXPECT_EQ(options.tighten_steps, 4);
     EXPECT_EQ(options.seed, 7u);
 }
@@ -22,6 +23,12 @@ TEST(Options, MissingKeyFails) {
     say("a file without route_rlimit fails naming it");
     std::string message = error_of([] { read_options(case_path("options_missing_key.toml")); });
     EXPECT_TRUE(contains(message, "key 'route_rlimit' missing from")) << message;
+}
+
+TEST(Options, MissingCompactRlimitFails) {
+    say("a file without compact_rlimit fails naming it");
+    std::string message = error_of([] { read_options(case_path("options_missing_compact.toml")); });
+    EXPECT_TRUE(contains(message, "key 'compact_rlimit' missing from")) << message;
 }
 
 TEST(Options, WrongTypeFails) {

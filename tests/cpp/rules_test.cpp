@@ -219,6 +219,25 @@ TEST(Rules, PolyToActiv) {
     EXPECT_EQ(pair_rule(checker, diffusion, poly({400, -cap, 400 + width, 250}, 2)), "Gat.d");
 }
 
+TEST(Rules, WiderDiffusionBesideANarrowGate) {
+    say("a 0.30 um finger's gate and the 0.42 um diffusion of the next finger on one island: the step of the wider "
+        "diffusion 0.04 um from the gate fails Gat.d, as the kit's deck found in dalyx_detff_1, and 0.07 um passes");
+    RuleChecker checker(kit());
+    Coord width = kit().rule_nm("Gat_a"), cap = kit().rule_nm("Gat_c"), space = kit().rule_nm("Gat_d");
+    Piece narrow = activ({5520, 480, 6330, 780}, 9);
+    Piece gate = poly({5860, 480 - cap, 5860 + width, 780 + cap}, 2);
+    for (Coord gap : {Coord{40}, space}) {
+        Piece wide = activ({5860 + width + gap, 480, 6870, 900}, 9);
+        std::vector<std::string> found = checker.check({narrow, gate, wide});
+        std::cout << "gap " << gap << " nm:" << joined(found) << std::endl;
+        EXPECT_EQ(count_starting(found, "Gat.d"), gap < space ? 1 : 0) << joined(found);
+    }
+
+    say("diffusion of the island within the band that the gate crosses stays exempt");
+    Piece level = activ({5860 + width + 40, 480, 6870, 780}, 9);
+    EXPECT_EQ(count_starting(checker.check({narrow, gate, level}), "Gat.d"), 0);
+}
+
 TEST(Rules, Metal1WideSpacing) {
     RuleChecker checker(kit());
     Coord width = kit().rule_nm("M1_a"), space = kit().rule_nm("M1_b"), grid = kit().rule_nm("grid");

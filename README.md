@@ -9,7 +9,7 @@ You hand the program a cell's transistor schematic and its options. The z3 solve
 | cell | function | pins | state |
 |---|---|---|---|
 | dalyx_clkinv_1 | clock inverter with balanced edges | A, Y | built |
-| dalyx_detff_1 | the library's DET flip-flop with a full-swing transmission-gate output | D, CLK, Q | schematic sized, not drawn yet |
+| dalyx_detff_1 | the library's DET flip-flop with a full-swing transmission-gate output | D, CLK, Q | built |
 | dalyx_detffp_1 | the reference paper's single-clock DET flip-flop with a pass-transistor output | D, CLK, Q | not yet |
 | dalyx_detffc_1 | differential DET flip-flop with three-state slaves | D, CLK, Q | not yet |
 | dalyx_detffr_1 | dalyx_detff_1 with an asynchronous active-low reset | D, CLK, RESET_B, Q | not yet |
@@ -42,7 +42,7 @@ Run this from the repository's root.
 
     make
 
-It builds the layout program with cmake, measures the row template from the kit's filler cell, draws every cell in the Makefile's CELLS list and writes doc/layout_report.md. dalyx_detff_1 is left out of CELLS until the router finishes it. JOBS sets how many jobs compile and test in parallel, and defaults to the number of cores.
+It builds the layout program with cmake, measures the row template from the kit's filler cell, draws every cell in the Makefile's CELLS list, stops on any finding of the program's own rule check (scripts/check_findings.py) and writes doc/layout_report.md. JOBS sets how many jobs compile and test in parallel, and defaults to the number of cores.
 
 | output | holds |
 |---|---|
@@ -63,10 +63,11 @@ The options file of a cell (cells/NAME.toml) holds these keys. An unknown key, a
 
 | key | required | meaning |
 |---|---|---|
-| max_sites | yes | widest cell that place tries, where the width search starts |
+| max_sites | yes | widest cell that place tries, which bounds its column count |
 | place_rlimit | yes | z3 rlimit of each place call, set from a measured count with a margin |
 | route_rlimit | yes | z3 rlimit of each route call, set the same way |
-| tighten_steps | no (4) | decision steps for each objective after width |
+| compact_rlimit | yes | z3 rlimit of each compaction call, set the same way |
+| tighten_steps | no (4) | decision steps for place's column count and for each later objective, and the rounds of route and compaction after the first |
 | seed | no (1) | z3's random seed |
 | unpaired_gates | no (no bound) | most gates placed without their partner of the other row, or across a gate of another net |
 | strip_crossings | no (0) | most trunks that may pass a strip on its row's side, each crossed on Metal2 |
@@ -79,11 +80,18 @@ The program reads the kit's rule values, layer numbers, technology LEF and CoreS
 |---|---|
 | fold | splits a device wider than its row into equal fingers |
 | group | keeps fingers of both rows together where they share a gate or a net (an inverter, a latch, a pass pair, the output mux), at most eight a group |
-| place | z3 orders, mirrors and offsets the groups on one column model (gate columns and diffusion columns alternate), keeps gates of two nets out of one column, keeps the trunk ranks, bounds the tracks taken at every diffusion column and every gate column, and sets every x and each pin's landing on the Metal2 grid. It prints what each column holds |
-| route | the program lists Metal1 trunks, doglegs, horizontal Metal2 trunks, branches on Metal1 and Metal2, Metal2 between the two strips of one net in a column, gate contacts (shifted over a neighbouring column too), poly jogs and pin landings, checks each against the fixed shapes and itself with its rule checker, and z3's finite-domain solver (QF_FD) picks one trunk a net, one branch a terminal and one landing a pin, with a clause for every conflicting pair |
-| draw | checks the whole cell with the same rule checker and writes GDS and LEF |
+| place | z3 orders, mirrors and offsets the groups on one column model (gate columns and diffusion columns alternate), keeps gates of two nets out of one column, keeps the trunk ranks and bounds the tracks taken at every column. It sets no x: the columns lie at the route pitch. It prints what each column holds |
+| route | the program lists Metal1 trunks, doglegs, horizontal Metal2 trunks, branches on Metal1 and Metal2, Metal2 between the two strips of one net in a column, gate contacts (shifted over a neighbouring column too), poly jogs and pin landings at the route pitch, checks each against the fixed shapes and itself with its rule checker, and z3's finite-domain solver (QF_FD) picks one trunk a net, one branch a terminal and one landing a pin, with a clause for every conflicting pair |
+| compact | z3 sets the x of every column and landing, keeping each shape's offsets from the column it hangs on, and brings the width down a site at a time until unsat. Every column is then set to its least x |
+| draw | checks the whole cell with the same rule checker, writes its findings to the cell's report and writes GDS and LEF. A make step after drawing fails on any finding |
 
-Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. Place's questions hold integers and go to z3's default solver. Route's question is pure Boolean and goes to z3's finite-domain solver, and route then tightens the count of Metal2 trunks first, since each one blocks the block router's Metal2 over the cell, and the Via1 count second. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there and one more site, at most four times. If the groups can't meet the lowered bounds, place splits each group into its rows from then on, and if even that fails it drops the lowered bounds and only widens.
+The route pitch (1.44 um) is the column distance at which no shape of one column comes within a rule's space of a shape of another, worked out from the rule values: the widest reach of any element beside its column (0.485 um, a one-column trunk grown to the least Metal1 area) twice, and the largest space (0.22 um), rounded up to whole sites so that every column lies on the Metal2 grid. Route therefore needs a clause only between elements that share a column, and compaction gives the rest their space.
+
+Compaction keeps every space rule between shapes on different columns whose y ranges come within it, whatever their nets, with corner spaces taken from the fixed y distance. A gap between two shapes of one net that a third shape covers is not spaced, since the kit's deck checks merged polygons. Shapes that touch at the route pitch keep touching. Poly of different nets keeps a grid step apart as well as Gat_b. A short trunk's ends get variables of their own and the length that reaches the least Metal1 area by itself, and a merged polygon still under its least area is lengthened between its columns in a further round. A landing stays within 0.105 um of its column on the 0.48 um grid, and route has checked it at both ends of that window. An unsat answer at the route pitch's width stops the program naming the shapes, since it is a fault of the program. The layout report lists each gap that compaction left wider than the contacted half pitch with the two shapes that hold it.
+
+Route does not see what compaction can pack. So the cell is routed and compacted again a fixed number of times (tighten_steps), each time without every route element that held a wide gap in the rounds before, and the narrowest cell that is clean is kept. Its width is proved least for its placement and route by compaction's first unsat.
+
+Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. Place's and compaction's questions hold integers and go to z3's default solver. Route's question is pure Boolean and goes to z3's finite-domain solver, and route then tightens the count of Metal2 trunks first, since each one blocks the block router's Metal2 over the cell, and the Via1 count second. Place finds the first column count that holds and then halves the distance to the least count a fixed number of times, with no final unsat, since compaction proves the width. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there, starting from the column count it reached and adding columns only where the bounds need them, at most four times. If the groups can't meet the lowered bounds, place splits each group into its rows from then on, and if even that fails it drops the lowered bounds and adds a column.
 
 Place also keeps the net of each strip outermost among the trunks that pass its column, below them for an NMOS strip and above them for a PMOS strip, so that its branch crosses none of them. A column whose two strips carry one net has it below or above them all, and its other strip is joined on Metal2. The options key strip_crossings (0 when absent) lets that many trunks pass a strip on the wrong side, each crossed by a Metal2 branch, and place counts two more tracks at such a column for the Via1 pad on the trunk. It also sets the gate columns beside it 0.37 um away instead of 0.255 um, so that a gate contact on the next track clears that pad. If no placement within max_sites keeps that bound, place prints so and lets Metal2 cross any strip.
 

@@ -5,20 +5,21 @@ under build/report. Do not edit it. The run times of each z3 call are in those r
 
 ## Cells
 
-| cell | sites | width (um) | area (um2) | nearest kit cell | its sites | fingers | gate columns | retries | nets | elements | conflict clauses | Via1 | Metal2 trunks |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dalyx_clkinv_1 | 3 | 1.44 | 5.44 | sg13g2_inv_1 | 3 | 2 | 1 | 0 | 2 | 54 | 299 | 0 | 0 |
+| cell | sites | width (um) | area (um2) | nearest kit cell | its sites | at the route pitch | fingers | gate columns | retries | nets | elements | conflict clauses | Via1 | Metal2 trunks |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| dalyx_clkinv_1 | 3 | 1.44 | 5.44 | sg13g2_inv_1 | 3 | 12 | 2 | 1 | 0 | 2 | 95 | 546 | 0 | 0 |
+| dalyx_detff_1 | 26 | 12.48 | 47.17 | sg13g2_dfrbp_1 | 29 | 126 | 28 | 20 | 0 | 13 | 3853 | 1022565 | 26 | 0 |
 
 ## dalyx_clkinv_1
 
 | pin | Via1 landings (x, y in um) |
 |---|---|
-| A | (0.48, 1.68) |
-| Y | (0.96, 2.94) |
+| A | (0.96, 1.68) |
+| Y | (0.48, 0.84) |
 
 | gate column | x (um) | NMOS / PMOS gates (gate net) |
 |---|---|---|
-| 1 | 0.630 | XMN (A) / XMP (A) |
+| 1 | 0.765 | XMN (A) / XMP (A) |
 
 Tracks that place counted at each column: those that nets, landings and crossing pads take, those that the strips leave free, those where a gate column's gates can be contacted (which bound the gate's own net with its landing), and the bound it kept for all nets:
 
@@ -26,9 +27,22 @@ Tracks that place counted at each column: those that nets, landings and crossing
 |---|---|---|---|---|
 | 0 | 1 | 1 |  | 1 |
 | 1 | 1 | 1 | 1 | 1 |
-| 2 | 1 | 1 |  | 1 |
+| 2 | 0 | 1 |  | 1 |
 
-Options: place_rlimit 6000000, route_rlimit 170000.
+Signal nets whose Metal1 or Metal2 crosses each boundary between neighbouring columns, beside the Metal1 tracks that the strips leave free on both sides and the Metal2 tracks:
+
+| boundary | nets crossing | Metal1 lanes | Metal2 lanes |
+|---|---|---|---|
+| 0 to 1 | 1 | 1 | 7 |
+| 1 to 2 | 1 | 1 | 7 |
+
+Compaction took the route pitch's 12 sites (1.44 um between columns) to 3 sites in 1 rounds. Gaps between neighbouring columns that it left wider than the contacted half pitch:
+
+| column | gap (um) | held by |
+|---|---|---|
+| 1 | 0.390 | Metal1/Metal1 space 180 nm between Metal1 of Y Metal1 from the strip (x 1.36 to 1.52, y 0.53 to 3.09 at the route pitch) and Metal1 of A gate contact on the trunk (x 2.75 to 3.01, y 1.57 to 1.73 at the route pitch) |
+
+Options: place_rlimit 4000000, route_rlimit 900000, compact_rlimit 20000.
 
 | question | answer | rlimit count |
 |---|---|---|
@@ -37,29 +51,246 @@ Options: place_rlimit 6000000, route_rlimit 170000.
 | place group 0 net spans <= 4 | sat | 268 |
 | place group 0 net spans <= 0 | sat | 284 |
 | place dalyx_clkinv_1 in 10 slots, strips outermost | sat | 129073 |
-| place dalyx_clkinv_1 in 9 slots, strips outermost | sat | 164438 |
-| place dalyx_clkinv_1 in 8 slots, strips outermost | sat | 7099 |
-| place dalyx_clkinv_1 in 7 slots, strips outermost | sat | 65675 |
-| place dalyx_clkinv_1 in 6 slots, strips outermost | sat | 30504 |
-| place dalyx_clkinv_1 in 5 slots, strips outermost | sat | 54624 |
-| place dalyx_clkinv_1 in 4 slots, strips outermost | sat | 7313 |
-| place dalyx_clkinv_1 in 3 slots, strips outermost | sat | 12630 |
-| place dalyx_clkinv_1 in 2 slots, strips outermost | sat | 7961 |
-| place dalyx_clkinv_1 in 1 slots, strips outermost | sat | 7936 |
-| place dalyx_clkinv_1 net spans <= 0 | sat | 9892 |
-| x of dalyx_clkinv_1 in 12 sites | sat | 184 |
-| x of dalyx_clkinv_1 in 11 sites | sat | 154 |
-| x of dalyx_clkinv_1 in 10 sites | sat | 179 |
-| x of dalyx_clkinv_1 in 9 sites | sat | 154 |
-| x of dalyx_clkinv_1 in 8 sites | sat | 179 |
-| x of dalyx_clkinv_1 in 7 sites | sat | 154 |
-| x of dalyx_clkinv_1 in 6 sites | sat | 179 |
-| x of dalyx_clkinv_1 in 5 sites | sat | 154 |
-| x of dalyx_clkinv_1 in 4 sites | sat | 179 |
-| x of dalyx_clkinv_1 in 3 sites | sat | 162 |
-| x of dalyx_clkinv_1 in 2 sites | unsat | 87 |
-| x of dalyx_clkinv_1 with 100 nm more in every gap | unsat | 123 |
-| x of dalyx_clkinv_1 with 50 nm more in every gap | unsat | 230 |
-| route dalyx_clkinv_1 at 3 sites | sat | 5577 |
+| place dalyx_clkinv_1 net spans <= 0 | sat | 26124 |
+| route dalyx_clkinv_1 in 1 slots | sat | 24164 |
+| route dalyx_clkinv_1 Via1 count <= 1 | sat | 450 |
+| compact in 12 sites | sat | 49 |
+| compact in 3 sites | unsat | 39 |
+| route dalyx_clkinv_1 in 1 slots without 3 sets | sat | 27476 |
+| route dalyx_clkinv_1 Via1 count <= 1 | sat | 457 |
+| compact in 12 sites | sat | 47 |
+| compact in 2 sites | unsat | 37 |
+| route dalyx_clkinv_1 in 1 slots without 5 sets | sat | 27440 |
+| route dalyx_clkinv_1 Via1 count <= 1 | sat | 429 |
+| compact in 12 sites | sat | 47 |
+| compact in 2 sites | unsat | 37 |
 
-The largest count of one call is 164438.
+The largest count of one call is 129073.
+
+## dalyx_detff_1
+
+| pin | Via1 landings (x, y in um) |
+|---|---|
+| CLK | (7.20, 1.68) |
+| D | (1.92, 1.68) |
+| Q | (12.00, 1.68) |
+
+| gate column | x (um) | NMOS / PMOS gates (gate net) |
+|---|---|---|
+| 1 | 0.600 | XI2N (N2) / XI2P (N2) |
+| 3 | 1.250 | XI1N (N1) / XI1P (N1) |
+| 5 | 1.505 | empty |
+| 7 | 1.505 | empty |
+| 9 | 2.270 | XDBN (D) / XDBP (D) |
+| 11 | 2.845 | XMN2 (CLK) / XMP2 (CLK) |
+| 13 | 3.100 | empty |
+| 15 | 4.000 | XI3N (N3) / XI3P (N3) |
+| 17 | 4.735 | XI4N (N4) / XI4P (N4) |
+| 19 | 5.055 | empty |
+| 21 | 5.820 | XMN1 (CLK) / XMP1 (CLK) |
+| 23 | 6.555 | XDRN (DB) / XDRP (DB) |
+| 25 | 7.350 | XCBN (CLK) / XCBP (CLK) |
+| 27 | 7.610 | empty |
+| 29 | 8.375 | XLON (N3) / XLOP (N3) |
+| 31 | 9.110 | XTLP (CLKB) |
+| 33 | 9.620 | XTLN (CLK) / XTUP (CLK) |
+| 35 | 10.130 | XTUN (CLKB) |
+| 37 | 10.725 | XUPN (N1) / XUPP (N1) |
+| 39 | 11.460 | XQN (X) / XQP (X) |
+
+Tracks that place counted at each column: those that nets, landings and crossing pads take, those that the strips leave free, those where a gate column's gates can be contacted (which bound the gate's own net with its landing), and the bound it kept for all nets:
+
+| column | tracks taken | free | contactable | bound |
+|---|---|---|---|---|
+| 0 | 1 | 6 |  | 6 |
+| 1 | 2 | 6 | 5 | 6 |
+| 2 | 2 | 6 |  | 6 |
+| 3 | 2 | 6 | 5 | 6 |
+| 4 | 2 | 6 |  | 6 |
+| 5 | 2 | 6 | 8 | 6 |
+| 6 | 4 | 8 |  | 8 |
+| 7 | 2 | 5 | 8 | 5 |
+| 8 | 2 | 5 |  | 5 |
+| 9 | 4 | 5 | 4 | 5 |
+| 10 | 5 | 5 |  | 5 |
+| 11 | 4 | 5 | 4 | 5 |
+| 12 | 5 | 6 |  | 6 |
+| 13 | 4 | 6 | 8 | 6 |
+| 14 | 4 | 6 |  | 6 |
+| 15 | 5 | 6 | 5 | 6 |
+| 16 | 5 | 6 |  | 6 |
+| 17 | 5 | 6 | 5 | 6 |
+| 18 | 4 | 6 |  | 6 |
+| 19 | 4 | 6 | 8 | 6 |
+| 20 | 4 | 6 |  | 6 |
+| 21 | 4 | 5 | 4 | 5 |
+| 22 | 5 | 5 |  | 5 |
+| 23 | 4 | 5 | 4 | 5 |
+| 24 | 3 | 5 |  | 5 |
+| 25 | 3 | 5 | 5 | 5 |
+| 26 | 4 | 6 |  | 6 |
+| 27 | 4 | 6 | 8 | 6 |
+| 28 | 4 | 6 |  | 6 |
+| 29 | 4 | 6 | 4 | 6 |
+| 30 | 4 | 6 |  | 6 |
+| 31 | 4 | 6 | 7 | 6 |
+| 32 | 5 | 6 |  | 6 |
+| 33 | 4 | 6 | 5 | 6 |
+| 34 | 6 | 6 |  | 6 |
+| 35 | 4 | 6 | 6 | 6 |
+| 36 | 3 | 6 |  | 6 |
+| 37 | 2 | 2 | 4 | 2 |
+| 38 | 1 | 2 |  | 2 |
+| 39 | 1 | 2 | 1 | 2 |
+| 40 | 1 | 2 |  | 2 |
+
+Signal nets whose Metal1 or Metal2 crosses each boundary between neighbouring columns, beside the Metal1 tracks that the strips leave free on both sides and the Metal2 tracks:
+
+| boundary | nets crossing | Metal1 lanes | Metal2 lanes |
+|---|---|---|---|
+| 0 to 1 | 1 | 6 | 7 |
+| 1 to 2 | 2 | 6 | 7 |
+| 2 to 3 | 2 | 6 | 7 |
+| 3 to 4 | 2 | 6 | 7 |
+| 4 to 5 | 2 | 6 | 7 |
+| 5 to 6 | 2 | 6 | 7 |
+| 6 to 7 | 2 | 5 | 7 |
+| 7 to 8 | 2 | 5 | 7 |
+| 8 to 9 | 3 | 5 | 7 |
+| 9 to 10 | 2 | 5 | 7 |
+| 10 to 11 | 3 | 5 | 7 |
+| 11 to 12 | 4 | 5 | 7 |
+| 12 to 13 | 5 | 6 | 7 |
+| 13 to 14 | 4 | 6 | 7 |
+| 14 to 15 | 4 | 6 | 7 |
+| 15 to 16 | 5 | 6 | 7 |
+| 16 to 17 | 5 | 6 | 7 |
+| 17 to 18 | 4 | 6 | 7 |
+| 18 to 19 | 4 | 6 | 7 |
+| 19 to 20 | 4 | 6 | 7 |
+| 20 to 21 | 4 | 5 | 7 |
+| 21 to 22 | 5 | 5 | 7 |
+| 22 to 23 | 5 | 5 | 7 |
+| 23 to 24 | 3 | 5 | 7 |
+| 24 to 25 | 3 | 5 | 7 |
+| 25 to 26 | 4 | 5 | 7 |
+| 26 to 27 | 4 | 6 | 7 |
+| 27 to 28 | 4 | 6 | 7 |
+| 28 to 29 | 4 | 6 | 7 |
+| 29 to 30 | 3 | 6 | 7 |
+| 30 to 31 | 4 | 6 | 7 |
+| 31 to 32 | 5 | 6 | 7 |
+| 32 to 33 | 4 | 6 | 7 |
+| 33 to 34 | 4 | 6 | 7 |
+| 34 to 35 | 4 | 6 | 7 |
+| 35 to 36 | 3 | 6 | 7 |
+| 36 to 37 | 3 | 2 | 7 |
+| 37 to 38 | 2 | 2 | 7 |
+| 38 to 39 | 1 | 2 | 7 |
+| 39 to 40 | 0 | 2 | 7 |
+
+Compaction took the route pitch's 126 sites (1.44 um between columns) to 26 sites in 1 rounds. Gaps between neighbouring columns that it left wider than the contacted half pitch:
+
+| column | gap (um) | held by |
+|---|---|---|
+| 1 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of N1 Metal1 from the strip (x 1.36 to 1.52, y 0.89 to 3.23 at the route pitch) and Metal1 of N2 N2 dogleg at column 2 from y 2670 to 2330 (x 2.8 to 4.4, y 2.59 to 2.75 at the route pitch) |
+| 3 | 0.395 | GatPoly/GatPoly space 180 nm between GatPoly of N2 shifted gate contact joined on Metal1 (x 4.17 to 4.47, y 2.18 to 2.48 at the route pitch) and GatPoly of the fixed shapes of N1 (x 5.695 to 5.825, y 0.3 to 3.48 at the route pitch) |
+| 8 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 4.17 to 7.35, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 12.81 to 17.145, y 0.48 to 0.9 at the route pitch) |
+| 10 | 0.320 | Metal1/Metal1 space 180 nm between Metal1 of D D trunk at y 1310 from x 12960 to 14400 (x 12.88 to 14.48, y 1.23 to 1.39 at the route pitch) and Metal1 of DB Metal2 from the strip (x 15.695 to 15.985, y 1.545 to 1.755 at the route pitch) |
+| 14 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 15.69 to 18.87, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 21.45 to 24.63, y 0.48 to 0.78 at the route pitch) |
+| 15 | 0.390 | Metal1/Metal1 space 180 nm between Metal1 of N4 N4 dogleg at column 14 from y 3010 to 2330 (x 21.52 to 21.68, y 2.25 to 3.09 at the route pitch) and Metal1 of N3 gate contact on the trunk (x 22.91 to 23.17, y 2.59 to 2.75 at the route pitch) |
+| 16 | 0.480 | GatPoly/GatPoly space 180 nm between GatPoly of N3 gate contact on the trunk (x 22.89 to 23.19, y 2.52 to 2.82 at the route pitch) and GatPoly of N4 shifted gate contact on the trunk (x 24.33 to 24.63, y 2.18 to 2.48 at the route pitch) |
+| 18 | 0.320 | Metal1/Metal1 space 180 nm between Metal1 of N4 N4 dogleg at column 14 from y 3010 to 2330 (x 21.52 to 26, y 2.25 to 2.41 at the route pitch) and Metal1 of N3 Metal2 from the strip (x 27.215 to 27.505, y 2.565 to 2.775 at the route pitch) |
+| 20 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 24.33 to 27.51, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 30.09 to 33.27, y 0.48 to 0.78 at the route pitch) |
+| 22 | 0.480 | GatPoly/GatPoly space 180 nm between GatPoly of CLK gate contact on the trunk (x 31.53 to 31.83, y 1.16 to 1.46 at the route pitch) and GatPoly of DB shifted gate contact on the trunk (x 32.97 to 33.27, y 1.5 to 1.8 at the route pitch) |
+| 24 | 0.540 | the window of the landing on column 24 |
+| 26 | 0.260 | Metal2/Metal2 space 210 nm between Metal2 of CLK CLK landing at x 36000 y 1680 on column 24 joined at y 1680 (x 35.9 to 36.1, y 1.32 to 2.04 at the route pitch) and Metal2 of CLKB Metal2 to the other row's strip (x 38.78 to 38.98, y 0.46 to 3.32 at the route pitch) |
+| 28 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 35.85 to 39.03, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 41.61 to 44.79, y 0.48 to 0.78 at the route pitch) |
+| 30 | 0.480 | GatPoly/GatPoly space 180 nm between GatPoly of N3 shifted gate contact joined on Metal1 (x 41.61 to 43.35, y 1.84 to 2.14 at the route pitch) and GatPoly of CLKB shifted gate contact joined on Metal1 (x 44.49 to 44.79, y 2.18 to 2.48 at the route pitch) |
+| 36 | 0.340 | Activ/GatPoly space 70 nm between GatPoly of CLKB gate contact on the trunk (x 51.69 to 51.99, y 2.52 to 2.82 at the route pitch) and Activ of the fixed shapes of diffusion (x 53.13 to 56.31, y 2.88 to 3.3 at the route pitch) |
+| 39 | 0.480 | GatPoly/GatPoly space 180 nm between GatPoly of N1 shifted gate contact joined on Metal1 (x 56.01 to 56.31, y 1.5 to 1.8 at the route pitch) and GatPoly of X gate contact joined on Metal2 (x 57.45 to 57.75, y 1.5 to 1.8 at the route pitch) |
+| 40 | 0.435 | the window of the landing on column 40 |
+
+Options: place_rlimit 3600000000, route_rlimit 1600000000, compact_rlimit 50000.
+
+| question | answer | rlimit count |
+|---|---|---|
+| place group 0 in 4 slots | sat | 2335 |
+| place group 0 in 3 slots | sat | 927 |
+| place group 0 in 2 slots | sat | 819 |
+| place group 0 in 1 slots | unsat | 181 |
+| place group 0 in 1 slots without ranks | unsat | 182 |
+| place group 0 net spans <= 20 | sat | 1061 |
+| place group 0 net spans <= 7 | sat | 1086 |
+| place group 0 net spans <= 3 | sat | 1077 |
+| place group 0 net spans <= 1 | sat | 1034 |
+| place group 0 net spans <= 0 | sat | 1064 |
+| place group 1 in 4 slots | sat | 2335 |
+| place group 1 in 3 slots | sat | 927 |
+| place group 1 in 2 slots | sat | 819 |
+| place group 1 in 1 slots | unsat | 181 |
+| place group 1 in 1 slots without ranks | unsat | 182 |
+| place group 1 net spans <= 20 | sat | 1061 |
+| place group 1 net spans <= 7 | sat | 1086 |
+| place group 1 net spans <= 3 | sat | 1077 |
+| place group 1 net spans <= 1 | sat | 1034 |
+| place group 1 net spans <= 0 | sat | 1064 |
+| place group 2 in 4 slots | sat | 1910 |
+| place group 2 in 3 slots | sat | 930 |
+| place group 2 in 2 slots | sat | 1188 |
+| place group 2 in 1 slots | unsat | 181 |
+| place group 2 in 1 slots without ranks | unsat | 182 |
+| place group 2 net spans <= 8 | sat | 973 |
+| place group 2 net spans <= 3 | unsat | 1033 |
+| place group 2 net spans <= 5 | unsat | 1108 |
+| place group 2 net spans <= 6 | sat | 1411 |
+| place group 3 in 4 slots | sat | 1910 |
+| place group 3 in 3 slots | sat | 930 |
+| place group 3 in 2 slots | sat | 1188 |
+| place group 3 in 1 slots | unsat | 181 |
+| place group 3 in 1 slots without ranks | unsat | 182 |
+| place group 3 net spans <= 8 | sat | 973 |
+| place group 3 net spans <= 3 | unsat | 1033 |
+| place group 3 net spans <= 5 | unsat | 1108 |
+| place group 3 net spans <= 6 | sat | 1411 |
+| place group 4 in 2 slots | sat | 310 |
+| place group 4 in 1 slots | sat | 218 |
+| place group 4 net spans <= 4 | sat | 268 |
+| place group 4 net spans <= 0 | sat | 284 |
+| place group 5 in 8 slots | sat | 19160 |
+| place group 5 in 7 slots | sat | 24304 |
+| place group 5 in 6 slots | sat | 27988 |
+| place group 5 in 5 slots | sat | 13098 |
+| place group 5 in 4 slots | unsat | 27225 |
+| place group 5 in 4 slots without ranks | unsat | 31517 |
+| place group 5 unpaired gates <= 1 | unsat | 107373 |
+| place group 5 net spans <= 56 | sat | 85133 |
+| place group 5 net spans <= 28 | sat | 3783 |
+| place group 5 net spans <= 14 | sat | 25701 |
+| place group 5 net spans <= 7 | unsat | 49162 |
+| place group 5 net spans <= 11 | sat | 29843 |
+| place group 5 net spans <= 9 | unsat | 41213 |
+| place group 5 net spans <= 10 | sat | 34759 |
+| place group 6 in 2 slots | sat | 310 |
+| place group 6 in 1 slots | sat | 218 |
+| place group 6 net spans <= 4 | sat | 268 |
+| place group 6 net spans <= 0 | sat | 284 |
+| place dalyx_detff_1 in 27 slots, strips outermost | sat | 118751129 |
+| place dalyx_detff_1 in 20 slots, strips outermost | sat | 82107108 |
+| place dalyx_detff_1 in 18 slots, strips outermost | unsat | 82988585 |
+| place dalyx_detff_1 net spans <= 141 | sat | 73801670 |
+| place dalyx_detff_1 net spans <= 127 | sat | 54277854 |
+| route dalyx_detff_1 in 20 slots | sat | 38159222 |
+| route dalyx_detff_1 Metal2 trunks <= 0 | sat | 6062 |
+| route dalyx_detff_1 Via1 count <= 29 | sat | 17915 |
+| route dalyx_detff_1 Via1 count <= 26 | sat | 17513 |
+| compact in 126 sites | sat | 49 |
+| compact in 25 sites | unsat | 39 |
+| route dalyx_detff_1 in 20 slots without 18 sets | sat | 44091133 |
+| route dalyx_detff_1 Via1 count <= 27 | sat | 16918 |
+| route dalyx_detff_1 Via1 count <= 24 | sat | 17597 |
+| compact in 126 sites | sat | 95 |
+| compact in 27 sites | unsat | 274 |
+| route dalyx_detff_1 in 20 slots without 43 sets | unsat | 72434787 |
+
+The largest count of one call is 118751129.
