@@ -16,7 +16,7 @@ REPORTS = $(CELLS:%=build/report/%.json)
 CHECKED = $(CELLS:%=build/report/%.checked)
 PICTURES = $(CELLS:%=doc/%.png)
 
-.PHONY: all check pending clean FORCE
+.PHONY: all check extracted pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md
@@ -66,6 +66,13 @@ check: all
 	python3 -m pytest -q tests
 	@echo "== signoff"
 	signoff run signoff/dalyx.toml
+
+# Run the pattern bench of dalyx_detff_1 on its extracted netlist
+extracted: build/gds/dalyx_detff_1.gds
+	@echo "== extract dalyx_detff_1"
+	signoff extract signoff/dalyx.toml dalyx_detff_1
+	@echo "== pattern bench on the extracted netlist"
+	python3 benches/sizing/extracted_detff.py --jobs $(JOBS)
 
 pending:
 	@echo "== open items in signoff/pending"

@@ -53,6 +53,8 @@ It builds the layout program with cmake, measures the row template from the kit'
 | build/report/CELL.json | the program's report on the cell |
 | doc/CELL.png | a picture of the cell |
 
+To run the sizing's pattern bench of dalyx_detff_1 on its extracted netlist at tt and ss, run `make extracted`. It writes doc/detff_extracted.md.
+
 To draw one cell alone, call the program directly.
 
     build/cmake/dalyx --kit ihp-sg13g2 --cell cells/dalyx_detff_1.spice --options cells/dalyx_detff_1.toml \
@@ -129,4 +131,5 @@ The run writes its report and each tool's log under build/signoff/dalyx. To prin
 |---|---|
 | [Design review](doc/design_review.rst) | the findings of the plan's reviews and the test that covers each |
 | [Sizing of dalyx_detff_1](doc/detff_sizing.md) | how the transistors of the library's flip-flop were sized |
+| [dalyx_detff_1 after extraction](doc/detff_extracted.md) | the sizing's pattern bench on the extracted netlist, with CLK to Q beside the schematic's |
 | [Layout report](doc/layout_report.md) | each cell's width beside the kit's nearest cell, its pin landings, columns, track counts and every z3 answer |

@@ -82,7 +82,7 @@ Each delay is the largest over the pattern. For comparison, sg13g2_dfrbp_1 in th
 | tt | 227 | 200 |
 | ss | 355 | 319 |
 
-The same pattern bench is run on the extracted netlist of dalyx_detff_1 by `python3 benches/sizing/extracted_detff.py`, which writes doc/detff_extracted.md with the extracted CLK to Q beside the schematic's.
+The same pattern bench is run on the extracted netlist of dalyx_detff_1 by `make extracted`, which has `signoff extract` write build/extracted/dalyx_detff_1.spice and then runs `python3 benches/sizing/extracted_detff.py`. It writes [doc/detff_extracted.md](detff_extracted.md) with the extracted CLK to Q beside the schematic's. In its run extracted_detff of 2026-12-23, on the netlist of the 26-site layout (28 transistors and 17.73 fF of wiring), Q followed D on both clock edges at tt and ss with no error. The worst CLK to Q with the buffered clock rose from 174 to 209 ps at tt and from 279 to 342 ps at ss.
 
 The clock pin charge per edge, divided by VDD, gives the effective CLK capacitance. It is taken with D low and a 50 ps ideal clock edge. sg13g2_dfrbp_1 sees twice as many edges for the same data rate.
 
