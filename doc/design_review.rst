@@ -159,7 +159,7 @@ The first route drew dalyx_clkinv_1 in 7 sites and did not finish dalyx_detff_1.
      - high
      - Each signal net has a rank, and in every column whose PMOS and NMOS strips carry different signal nets the PMOS-side net ranks higher. A placement whose ranks can't hold is refused with the columns named.
      - a route case of the output mux, and dalyx_detff_1 clean in signoff
-     - covered by Place.CrossingRanksAreRefusedWithTheColumns and Route.OutputMux in make check. Place keeps gates of two nets out of one column, so the mux is staggered with TLN and TUP on one CLK column, which the ranks allow. The pairing with the poly cut that the plan names, placed by hand in Route.OutputMuxWithPolyCut, is unsat at the route pitch and is listed as a miss, and it stays open in signoff/pending
+     - covered by Place.CrossingRanksAreRefusedWithTheColumns and Route.OutputMux in make check. Place keeps gates of two nets out of one column, so the mux is staggered with TLN and TUP on one CLK column, which the ranks allow. The pairing with the poly cut that the plan names, in the placement that Route.OutputMuxWithPolyCut sets, is unsat at the route pitch and is listed as a miss, and it stays open in signoff/pending
    * - R6
      - A landing beside another net's Metal2 passes a Metal1 test but leaves the block router too little Metal2 space.
      - medium
@@ -202,7 +202,7 @@ Routes of dalyx_detff_1 that answered unsat were taken apart in a copy of the pr
      - A column whose NMOS and PMOS strips carry one net, such as an inverter's output, joins both strips to its trunk on Metal1 and closes the column to every other trunk.
      - Route offers Metal2 between the two strips, so that the net's trunk needs only one of them on Metal1.
      - a route case that uses it
-     - covered by Route.WallCrossedOnMetal2, a hand placement where the wall's rows join through Metal2 so that two nets pass on Metal1
+     - covered by Route.WallCrossedOnMetal2, a placement that the test sets, where the wall's rows join through Metal2 so that two nets pass on Metal1
    * - D3
      - A Via1 pad centred on a one-contact strip took the first track of the gap, and a short trunk whose strips were joined only on Metal2 was under M1.d. The program's final check found the second on the DR net.
      - The pad on a short strip lies along it, flush with its side toward the gap, and grows toward the rail until it meets M1.d. A short trunk of a net without a strip of the least area grows to it, and no trunk comes closer than half of M1_b to a cell side. Route also checks each element's pieces against each other.

@@ -66,7 +66,7 @@ TEST(Compact, DifferentNetsKeepExactlyTheirSpace) {
         EXPECT_EQ(b.rect.x0 - a.rect.x1, space);
         EXPECT_FALSE(checker.pair(a, b)) << "the compacted pair breaks a rule";
 
-        say("the same pair set 5 nm closer by hand is refused by the rule checker");
+        say("the same pair moved 5 nm closer in the test is refused by the rule checker");
         Piece closer = b;
         closer.rect.x0 -= 5;
         closer.rect.x1 -= 5;

@@ -514,7 +514,7 @@ TEST(Place, LandingJustPastTheTrackBound) {
 
 namespace {
 
-// A placement set by hand: each finger's slot and flip, and the x of every column.
+// A placement that the test sets: each finger's slot and flip, and the x of every column.
 struct HandPlaced {
     Stages stages;
     Placement placement;
@@ -533,7 +533,7 @@ HandPlaced place_by_hand(const std::string &spice, const std::vector<int> &slots
     placed.x = x;
     placed.sites = sites;
     placed.width = sites * hand.stages.kit.site_width;
-    if (static_cast<int>(x.size()) != 2 * placed.slots + 1) throw Error("the hand placement needs one x a column");
+    if (static_cast<int>(x.size()) != 2 * placed.slots + 1) throw Error("the placement that the test sets needs one x a column");
     hand.fixed = fixed_shapes(hand.stages.fingers, placed, hand.stages.cell, hand.stages.plan, hand.stages.row,
                               hand.stages.kit);
     return hand;
@@ -544,7 +544,7 @@ void block(HandPlaced &hand, const Rect &rect, Layer layer = Layer::Metal1) {
     hand.fixed.pieces.push_back(Piece{layer, rect, hand.fixed.nets.id("VSS")});
 }
 
-// Route the hand placement, and compact it when it routes, so that short trunks reach their least area.
+// Route the placement that the test sets, and compact it when it routes, so that short trunks reach their least area.
 bool route_by_hand(HandPlaced &hand) {
     Stages &s = hand.stages;
     if (!route(hand.fixed, hand.placement, s.cell, s.plan, s.kit, s.options, hand.log, hand.routing)) return false;
