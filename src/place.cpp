@@ -51,11 +51,16 @@ Local place_group(const Group &g, const std::vector<Finger> &fingers, const Opti
     std::map<std::string, int> ids;
     auto id = [&](const std::string &net) { return ids.emplace(net, static_cast<int>(ids.size())).first->second; };
     int count = static_cast<int>(g.fingers.size());
+
+    // Give a group of one row room for a break between every pair, since its fingers need not share nets
+    bool one_row = true;
+    for (int f : g.fingers) one_row = one_row && fingers[f].type == fingers[g.fingers[0]].type;
+    int room = one_row ? 2 * count - 1 : count;
     std::vector<z3::expr> slot, flipped;
     for (int i = 0; i < count; ++i) {
         slot.push_back(c.int_const(("s" + std::to_string(i)).c_str()));
         flipped.push_back(c.bool_const(("o" + std::to_string(i)).c_str()));
-        solver.add(slot[i] >= 0 && slot[i] < count);
+        solver.add(slot[i] >= 0 && slot[i] < room);
     }
     auto side = [&](int i, bool right) {
         const Finger &f = fingers[g.fingers[i]];
@@ -82,7 +87,7 @@ Local place_group(const Group &g, const std::vector<Finger> &fingers, const Opti
     z3::sort int_sort = c.int_sort();
     z3::func_decl rank = c.function("rank", int_sort, int_sort);
     z3::expr_vector guards(c);
-    for (int d = 0; d <= count; ++d) guards.push_back(c.bool_const(("ranks_at_" + std::to_string(d)).c_str()));
+    for (int d = 0; d <= room; ++d) guards.push_back(c.bool_const(("ranks_at_" + std::to_string(d)).c_str()));
     for (int i = 0; i < count; ++i)
         for (int j = 0; j < count; ++j) {
             const Finger &n = fingers[g.fingers[i]], &p = fingers[g.fingers[j]];
@@ -93,7 +98,7 @@ Local place_group(const Group &g, const std::vector<Finger> &fingers, const Opti
                     z3::expr signal = c.bool_val(true);
                     for (auto &[name, number] : ids)
                         if (is_supply(name)) signal = signal && n_net != number && p_net != number;
-                    for (int d = 0; d <= count; ++d)
+                    for (int d = 0; d <= room; ++d)
                         solver.add(z3::implies(guards[d] && slot[i] + a == d && slot[j] + b == d && signal && n_net != p_net,
                                                rank(p_net) > rank(n_net)));
                 }
@@ -107,7 +112,7 @@ Local place_group(const Group &g, const std::vector<Finger> &fingers, const Opti
         for (int i = 0; i < count; ++i) limits.push_back(slot[i] <= span - 1);
         return z3::mk_and(limits);
     };
-    for (int span = count; span >= 1; --span) {
+    for (int span = room; span >= 1; --span) {
         solver.push();
         solver.add(bound(span));
         bool sat = solver_decide(solver, guards, "place group " + std::to_string(index) + " in " + std::to_string(span) + " slots", log);
@@ -182,7 +187,7 @@ Local place_group(const Group &g, const std::vector<Finger> &fingers, const Opti
     }
     z3::expr spread = c.int_val(0);
     for (auto &[net, ends] : reach) spread = spread + (ends.second - ends.first);
-    int most_spread = 2 * count * static_cast<int>(reach.size());
+    int most_spread = 2 * room * static_cast<int>(reach.size());
     search(spread, most_spread, most_spread, "net spans");
 
     for (int i = 0; i < count; ++i) {
@@ -805,7 +810,7 @@ LayoutResult place_and_route(const std::vector<Finger> &fingers, const std::vect
     for (int attempt = 0; attempt <= max_retries; ++attempt) {
         // Keep the groups whole until their placement can't meet the bounds that route left
         bool placed = false;
-        if (!split && attempt > 0 && rows.size() > groups.size()) {
+        if (!split && rows.size() > groups.size()) {
             try {
                 result.placement = place(fingers, groups, cell, plan, kit, options, bounds, log);
                 placed = true;

@@ -443,6 +443,32 @@ void tracks_from(RowPlan &plan, Coord lowest) {
 
 }  // namespace
 
+TEST(Place, RowOfAGroupHasRoomForBreaks) {
+    say("the pass devices pair across rows into one group, and its NMOS fingers (N1 DB, X N3) share no net");
+    Stages s = prepare("layout_pass_output.spice", "layout_options.toml");
+    ASSERT_EQ(s.groups.size(), 1u);
+    ASSERT_EQ(s.groups[0].fingers.size(), 4u);
+
+    say("split into its rows, each row is placed with a diffusion break between fingers that share no net");
+    std::vector<Group> rows;
+    for (Channel type : {Channel::N, Channel::P}) {
+        Group part;
+        for (int f : s.groups[0].fingers)
+            if (s.fingers[f].type == type) part.fingers.push_back(f);
+        rows.push_back(part);
+    }
+    SolverLog log;
+    Placement placed = place(s.fingers, rows, s.cell, s.plan, s.kit, s.options, PlaceBounds{}, log);
+    for (Channel type : {Channel::N, Channel::P}) {
+        std::vector<int> slots;
+        for (size_t f = 0; f < s.fingers.size(); ++f)
+            if (s.fingers[f].type == type) slots.push_back(placed.slot[f]);
+        ASSERT_EQ(slots.size(), 2u);
+        std::cout << (type == Channel::N ? "NMOS" : "PMOS") << " slots " << slots[0] << " and " << slots[1] << std::endl;
+        EXPECT_GE(std::abs(slots[0] - slots[1]), 2) << "fingers that share no net abut";
+    }
+}
+
 TEST(Place, GateCountsItsContactableTracks) {
     say("a gate of 0.30 um fingers has six free tracks (0.97 to 2.67 um) and can be contacted on five (1.31 to 2.67 um)");
     Stages s = prepare("layout_inverter_narrow.spice", "layout_options.toml");
