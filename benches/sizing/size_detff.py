@@ -37,6 +37,16 @@ MAX_STEP = "5p"
 DISTURB_LIMIT = 0.1
 
 
+PIN_TABLE = [
+    "| pin | direction | function |",
+    "|---|---|---|",
+    "| D | input | data, sampled on both CLK edges |",
+    "| CLK | input | clock, both edges active |",
+    "| Q | output | D as captured at the last CLK edge |",
+    "| VDD, VSS | supply | 1.2 V core supply |",
+]
+
+
 class SizingError(Exception):
     pass
 
@@ -679,12 +689,7 @@ def write_report(run_dir, flop_devices, inverter_devices, layout_problems, inver
         "transmission gates select UP while CLK is low and LO while CLK is high onto X. X drives the output "
         "inverter to Q. A local inverter makes CLKB for the transmission gates only.",
         "",
-        "| pin | direction | function |",
-        "|---|---|---|",
-        "| D | input | data, sampled on both CLK edges |",
-        "| CLK | input | clock, both edges active |",
-        "| Q | output | D as captured at the last CLK edge |",
-        "| VDD, VSS | supply | 1.2 V core supply |",
+        *PIN_TABLE,
         "",
         "## Device sizes",
         "",

@@ -527,12 +527,7 @@ def write_report(root, command, results, choice, clock_pin, minutes, jobs):
         "only to about a threshold above ground. MP4 restores a high on X but fights MN3 or MP3 whenever an edge "
         "pulls X low. This sweep asks which sizes of MN3, MP3, MP4 and I5 still capture on both clock edges.",
         "",
-        "| pin | direction | function |",
-        "|---|---|---|",
-        "| D | input | data, sampled on both CLK edges |",
-        "| CLK | input | clock, both edges active |",
-        "| Q | output | D as captured at the last CLK edge |",
-        "| VDD, VSS | supply | 1.2 V core supply |",
+        *size_detff.PIN_TABLE,
         "",
         "## Result",
         "",
