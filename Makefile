@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 export PYTHON_EXE PDK_ROOT
 
-CELLS = dalyx_clkinv_1 dalyx_detff_1
+CELLS = dalyx_clkinv_1 dalyx_detffp_1 dalyx_detff_1
 
 
 PROGRAM = build/cmake/dalyx
@@ -16,7 +16,7 @@ REPORTS = $(CELLS:%=build/report/%.json)
 CHECKED = $(CELLS:%=build/report/%.checked)
 PICTURES = $(CELLS:%=doc/%.png)
 
-.PHONY: all check extracted pending clean FORCE
+.PHONY: all check extracted keeper-second pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md
@@ -55,15 +55,19 @@ doc/layout_report.md: $(REPORTS) scripts/layout_report.py
 	python3 scripts/layout_report.py $@ $(REPORTS)
 
 # Draw one picture
+# The wide dalyx_detffp_1 is drawn lower, so that its picture stays under 100 kB.
+PICTURE_HEIGHT = 560
+doc/dalyx_detffp_1.png: PICTURE_HEIGHT = 440
 doc/%.png: build/gds/%.gds scripts/picture.py
 	@echo "== picture $*"
-	$(PYTHON_EXE) scripts/picture.py $< $@
+	$(PYTHON_EXE) scripts/picture.py --height $(PICTURE_HEIGHT) $< $@
 
 check: all
 	@echo "== C++ tests"
 	cd build/cmake && ctest --output-on-failure --no-tests=error -j$(JOBS)
 	@echo "== Python tests"
 	python3 -m pytest -q tests
+	$(MAKE) keeper-second
 	@echo "== signoff"
 	signoff run signoff/dalyx.toml
 
@@ -73,6 +77,13 @@ extracted: build/gds/dalyx_detff_1.gds
 	signoff extract signoff/dalyx.toml dalyx_detff_1
 	@echo "== pattern bench on the extracted netlist"
 	python3 benches/sizing/extracted_detff.py --jobs $(JOBS)
+
+# Compare keeper_high of dalyx_detffp_1 with a second simulation
+keeper-second: build/report/dalyx_detffp_1.checked
+	@echo "== extract dalyx_detffp_1"
+	signoff extract signoff/dalyx.toml dalyx_detffp_1
+	@echo "== second simulation of keeper_high"
+	python3 benches/keeper_second.py
 
 pending:
 	@echo "== open items in signoff/pending"

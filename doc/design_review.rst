@@ -25,7 +25,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - The paper's cell is kept as dalyx_detffp_1 with a go/no-go sizing sweep at tt and ss. The library's cell dalyx_detff_1 uses a full-swing transmission-gate output with a local CLKB, and the variants build on it. The binding noise and tdq rows judge dalyx_detff_1. keeper_high is read at the end of the clock phase against 0.9 of VDD, and tdq is taken per clock edge.
      - the sweep report, signoff logic at tt and ss on both cells, and the spec rows keeper_high, tdq and the noise rows
-     - not yet, with dalyx_detffp_1, the characteriser and the benches
+     - partly. The go/no-go sweep (doc/detffp_sweep.md, run sweep_detffp of 2026-12-23) tried 720 sizings on the schematic. 31 capture on both edges at ss, 11 of them drawable by the program, and the pick (MN3 2.00, MP3 8.00, MP4 0.30/0.52 and I5 0.74/1.12 um) meets keeper_high at both corners there. After extraction the keeper bench in make check reads keeper_high 0.956 at tt and 0.823 at ss, so the row is pending at ss. benches/keeper_second.py reads 0.951 at tt in its own deck against the bench's 0.956. The fault mp4_gate (MP4's gate on X) is caught by keeper_high_tt, the same row at tt alone, which reads 0.625 with the fault. signoff logic waits for the characteriser, and tdq and the noise rows wait for the noise bench (signoff/pending)
    * - 2
      - The poly_spacing fault would pass DRC. With the spacing rule removed, stacked gates merge into one legal gate that only LVS sees.
      - high
@@ -55,13 +55,13 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - Place works on groups of at most eight fingers. Width falls one site at a time by decision queries until the first unsat. Each cell's rlimit comes from a measured count with a margin.
      - the per-cell rlimit counts and the draw time in the layout report
-     - partly. dalyx_clkinv_1 is drawn with every z3 count in doc/layout_report.md. dalyx_detff_1 places and routes to decided answers, but its route is unsat at every placement tried so far, and its place questions take 3 to 70 s each, so it is not drawn and its counts are not fixed (signoff/pending)
+     - partly. Every drawn cell has its z3 counts and rlimits in doc/layout_report.md and its options file. The draw time is not met: the place questions of the flip-flops take up to minutes each on one core (plan:time:draw_both in signoff/pending)
    * - 7
      - Place packed gates at the contacted pitch where route could not reach them, and input pins had too little Metal1 for two Via1 access points.
      - high
      - Place and route share one column model. Route offers gate contacts on every track where they are legal, shifted over a neighbouring column too, poly jogs and Metal2 branches. The later route change (third table) replaced the two access points with one landing on the block's tracks.
      - signoff drc, lvs and lef on dalyx_clkinv_1 and dalyx_detff_1, and later on every cell and the routed block
-     - covered for dalyx_clkinv_1 by signoff drc, lvs and lef in make check. dalyx_detff_1 is not drawn yet (signoff/pending)
+     - covered for dalyx_clkinv_1, dalyx_detff_1 and dalyx_detffp_1 by signoff drc, lvs and lef in make check. The routed block is not built yet (signoff/pending)
    * - 8
      - Characterisation was estimated at 10 minutes but needs about an hour on 2 cores as first planned.
      - medium to high
@@ -79,7 +79,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium
      - That leakage is taken at a stated settle time and compared with a second simulation. If signoff's comparison still fails, the item stays pending with this reason, and no check is switched off.
      - the characteriser's leakage test and signoff arcs on dalyx_detffp_1
-     - not yet, with dalyx_detffp_1 and the characteriser
+     - partly. The leakage study (doc/detffp_leakage.md, run leakage_detffp of 2026-12-23, on the schematic) states a settle time of 10 us, since neither 100 ns nor 1 us holds every state within 10%. CLK low with Q high still drifts at 10 us at tt on both paths, and its operating point as a second simulation differs from the transient by a factor of 1.8 to 3.1 at tt, while the two agree at ss. The characteriser's leakage test and signoff arcs on dalyx_detffp_1 come with the characteriser (signoff/pending)
 
 Second review
 -------------

@@ -10,7 +10,7 @@ You hand the program a cell's transistor schematic and its options. The z3 solve
 |---|---|---|---|
 | dalyx_clkinv_1 | clock inverter with balanced edges | A, Y | built |
 | dalyx_detff_1 | the library's DET flip-flop with a full-swing transmission-gate output | D, CLK, Q | built |
-| dalyx_detffp_1 | the reference paper's single-clock DET flip-flop with a pass-transistor output | D, CLK, Q | not yet |
+| dalyx_detffp_1 | the reference paper's single-clock DET flip-flop with a pass-transistor output | D, CLK, Q | built |
 | dalyx_detffc_1 | differential DET flip-flop with three-state slaves | D, CLK, Q | not yet |
 | dalyx_detffr_1 | dalyx_detff_1 with an asynchronous active-low reset | D, CLK, RESET_B, Q | not yet |
 | dalyx_detffe_1 | dalyx_detff_1 with a data enable that holds Q while DE is low | D, DE, CLK, Q | not yet |
@@ -55,6 +55,8 @@ It builds the layout program with cmake, measures the row template from the kit'
 
 To run the sizing's pattern bench of dalyx_detff_1 on its extracted netlist at tt and ss, run `make extracted`. It writes doc/detff_extracted.md.
 
+The sizing studies of dalyx_detffp_1 run on its schematic. `python3 benches/sizing/sweep_detffp.py --jobs 4` sweeps its output stage at tt and ss in about 20 minutes and writes doc/detffp_sweep.md. `python3 benches/sizing/leakage_detffp.py --jobs 3` writes doc/detffp_leakage.md, and exits with 1 while its second simulation disagrees at tt.
+
 To draw one cell alone, call the program directly.
 
     build/cmake/dalyx --kit ihp-sg13g2 --cell cells/dalyx_detff_1.spice --options cells/dalyx_detff_1.toml \
@@ -93,7 +95,7 @@ Compaction keeps every space rule between shapes on different columns whose y ra
 
 Route does not see what compaction can pack. So the cell is routed and compacted again a fixed number of times (tighten_steps), each time without every route element that held a wide gap in the rounds before, and the narrowest cell that is clean is kept. Its width is proved least for its placement and route by compaction's first unsat.
 
-Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. Place's and compaction's questions hold integers and go to z3's default solver. Route's question is pure Boolean and goes to z3's finite-domain solver, and route then tightens the count of Metal2 trunks first, since each one blocks the block router's Metal2 over the cell, and the Via1 count second. Place finds the first column count that holds and then halves the distance to the least count a fixed number of times, with no final unsat, since compaction proves the width. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there, starting from the column count it reached and adding columns only where the bounds need them, at most four times. If the groups can't meet the lowered bounds, place splits each group into its rows from then on, and if even that fails it drops the lowered bounds and adds a column.
+Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. Place's and compaction's questions hold integers and go to z3's default solver. Route's question is pure Boolean and goes to z3's finite-domain solver, and route then tightens the count of Metal2 trunks first, since each one blocks the block router's Metal2 over the cell, and the Via1 count second. Place finds the first column count that holds and then halves the distance to the least count a fixed number of times, with no final unsat, since compaction proves the width. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there, starting from the column count it reached and adding columns only where the bounds need them, at most four times. If the groups can't be placed within max_sites, or can't meet the lowered bounds, place splits each group into its rows from then on, and if even that fails it drops the lowered bounds and adds a column. A group of one row has room for a diffusion break between every pair of its fingers, since fingers of one row that pair across rows, such as the pass devices of dalyx_detffp_1, need not share a net.
 
 Place also keeps the net of each strip outermost among the trunks that pass its column, below them for an NMOS strip and above them for a PMOS strip, so that its branch crosses none of them. A column whose two strips carry one net has it below or above them all, and its other strip is joined on Metal2. The options key strip_crossings (0 when absent) lets that many trunks pass a strip on the wrong side, each crossed by a Metal2 branch, and place counts two more tracks at such a column for the Via1 pad on the trunk. It also sets the gate columns beside it 0.37 um away instead of 0.255 um, so that a gate contact on the next track clears that pad. If no placement within max_sites keeps that bound, place prints so and lets Metal2 cross any strip.
 
@@ -111,7 +113,7 @@ The cell's outline is drawn on prBoundary.boundary (189/4), read from the kit's 
 
     make check
 
-This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, and then runs the whole sign-off.
+This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, compares the keeper bench with a second simulation (`make keeper-second`), and then runs the whole sign-off.
 
     signoff run signoff/dalyx.toml
 
@@ -123,6 +125,16 @@ The last line of the sign-off run is its verdict.
 | SIGNOFF OPEN | everything that failed is listed in signoff/pending |
 | SIGNOFF FAIL | something failed that is not listed, and make check fails |
 
+The sign-off runs two benches of the project at tt and ss on the extracted netlists.
+
+| bench | deck | prints |
+|---|---|---|
+| keeper | benches/keeper.sp | detffp_1_x_high_frac and detffp_1_x_low_frac, X of dalyx_detffp_1 over VDD 1.9 ns after a rising edge that passes a high through MN3 and after a falling edge that passes a low through MP3, the worse of two edges each, at 250 MHz with Q loaded by five sg13g2_inv_1 of 25 fF |
+
+`make keeper-second` extracts dalyx_detffp_1 and runs benches/keeper_second.py. It reads the keeper bench's figures through `signoff sim` at tt and runs its own ngspice deck with an ideal clock at the pin, and it fails when the two high fractions differ by more than 0.02 of VDD.
+
+The fault mp4_gate (tests/faults/mp4_gate.patch) ties the gate of MP4 to X. signoff applies it to a copy, redraws and extracts dalyx_detffp_1 there, and expects the spec row keeper_high_tt to fail. That row is keeper_high at tt alone, in signoff/dalyx.toml. A fault must break an item that passes without it, and keeper_high itself fails at ss on the extracted cell, so it stays pending in signoff/pending.
+
 The run writes its report and each tool's log under build/signoff/dalyx. To print the open items, run `make pending`. A cell, bench, fault or figure that is not met yet stays in that list with its reason until it passes. `make clean` removes build/.
 
 ## Documents
@@ -132,4 +144,6 @@ The run writes its report and each tool's log under build/signoff/dalyx. To prin
 | [Design review](doc/design_review.rst) | the findings of the plan's reviews and the test that covers each |
 | [Sizing of dalyx_detff_1](doc/detff_sizing.md) | how the transistors of the library's flip-flop were sized |
 | [dalyx_detff_1 after extraction](doc/detff_extracted.md) | the sizing's pattern bench on the extracted netlist, with CLK to Q beside the schematic's |
+| [Sizing sweep of dalyx_detffp_1](doc/detffp_sweep.md) | the go/no-go sweep of MN3, MP3, MP4 and I5 at tt and ss, the pick, and where the paper's claims do not carry over to 1.2 V |
+| [Leakage of dalyx_detffp_1](doc/detffp_leakage.md) | leakage of every state against settle time, the settle time stated for characterisation and its second simulation |
 | [Layout report](doc/layout_report.md) | each cell's width beside the kit's nearest cell, its pin landings, columns, track counts and every z3 answer |
