@@ -12,8 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "sizing"))
 
-from size_detff import (CORNERS, SizingError, crossing, deck_control, deck_header, kit_paths, pwl, run_deck,
-                        value_at, verdict)
+from size_detff import (CORNERS, SizingError, crossing, deck_control, deck_header, kit_paths, pwl, require_ngspice,
+                        run_deck, value_at, verdict)
 
 REPO = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/dalyx.toml"
@@ -141,8 +141,7 @@ def x_after_edge(waves, vdd, index):
 
 
 def run_second(netlist):
-    if shutil.which("ngspice") is None:
-        raise SizingError("ngspice is not on PATH")
+    require_ngspice()
     if not netlist.is_file():
         raise SizingError(f"netlist not found: {netlist}")
     kit = kit_paths()

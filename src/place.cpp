@@ -808,7 +808,7 @@ LayoutResult place_and_route(const std::vector<Finger> &fingers, const std::vect
 
     bool split = false;
     for (int attempt = 0; attempt <= max_retries; ++attempt) {
-        // Keep the groups whole until their placement can't meet the bounds that route left
+        // Keep the groups whole until they find no placement, or none within the bounds that route left
         bool placed = false;
         if (!split && rows.size() > groups.size()) {
             try {

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from size_detff import (CORNERS, FLOP, MAX_CLOCK_SLEW, PATTERN_BITS, PATTERN_SEED, PHASE, REPO,
+from size_detff import (CORNERS, FLOP, MAX_CLOCK_SLEW, PATTERN_BITS, PATTERN_SEED, PHASE, REPO, require_ngspice,
                         WARMUP_BITS, SizingError, kit_paths, pattern_deck, pattern_edges, ps,
                         read_devices, run_deck, verdict)
 
@@ -275,8 +275,7 @@ def main():
               f"{summary['capacitance'] * 1e15:.2f} fF", flush=True)
         if not summary["capacitors"]:
             print("the netlist holds no capacitors, so its figures carry no parasitics", flush=True)
-        if shutil.which("ngspice") is None:
-            raise SizingError("ngspice is not on PATH")
+        require_ngspice()
         if not re.fullmatch(r"[A-Za-z0-9_.-]+", args.run) or args.run in (".", ".."):
             raise SizingError(f"bad run name {args.run}")
         kit = kit_paths()

@@ -630,10 +630,8 @@ def main():
     args = parser.parse_args()
     started = monotonic()
     try:
-        if shutil.which("ngspice") is None:
-            raise SizingError("ngspice is not on PATH")
-        if not 1 <= args.jobs <= MOST_JOBS:
-            raise SizingError(f"--jobs {args.jobs} is outside 1 to {MOST_JOBS}")
+        size_detff.require_ngspice()
+        size_detff.check_jobs(args.jobs, MOST_JOBS)
         kit = kit_paths()
         if not NETLIST.is_file():
             raise SizingError(f"missing netlist {NETLIST}")

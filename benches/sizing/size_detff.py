@@ -53,6 +53,16 @@ class SizingError(Exception):
 
 # Simulation set-up
 
+def require_ngspice():
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not on PATH")
+
+
+def check_jobs(jobs, most):
+    if not 1 <= jobs <= most:
+        raise SizingError(f"--jobs {jobs} is outside 1 to {most}")
+
+
 def kit_paths():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -876,8 +886,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, at most 2")
     args = parser.parse_args()
     try:
-        if shutil.which("ngspice") is None:
-            raise SizingError("ngspice is not on PATH")
+        require_ngspice()
         if not re.fullmatch(r"[A-Za-z0-9_.-]+", args.run):
             raise SizingError(f"bad run name {args.run}")
         kit = kit_paths()

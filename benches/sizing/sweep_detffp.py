@@ -716,12 +716,10 @@ def main():
     args = parser.parse_args()
     started = monotonic()
     try:
-        if shutil.which("ngspice") is None:
-            raise SizingError("ngspice is not on PATH")
+        size_detff.require_ngspice()
         if not re.fullmatch(r"[A-Za-z0-9_.-]+", args.run):
             raise SizingError(f"bad run name {args.run}")
-        if not 1 <= args.jobs <= MOST_JOBS:
-            raise SizingError(f"--jobs {args.jobs} is outside 1 to {MOST_JOBS}")
+        size_detff.check_jobs(args.jobs, MOST_JOBS)
         kit = size_detff.kit_paths()
         root = REPO / "build" / "sizing" / args.run
         root.mkdir(parents=True, exist_ok=True)
