@@ -5,6 +5,9 @@ PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 export PYTHON_EXE PDK_ROOT
 
+# Run independent targets side by side, such as the draws of two cells
+MAKEFLAGS += --jobs=$(JOBS)
+
 CELLS = dalyx_clkinv_1 dalyx_detffp_1 dalyx_detff_1
 
 
@@ -15,12 +18,17 @@ LEF = $(CELLS:%=build/lef/%.lef)
 REPORTS = $(CELLS:%=build/report/%.json)
 CHECKED = $(CELLS:%=build/report/%.checked)
 PICTURES = $(CELLS:%=doc/%.png)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+TYPICAL = build/lib/dalyx_typ_1p20V_25C.lib
+SLOW = build/lib/dalyx_slow_1p08V_125C.lib
+MODELS = $(CELLS:%=build/verilog/%.v)
+CHARACTERISER = $(wildcard char/*.py) char/clock_limits.toml
 
-.PHONY: all check extracted keeper-second pending clean FORCE
+.PHONY: all check extracted keeper-second constraint-check views summary pending clean FORCE
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md
-	@echo "== all: $(words $(CELLS)) cells drawn"
+all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md $(TYPICAL) $(SLOW) $(MODELS)
+	@echo "== all: $(words $(CELLS)) cells drawn and characterised"
 
 # Build the program
 # The recipe runs every time, and cmake leaves the binary untouched when
@@ -62,12 +70,50 @@ doc/%.png: build/gds/%.gds scripts/picture.py
 	@echo "== picture $*"
 	$(PYTHON_EXE) scripts/picture.py --height $(PICTURE_HEIGHT) $< $@
 
+# Extract one cell
+build/extracted/%.spice: build/report/%.checked
+	@echo "== extract $*"
+	signoff extract signoff/dalyx.toml $*
+
+# Characterise every cell at one corner
+$(TYPICAL): $(EXTRACTED) $(LEF) $(CHARACTERISER)
+	@echo "== characterise at tt"
+	python3 -m char --corner tt --jobs $(JOBS) --results build/char/tt.json --liberty $@ $(CELLS)
+
+$(SLOW): $(EXTRACTED) $(LEF) $(CHARACTERISER)
+	@echo "== characterise at ss"
+	python3 -m char --corner ss --jobs $(JOBS) --results build/char/ss.json --liberty $@ $(CELLS)
+
+# Write the Verilog models from the typical Liberty
+$(MODELS) &: $(TYPICAL) char/verilog.py char/reader.py
+	@echo "== Verilog models"
+	python3 -m char.verilog --liberty $(TYPICAL) --out build/verilog $(CELLS)
+
+# Copy the built views to the committed ones
+views: $(TYPICAL) $(SLOW) $(MODELS)
+	@echo "== copy Liberty and Verilog to lib/ and verilog/"
+	@mkdir -p lib verilog
+	cp $(TYPICAL) $(SLOW) lib/
+	cp $(MODELS) verilog/
+
+# Write the characterisation summary
+summary: $(TYPICAL) $(SLOW)
+	@echo "== characterisation summary"
+	python3 -m char.summary --out doc/characterisation_summary.md build/char/tt.json build/char/ss.json
+
+# Check DET set-up, hold and pulse width against fresh runs
+constraint-check: $(TYPICAL) $(SLOW)
+	@echo "== DET constraint check"
+	python3 -m char.check --corner tt --liberty $(TYPICAL) --jobs $(JOBS)
+	python3 -m char.check --corner ss --liberty $(SLOW) --jobs $(JOBS)
+
 check: all
 	@echo "== C++ tests"
 	cd build/cmake && ctest --output-on-failure --no-tests=error -j$(JOBS)
 	@echo "== Python tests"
 	python3 -m pytest -q tests
 	$(MAKE) keeper-second
+	$(MAKE) constraint-check
 	@echo "== signoff"
 	signoff run signoff/dalyx.toml
 

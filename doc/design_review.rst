@@ -49,7 +49,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium
      - The data edge is moved towards the clock edge by the larger of 30% of the value's magnitude and 10 ps, with a bisection resolution of a third of that. The check also covers recovery, removal and the least pulse width, at one grid point per table at every corner.
      - the project's constraint check, with tests at a negative, a zero and a positive value
-     - not yet, with the characteriser
+     - covered for set-up, hold and pulse width. char.check (make constraint-check, in make check) takes the entry at the largest slews of every set-up and hold table and both pulse widths of dalyx_detff_1 and dalyx_detffp_1 at tt and ss, and each must capture at its Liberty value and fail when moved by the larger of 30% and 10 ps to the breaking side. tests/test_char_check.py tries the move at -339 ps, 0, 1.6 ps and 500 ps. The set-up and hold bisection resolution is at most 3.3 ps (10 steps over 2 and 3 ns windows). The pulse width of dalyx_detffp_1 fails in a band of widths and works again below it (doc/pulse_scan.md), so its search steps down in 25 ps and bisects the first step that fails to 3.1 ps. For the same reason both pulse checks of dalyx_detffp_1 at ss fail as the check is written, since the moved width lands in the band that works. They are listed misses in tests/cases/constraint_misses.txt and stand in signoff/pending. Recovery and removal wait for dalyx_detffr_1, the first cell with a reset
    * - 6
      - Flat placement of dalyx_detff_1 did not decide within its count limit, and an unknown answer fails the build.
      - high
@@ -67,7 +67,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium to high
      - Each ngspice run holds one grid point. Constraint tables are 2 by 2, the own check runs at one grid point per table, and extraction is C only. The CI budget is fixed from a timed run of dalyx_detff_1.
      - a timed characterisation of dalyx_detff_1 at both corners, and CI's total time
-     - not yet, with the characteriser
+     - partly. One full characterisation of dalyx_clkinv_1, dalyx_detff_1 and dalyx_detffp_1 (python3 -m char, 1292 ngspice runs at tt and 1233 at ss) took 471 s at tt and 398 s at ss on two cores (taskset, --jobs 2), and 128 s and 133 s with --jobs 8 on this machine's 8 cores. CI's total on two cores with the characterisation is not measured yet (plan:ci:time in signoff/pending)
    * - 9
      - A die only 20 um larger than the core cannot hold the platform's power ring, and pdngen stops.
      - medium
@@ -79,7 +79,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium
      - That leakage is taken at a stated settle time and compared with a second simulation. If signoff's comparison still fails, the item stays pending with this reason, and no check is switched off.
      - the characteriser's leakage test and signoff arcs on dalyx_detffp_1
-     - partly. The leakage study (doc/detffp_leakage.md, run leakage_detffp of 2026-12-23, on the schematic) states a settle time of 10 us, since neither 100 ns nor 1 us holds every state within 10%. CLK low with Q high still drifts at 10 us at tt on both paths, and its operating point as a second simulation differs from the transient by a factor of 1.8 to 3.1 at tt, while the two agree at ss. The characteriser's leakage test and signoff arcs on dalyx_detffp_1 come with the characteriser (signoff/pending)
+     - partly. The leakage study (doc/detffp_leakage.md, run leakage_detffp of 2026-12-23, on the schematic) states a settle time of 10 us, since neither 100 ns nor 1 us holds every state within 10%. The characteriser reads every state of dalyx_detffp_1 10 us after a capture that changes Q. signoff arcs, which runs each state again, agrees at ss, and at tt in the states it draws, but for CLK low, D low and Q high at tt it reads 447 pW against the Liberty's 969 pW, so that item is pending with the figures. The study's own second simulation, an operating point, still differs from its transient by 1.8 to 3.1 at tt
 
 Second review
 -------------
@@ -101,11 +101,11 @@ A second review of the plan raised five cases. None of them is built yet. Each s
    * - 2
      - Every DET cell carries ``dont_use : true`` in both Liberty files. A test synthesises single-edge registers with the kit's library and with dalyx, and fails if a dalyx flip-flop appears in the netlist.
      - the characteriser
-     - not built yet
+     - built. char/liberty.py marks both DET cells, and tests/test_dont_use.py maps rising-edge, falling-edge and reset registers with yosys and the kit's Liberty at tt and ss. No dalyx flip-flop appears, and on a copy of the typical Liberty without the mark yosys does take dalyx_detff_1
    * - 3
      - The set-up bisection and its second simulation count a capture as correct only if Q takes the right value and CLK to Q stays within 10% of the delay with early data.
      - the characteriser's constraint check
-     - not built yet
+     - built. char.measure.judge_capture counts a capture only when Q ends at the value, crosses mid-rail once and stays within 1.1 times the delay of the run with the data edge far away, for set-up and hold alike, in the bisection and in char.check
    * - 4
      - tdq is the least delay over the data offsets, taken for each clock edge and each data direction. The largest of these four is reported, and sg13g2_dfrbp_1 is measured the same way.
      - the noise bench

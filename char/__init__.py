@@ -1,0 +1,1 @@
+"""dalyx characteriser."""

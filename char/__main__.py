@@ -1,0 +1,7 @@
+"""Entry point of python3 -m char."""
+
+import sys
+
+from .run import main
+
+sys.exit(main())

@@ -1,0 +1,56 @@
+# Characteriser inverter arc tests against hand calculations
+
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases"
+
+sys.path.insert(0, str(REPO))
+
+from char import cells, measure, spice
+
+SLEW = 80e-12
+ADDED = 20e-15
+
+
+def context(name, netlist, run_dir):
+    corner = spice.corner("tt")
+    return measure.Context(name, dict(cells.CELLS["dalyx_clkinv_1"]), corner, spice.kit_paths(),
+                           netlist.resolve(), run_dir)
+
+
+def arc(name, netlist, load, run_dir):
+    print(f"running {name} at {SLEW * 1e12:.0f} ps and {load * 1e15:.0f} fF", flush=True)
+    return measure.inverter_arc(context(name, netlist, run_dir), SLEW, load)
+
+
+def test_pin_capacitance_sees_added_capacitor(tmp_path):
+    """The input charge over VDD grows by the 20 fF capacitor on A, on both edges."""
+    plain = arc("char_plain_inverter", CASES / "char_plain_inverter.spice", 10e-15, tmp_path)
+    loaded = arc("char_capacitor_inverter", CASES / "char_capacitor_inverter.spice", 10e-15, tmp_path)
+    vdd = spice.corner("tt")["vdd"]
+    rise = (loaded["input_rise_charge"] - plain["input_rise_charge"]) / vdd
+    # The charge of a falling input flows back out of A, so its difference is negative.
+    fall = (loaded["input_fall_charge"] - plain["input_fall_charge"]) / vdd
+    print(f"added capacitance {rise * 1e15:.3f} fF on the rise, {-fall * 1e15:.3f} fF on the fall")
+    assert rise == pytest.approx(ADDED, rel=0.05)
+    assert -fall == pytest.approx(ADDED, rel=0.05)
+
+
+def test_internal_energy_leaves_out_load(tmp_path):
+    """The internal rise energy excludes C V squared of the load and little else."""
+    vdd = spice.corner("tt")["vdd"]
+    netlist = CASES / "char_plain_inverter.spice"
+    small, large = 10e-15, 50e-15
+    first = arc("char_plain_inverter", netlist, small, tmp_path)
+    second = arc("char_plain_inverter", netlist, large, tmp_path)
+    load_energy = (large - small) * vdd ** 2
+    supply = (second["rise_energy"] + large * vdd ** 2) - (first["rise_energy"] + small * vdd ** 2)
+    change = second["rise_energy"] - first["rise_energy"]
+    print(f"supply energy grows {supply * 1e15:.3f} fJ against {load_energy * 1e15:.3f} fJ, "
+          f"internal energy by {change * 1e15:.3f} fJ")
+    assert supply == pytest.approx(load_energy, rel=0.05)
+    assert abs(change) < 0.2 * load_energy

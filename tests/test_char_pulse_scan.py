@@ -1,0 +1,52 @@
+# Pulse scan band tests
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from char import pulse_scan
+from char.spice import CharError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_bands_join_equal_outcomes():
+    """bands() joins neighbouring widths of one outcome and keeps a band that fails above one that works."""
+    widths = [100e-12, 125e-12, 150e-12, 175e-12, 200e-12]
+    found = pulse_scan.bands(widths, [False, True, False, False, True])
+    print(pulse_scan.band_text(found))
+    assert found == [(100e-12, 100e-12, False), (125e-12, 125e-12, True),
+                     (150e-12, 175e-12, False), (200e-12, 200e-12, True)]
+
+
+def test_bands_refuse_missing_outcomes():
+    with pytest.raises(CharError, match="one outcome for each width"):
+        pulse_scan.bands([100e-12, 125e-12], [True])
+
+
+@pytest.mark.parametrize("limit, safe", [(200e-12, True), (149e-12, False), (150e-12, False), (151e-12, True)])
+def test_safe_above_limit(limit, safe):
+    """A Liberty value just below a failing width is unsafe, and one just above it is safe."""
+    widths = [100e-12, 125e-12, 150e-12, 175e-12, 200e-12]
+    works = [False, True, False, True, True]
+    assert pulse_scan.safe_above(widths, works, limit) is safe
+
+
+def test_liberty_widths_read():
+    """The pulse tables of the small Liberty case come back in seconds by level and CLK slew."""
+    widths = pulse_scan.liberty_widths(CASES / "char_small.lib", "small_det")
+    print(widths)
+    assert widths == pytest.approx({(1, 0.05): 0.121e-9, (1, 1.0): 0.187e-9, (0, 0.05): 0.143e-9, (0, 1.0): 0.116e-9})
+
+
+def test_liberty_widths_missing_file(tmp_path):
+    with pytest.raises(CharError, match="missing Liberty"):
+        pulse_scan.liberty_widths(tmp_path / "none.lib", "dalyx_detff_1")
+
+
+def test_liberty_widths_missing_cell():
+    with pytest.raises(CharError, match="has no cell nokit_cell"):
+        pulse_scan.liberty_widths(CASES / "char_small.lib", "nokit_cell")

@@ -1,0 +1,16 @@
+// dalyx_clkinv_1
+// Written by python3 -m char.verilog from build/lib/dalyx_typ_1p20V_25C.lib: delays are each table's centre entry,
+// set-up, hold and pulse widths each table's largest.
+`timescale 1ns/1ps
+`celldefine
+module dalyx_clkinv_1 (Y, A);
+	output Y;
+	input A;
+
+	not (Y, A);
+
+	specify
+		(A => Y) = (0.1573, 0.1577);
+	endspecify
+endmodule
+`endcelldefine

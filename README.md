@@ -33,6 +33,7 @@ Every cell also has VDD and VSS on the row's rails. A cell marked "not yet" is s
 | cmake and a C++17 compiler | building the layout program |
 | nlohmann-json, toml++ and GoogleTest | the rule file, the cell options and the C++ tests |
 | pytest | the Python tests |
+| yosys and iverilog | the tests of the Liberty's dont_use marks and of the Verilog models |
 
 The kit is read from $PDK_ROOT, which defaults to /opt/pdk. The Python that runs the scripts is $PYTHON_EXE, which defaults to /opt/eda/bin/python3 and must hold the klayout module.
 
@@ -42,7 +43,7 @@ Run this from the repository's root.
 
     make
 
-It builds the layout program with cmake, measures the row template from the kit's filler cell, draws every cell in the Makefile's CELLS list, stops on any finding of the program's own rule check (scripts/check_findings.py) and writes doc/layout_report.md. JOBS sets how many jobs compile and test in parallel, and defaults to the number of cores.
+It builds the layout program with cmake, measures the row template from the kit's filler cell, draws every cell in the Makefile's CELLS list, stops on any finding of the program's own rule check (scripts/check_findings.py) and writes doc/layout_report.md. It then extracts every cell with `signoff extract`, characterises them at tt and ss and writes their Verilog models (doc/characterisation.md). JOBS sets how many targets make builds side by side and how many jobs compile, test and simulate in parallel, and defaults to the number of cores.
 
 | output | holds |
 |---|---|
@@ -52,6 +53,12 @@ It builds the layout program with cmake, measures the row template from the kit'
 | build/lef/CELL.lef | the cell's abstract |
 | build/report/CELL.json | the program's report on the cell |
 | doc/CELL.png | a picture of the cell |
+| build/extracted/CELL.spice | the cell's netlist with wiring capacitance, from `signoff extract` |
+| build/lib/dalyx_typ_1p20V_25C.lib, build/lib/dalyx_slow_1p08V_125C.lib | Liberty at tt and ss |
+| build/verilog/CELL.v | the cell's Verilog model, from the typical Liberty |
+| build/char/CORNER.json | every figure that the characteriser measured at the corner |
+
+lib/ and verilog/ hold committed copies of the Liberty and Verilog. After a change that alters them, run `make views` to copy the built files there, since signoff's rebuilt check compares the two.
 
 To run the sizing's pattern bench of dalyx_detff_1 on its extracted netlist at tt and ss, run `make extracted`. It writes doc/detff_extracted.md.
 
@@ -113,7 +120,7 @@ The cell's outline is drawn on prBoundary.boundary (189/4), read from the kit's 
 
     make check
 
-This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, compares the keeper bench with a second simulation (`make keeper-second`), and then runs the whole sign-off.
+This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, compares the keeper bench with a second simulation (`make keeper-second`), checks the DET set-up, hold and pulse widths of both Liberty files against fresh runs (`make constraint-check`), and then runs the whole sign-off.
 
     signoff run signoff/dalyx.toml
 

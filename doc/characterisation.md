@@ -1,0 +1,95 @@
+# Characterisation
+
+char/ is the characteriser of the library. It runs ngspice on the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice, with wiring capacitance and no resistance) and writes Liberty at two corners. It never characterises a schematic. char.verilog then writes each cell's Verilog model from the typical Liberty, and char.check tests the DET set-up, hold and pulse-width figures again, since signoff does not simulate the constraints of a cell with clocked_on_also.
+
+| corner | models | supply | temperature | Liberty |
+|---|---|---|---|---|
+| tt | mos_tt | 1.20 V | 25 C | build/lib/dalyx_typ_1p20V_25C.lib |
+| ss | mos_ss | 1.08 V | 125 C | build/lib/dalyx_slow_1p08V_125C.lib |
+
+The corners match the kit's typical and slow Liberty. Units and thresholds are the kit's too: ns, pF, pJ for internal energy and pW for leakage, delays at 50%, slews from 20% to 80%. Every input edge is a straight ramp whose 20% to 80% time is the table's index.
+
+## Running it
+
+`make` extracts every cell, characterises them at both corners and writes the Verilog models. You can also run a corner alone.
+
+    python3 -m char --corner tt --jobs 2 --results build/char/tt.json \
+        --liberty build/lib/dalyx_typ_1p20V_25C.lib dalyx_clkinv_1 dalyx_detff_1 dalyx_detffp_1
+
+Each ngspice run holds one grid point of one arc and runs on one thread. A pool of --jobs workers runs them, and every worker has its own run folder (build/char/CORNER/workerN), where each run's deck, log and waveforms stay. Every run is printed as it ends, with its count against the total. A failed run, an ngspice error, an unparsed line of output, a missing netlist or a cell that does not capture where it must stops the characteriser with exit 1, after every other task has ended, and each failed task is named.
+
+A full run of the three cells made 1292 ngspice runs at tt and 1233 at ss. It took 471 s at tt and 398 s at ss on two cores (taskset, --jobs 2), and 128 s and 133 s with --jobs 8 on an 8-core machine, whose runs wrote lib/ and doc/characterisation_summary.md.
+
+| command | does |
+|---|---|
+| `make` | builds build/lib/*.lib, build/verilog/*.v and build/char/CORNER.json |
+| `make views` | copies the built Liberty and Verilog to lib/ and verilog/, which signoff's rebuilt check compares with the built ones |
+| `make constraint-check` | runs char.check at tt and ss (part of `make check`) |
+| `make summary` | writes doc/characterisation_summary.md from build/char/*.json |
+| `python3 -m char.hold_study --jobs 8` | writes char/clock_limits.toml and doc/clock_hold_study.md |
+| `python3 -m char.pulse_scan --jobs 8` | scans every CLK pulse width from 25 ps to 1.5 ns against the built Liberty and writes doc/pulse_scan.md. It exits 1 when a scanned width above the Liberty's value fails |
+
+## What each run measures
+
+| figure | run |
+|---|---|
+| delay and slew, combinational | A rises and then falls at the grid's slew with the grid's load on Y |
+| delay and slew, DET | five CLK edges at the grid's slew. D rises before the second edge of the arc's direction and falls before the fourth, so Q rises at one and falls at the other. The third and fifth edges go the other way with D equal to Q |
+| slowest side state | each arc runs once for every side state that the cell lists, and each output edge takes the figures of the state with the largest delay. None of the three cells has a side input yet |
+| internal energy of an arc | energy from the cell's own supply over the edge's phase, less the leakage read at the end of the phase and, on a rising output, less C V squared of the load. The DET cells have one table for both clock edges, the mean of the two |
+| internal energy of a clock edge that leaves Q alone | the third and fifth edges of the DET arc runs at the least load, with D and Q high and with both low |
+| internal energy of D | D rises and falls with CLK held high and held low |
+| pin capacitance | charge from the pin's source over the edge, divided by VDD, at the second slew. CLK is taken from edges that leave Q alone |
+| set-up and hold | bisection of the data edge's distance from the clock edge (below) |
+| least CLK pulse width | a scan down the width of two CLK pulses, each of which must write the latch that opens during it, with a bisection of the first step that fails (below) |
+| leakage | the state is reached by a capture that changes Q, and the supply current is read after the cell's settle time |
+
+A capture counts only when Q ends at the captured value, crosses mid-rail once after the clock edge and reaches it within 10% of the CLK to Q delay that the same run gives with the data edge far away (1.5 ns before the clock edge for set-up, 1 ns after it for hold). Set-up is searched between 1.5 ns and -0.5 ns and hold between 1 ns and -2 ns. The bisection takes a fixed count of steps, which brings each window down to a third of 10 ps or less (10 steps), and the Liberty holds the last passing value.
+
+Pulse width is not bisected from its ends, because dalyx_detffp_1 fails in a band of widths and works again below it (doc/pulse_scan.md). Its output mux switches at the second edge of the pulse, and when that edge meets Q's own edge Q turns back across mid-rail. A bisection can land in the band that works below and write a width that fails. The search therefore steps down from 1.5 ns in 25 ps and bisects only the first step that fails, in 3 steps. Every scanned width above the Liberty's value works. A pulse search makes at most 64 runs, so the total that the characteriser prints is an upper bound. Set-up and hold tables are 2 by 2, with D slews of 0.05 and 0.5 ns against CLK slews of 0.05 ns and the cell's CLK max_transition.
+
+Runs use Gear integration, because the trapezoidal rule made the supply current ring by about 1.7 uA over the long steps of a leakage run.
+
+### Table indices
+
+| cell | input slews (ns) | loads (pF) |
+|---|---|---|
+| dalyx_clkinv_1 | 0.02, 0.08, 0.2, 0.5, 1.0 | 0.001, 0.008, 0.025, 0.06, 0.15 |
+| dalyx_detff_1 | 0.02 to 1.0 in a geometric series | 0.001, 0.008, 0.025, 0.06, 0.15 |
+| dalyx_detffp_1 | 0.02 to 0.2 in a geometric series | 0.001, 0.005, 0.015, 0.03, 0.06 |
+
+The last CLK slew of a DET cell is its CLK max_transition. D takes slews up to 1 ns. The loads of dalyx_detffp_1 stop at 0.06 pF, because its pass-transistor output takes about 5 ns to lift 0.15 pF at tt.
+
+## CLK max transition
+
+In both DET cells CLK alone opens one latch and closes the other, so on a slow clock edge both sampling paths conduct for a while. The hold of dalyx_detffp_1 grows with the CLK slew, while that of dalyx_detff_1, counted from the clock's 50% point, falls further below zero. char.hold_study finds the hold of both edges and both data directions at CLK slews from 0.05 to 1 ns at tt and ss, and takes as the CLK max_transition the largest slew at which every hold stays below the cell's own CLK to Q delay, so that one flip-flop can drive the next directly. Its results are in doc/clock_hold_study.md and its limits in char/clock_limits.toml, which the characteriser reads.
+
+| cell | CLK max_transition (ns) |
+|---|---|
+| dalyx_detff_1 | 1.0 |
+| dalyx_detffp_1 | 0.2 |
+
+dalyx_detffp_1 is limited at tt, where its hold at a 0.5 ns clock slew (379 ps) already exceeds its CLK to Q delay (327 ps). dalyx_detff_1 meets the rule at every slew of the study, whose largest is 1 ns, because the set-up and pulse-width searches start 1.5 ns from the clock edge and a 2 ns CLK slew needs more than that at tt.
+
+## Leakage of dalyx_detffp_1
+
+With CLK low and Q high, X of dalyx_detffp_1 keeps no steady level (design review, finding 10). Its leakage is read at the settle time that doc/detffp_leakage.md states, 10 us after the last input change, for every state of the cell. The other cells settle by 100 ns.
+
+## The DET constraint check
+
+signoff does not simulate the constraints of a cell with clocked_on_also, so char.check does. For every set-up and hold table of each DET cell in a Liberty file, it takes the entry at the largest D and CLK slews and runs three captures: one with the data edge far away for the reference delay, one with the data edge at the Liberty value, which must capture, and one with the edge moved by the larger of 30% of the value's magnitude and 10 ps to the side that breaks the constraint, which must fail. A larger set-up, hold or pulse width is always the safer one, so the move subtracts (a hold of -339 ps is tried again at -441 ps). The two least CLK pulse widths are checked the same way. It prints a line for every table and exits 1 if any fails.
+
+A check that is known to fail stands in tests/cases/constraint_misses.txt with its reason, and is printed as a listed miss that does not fail the run. Only a check whose Liberty value works and whose moved value still works can be listed, since a value that fails is never excused. A listed check that passes, or one that did not run, fails the run, so the list only shrinks.
+
+| cell | corner | check | why it is listed |
+|---|---|---|---|
+| dalyx_detffp_1 | ss | CLK pulse high | at the 0.2 ns CLK slew the cell works from 400 to 550 ps, fails from 575 to 600 ps and works from 625 ps, so the width 30% below the Liberty's 603 ps lands in the band that works |
+| dalyx_detffp_1 | ss | CLK pulse low | the same at 0.2 ns, with a band that works from 475 to 675 ps below the Liberty's 819 ps |
+
+## Synthesis
+
+Every DET cell is marked dont_use in both Liberty files. Yosys reads clocked_on but not clocked_on_also, so without the mark it maps ordinary rising-edge registers onto a DET cell. tests/test_dont_use.py synthesises single-edge registers with the kit's Liberty and each of the library's, and fails if a dalyx cell appears. It also shows the hazard on a copy of the typical Liberty without the mark.
+
+## Verilog models
+
+verilog/NAME.v is written by `python3 -m char.verilog` from the typical Liberty. The DET model takes D on both CLK edges and turns its state to x when a timing check fails. Its `specify` block holds the centre entry of each delay table and the largest entry of each set-up, hold and pulse-width table.
