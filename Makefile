@@ -80,7 +80,8 @@ $(TYPICAL): $(EXTRACTED) $(LEF) $(CHARACTERISER)
 	@echo "== characterise at tt"
 	python3 -m char --corner tt --jobs $(JOBS) --results build/char/tt.json --liberty $@ $(CELLS)
 
-$(SLOW): $(EXTRACTED) $(LEF) $(CHARACTERISER)
+# The corners run one after the other, since side by side they take a fifth longer on two cores.
+$(SLOW): $(EXTRACTED) $(LEF) $(CHARACTERISER) | $(TYPICAL)
 	@echo "== characterise at ss"
 	python3 -m char --corner ss --jobs $(JOBS) --results build/char/ss.json --liberty $@ $(CELLS)
 
@@ -125,9 +126,7 @@ extracted: build/gds/dalyx_detff_1.gds
 	python3 benches/sizing/extracted_detff.py --jobs $(JOBS)
 
 # Compare keeper_high of dalyx_detffp_1 with a second simulation
-keeper-second: build/report/dalyx_detffp_1.checked
-	@echo "== extract dalyx_detffp_1"
-	signoff extract signoff/dalyx.toml dalyx_detffp_1
+keeper-second: build/extracted/dalyx_detffp_1.spice
 	@echo "== second simulation of keeper_high"
 	python3 benches/keeper_second.py
 
