@@ -7,10 +7,11 @@ from .spice import CharError
 # Table indices in ns and pF.
 # CLK slews of a DET cell run from LEAST_SLEW to its CLK max_transition, read from char/clock_limits.toml.
 LEAST_SLEW = 0.02
-INVERTER_SLEWS = [0.02, 0.08, 0.2, 0.5, 1.0]
-LOADS = [0.001, 0.008, 0.025, 0.06, 0.15]
+# Delay tables are 4 by 4, the plan's first cut of the CI time.
+INVERTER_SLEWS = [0.02, 0.1, 0.35, 1.0]
+LOADS = [0.001, 0.01, 0.04, 0.15]
 # The pass-transistor output of dalyx_detffp_1 takes about 5 ns into 0.15 pF at tt, so its loads stop lower.
-PASS_OUTPUT_LOADS = [0.001, 0.005, 0.015, 0.03, 0.06]
+PASS_OUTPUT_LOADS = [0.001, 0.006, 0.02, 0.06]
 CONSTRAINT_DATA_SLEWS = [0.05, 0.5]
 # The second CLK slew of a constraint table is the cell's CLK max_transition.
 CONSTRAINT_CLOCK_SLEW = 0.05

@@ -14,7 +14,9 @@ from . import cells, liberty, measure, search, spice
 from .spice import CharError
 
 # Constraint and pulse-width searches, as (passing, failing) ends in seconds.
-SETUP_WINDOW = (1.5e-9, -0.5e-9)
+# The set-up window is the plan's second cut, 1.7 ns wide for 9 steps. The least set-up in the
+# Liberty of the 5 by 5 run was 0.23 ns.
+SETUP_WINDOW = (1.5e-9, -0.2e-9)
 HOLD_WINDOW = (1.0e-9, -2.0e-9)
 PULSE_WINDOW = (1.5e-9, 0.0)
 # The own check moves an edge by the larger of 30% and 10 ps, so a third of 10 ps is the resolution.
@@ -97,7 +99,8 @@ def study_arguments(command, description, work, argv):
     parser = argparse.ArgumentParser(prog=command, description=description)
     parser.add_argument("--jobs", type=int, default=min(os.cpu_count(), 64))
     parser.add_argument("--work", default=work)
-    parser.add_argument("cells", nargs="*", default=["dalyx_detff_1", "dalyx_detffp_1"])
+    parser.add_argument("cells", nargs="*",
+                        default=[name for name, cell in cells.CELLS.items() if cell["kind"] == "det_ff"])
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.jobs <= 64:
         raise CharError(f"--jobs {arguments.jobs} is outside 1 to 64")
@@ -120,9 +123,9 @@ def clock_limit(cell_name, path=CLOCK_LIMITS):
 
 
 def clock_slews(limit):
-    """Five CLK slews in a geometric series from the least slew to the cell's max transition."""
-    ratio = (limit / cells.LEAST_SLEW) ** 0.25
-    return [float(f"{cells.LEAST_SLEW * ratio ** step:.3g}") for step in range(4)] + [limit]
+    """Four CLK slews in a geometric series from the least slew to the cell's max transition."""
+    ratio = (limit / cells.LEAST_SLEW) ** (1 / 3)
+    return [float(f"{cells.LEAST_SLEW * ratio ** step:.3g}") for step in range(3)] + [limit]
 
 
 def indices(cell_name, cell):

@@ -49,7 +49,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium
      - The data edge is moved towards the clock edge by the larger of 30% of the value's magnitude and 10 ps, with a bisection resolution of a third of that. The check also covers recovery, removal and the least pulse width, at one grid point per table at every corner.
      - the project's constraint check, with tests at a negative, a zero and a positive value
-     - covered for set-up, hold and pulse width. char.check (make constraint-check, in make check) takes the entry at the largest slews of every set-up and hold table and both pulse widths of dalyx_detff_1 and dalyx_detffp_1 at tt and ss, and each must capture at its Liberty value and fail when moved by the larger of 30% and 10 ps to the breaking side. tests/test_char_check.py tries the move at -339 ps, 0, 1.6 ps and 500 ps. The set-up and hold bisection resolution is at most 3.3 ps (10 steps over 2 and 3 ns windows). The pulse width of dalyx_detffp_1 fails in a band of widths and works again below it (doc/pulse_scan.md), so its search steps down in 25 ps and bisects the first step that fails to 3.1 ps. For the same reason both pulse checks of dalyx_detffp_1 at ss fail as the check is written, since the moved width lands in the band that works. They are listed misses in tests/cases/constraint_misses.txt and stand in signoff/pending. Recovery and removal wait for dalyx_detffr_1, the first cell with a reset
+     - covered for set-up, hold and pulse width. char.check (make constraint-check, in make check) takes the entry at the largest slews of every set-up and hold table and both pulse widths of dalyx_detff_1 and dalyx_detffp_1 at tt and ss, and each must capture at its Liberty value and fail when moved by the larger of 30% and 10 ps to the breaking side. tests/test_char_check.py tries the move at -339 ps, 0, 1.6 ps and 500 ps. The set-up and hold bisection resolution is at most 3.3 ps (9 steps over the 1.7 ns set-up window, 10 over the 3 ns hold window). The pulse width of dalyx_detffp_1 fails in a band of widths and works again below it (doc/pulse_scan.md), so its search steps down in 25 ps and bisects the first step that fails to 3.1 ps. For the same reason both pulse checks of dalyx_detffp_1 at ss fail as the check is written, since the moved width lands in the band that works. They are listed misses in tests/cases/constraint_misses.txt and stand in signoff/pending. Recovery and removal wait for dalyx_detffr_1, the first cell with a reset
    * - 6
      - Flat placement of dalyx_detff_1 did not decide within its count limit, and an unknown answer fails the build.
      - high
@@ -67,7 +67,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium to high
      - Each ngspice run holds one grid point. Constraint tables are 2 by 2, the own check runs at one grid point per table, and extraction is C only. The CI budget is fixed from a timed run of dalyx_detff_1.
      - a timed characterisation of dalyx_detff_1 at both corners, and CI's total time
-     - partly. One full characterisation of dalyx_clkinv_1, dalyx_detff_1 and dalyx_detffp_1 (python3 -m char, 1292 ngspice runs at tt and 1233 at ss) took 471 s at tt and 398 s at ss on two cores (taskset, --jobs 2), and 128 s and 133 s with --jobs 8 on this machine's 8 cores. CI's total on two cores with the characterisation is not measured yet (plan:ci:time in signoff/pending)
+     - partly. One full characterisation of dalyx_clkinv_1, dalyx_detff_1 and dalyx_detffp_1 with 5 by 5 tables (1292 ngspice runs at tt and 1233 at ss) took 471 s at tt and 398 s at ss on two cores (taskset, --jobs 2). A whole CI run on two cores took 50.2 min, of which 14.9 min characterised, 15.7 min drew and 17 min signed off, with the fault mp4_gate's redraw at 14.6 min (doc/ci_time.md, run of commit 86cebdd). That passes 50 minutes, so the plan's cuts were taken, 4 by 4 delay tables and a 1.7 ns set-up window, which save about 1.5 min. The draws and the fault's redraw are the larger items and stay in signoff/pending (plan:ci:time)
    * - 9
      - A die only 20 um larger than the core cannot hold the platform's power ring, and pdngen stops.
      - medium

@@ -10,7 +10,7 @@ module dalyx_clkinv_1 (Y, A);
 	not (Y, A);
 
 	specify
-		(A => Y) = (0.1573, 0.1577);
+		(A => Y) = (0.2580, 0.2597);
 	endspecify
 endmodule
 `endcelldefine

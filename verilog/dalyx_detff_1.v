@@ -20,12 +20,12 @@ module dalyx_detff_1 (Q, CLK, D);
 	buf (Q, state);
 
 	specify
-		(posedge CLK => (Q : D)) = (0.2187, 0.2757);
-		(negedge CLK => (Q : D)) = (0.2716, 0.2604);
-		$setuphold (posedge CLK, posedge D, 1.0938, -0.2334, notifier);
-		$setuphold (posedge CLK, negedge D, 1.0430, -0.2041, notifier);
-		$setuphold (negedge CLK, posedge D, 0.8809, -0.1719, notifier);
-		$setuphold (negedge CLK, negedge D, 1.0606, -0.2275, notifier);
+		(posedge CLK => (Q : D)) = (0.3065, 0.3593);
+		(negedge CLK => (Q : D)) = (0.3672, 0.3505);
+		$setuphold (posedge CLK, posedge D, 1.0949, -0.2334, notifier);
+		$setuphold (posedge CLK, negedge D, 1.0451, -0.2041, notifier);
+		$setuphold (negedge CLK, posedge D, 0.8791, -0.1719, notifier);
+		$setuphold (negedge CLK, negedge D, 1.0617, -0.2275, notifier);
 		$width (posedge CLK, 1.1469, 0, notifier);
 		$width (negedge CLK, 1.4125, 0, notifier);
 	endspecify

@@ -20,12 +20,12 @@ module dalyx_detffp_1 (Q, CLK, D);
 	buf (Q, state);
 
 	specify
-		(posedge CLK => (Q : D)) = (0.2802, 0.3631);
-		(negedge CLK => (Q : D)) = (0.5675, 0.3704);
-		$setuphold (posedge CLK, posedge D, 0.5938, 0.1533, notifier);
-		$setuphold (posedge CLK, negedge D, 0.5449, 0.2266, notifier);
-		$setuphold (negedge CLK, posedge D, 0.5059, -0.1191, notifier);
-		$setuphold (negedge CLK, negedge D, 0.6836, -0.2773, notifier);
+		(posedge CLK => (Q : D)) = (0.3053, 0.4195);
+		(negedge CLK => (Q : D)) = (0.6959, 0.3904);
+		$setuphold (posedge CLK, posedge D, 0.5936, 0.1533, notifier);
+		$setuphold (posedge CLK, negedge D, 0.5437, 0.2266, notifier);
+		$setuphold (negedge CLK, posedge D, 0.5072, -0.1191, notifier);
+		$setuphold (negedge CLK, negedge D, 0.6832, -0.2773, notifier);
 		$width (posedge CLK, 0.3125, 0, notifier);
 		$width (negedge CLK, 0.5469, 0, notifier);
 	endspecify

@@ -18,7 +18,7 @@ The corners match the kit's typical and slow Liberty. Units and thresholds are t
 
 Each ngspice run holds one grid point of one arc and runs on one thread. A pool of --jobs workers runs them, and every worker has its own run folder (build/char/CORNER/workerN), where each run's deck, log and waveforms stay. Every run is printed as it ends, with its count against the total. A failed run, an ngspice error, an unparsed line of output, a missing netlist or a cell that does not capture where it must stops the characteriser with exit 1, after every other task has ended, and each failed task is named.
 
-A full run of the three cells made 1292 ngspice runs at tt and 1233 at ss. It took 471 s at tt and 398 s at ss on two cores (taskset, --jobs 2), and 128 s and 133 s with --jobs 8 on an 8-core machine, whose runs wrote lib/ and doc/characterisation_summary.md.
+Delay and slew tables are 4 by 4 and the set-up window 1.7 ns wide, the plan's first cuts of the CI time (doc/ci_time.md). With them a full run of the three cells makes 1207 ngspice runs at tt and 1148 at ss, which took 174 s and 166 s with --jobs 5 on an 8-core machine shared with other work. Those runs wrote lib/ and doc/characterisation_summary.md. Before the cuts, with 5 by 5 tables, 1292 and 1233 runs took 471 s and 398 s on two cores (taskset, --jobs 2).
 
 | command | does |
 |---|---|
@@ -44,7 +44,7 @@ A full run of the three cells made 1292 ngspice runs at tt and 1233 at ss. It to
 | least CLK pulse width | a scan down the width of two CLK pulses, each of which must write the latch that opens during it, with a bisection of the first step that fails (below) |
 | leakage | the state is reached by a capture that changes Q, and the supply current is read after the cell's settle time |
 
-A capture counts only when Q ends at the captured value, crosses mid-rail once after the clock edge and reaches it within 10% of the CLK to Q delay that the same run gives with the data edge far away (1.5 ns before the clock edge for set-up, 1 ns after it for hold). Set-up is searched between 1.5 ns and -0.5 ns and hold between 1 ns and -2 ns. The bisection takes a fixed count of steps, which brings each window down to a third of 10 ps or less (10 steps), and the Liberty holds the last passing value.
+A capture counts only when Q ends at the captured value, crosses mid-rail once after the clock edge and reaches it within 10% of the CLK to Q delay that the same run gives with the data edge far away (1.5 ns before the clock edge for set-up, 1 ns after it for hold). Set-up is searched between 1.5 ns and -0.2 ns and hold between 1 ns and -2 ns. The bisection takes a fixed count of steps, which brings each window down to a third of 10 ps or less (9 steps for set-up, 10 for hold), and the Liberty holds the last passing value.
 
 Pulse width is not bisected from its ends, because dalyx_detffp_1 fails in a band of widths and works again below it (doc/pulse_scan.md). Its output mux switches at the second edge of the pulse, and when that edge meets Q's own edge Q turns back across mid-rail. A bisection can land in the band that works below and write a width that fails. The search therefore steps down from 1.5 ns in 25 ps and bisects only the first step that fails, in 3 steps. Every scanned width above the Liberty's value works. A pulse search makes at most 64 runs, so the total that the characteriser prints is an upper bound. Set-up and hold tables are 2 by 2, with D slews of 0.05 and 0.5 ns against CLK slews of 0.05 ns and the cell's CLK max_transition.
 
@@ -54,9 +54,9 @@ Runs use Gear integration, because the trapezoidal rule made the supply current 
 
 | cell | input slews (ns) | loads (pF) |
 |---|---|---|
-| dalyx_clkinv_1 | 0.02, 0.08, 0.2, 0.5, 1.0 | 0.001, 0.008, 0.025, 0.06, 0.15 |
-| dalyx_detff_1 | 0.02 to 1.0 in a geometric series | 0.001, 0.008, 0.025, 0.06, 0.15 |
-| dalyx_detffp_1 | 0.02 to 0.2 in a geometric series | 0.001, 0.005, 0.015, 0.03, 0.06 |
+| dalyx_clkinv_1 | 0.02, 0.1, 0.35, 1.0 | 0.001, 0.01, 0.04, 0.15 |
+| dalyx_detff_1 | 0.02, 0.0737, 0.271, 1.0 | 0.001, 0.01, 0.04, 0.15 |
+| dalyx_detffp_1 | 0.02, 0.0431, 0.0928, 0.2 | 0.001, 0.006, 0.02, 0.06 |
 
 The last CLK slew of a DET cell is its CLK max_transition. D takes slews up to 1 ns. The loads of dalyx_detffp_1 stop at 0.06 pF, because its pass-transistor output takes about 5 ns to lift 0.15 pF at tt.
 
