@@ -1,5 +1,7 @@
 """Liberty text from the characteriser's figures."""
 
+from .spice import CharError
+
 # Units: ns, pF, pJ for internal energy and pW for leakage, as in the kit's Liberty.
 NS = 1e9
 PF = 1e12
@@ -29,7 +31,11 @@ def table(name, template, index_1, values, index_2=None, indent="        "):
     return lines
 
 
-def header(corner):
+def placeholder(count):
+    return '"' + ", ".join(str(step + 1) for step in range(count)) + '"'
+
+
+def header(corner, size):
     name = corner["library"]
     return [
         f"library ({name}) {{",
@@ -62,18 +68,18 @@ def header(corner):
         "  lu_table_template (delay_template) {",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
-        '    index_1 ("1, 2, 3, 4, 5");',
-        '    index_2 ("1, 2, 3, 4, 5");',
+        f"    index_1 ({placeholder(size)});",
+        f"    index_2 ({placeholder(size)});",
         "  }",
         "  power_lut_template (energy_template) {",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
-        '    index_1 ("1, 2, 3, 4, 5");',
-        '    index_2 ("1, 2, 3, 4, 5");',
+        f"    index_1 ({placeholder(size)});",
+        f"    index_2 ({placeholder(size)});",
         "  }",
         "  power_lut_template (pin_energy_template) {",
         "    variable_1 : input_transition_time;",
-        '    index_1 ("1, 2, 3, 4, 5");',
+        f"    index_1 ({placeholder(size)});",
         "  }",
         "  lu_table_template (constraint_template) {",
         "    variable_1 : constrained_pin_transition;",
@@ -224,7 +230,16 @@ def det_ff(cell, vdd):
 
 def library(data):
     corner = data["corner"]
-    lines = header(corner)
+
+    # Size the templates from the tables
+    # ABC refuses a table whose index length differs from its template's.
+    sizes = set()
+    for cell in data["cells"]:
+        index = cell["index"]
+        sizes |= {len(index["slews"]), len(index["loads"]), len(index.get("data_slews", index["slews"]))}
+    if len(sizes) != 1:
+        raise CharError(f"delay, energy and pin tables must share one size, found {sorted(sizes)}")
+    lines = header(corner, sizes.pop())
     for cell in data["cells"]:
         if cell["kind"] == "inverter":
             lines += inverter(cell, corner["vdd"])

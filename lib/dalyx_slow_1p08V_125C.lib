@@ -28,18 +28,18 @@ library (dalyx_slow_1p08V_125C) {
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3, 4, 5");
-    index_2 ("1, 2, 3, 4, 5");
+    index_1 ("1, 2, 3, 4");
+    index_2 ("1, 2, 3, 4");
   }
   power_lut_template (energy_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3, 4, 5");
-    index_2 ("1, 2, 3, 4, 5");
+    index_1 ("1, 2, 3, 4");
+    index_2 ("1, 2, 3, 4");
   }
   power_lut_template (pin_energy_template) {
     variable_1 : input_transition_time;
-    index_1 ("1, 2, 3, 4, 5");
+    index_1 ("1, 2, 3, 4");
   }
   lu_table_template (constraint_template) {
     variable_1 : constrained_pin_transition;
