@@ -27,8 +27,8 @@ CHARACTERISER = $(wildcard char/*.py) char/clock_limits.toml
 .PHONY: all check extracted keeper-second constraint-check views summary pending clean FORCE
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md $(TYPICAL) $(SLOW) $(MODELS)
-	@echo "== all: $(words $(CELLS)) cells drawn and characterised"
+all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md $(TYPICAL) $(SLOW) $(MODELS) block
+	@echo "== all: $(words $(CELLS)) cells drawn and characterised, and the block routed"
 
 # Build the program
 # The recipe runs every time, and cmake leaves the binary untouched when
@@ -115,6 +115,7 @@ check: all
 	python3 -m pytest -q tests
 	$(MAKE) keeper-second
 	$(MAKE) constraint-check
+	$(MAKE) block-sim
 	@echo "== signoff"
 	signoff run signoff/dalyx.toml
 
@@ -139,3 +140,39 @@ clean:
 	rm -rf build
 
 FORCE:
+
+# Route the block
+# A dalyx cell joins the block's flow, netlist and bench when its name is added to BLOCK_CELLS,
+# once its LEF, GDS, Liberty and Verilog model are built.
+BLOCK_CELLS = dalyx_clkinv_1 dalyx_detff_1 dalyx_detffp_1
+BLOCK_WORK = build/block
+BLOCK_REPORTS = $(BLOCK_WORK)/reports/ihp-sg13g2/dalyx_block/base
+BLOCK_VIEWS = $(BLOCK_CELLS:%=build/lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds) $(BLOCK_CELLS:%=verilog/%.v) \
+	lib/dalyx_typ_1p20V_25C.lib
+BLOCK_THREADS = 1
+FLOW_HOME ?= /opt/orfs/flow
+
+.PHONY: block block-sim
+
+# The flow runs one step at a time, since MAKEFLAGS is cleared for it.
+block: $(BLOCK_CELLS:%=build/report/%.checked)
+	@echo "== route the block with $(BLOCK_CELLS)"
+	@for view in $(BLOCK_VIEWS); do \
+		test -f $$view || { echo "block: $$view is missing, build the cells first"; exit 1; }; \
+	done
+	@mkdir -p $(BLOCK_WORK)
+	@start=$$(date +%s); \
+	cd $(BLOCK_WORK) && MAKEFLAGS= $(MAKE) --no-print-directory --file=$(FLOW_HOME)/Makefile \
+		FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(CURDIR)/$(BLOCK_WORK) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		BLOCK_CELLS="$(BLOCK_CELLS)" NUM_CORES=$(BLOCK_THREADS) && \
+	echo "== block flow took $$(( $$(date +%s) - start )) s"
+	@echo "== copy the flow's pictures to $(BLOCK_WORK)"
+	@ls $(BLOCK_REPORTS)/*.webp.png > /dev/null 2>&1 || { echo "block: the flow left no pictures in $(BLOCK_REPORTS)"; exit 1; }
+	@for picture in $(BLOCK_REPORTS)/*.webp.png; do \
+		cp $$picture $(BLOCK_WORK)/$$(basename $$picture .webp.png).png; \
+	done
+
+# Simulate the routed block
+block-sim:
+	@echo "== simulate the routed block"
+	python3 block/simulate.py --work $(BLOCK_WORK) --cells "$(BLOCK_CELLS)"

@@ -11,7 +11,7 @@ You hand the program a cell's transistor schematic and its options. The z3 solve
 | dalyx_clkinv_1 | clock inverter with balanced edges | A, Y | built |
 | dalyx_detff_1 | the library's DET flip-flop with a full-swing transmission-gate output | D, CLK, Q | built |
 | dalyx_detffp_1 | the reference paper's single-clock DET flip-flop with a pass-transistor output | D, CLK, Q | built |
-| dalyx_detffc_1 | differential DET flip-flop with three-state slaves | D, CLK, Q | not yet |
+| dalyx_detffc_1 | differential DET flip-flop with three-state slaves | D, CLK, Q | sized schematic, not drawn yet |
 | dalyx_detffr_1 | dalyx_detff_1 with an asynchronous active-low reset | D, CLK, RESET_B, Q | not yet |
 | dalyx_detffe_1 | dalyx_detff_1 with a data enable that holds Q while DE is low | D, DE, CLK, Q | not yet |
 | dalyx_sdetff_1 | dalyx_detff_1 with a scan multiplexer | D, SCD, SCE, CLK, Q | not yet |
@@ -33,7 +33,8 @@ Every cell also has VDD and VSS on the row's rails. A cell marked "not yet" is s
 | cmake and a C++17 compiler | building the layout program |
 | nlohmann-json, toml++ and GoogleTest | the rule file, the cell options and the C++ tests |
 | pytest | the Python tests |
-| yosys and iverilog | the tests of the Liberty's dont_use marks and of the Verilog models |
+| yosys and iverilog | the tests of the Liberty's dont_use marks and of the Verilog models, and the block's simulation |
+| OpenROAD-flow-scripts ($FLOW_HOME) | placing and routing the block |
 
 The kit is read from $PDK_ROOT, which defaults to /opt/pdk. The Python that runs the scripts is $PYTHON_EXE, which defaults to /opt/eda/bin/python3 and must hold the klayout module.
 
@@ -59,6 +60,8 @@ It builds the layout program with cmake, measures the row template from the kit'
 | build/char/CORNER.json | every figure that the characteriser measured at the corner |
 
 lib/ and verilog/ hold committed copies of the Liberty and Verilog. After a change that alters them, run `make views` to copy the built files there, since signoff's rebuilt check compares the two.
+
+`make` also routes the block of doc/block.md, a DET shift register of the drawn cells, with OpenROAD-flow-scripts in build/block/ (`make block`).
 
 To run the sizing's pattern bench of dalyx_detff_1 on its extracted netlist at tt and ss, run `make extracted`. It writes doc/detff_extracted.md.
 
@@ -120,7 +123,7 @@ The cell's outline is drawn on prBoundary.boundary (189/4), read from the kit's 
 
     make check
 
-This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, compares the keeper bench with a second simulation (`make keeper-second`), checks the DET set-up, hold and pulse widths of both Liberty files against fresh runs (`make constraint-check`), and then runs the whole sign-off.
+This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, compares the keeper bench with a second simulation (`make keeper-second`), checks the DET set-up, hold and pulse widths of both Liberty files against fresh runs (`make constraint-check`), simulates the routed block with the cells' Verilog models (`make block-sim`), and then runs the whole sign-off.
 
     signoff run signoff/dalyx.toml
 
@@ -153,4 +156,7 @@ The run writes its report and each tool's log under build/signoff/dalyx. To prin
 | [dalyx_detff_1 after extraction](doc/detff_extracted.md) | the sizing's pattern bench on the extracted netlist, with CLK to Q beside the schematic's |
 | [Sizing sweep of dalyx_detffp_1](doc/detffp_sweep.md) | the go/no-go sweep of MN3, MP3, MP4 and I5 at tt and ss, the pick, and where the paper's claims do not carry over to 1.2 V |
 | [Leakage of dalyx_detffp_1](doc/detffp_leakage.md) | leakage of every state against settle time, the settle time stated for characterisation and its second simulation |
+| [Sizing of dalyx_detffc_1](doc/detffc_sizing.md) | the sizing sweep of the Chung-style DET flip-flop's schematic at tt and ss |
+| [The block](doc/block.md) | the routed DET shift register, its flow settings, its simulation and its figures |
+| [Characterisation](doc/characterisation.md) | how char/ measures every Liberty figure, the CLK max transition, the pulse-width search and the DET constraint check |
 | [Layout report](doc/layout_report.md) | each cell's width beside the kit's nearest cell, its pin landings, columns, track counts and every z3 answer |
