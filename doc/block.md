@@ -2,7 +2,7 @@
 
 block/ holds dalyx_block, a small routed design that puts the library's cells beside sg13g2_stdcell in an OpenROAD block. It is a DET shift register. A four-bit LFSR of kit flip-flops makes the pattern on the rising clock edge, and the register moves it one stage on every clock edge, rising and falling. The DET stages are clocked from the primary clock through dalyx_clkinv_1.
 
-The netlist block/dalyx_block.v is written by hand. Yosys cannot infer a DET flip-flop, so every dalyx cell is an instance in it, and synthesis maps only the LFSR.
+The netlist block/dalyx_block.v is written directly as structural Verilog. Yosys cannot infer a DET flip-flop, so every dalyx cell is an instance in it, and synthesis maps only the LFSR.
 
 | port | direction | use |
 |---|---|---|
