@@ -8,10 +8,13 @@ export PYTHON_EXE PDK_ROOT
 # Run independent targets side by side, such as the draws of two cells
 MAKEFLAGS += --jobs=$(JOBS)
 
-CELLS = dalyx_clkinv_1 dalyx_detffp_1 dalyx_detff_1
+# The slowest draw, dalyx_detff_1, comes first among the flip-flops, so that two jobs start it at once.
+CELLS = dalyx_clkinv_1 dalyx_detff_1 dalyx_detffp_1 dalyx_detffc_1
 
-
-PROGRAM = build/cmake/dalyx
+# A fault that patches the program builds it in a folder of its own, since the copied
+# build/cmake still names the unpatched tree.
+PROGRAM_BUILD = build/cmake
+PROGRAM = $(PROGRAM_BUILD)/dalyx
 ROW = build/row_template.json
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
@@ -24,7 +27,7 @@ SLOW = build/lib/dalyx_slow_1p08V_125C.lib
 MODELS = $(CELLS:%=build/verilog/%.v)
 CHARACTERISER = $(wildcard char/*.py) char/clock_limits.toml
 
-.PHONY: all check extracted keeper-second constraint-check views summary pending clean FORCE
+.PHONY: all check test-one extracted keeper-second constraint-check views summary pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md $(TYPICAL) $(SLOW) $(MODELS) block
@@ -35,8 +38,8 @@ all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md $(TYPI
 # nothing changed, so the cells are redrawn only after a real rebuild.
 $(PROGRAM): FORCE
 	@echo "== build dalyx"
-	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
-	cmake --build build/cmake -j$(JOBS)
+	cmake -S . -B $(PROGRAM_BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(PROGRAM_BUILD) -j$(JOBS) --target dalyx
 
 # Measure the row template
 $(ROW): scripts/row_template.py
@@ -75,15 +78,30 @@ build/extracted/%.spice: build/report/%.checked
 	@echo "== extract $*"
 	signoff extract signoff/dalyx.toml $*
 
-# Characterise every cell at one corner
-$(TYPICAL): $(EXTRACTED) $(LEF) $(CHARACTERISER)
-	@echo "== characterise at tt"
-	python3 -m char --corner tt --jobs $(JOBS) --results build/char/tt.json --liberty $@ $(CELLS)
+# Characterise one cell at one corner
+# Each cell starts as soon as it is extracted, so that a core that finished its draws does not wait for
+# the others. Each run has its own work folder and one worker, and make runs JOBS of them side by side.
+# Keep the extracted netlists, which the benches and studies read after make has used them
+.SECONDARY: $(EXTRACTED)
 
-# The corners run one after the other, since side by side they take a fifth longer on two cores.
-$(SLOW): $(EXTRACTED) $(LEF) $(CHARACTERISER) | $(TYPICAL)
-	@echo "== characterise at ss"
-	python3 -m char --corner ss --jobs $(JOBS) --results build/char/ss.json --liberty $@ $(CELLS)
+CHARACTERISED_TT = $(CELLS:%=build/char/tt/%.json)
+CHARACTERISED_SS = $(CELLS:%=build/char/ss/%.json)
+build/char/tt/%.json: build/extracted/%.spice build/lef/%.lef $(CHARACTERISER)
+	@echo "== characterise $* at tt"
+	python3 -m char --corner tt --jobs 1 --work build/char/cells/$* --results $@ $*
+
+build/char/ss/%.json: build/extracted/%.spice build/lef/%.lef $(CHARACTERISER)
+	@echo "== characterise $* at ss"
+	python3 -m char --corner ss --jobs 1 --work build/char/cells/$* --results $@ $*
+
+# Join the cells of one corner into its Liberty, in the order of CELLS
+$(TYPICAL): $(CHARACTERISED_TT) char/merge.py char/liberty.py
+	@echo "== Liberty at tt"
+	python3 -m char.merge --corner tt --results build/char/tt.json --liberty $@ $(CHARACTERISED_TT)
+
+$(SLOW): $(CHARACTERISED_SS) char/merge.py char/liberty.py
+	@echo "== Liberty at ss"
+	python3 -m char.merge --corner ss --results build/char/ss.json --liberty $@ $(CHARACTERISED_SS)
 
 # Write the Verilog models from the typical Liberty
 $(MODELS) &: $(TYPICAL) char/verilog.py char/reader.py
@@ -108,9 +126,18 @@ constraint-check: $(TYPICAL) $(SLOW)
 	python3 -m char.check --corner tt --liberty $(TYPICAL) --jobs $(JOBS)
 	python3 -m char.check --corner ss --liberty $(SLOW) --jobs $(JOBS)
 
+# Run one C++ test in its own build
+# A fault's command uses it with PROGRAM_BUILD set to a folder of the fault's copy.
+test-one:
+	@echo "== C++ test $(TEST) in $(PROGRAM_BUILD)"
+	cmake -S . -B $(PROGRAM_BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(PROGRAM_BUILD) -j$(JOBS) --target dalyx_tests
+	cd $(PROGRAM_BUILD) && ctest -R '^$(TEST)$$' --output-on-failure --no-tests=error
+
 check: all
 	@echo "== C++ tests"
-	cd build/cmake && ctest --output-on-failure --no-tests=error -j$(JOBS)
+	cmake --build $(PROGRAM_BUILD) -j$(JOBS) --target dalyx_tests
+	cd $(PROGRAM_BUILD) && ctest --output-on-failure --no-tests=error -j$(JOBS)
 	@echo "== Python tests"
 	python3 -m pytest -q tests
 	$(MAKE) keeper-second
@@ -144,7 +171,7 @@ FORCE:
 # Route the block
 # A dalyx cell joins the block's flow, netlist and bench when its name is added to BLOCK_CELLS,
 # once its LEF, GDS, Liberty and Verilog model are built.
-BLOCK_CELLS = dalyx_clkinv_1 dalyx_detff_1 dalyx_detffp_1
+BLOCK_CELLS = dalyx_clkinv_1 dalyx_detff_1 dalyx_detffp_1 dalyx_detffc_1
 BLOCK_WORK = build/block
 BLOCK_REPORTS = $(BLOCK_WORK)/reports/ihp-sg13g2/dalyx_block/base
 BLOCK_VIEWS = $(BLOCK_CELLS:%=build/lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds) $(BLOCK_CELLS:%=verilog/%.v) \

@@ -29,10 +29,10 @@ XIB2N B1 B2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XIB2P B1 B2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 
 * Drive Q from the upper master while CLK is low
-XSAPC SAP CLK VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-XSAPD Q A2 SAP VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-XSAND Q A2 SAN VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XSANC SAN CLKB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XSAPC Q CLK SAP VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+XSAPD SAP A2 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+XSAND SAN A2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XSANC Q CLKB SAN VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 
 * Drive Q from the lower master while CLK is high
 XSBPC SBP CLKB VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1

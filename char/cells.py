@@ -32,6 +32,16 @@ CELLS = {
         "output": "Q",
         "settle": 100e-9,
     },
+    "dalyx_detffc_1": {
+        "kind": "det_ff",
+        "ports": ["Q", "CLK", "D", "VDD", "VSS"],
+        "clock": "CLK",
+        "data": "D",
+        "output": "Q",
+        # The stack nodes of the slave that is off float and drift for microseconds. At 100 ns
+        # three leakage states were 1.5 to 3 times off the operating point, at 10 us none is.
+        "settle": 10e-6,
+    },
     "dalyx_detffp_1": {
         "kind": "det_ff",
         "ports": ["Q", "CLK", "D", "VDD", "VSS"],

@@ -88,14 +88,14 @@ def write_report(path, names, results, seconds, jobs):
         "",
         "## The design",
         "",
-        "In both DET cells CLK alone opens one latch and closes the other. On a slow clock edge both sampling "
+        "In every DET cell CLK alone opens one latch and closes the other. On a slow clock edge both sampling "
         "paths conduct for a while, and the plan expected the hold time to grow with the CLK slew. A flip-flop "
         "whose hold exceeds its own CLK to Q delay can't drive the D of the next one directly, so a DET shift "
         "register with no buffer between its stages stops working.",
         "",
         "Hold is counted from the clock edge's 50% point. The hold of dalyx_detffp_1 grows with the CLK slew. "
         "That of dalyx_detff_1 falls further below zero, since its latches close near the start of the clock "
-        "ramp, well before the 50% point.",
+        "ramp, well before the 50% point. The holds of dalyx_detffc_1 stay below zero at every slew.",
         "",
         "The study finds the hold of every edge and data direction at each CLK slew below, at tt and ss, with "
         f"D's slew at {DATA_SLEW} ns and 1 fF on Q. The search and the capture rule are the characteriser's "

@@ -320,20 +320,23 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lefs", default="build/lef")
     parser.add_argument("--results", help="JSON of every measured figure")
-    parser.add_argument("--liberty", required=True)
+    parser.add_argument("--liberty", help="Liberty of the cells; python3 -m char.merge can write it later")
     parser.add_argument("cells", nargs="+")
     arguments = parser.parse_args(argv)
     try:
         if not 1 <= arguments.jobs <= 64:
             raise CharError(f"--jobs {arguments.jobs} is outside 1 to 64")
+        if not arguments.results and not arguments.liberty:
+            raise CharError("give --results, --liberty or both, or the run's figures are lost")
         data = characterise(arguments.cells, arguments.corner, arguments.jobs, arguments.work,
                             arguments.netlists, arguments.lefs)
         if arguments.results:
             Path(arguments.results).parent.mkdir(parents=True, exist_ok=True)
             Path(arguments.results).write_text(json.dumps(data, indent=1) + "\n")
-        Path(arguments.liberty).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.liberty).write_text(liberty.library(data))
-        print(f"== wrote {arguments.liberty}", flush=True)
+        if arguments.liberty:
+            Path(arguments.liberty).parent.mkdir(parents=True, exist_ok=True)
+            Path(arguments.liberty).write_text(liberty.library(data))
+            print(f"== wrote {arguments.liberty}", flush=True)
     except CharError as error:
         print(f"char: {error}", file=sys.stderr)
         return 1

@@ -22,16 +22,26 @@ def check_resolution(window, steps, resolution):
 
 
 def boundary(trial, passing, failing, steps, what):
-    """Bisect between a passing and a failing value with exactly steps trials after the two ends.
+    """Bisect between a passing and a failing value with exactly steps trials after the passing end.
 
     trial(value) returns True where the cell works. The result is the last passing value and the
-    last failing one, which lie within |passing - failing| / 2**steps of each other.
+    last failing one, which lie within |passing - failing| / 2**steps of each other. The failing end
+    is tried only when no step fails, since a step that fails already proves a failure in the window.
     """
     if not trial(passing):
         raise CharError(f"{what}: the cell fails at the passing end {passing * 1e12:.1f} ps of the bisection")
-    if trial(failing):
-        raise CharError(f"{what}: the cell works at the failing end {failing * 1e12:.1f} ps of the bisection")
-    return narrow(trial, passing, failing, steps)
+    end = failing
+    failed = False
+    for _ in range(steps):
+        middle = (passing + failing) / 2
+        if trial(middle):
+            passing = middle
+        else:
+            failing = middle
+            failed = True
+    if not failed and trial(end):
+        raise CharError(f"{what}: the cell works at the failing end {end * 1e12:.1f} ps of the bisection")
+    return passing, failing
 
 
 def descend(trial, passing, failing, points, steps, what):

@@ -85,9 +85,14 @@ def write(path, corners):
     ]
     for data in corners:
         corner = data["corner"]
-        lines += ["", f"## {corner['name']} ({corner['library']})", "",
-                  f"Run: python3 -m char --corner {corner['name']}, {data['runs']} ngspice runs in {data['seconds']} s "
-                  f"on {data['jobs']} workers."]
+        if "parts" in data:
+            run_text = (f"Run: python3 -m char --corner {corner['name']} once a cell, joined by python3 -m char.merge, "
+                        f"{data['runs']} ngspice runs that took {data['seconds']} s in all, on at most "
+                        f"{data['jobs']} workers a cell.")
+        else:
+            run_text = (f"Run: python3 -m char --corner {corner['name']}, {data['runs']} ngspice runs in "
+                        f"{data['seconds']} s on {data['jobs']} workers.")
+        lines += ["", f"## {corner['name']} ({corner['library']})", "", run_text]
         for cell in data["cells"]:
             make = inverter_rows if cell["kind"] == "inverter" else det_rows
             rows, point = make(cell, corner["vdd"])

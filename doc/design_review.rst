@@ -31,7 +31,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - A separate non-overlap rule between poly of different nets stays outside the patch and never binds in a correct cell. The fault arrives with dalyx_detffc_1, whose three-state slaves hold the first stacked gates.
      - the fault poly_spacing, which must fail drc
-     - not yet, with dalyx_detffc_1
+     - partly. tests/faults/poly_spacing.patch drops Gat_b from compaction, and in signoff's run of 2026-12-24 the copy's dalyx_detffc_1 fails the kit's drc on Gat.b with six violations. signoff does not count that item while its clean drc holds error items for the cells not drawn yet, so the fault stays in signoff/pending with a tool: reason. The fault poly_spacing_test, the same patch caught by the program's test Route.NetBetweenTwoInverters, stands in. The stacked gates of dalyx_detffc_1 sit 0.65 um apart, and the pairs at exactly Gat.b are gates beside the contact pad of the next gate (README)
    * - 3
      - The noise bench began from whatever state the operating point chose, so one activity-0 run flipped Q at its first edge and raised peak_a0 and slope_a0.
      - medium
@@ -237,7 +237,7 @@ Routes of dalyx_detff_1 stayed unsat at the least gaps between columns over thre
      - With Gat_b dropped from compaction, the program's own whole-cell check would still stop the fault's build before the GDS, which counts as no catch, and slack left by z3's model could keep the stacked gates legal. Gates of different nets allowed to touch merge into one legal gate that only LVS sees.
      - Draw writes its findings to the cell's report and a make step after drawing fails on them, so a build that draws only still reaches the kit's deck. At the proved width every column is set to its least x by a longest-path pass, and poly of different nets keeps a grid step apart apart from Gat_b.
      - the poly_spacing fault with dalyx_detffc_1, and a compaction case where the least x does not depend on z3's model
-     - partly. scripts/check_findings.py is the make step (tests/test_check_findings.py), and Compact.LeastXDoesNotDependOnTheModel covers the least x. The fault comes with dalyx_detffc_1 (signoff/pending)
+     - partly. scripts/check_findings.py is the make step (tests/test_check_findings.py), and Compact.LeastXDoesNotDependOnTheModel covers the least x. The fault poly_spacing reaches the kit's deck with dalyx_detffc_1 and fails it on Gat.b, and row 2 of the first review says why signoff does not count it yet
    * - C2
      - A landing fixed to its column leaves the Via1 no room where the columns lie off the 0.48 um grid, and dalyx_clkinv_1 would grow to 4 sites.
      - A landing's pad, Via1 and Metal2 piece hang on its own x, a multiple of 0.48 um within 0.105 um of its column, and route checks them at both ends of that window.

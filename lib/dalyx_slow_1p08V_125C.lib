@@ -143,338 +143,6 @@ library (dalyx_slow_1p08V_125C) {
       }
     }
   }
-  cell (dalyx_detffp_1) {
-    area : 65.3184;
-    dont_use : true;
-    cell_leakage_power : 3422.99;
-    leakage_power () {
-      value : 1248.09;
-      when : "!CLK&!D&!Q";
-    }
-    leakage_power () {
-      value : 5827.07;
-      when : "!CLK&!D&Q";
-    }
-    leakage_power () {
-      value : 1611.81;
-      when : "!CLK&D&!Q";
-    }
-    leakage_power () {
-      value : 5370.99;
-      when : "!CLK&D&Q";
-    }
-    leakage_power () {
-      value : 1207.49;
-      when : "CLK&!D&!Q";
-    }
-    leakage_power () {
-      value : 4592.61;
-      when : "CLK&!D&Q";
-    }
-    leakage_power () {
-      value : 4871.87;
-      when : "CLK&D&!Q";
-    }
-    leakage_power () {
-      value : 2653.96;
-      when : "CLK&D&Q";
-    }
-    ff (IQ,IQN) {
-      clocked_on : "CLK";
-      clocked_on_also : "!CLK";
-      next_state : "D";
-    }
-    pin (CLK) {
-      direction : "input";
-      clock : true;
-      max_transition : 0.2;
-      capacitance : 0.0157269;
-      rise_capacitance : 0.0157272;
-      fall_capacitance : 0.0157265;
-      timing () {
-        related_pin : "CLK";
-        timing_type : min_pulse_width;
-        rise_constraint (pulse_template) {
-          index_1 ("0.05, 0.2");
-          values ( \
-            "0.509375, 0.603125" \
-          );
-        }
-        fall_constraint (pulse_template) {
-          index_1 ("0.05, 0.2");
-          values ( \
-            "0.653125, 0.81875" \
-          );
-        }
-      }
-      internal_power () {
-        when : "D&Q";
-        rise_power (pin_energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          values ( \
-            "-0.00503456, -0.00497979, -0.00486499, -0.00471792" \
-          );
-        }
-        fall_power (pin_energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          values ( \
-            "0.00511498, 0.00503621, 0.00489889, 0.00473631" \
-          );
-        }
-      }
-      internal_power () {
-        when : "!D&!Q";
-        rise_power (pin_energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          values ( \
-            "-0.0160977, -0.0161032, -0.0161112, -0.0161235" \
-          );
-        }
-        fall_power (pin_energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          values ( \
-            "0.0161614, 0.0161664, 0.0161582, 0.0161525" \
-          );
-        }
-      }
-    }
-    pin (D) {
-      direction : "input";
-      nextstate_type : "data";
-      max_transition : 1;
-      capacitance : 0.00212834;
-      rise_capacitance : 0.0021279;
-      fall_capacitance : 0.00212878;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.493945, 0.523828",\
-            "0.733008, 0.766211" \
-          );
-        }
-        fall_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.470703, 0.503906",\
-            "0.666602, 0.699805" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_falling;
-        rise_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.367773, 0.454102",\
-            "0.576953, 0.663281" \
-          );
-        }
-        fall_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.669922, 0.65",\
-            "0.928906, 0.908984" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.226562, 0.299805",\
-            "0.0566406, 0.206055" \
-          );
-        }
-        fall_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.167969, 0.170898",\
-            "0.311523, 0.285156" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_falling;
-        rise_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "-0.163086, -0.297852",\
-            "-0.365234, -0.50293" \
-          );
-        }
-        fall_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "-0.415039, -0.50293",\
-            "-0.675781, -0.763672" \
-          );
-        }
-      }
-      internal_power () {
-        when : "CLK";
-        rise_power (pin_energy_template) {
-          index_1 ("0.02, 0.1, 0.35, 1");
-          values ( \
-            "0.0167996, 0.016702, 0.0171324, 0.0210509" \
-          );
-        }
-        fall_power (pin_energy_template) {
-          index_1 ("0.02, 0.1, 0.35, 1");
-          values ( \
-            "0.0276738, 0.0284039, 0.0309142, 0.0386632" \
-          );
-        }
-      }
-      internal_power () {
-        when : "!CLK";
-        rise_power (pin_energy_template) {
-          index_1 ("0.02, 0.1, 0.35, 1");
-          values ( \
-            "0.016817, 0.0169153, 0.0183323, 0.0230663" \
-          );
-        }
-        fall_power (pin_energy_template) {
-          index_1 ("0.02, 0.1, 0.35, 1");
-          values ( \
-            "0.021382, 0.0212938, 0.0214636, 0.0247025" \
-          );
-        }
-      }
-    }
-    pin (Q) {
-      direction : "output";
-      function : "IQ";
-      max_capacitance : 0.06;
-      timing () {
-        related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_rise (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.345075, 0.393643, 0.485392, 0.688296",\
-            "0.351269, 0.399401, 0.491054, 0.694013",\
-            "0.363398, 0.411083, 0.502328, 0.704744",\
-            "0.391379, 0.438411, 0.52844, 0.728544" \
-          );
-        }
-        rise_transition (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.0806333, 0.113578, 0.192599, 0.428068",\
-            "0.080914, 0.11361, 0.192821, 0.428176",\
-            "0.0807514, 0.113413, 0.192318, 0.427703",\
-            "0.0800403, 0.112565, 0.190141, 0.425541" \
-          );
-        }
-        cell_fall (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.362987, 0.479969, 0.761139, 1.50195",\
-            "0.371058, 0.48441, 0.753709, 1.46709",\
-            "0.39298, 0.50156, 0.75384, 1.42482",\
-            "0.450002, 0.554662, 0.791633, 1.42075" \
-          );
-        }
-        fall_transition (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.227983, 0.349, 0.682607, 1.52426",\
-            "0.22219, 0.336065, 0.654412, 1.47465",\
-            "0.215268, 0.319076, 0.613784, 1.39801",\
-            "0.210578, 0.305393, 0.577129, 1.32246" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : falling_edge;
-        cell_rise (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.432396, 0.676979, 1.31637, 3.03882",\
-            "0.443891, 0.686001, 1.32365, 3.04683",\
-            "0.475273, 0.714228, 1.34777, 3.06991",\
-            "0.54544, 0.78237, 1.41175, 3.13055" \
-          );
-        }
-        rise_transition (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.342834, 0.582476, 1.19547, 2.76757",\
-            "0.342608, 0.58201, 1.19547, 2.76757",\
-            "0.342016, 0.581529, 1.19544, 2.76757",\
-            "0.341584, 0.581405, 1.19543, 2.76757" \
-          );
-        }
-        cell_fall (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.518422, 0.549138, 0.659, 0.873373",\
-            "0.498054, 0.536642, 0.64827, 0.86261",\
-            "0.467083, 0.520536, 0.635327, 0.849669",\
-            "0.452683, 0.517355, 0.634903, 0.849345" \
-          );
-        }
-        fall_transition (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.122144, 0.161219, 0.237947, 0.417692",\
-            "0.122969, 0.161642, 0.238025, 0.417736",\
-            "0.125051, 0.162736, 0.238324, 0.417824",\
-            "0.122274, 0.162782, 0.239223, 0.418071" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "CLK";
-        rise_power (energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.0199208, 0.0207391, 0.0211536, 0.01688",\
-            "0.01992, 0.0207385, 0.0214584, 0.01765",\
-            "0.0202006, 0.0210055, 0.0221612, 0.0193113",\
-            "0.0212778, 0.022067, 0.0237381, 0.0227981" \
-          );
-        }
-        fall_power (energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.0245096, 0.0248858, 0.0257702, 0.0268176",\
-            "0.0249941, 0.025152, 0.0259371, 0.0268637",\
-            "0.0258972, 0.0258429, 0.0264854, 0.0272254",\
-            "0.0275218, 0.0274328, 0.0278965, 0.0284062" \
-          );
-        }
-      }
-    }
-  }
   cell (dalyx_detff_1) {
     area : 47.1744;
     dont_use : true;
@@ -802,6 +470,670 @@ library (dalyx_slow_1p08V_125C) {
             "0.0187085, 0.0188015, 0.0189517, 0.0190328",\
             "0.0205857, 0.0206735, 0.0208217, 0.0209207",\
             "0.0308813, 0.0308187, 0.0309292, 0.0310658" \
+          );
+        }
+      }
+    }
+  }
+  cell (dalyx_detffp_1) {
+    area : 67.1328;
+    dont_use : true;
+    cell_leakage_power : 3422.98;
+    leakage_power () {
+      value : 1248.04;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 5827.08;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 1611.8;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 5371.05;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 1207.43;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 4592.6;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 4871.84;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 2653.98;
+      when : "CLK&D&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      clocked_on_also : "!CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      max_transition : 0.2;
+      capacitance : 0.015685;
+      rise_capacitance : 0.0156856;
+      fall_capacitance : 0.0156844;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_template) {
+          index_1 ("0.05, 0.2");
+          values ( \
+            "0.50625, 0.603125" \
+          );
+        }
+        fall_constraint (pulse_template) {
+          index_1 ("0.05, 0.2");
+          values ( \
+            "0.615625, 0.784375" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          values ( \
+            "-0.00473946, -0.00468883, -0.00458292, -0.00445029" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          values ( \
+            "0.00480416, 0.00473223, 0.00460895, 0.00446469" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          values ( \
+            "-0.015849, -0.0158541, -0.0158615, -0.0158735" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          values ( \
+            "0.0159035, 0.0159123, 0.0159069, 0.0159021" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1;
+      capacitance : 0.00210125;
+      rise_capacitance : 0.00210257;
+      fall_capacitance : 0.00209992;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.483984, 0.513867",\
+            "0.726367, 0.75625" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.450781, 0.487305",\
+            "0.64668, 0.686523" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.381055, 0.467383",\
+            "0.590234, 0.676563" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.713086, 0.689844",\
+            "0.96875, 0.948828" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.214844, 0.293945",\
+            "0.0595703, 0.217773" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "-0.0546875, -0.0195312",\
+            "-0.177734, -0.142578" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "-0.160156, -0.291992",\
+            "-0.362305, -0.49707" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "-0.415039, -0.50293",\
+            "-0.675781, -0.763672" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0189319, 0.019151, 0.0206354, 0.026081" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0259139, 0.0260847, 0.0275806, 0.0344059" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0254646, 0.0266663, 0.0315809, 0.0500522" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0212403, 0.0211478, 0.0213694, 0.0244326" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.35279, 0.39954, 0.489948, 0.690674",\
+            "0.358111, 0.404817, 0.495144, 0.695813",\
+            "0.369355, 0.415926, 0.505954, 0.705973",\
+            "0.395902, 0.442066, 0.531124, 0.728713" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.0836835, 0.115889, 0.193265, 0.428237",\
+            "0.0837199, 0.115959, 0.193219, 0.428231",\
+            "0.0835456, 0.115761, 0.192702, 0.427628",\
+            "0.0826294, 0.114874, 0.190896, 0.425218" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.371874, 0.483828, 0.746249, 1.43345",\
+            "0.380534, 0.489404, 0.741609, 1.40307",\
+            "0.402926, 0.507719, 0.745092, 1.36616",\
+            "0.460046, 0.561425, 0.785381, 1.36667" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.232619, 0.34243, 0.647794, 1.44441",\
+            "0.227697, 0.331402, 0.622271, 1.39597",\
+            "0.221516, 0.316615, 0.585173, 1.3204",\
+            "0.217208, 0.304491, 0.551481, 1.24584" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.410304, 0.659072, 1.30372, 3.03051",\
+            "0.42534, 0.668442, 1.31024, 3.03788",\
+            "0.460757, 0.696644, 1.33304, 3.05987",\
+            "0.532838, 0.764902, 1.39637, 3.12005" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.342603, 0.591115, 1.21185, 2.78493",\
+            "0.341366, 0.589927, 1.21178, 2.78493",\
+            "0.339642, 0.588431, 1.21167, 2.78493",\
+            "0.33854, 0.587638, 1.21158, 2.78493" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.52842, 0.548599, 0.654168, 0.870343",\
+            "0.505665, 0.534961, 0.643408, 0.859593",\
+            "0.46974, 0.516799, 0.630361, 0.846625",\
+            "0.449035, 0.511801, 0.629715, 0.846224" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.127827, 0.166758, 0.243522, 0.423516",\
+            "0.128453, 0.167063, 0.243626, 0.423572",\
+            "0.130187, 0.168044, 0.243906, 0.423686",\
+            "0.127594, 0.168061, 0.24492, 0.424067" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.0203155, 0.0210968, 0.0214717, 0.0170886",\
+            "0.0203465, 0.0211397, 0.0218248, 0.0179176",\
+            "0.020682, 0.0214638, 0.0225981, 0.0196724",\
+            "0.0218061, 0.0225741, 0.0242278, 0.0232222" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.0243102, 0.0247258, 0.0255662, 0.0265204",\
+            "0.0248114, 0.0249835, 0.0257203, 0.0265685",\
+            "0.0257351, 0.0256696, 0.0262629, 0.0269424",\
+            "0.0274052, 0.0272897, 0.0277118, 0.0281787" \
+          );
+        }
+      }
+    }
+  }
+  cell (dalyx_detffc_1) {
+    area : 54.432;
+    dont_use : true;
+    cell_leakage_power : 1446.81;
+    leakage_power () {
+      value : 1551.89;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 1103.02;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 1927.08;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 947.147;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 1636.97;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 1329.09;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 1895.54;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 1183.75;
+      when : "CLK&D&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      clocked_on_also : "!CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      max_transition : 1;
+      capacitance : 0.00863644;
+      rise_capacitance : 0.00863828;
+      fall_capacitance : 0.00863459;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_template) {
+          index_1 ("0.05, 1");
+          values ( \
+            "0.246875, 1.47812" \
+          );
+        }
+        fall_constraint (pulse_template) {
+          index_1 ("0.05, 1");
+          values ( \
+            "0.378125, 0.76875" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          values ( \
+            "0.000975966, 0.000854064, 0.000747044, 0.00099413" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          values ( \
+            "0.00900402, 0.00888654, 0.00880355, 0.00903416" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          values ( \
+            "-4.15715e-05, -0.00017337, -0.00029098, -4.03568e-05" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          values ( \
+            "0.0102834, 0.010149, 0.0100595, 0.010292" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1;
+      capacitance : 0.00218139;
+      rise_capacitance : 0.00217979;
+      fall_capacitance : 0.00218298;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "0.361133, 0.254883",\
+            "0.573633, 0.457422" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "0.523828, 0.414258",\
+            "0.799414, 0.689844" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "0.384375, 0.942188",\
+            "0.596875, 1.15469" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "0.560352, 1.13145",\
+            "0.835938, 1.40703" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "-0.0664062, -0.0810547",\
+            "-0.250977, -0.274414" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "-0.289062, -0.253906",\
+            "-0.564453, -0.532227" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "-0.306641, -0.939453",\
+            "-0.520508, -1.15332" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "-0.461914, -1.12695",\
+            "-0.737305, -1.40234" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0180127, 0.0179043, 0.0186499, 0.0249689" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0294199, 0.0298119, 0.0327147, 0.0422373" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0190744, 0.018973, 0.0197467, 0.0261589" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0256366, 0.0259959, 0.0288138, 0.0382195" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.15;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.18092, 0.283716, 0.620122, 1.8502",\
+            "0.206178, 0.309359, 0.645911, 1.87562",\
+            "0.297185, 0.400432, 0.738673, 1.96838",\
+            "0.525762, 0.634176, 0.973317, 2.20565" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0785805, 0.216095, 0.676895, 2.36701",\
+            "0.0785997, 0.216084, 0.676903, 2.36701",\
+            "0.0789714, 0.215699, 0.677207, 2.367",\
+            "0.093943, 0.219307, 0.678256, 2.36702" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0615354, 0.149047, 0.41241, 1.35343",\
+            "0.0873863, 0.177077, 0.440556, 1.38166",\
+            "0.155942, 0.251419, 0.516912, 1.45861",\
+            "0.284333, 0.459394, 0.792096, 1.73738" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0568348, 0.171451, 0.502116, 1.74342",\
+            "0.0576144, 0.172288, 0.502053, 1.74342",\
+            "0.0821937, 0.17585, 0.502565, 1.74341",\
+            "0.181433, 0.286098, 0.550833, 1.74293" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0824912, 0.190261, 0.526498, 1.75032",\
+            "0.101745, 0.21042, 0.547622, 1.77173",\
+            "0.173819, 0.286707, 0.624662, 1.84916",\
+            "0.307179, 0.516798, 0.911144, 2.13373" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0915108, 0.236439, 0.70313, 2.3926",\
+            "0.0905356, 0.236532, 0.703369, 2.39258",\
+            "0.123147, 0.243255, 0.704127, 2.39247",\
+            "0.251426, 0.400792, 0.754176, 2.39279" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.202489, 0.280773, 0.525238, 1.45679",\
+            "0.226051, 0.305734, 0.550871, 1.48216",\
+            "0.314968, 0.396294, 0.642478, 1.57332",\
+            "0.531503, 0.620307, 0.873477, 1.80101" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0876106, 0.185666, 0.515766, 1.77354",\
+            "0.0876553, 0.186005, 0.51658, 1.77355",\
+            "0.0884892, 0.186188, 0.517049, 1.77354",\
+            "0.100856, 0.192233, 0.518413, 1.77283" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0250537, 0.0253173, 0.0246678, 0.0141047",\
+            "0.0249509, 0.0252692, 0.0247647, 0.0148234",\
+            "0.0259366, 0.0262735, 0.0260829, 0.0182498",\
+            "0.0328998, 0.0330988, 0.0330623, 0.0302322" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0231719, 0.0223244, 0.0219271, 0.0216984",\
+            "0.0228013, 0.0224102, 0.0220222, 0.0217919",\
+            "0.0242624, 0.0240563, 0.0237017, 0.0234707",\
+            "0.0336318, 0.0335345, 0.0331219, 0.0328465" \
           );
         }
       }

@@ -143,338 +143,6 @@ library (dalyx_typ_1p20V_25C) {
       }
     }
   }
-  cell (dalyx_detffp_1) {
-    area : 65.3184;
-    dont_use : true;
-    cell_leakage_power : 530.771;
-    leakage_power () {
-      value : 359.636;
-      when : "!CLK&!D&!Q";
-    }
-    leakage_power () {
-      value : 969.264;
-      when : "!CLK&!D&Q";
-    }
-    leakage_power () {
-      value : 402.606;
-      when : "!CLK&D&!Q";
-    }
-    leakage_power () {
-      value : 861.675;
-      when : "!CLK&D&Q";
-    }
-    leakage_power () {
-      value : 219.242;
-      when : "CLK&!D&!Q";
-    }
-    leakage_power () {
-      value : 617.429;
-      when : "CLK&!D&Q";
-    }
-    leakage_power () {
-      value : 658.551;
-      when : "CLK&D&!Q";
-    }
-    leakage_power () {
-      value : 157.765;
-      when : "CLK&D&Q";
-    }
-    ff (IQ,IQN) {
-      clocked_on : "CLK";
-      clocked_on_also : "!CLK";
-      next_state : "D";
-    }
-    pin (CLK) {
-      direction : "input";
-      clock : true;
-      max_transition : 0.2;
-      capacitance : 0.0161058;
-      rise_capacitance : 0.0161019;
-      fall_capacitance : 0.0161096;
-      timing () {
-        related_pin : "CLK";
-        timing_type : min_pulse_width;
-        rise_constraint (pulse_template) {
-          index_1 ("0.05, 0.2");
-          values ( \
-            "0.3, 0.3125" \
-          );
-        }
-        fall_constraint (pulse_template) {
-          index_1 ("0.05, 0.2");
-          values ( \
-            "0.365625, 0.546875" \
-          );
-        }
-      }
-      internal_power () {
-        when : "D&Q";
-        rise_power (pin_energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          values ( \
-            "-0.00622076, -0.0061113, -0.00592343, -0.00573336" \
-          );
-        }
-        fall_power (pin_energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          values ( \
-            "0.0062901, 0.00613344, 0.00593053, 0.00573541" \
-          );
-        }
-      }
-      internal_power () {
-        when : "!D&!Q";
-        rise_power (pin_energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          values ( \
-            "-0.0205484, -0.0205777, -0.020582, -0.0205813" \
-          );
-        }
-        fall_power (pin_energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          values ( \
-            "0.0206146, 0.0206012, 0.0205865, 0.0205825" \
-          );
-        }
-      }
-    }
-    pin (D) {
-      direction : "input";
-      nextstate_type : "data";
-      max_transition : 1;
-      capacitance : 0.00219432;
-      rise_capacitance : 0.00219316;
-      fall_capacitance : 0.00219549;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.317969, 0.374414",\
-            "0.537109, 0.593555" \
-          );
-        }
-        fall_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.264844, 0.357812",\
-            "0.450781, 0.54375" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_falling;
-        rise_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.22832, 0.314648",\
-            "0.420898, 0.507227" \
-          );
-        }
-        fall_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.420898, 0.400977",\
-            "0.683203, 0.666602" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.0625, 0.15332",\
-            "-0.0576172, 0.141602" \
-          );
-        }
-        fall_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "0.109375, 0.0244141",\
-            "0.226562, 0.0976562" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_falling;
-        rise_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "-0.119141, -0.256836",\
-            "-0.286133, -0.441406" \
-          );
-        }
-        fall_constraint (constraint_template) {
-          index_1 ("0.05, 0.5");
-          index_2 ("0.05, 0.2");
-          values ( \
-            "-0.277344, -0.362305",\
-            "-0.543945, -0.625977" \
-          );
-        }
-      }
-      internal_power () {
-        when : "CLK";
-        rise_power (pin_energy_template) {
-          index_1 ("0.02, 0.1, 0.35, 1");
-          values ( \
-            "0.0244423, 0.0247218, 0.0276924, 0.0371308" \
-          );
-        }
-        fall_power (pin_energy_template) {
-          index_1 ("0.02, 0.1, 0.35, 1");
-          values ( \
-            "0.031262, 0.0318821, 0.0371575, 0.053868" \
-          );
-        }
-      }
-      internal_power () {
-        when : "!CLK";
-        rise_power (pin_energy_template) {
-          index_1 ("0.02, 0.1, 0.35, 1");
-          values ( \
-            "0.0215478, 0.0220515, 0.0254882, 0.0344407" \
-          );
-        }
-        fall_power (pin_energy_template) {
-          index_1 ("0.02, 0.1, 0.35, 1");
-          values ( \
-            "0.0275874, 0.0274697, 0.0291267, 0.0377237" \
-          );
-        }
-      }
-    }
-    pin (Q) {
-      direction : "output";
-      function : "IQ";
-      max_capacitance : 0.06;
-      timing () {
-        related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_rise (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.203191, 0.231913, 0.288514, 0.41654",\
-            "0.208685, 0.237351, 0.293869, 0.421718",\
-            "0.220833, 0.249359, 0.305345, 0.432355",\
-            "0.252823, 0.280821, 0.335497, 0.459911" \
-          );
-        }
-        rise_transition (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.0496076, 0.0703288, 0.121683, 0.274799",\
-            "0.0490219, 0.0700349, 0.12164, 0.274649",\
-            "0.0488774, 0.0695773, 0.120796, 0.273907",\
-            "0.048404, 0.0688374, 0.118528, 0.271393" \
-          );
-        }
-        cell_fall (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.196565, 0.258377, 0.401083, 0.774205",\
-            "0.206652, 0.266678, 0.402989, 0.758769",\
-            "0.2319, 0.290179, 0.419498, 0.755009",\
-            "0.294201, 0.351495, 0.476706, 0.799844" \
-          );
-        }
-        fall_transition (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.120411, 0.178934, 0.342388, 0.77975",\
-            "0.117958, 0.172728, 0.326382, 0.747001",\
-            "0.115957, 0.16682, 0.309168, 0.708923",\
-            "0.11555, 0.164126, 0.299785, 0.686155" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : falling_edge;
-        cell_rise (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.22175, 0.339433, 0.657227, 1.52137",\
-            "0.234688, 0.35116, 0.667604, 1.53222",\
-            "0.266133, 0.381543, 0.695898, 1.55953",\
-            "0.33814, 0.452184, 0.764064, 1.62556" \
-          );
-        }
-        rise_transition (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.176369, 0.30064, 0.632499, 1.50117",\
-            "0.176184, 0.300728, 0.632442, 1.50118",\
-            "0.176173, 0.30087, 0.632398, 1.50117",\
-            "0.17684, 0.301143, 0.632366, 1.50118" \
-          );
-        }
-        cell_fall (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.29823, 0.336642, 0.408014, 0.53909",\
-            "0.286621, 0.325681, 0.397117, 0.52813",\
-            "0.278627, 0.318669, 0.39043, 0.521396",\
-            "0.289165, 0.327741, 0.399596, 0.53064" \
-          );
-        }
-        fall_transition (delay_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.0759918, 0.0987289, 0.145873, 0.255737",\
-            "0.0765726, 0.0991793, 0.145956, 0.255756",\
-            "0.0757971, 0.0997031, 0.146224, 0.255799",\
-            "0.0717157, 0.0968592, 0.146128, 0.255892" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "CLK";
-        rise_power (energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.0252756, 0.0264924, 0.0295928, 0.0374409",\
-            "0.0254295, 0.026601, 0.0296423, 0.0374917",\
-            "0.0261918, 0.0273122, 0.0302604, 0.0380565",\
-            "0.0291552, 0.0302009, 0.0330221, 0.0407145" \
-          );
-        }
-        fall_power (energy_template) {
-          index_1 ("0.02, 0.0431, 0.0928, 0.2");
-          index_2 ("0.001, 0.006, 0.02, 0.06");
-          values ( \
-            "0.0333382, 0.0335226, 0.0339421, 0.0341957",\
-            "0.0337323, 0.0338638, 0.0342102, 0.0344439",\
-            "0.0349454, 0.0350044, 0.0352393, 0.0354402",\
-            "0.0380679, 0.0380393, 0.0381269, 0.0382774" \
-          );
-        }
-      }
-    }
-  }
   cell (dalyx_detff_1) {
     area : 47.1744;
     dont_use : true;
@@ -802,6 +470,670 @@ library (dalyx_typ_1p20V_25C) {
             "0.0242587, 0.02436, 0.0245472, 0.0246534",\
             "0.0294714, 0.0295165, 0.0297027, 0.0298458",\
             "0.0519917, 0.0517249, 0.0517235, 0.0518637" \
+          );
+        }
+      }
+    }
+  }
+  cell (dalyx_detffp_1) {
+    area : 67.1328;
+    dont_use : true;
+    cell_leakage_power : 530.52;
+    leakage_power () {
+      value : 359.635;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 969.044;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 402.606;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 859.891;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 219.242;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 617.429;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 658.551;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 157.765;
+      when : "CLK&D&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      clocked_on_also : "!CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      max_transition : 0.2;
+      capacitance : 0.0160633;
+      rise_capacitance : 0.0160597;
+      fall_capacitance : 0.0160669;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_template) {
+          index_1 ("0.05, 0.2");
+          values ( \
+            "0.3, 0.31875" \
+          );
+        }
+        fall_constraint (pulse_template) {
+          index_1 ("0.05, 0.2");
+          values ( \
+            "0.34375, 0.525" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          values ( \
+            "-0.00585252, -0.00574938, -0.00557782, -0.00540919" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          values ( \
+            "0.00590306, 0.0057592, 0.00558053, 0.00540963" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          values ( \
+            "-0.0202433, -0.0202705, -0.020273, -0.0202722" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          values ( \
+            "0.0202931, 0.0202882, 0.0202772, 0.0202736" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1;
+      capacitance : 0.0021622;
+      rise_capacitance : 0.00216103;
+      fall_capacitance : 0.00216338;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.311328, 0.367773",\
+            "0.530469, 0.590234" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.264844, 0.354492",\
+            "0.454102, 0.537109" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.234961, 0.321289",\
+            "0.430859, 0.513867" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.447461, 0.417578",\
+            "0.709766, 0.683203" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "0.0478516, 0.144531",\
+            "-0.078125, 0.129883" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "-0.0224609, -0.0429688",\
+            "0.144531, -0.174805" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "-0.116211, -0.248047",\
+            "-0.283203, -0.432617" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 0.2");
+          values ( \
+            "-0.277344, -0.362305",\
+            "-0.541016, -0.625977" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0224258, 0.0223916, 0.024751, 0.0340856" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0353233, 0.0362401, 0.041991, 0.0589075" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0208662, 0.0213761, 0.0248339, 0.0337766" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0271744, 0.0270468, 0.0287548, 0.0373881" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.20661, 0.234822, 0.290639, 0.417379",\
+            "0.211898, 0.24002, 0.295675, 0.422159",\
+            "0.223544, 0.251559, 0.306785, 0.432364",\
+            "0.254457, 0.281988, 0.336181, 0.459104" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.0511072, 0.0716693, 0.121852, 0.274973",\
+            "0.0512643, 0.0714931, 0.121823, 0.274749",\
+            "0.0509989, 0.0711709, 0.121049, 0.273886",\
+            "0.0500175, 0.0703082, 0.119059, 0.271179" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.201555, 0.261564, 0.396983, 0.744262",\
+            "0.211785, 0.27019, 0.399921, 0.730916",\
+            "0.237072, 0.293914, 0.417396, 0.729034",\
+            "0.299257, 0.355157, 0.474916, 0.774695" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.124132, 0.178411, 0.328453, 0.73922",\
+            "0.121813, 0.172882, 0.313704, 0.70708",\
+            "0.120056, 0.167501, 0.297801, 0.669412",\
+            "0.119442, 0.164897, 0.288961, 0.646632" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.216825, 0.330403, 0.648698, 1.5151",\
+            "0.23001, 0.341696, 0.658461, 1.52546",\
+            "0.261577, 0.371742, 0.686251, 1.55241",\
+            "0.333719, 0.442517, 0.754463, 1.6185" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.172186, 0.299768, 0.63995, 1.5099",\
+            "0.171358, 0.298962, 0.63966, 1.50991",\
+            "0.171039, 0.298491, 0.639351, 1.50991",\
+            "0.171992, 0.298753, 0.639172, 1.50991" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.294709, 0.332215, 0.403905, 0.536043",\
+            "0.282767, 0.321183, 0.393002, 0.525094",\
+            "0.274353, 0.314011, 0.386241, 0.518359",\
+            "0.284654, 0.322972, 0.395357, 0.52773" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.079017, 0.10205, 0.14909, 0.259061",\
+            "0.0795805, 0.102516, 0.149138, 0.259065",\
+            "0.0786311, 0.102788, 0.149585, 0.259233",\
+            "0.0743915, 0.0996435, 0.149558, 0.259526" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.0256504, 0.0268325, 0.0299089, 0.0377782",\
+            "0.025878, 0.0270193, 0.0300426, 0.0379156",\
+            "0.0267144, 0.0278138, 0.0307519, 0.0385758",\
+            "0.0297124, 0.0307344, 0.0335411, 0.0412616" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.02, 0.0431, 0.0928, 0.2");
+          index_2 ("0.001, 0.006, 0.02, 0.06");
+          values ( \
+            "0.0329996, 0.0331561, 0.0335525, 0.0337846",\
+            "0.0333894, 0.0334962, 0.0338212, 0.0340387",\
+            "0.0346351, 0.0346746, 0.0348915, 0.035075",\
+            "0.0378783, 0.037839, 0.0379145, 0.0380483" \
+          );
+        }
+      }
+    }
+  }
+  cell (dalyx_detffc_1) {
+    area : 54.432;
+    dont_use : true;
+    cell_leakage_power : 282.144;
+    leakage_power () {
+      value : 283.43;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 255.956;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 302.651;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 234.695;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 307.855;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 285.451;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 336.996;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 250.115;
+      when : "CLK&D&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      clocked_on_also : "!CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      max_transition : 1;
+      capacitance : 0.00879601;
+      rise_capacitance : 0.00879592;
+      fall_capacitance : 0.00879609;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_template) {
+          index_1 ("0.05, 1");
+          values ( \
+            "0.1625, 1.34375" \
+          );
+        }
+        fall_constraint (pulse_template) {
+          index_1 ("0.05, 1");
+          values ( \
+            "0.23125, 0.559375" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          values ( \
+            "0.00101426, 0.000878005, 0.000905635, 0.00182476" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          values ( \
+            "0.0111059, 0.0109804, 0.0110571, 0.0120147" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          values ( \
+            "-0.000159111, -0.000334784, -0.000322851, 0.000594371" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          values ( \
+            "0.0126698, 0.012525, 0.0126098, 0.0135647" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1;
+      capacitance : 0.00224898;
+      rise_capacitance : 0.00224824;
+      fall_capacitance : 0.00224972;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "0.211719, 0.165234",\
+            "0.414258, 0.357812" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "0.324609, 0.301367",\
+            "0.606836, 0.580273" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "0.234961, 0.809375",\
+            "0.44082, 1.01855" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "0.361133, 0.948828",\
+            "0.643359, 1.23105" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "-0.0429688, -0.0488281",\
+            "-0.195312, -0.21875" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "-0.189453, -0.166016",\
+            "-0.470703, -0.450195" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "-0.204102, -0.807617",\
+            "-0.40918, -1.01562" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.5");
+          index_2 ("0.05, 1");
+          values ( \
+            "-0.324219, -0.945312",\
+            "-0.605469, -1.22949" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0221532, 0.022095, 0.0256654, 0.0400358" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0379374, 0.0392453, 0.0464325, 0.0680657" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0235071, 0.0234786, 0.027028, 0.0416194" \
+          );
+        }
+        fall_power (pin_energy_template) {
+          index_1 ("0.02, 0.1, 0.35, 1");
+          values ( \
+            "0.0328664, 0.0340944, 0.0411453, 0.0623839" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.15;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.111369, 0.17674, 0.389817, 1.17048",\
+            "0.13602, 0.201665, 0.415198, 1.19564",\
+            "0.213435, 0.279824, 0.494747, 1.27551",\
+            "0.366223, 0.439531, 0.654586, 1.43776" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.049117, 0.137099, 0.433563, 1.52226",\
+            "0.0492364, 0.137039, 0.433596, 1.52226",\
+            "0.0514313, 0.13713, 0.433971, 1.52225",\
+            "0.0672114, 0.143598, 0.434281, 1.52355" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0398019, 0.0924345, 0.250189, 0.812932",\
+            "0.0623123, 0.115169, 0.273836, 0.836756",\
+            "0.108421, 0.179369, 0.342279, 0.906071",\
+            "0.185192, 0.322705, 0.578136, 1.17058" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0325446, 0.102764, 0.302165, 1.04997",\
+            "0.0360751, 0.102633, 0.302158, 1.04996",\
+            "0.0640131, 0.11911, 0.302753, 1.04992",\
+            "0.148474, 0.227306, 0.401351, 1.05782" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0520448, 0.12088, 0.335526, 1.11351",\
+            "0.0717947, 0.140524, 0.355378, 1.13353",\
+            "0.126344, 0.214314, 0.429074, 1.20709",\
+            "0.213444, 0.376724, 0.692821, 1.47882" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0569495, 0.150669, 0.45211, 1.53945",\
+            "0.059145, 0.150634, 0.452334, 1.53943",\
+            "0.0993651, 0.173596, 0.452423, 1.53939",\
+            "0.196985, 0.323213, 0.562313, 1.54028" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.125936, 0.174182, 0.320908, 0.878644",\
+            "0.149789, 0.198469, 0.345506, 0.903033",\
+            "0.227074, 0.277427, 0.42576, 0.982598",\
+            "0.369855, 0.428978, 0.582829, 1.13763" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0544408, 0.112329, 0.310667, 1.06779",\
+            "0.0544592, 0.112462, 0.310994, 1.0678",\
+            "0.0571322, 0.11397, 0.311555, 1.06767",\
+            "0.0703088, 0.122472, 0.311091, 1.06617" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0309675, 0.0313271, 0.031212, 0.0303458",\
+            "0.0311254, 0.0315515, 0.03147, 0.0306839",\
+            "0.0342547, 0.0346536, 0.0346678, 0.0341357",\
+            "0.050266, 0.0503482, 0.0502259, 0.0499696" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.02, 0.0737, 0.271, 1");
+          index_2 ("0.001, 0.01, 0.04, 0.15");
+          values ( \
+            "0.0277408, 0.0274506, 0.0269688, 0.0267045",\
+            "0.0281858, 0.0279354, 0.0274766, 0.0272115",\
+            "0.0328089, 0.0326038, 0.0321934, 0.0319269",\
+            "0.0515369, 0.051406, 0.0507609, 0.0503331" \
           );
         }
       }

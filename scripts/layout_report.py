@@ -14,6 +14,7 @@ NEAREST = {
     "dalyx_clkinv_1": ("sg13g2_inv_1", 3),
     "dalyx_detff_1": ("sg13g2_dfrbp_1", 29),
     "dalyx_detffp_1": ("sg13g2_dfrbp_1", 29),
+    "dalyx_detffc_1": ("sg13g2_dfrbp_1", 29),
 }
 
 FIELDS = ["cell", "sites", "width_um", "area_um2", "fingers", "slots", "retries", "nets", "terminals", "elements",

@@ -497,7 +497,7 @@ Compaction Compactor::run() {
 
         // Give z3 each difference over integer columns on the grid and landings on the Metal2 grid
         z3::context c;
-        z3::solver solver = make_solver(c, options_.compact_rlimit, options_.seed);
+        z3::solver solver = make_solver(c, options_.compact_rlimit, options_.seed, options_.relevancy);
         std::vector<z3::expr> value;
         for (int k = 0; k < columns_; ++k)
             value.push_back(c.int_const(("x" + std::to_string(k)).c_str()) * static_cast<int>(grid_));
@@ -529,7 +529,7 @@ Compaction Compactor::run() {
         if (!model) {
             // Name the pieces whose differences can't hold together, which is a fault of the program
             z3::expr_vector tracks(c);
-            z3::solver named = make_solver(c, options_.compact_rlimit, options_.seed);
+            z3::solver named = make_solver(c, options_.compact_rlimit, options_.seed, options_.relevancy);
             for (size_t i = 0; i < differences_.size(); ++i) {
                 z3::expr track = c.bool_const(("difference" + std::to_string(i)).c_str());
                 tracks.push_back(track);

@@ -107,6 +107,7 @@ struct Options {
     int tighten_steps = 4;                   // decision steps for later objectives
     int unpaired_gates = 1 << 30;            // most gates placed without their partner of the other row, or across a gate of another net
     unsigned seed = 1;
+    unsigned relevancy = 2;                  // z3's smt.relevancy for place and compaction; 2 is z3's own default
     int strip_crossings = 0;                 // most trunks that may pass a strip on its row's side, each crossed on Metal2
 };
 

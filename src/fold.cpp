@@ -79,17 +79,49 @@ std::vector<Group> group(std::vector<Finger> &fingers, const Schematic &cell) {
         for (int b = a + 1; b < count; ++b)
             if (fingers[a].device == fingers[b].device) join(a, b, 64);
 
+    // Keep series stacks together
+    // A net on exactly two diffusion sides and nothing else needs no contact only if its two fingers abut,
+    // so splitting a stack would cost a routed net.
+    std::set<std::string> ports(cell.ports.begin(), cell.ports.end()), gates;
+    std::map<std::string, int> diffusion_uses;
+    for (const Finger &f : fingers) {
+        gates.insert(f.gate);
+        if (f.left != f.right) {
+            ++diffusion_uses[f.left];
+            ++diffusion_uses[f.right];
+        }
+    }
+    auto stacked = [&](const std::string &net) {
+        return !is_supply(net) && !ports.count(net) && !gates.count(net) && diffusion_uses[net] == 2;
+    };
+    std::vector<bool> in_stack(count, false);
+    for (int a = 0; a < count; ++a)
+        for (int b = a + 1; b < count; ++b)
+            if (fingers[a].type == fingers[b].type && fingers[a].device != fingers[b].device)
+                for (const std::string &net : signals[a])
+                    if (stacked(net) && signals[b].count(net)) {
+                        join(a, b, 8);
+                        in_stack[a] = in_stack[b] = true;
+                    }
+
+    // Pair stacks of the two rows on one gate, as in a three-state inverter
+    for (int a = 0; a < count; ++a)
+        for (int b = a + 1; b < count; ++b)
+            if (in_stack[a] && in_stack[b] && fingers[a].type != fingers[b].type && fingers[a].gate == fingers[b].gate)
+                join(a, b, 8);
+
     // Pair NMOS and PMOS fingers on one gate that share a signal net
     for (int a = 0; a < count; ++a)
         for (int b = a + 1; b < count; ++b)
             if (fingers[a].type != fingers[b].type && fingers[a].gate == fingers[b].gate && shares(a, b))
                 join(a, b, 8);
 
-    // Pair the fingers still alone with a finger of the other row on their gate
+    // Pair the fingers still alone with a finger of the other row on their gate, alone or in a stack
+    auto alone = [&](int f) { return size[find(f)] == 1; };
     for (int a = 0; a < count; ++a)
         for (int b = a + 1; b < count; ++b)
-            if (fingers[a].type != fingers[b].type && fingers[a].gate == fingers[b].gate && size[find(a)] == 1 &&
-                size[find(b)] == 1)
+            if (fingers[a].type != fingers[b].type && fingers[a].gate == fingers[b].gate &&
+                ((alone(a) && alone(b)) || (alone(a) && in_stack[b]) || (in_stack[a] && alone(b))))
                 join(a, b, 8);
 
     // Join cross-coupled fingers of one row, as in a latch

@@ -4,6 +4,7 @@
 #include "dalyx.hpp"
 #include "io.hpp"
 
+#include <array>
 #include <functional>
 #include <set>
 #include <string>
@@ -28,6 +29,7 @@ struct RowPlan {
     Coord margin = 0;                // cell side to the nearest column, for the widest cell that place tries
     Coord landing_offset = 0;        // how far a pin landing may sit from its own column
     Coord landing_metal2_half = 0;   // half length of the block router's Metal2 piece at a landing
+    Coord escape_length = 0;         // the block router's Metal2 wire from a landing's centre, up or down
     Coord access_pitch = 0;          // Metal2 track pitch of the block, from offset 0
     Coord route_pitch = 0;           // column distance at which no shape of one column reaches another's
     std::map<Layer, Coord> side;     // least distance of each layer from the cell's sides
@@ -148,6 +150,9 @@ struct Element {
     std::string text;                // for the report
     std::vector<Piece> pieces;
     std::vector<Piece> window;       // for landings: the pad and the router's pieces at both ends of the window, checked only
+    std::array<std::vector<Piece>, 4> escapes;   // for landings: the router's Metal2 escape up, down, left and right,
+                                                 // at the landing and both window ends; empty where a fixed shape
+                                                 // closes it
 };
 
 struct Routing {

@@ -46,7 +46,7 @@ Options read_options(const std::string &path) {
 
     // Reject keys that the program does not know, so that a misspelt key is not ignored.
     const std::set<std::string> known = {"max_sites", "place_rlimit", "route_rlimit", "compact_rlimit", "tighten_steps",
-                                           "seed", "unpaired_gates", "strip_crossings"};
+                                           "seed", "unpaired_gates", "strip_crossings", "relevancy"};
     for (const auto &[key, node] : table)
         if (known.count(std::string(key.str())) == 0)
             throw Error("unknown key '" + std::string(key.str()) + "' in " + path);
@@ -64,6 +64,7 @@ Options read_options(const std::string &path) {
     options.unpaired_gates = static_cast<int>(integer(table, "unpaired_gates", false, most_int, 0, most_int, path));
     options.seed = static_cast<unsigned>(integer(table, "seed", false, 1, 0, most_unsigned, path));
     options.strip_crossings = static_cast<int>(integer(table, "strip_crossings", false, 0, 0, most_int, path));
+    options.relevancy = static_cast<unsigned>(integer(table, "relevancy", false, 2, 0, 2, path));
     return options;
 }
 

@@ -47,7 +47,7 @@ z3::expr unpaired_count(const std::vector<int> &members, const std::vector<Finge
 Local place_group(const Group &g, const std::vector<Finger> &fingers, const Options &options, SolverLog &log,
                   int index) {
     z3::context c;
-    z3::solver solver = make_solver(c, options.place_rlimit, options.seed);
+    z3::solver solver = make_solver(c, options.place_rlimit, options.seed, options.relevancy);
     std::map<std::string, int> ids;
     auto id = [&](const std::string &net) { return ids.emplace(net, static_cast<int>(ids.size())).first->second; };
     int count = static_cast<int>(g.fingers.size());
@@ -258,7 +258,7 @@ Placement place(const std::vector<Finger> &fingers, const std::vector<Group> &gr
     };
 
     z3::context c;
-    z3::solver solver = make_solver(c, options.place_rlimit, options.seed);
+    z3::solver solver = make_solver(c, options.place_rlimit, options.seed, options.relevancy);
 
     // Offset and mirror of every group
     std::vector<z3::expr> offset, mirror;

@@ -648,6 +648,27 @@ void Router::add_landings(int net, const std::vector<int> &terms) {
             std::vector<Piece> all = e.pieces;
             all.insert(all.end(), e.window.begin(), e.window.end());
             if (!inside_cell(all) || !legal_alone(all, net)) continue;
+
+            // Offer the router's Metal2 escape each way, and drop a landing that the fixed shapes close all round
+            for (int way = 0; way < 4; ++way) {
+                std::vector<Coord> spots = {landing};
+                for (Coord end : {xc - window, xc + window})
+                    if (end != landing) spots.push_back(end);
+                std::vector<Piece> escape;
+                for (Coord at : spots) {
+                    Coord reach_out = plan_.escape_length, half = size_.m2_half;
+                    Rect rect = way == 0   ? Rect{at - half, pin_y, at + half, pin_y + reach_out}
+                                : way == 1 ? Rect{at - half, pin_y - reach_out, at + half, pin_y}
+                                : way == 2 ? Rect{at - reach_out, pin_y - half, at, pin_y + half}
+                                           : Rect{at, pin_y - half, at + reach_out, pin_y + half};
+                    Piece piece{Layer::Metal2, rect, net, false};
+                    piece.landing = net;
+                    escape.push_back(piece);
+                }
+                if (legal_alone(escape, net)) e.escapes[way] = std::move(escape);
+            }
+            if (std::all_of(e.escapes.begin(), e.escapes.end(), [](const auto &escape) { return escape.empty(); }))
+                continue;
             e.text = name + " landing at x " + std::to_string(landing) + " y " + std::to_string(pin_y) +
                      " on column " + std::to_string(c) + " joined at y " + std::to_string(joined);
             landings_of[net].push_back(static_cast<int>(elements.size()));
@@ -896,13 +917,80 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
             ++conflicts;
         }
     }
+
     result.conflicts = conflicts;
     std::cout << "route: " << cell.name << " " << conflicts << " conflict clauses\n";
+
+    // List the elements whose Metal2 meets each landing's escape each way
+    // The router checks an escape against the cell's obstructions only. Other pins' landings count too here,
+    // since their vias will stand there, and the program's rule check sees both.
+    std::vector<std::array<std::vector<std::pair<int, int>>, 4>> escape_blocked(count);   // (element, guard)
+    for (int l = 0; l < count; ++l) {
+        const Element &landing = elements[l];
+        if (landing.kind != Element::Landing) continue;
+        for (int way = 0; way < 4; ++way) {
+            if (landing.escapes[way].empty()) continue;
+            Rect reach_box = bounds_of(landing.escapes[way]);
+            for (int j = 0; j < count; ++j) {
+                if (j == l || checked[j].empty() || !near(reach_box, box[j], reach) || exclusive(landing, elements[j]))
+                    continue;
+                std::optional<Finding> found;
+                for (const Piece &p : landing.escapes[way])
+                    for (const Piece &q : checked[j])
+                        if (!found && near(p.rect, q.rect, reach)) found = clash(checker, p, q);
+                if (found) escape_blocked[l][way].push_back({j, guard_at(found->gap)});
+            }
+        }
+    }
+
+    // Find the escape of a chosen landing that a model leaves clear, or -1
+    auto clear_way = [&](const z3::model &model, int l) {
+        for (int way = 0; way < 4; ++way) {
+            if (elements[l].escapes[way].empty()) continue;
+            bool clear = true;
+            for (auto [j, guard] : escape_blocked[l][way])
+                if (model.eval(chosen[j], true).is_true()) clear = false;
+            if (clear) return way;
+        }
+        return -1;
+    };
+
+    // Add the escape clauses of each landing that a model chose without a clear escape
+    // They are added only when a model needs them, so the question of a cell whose routes leave every
+    // landing an escape stays as it was.
+    std::vector<bool> escape_held(count, false);
+    int escape_clauses = 0;
+    auto hold_escapes = [&](const z3::model &model) {
+        int added = 0;
+        for (int l = 0; l < count; ++l) {
+            if (elements[l].kind != Element::Landing || escape_held[l] || !model.eval(chosen[l], true).is_true() ||
+                clear_way(model, l) >= 0)
+                continue;
+            escape_held[l] = true;
+            ++added;
+            z3::expr_vector ways(c);
+            for (int way = 0; way < 4; ++way) {
+                if (elements[l].escapes[way].empty()) continue;
+                z3::expr open = c.bool_const(("escape_" + std::to_string(l) + "_" + std::to_string(way)).c_str());
+                ways.push_back(open);
+                for (auto [j, guard] : escape_blocked[l][way]) {
+                    solver.add(!guards[guard] || !open || !chosen[j]);
+                    ++escape_clauses;
+                }
+            }
+            solver.add(z3::implies(chosen[l], z3::mk_or(ways)));
+            std::cout << "route: keep an escape clear for " << elements[l].text << "\n";
+        }
+        return added;
+    };
 
     // Ask whether any route exists at this placement
     std::string question = "route " + cell.name + " in " + std::to_string(placement.slots) + " slots" +
                            (forbidden.empty() ? "" : " without " + std::to_string(forbidden.size()) + " sets");
-    if (!solver_decide(solver, guards, question, log)) {
+    bool routes = solver_decide(solver, guards, question, log);
+    while (routes && hold_escapes(solver.get_model()) > 0)
+        routes = solver_decide(solver, guards, question + " with escapes", log);
+    if (!routes) {
         z3::expr_vector core = solver.unsat_core();
         std::ostringstream named;
         for (unsigned k = 0; k < core.size(); ++k) {
@@ -934,28 +1022,43 @@ bool route(const Fixed &fixed, const Placement &placement, const Schematic &cell
         const char *what = objective == 0 ? "Metal2 trunks" : "Via1 count";
         for (int step = 0; step < options.tighten_steps && current > 0; ++step) {
             long target = objective == 0 ? current - 1 : current - std::max(1L, current / 10);
-            solver.push();
-            solver.add(z3::pble(literals, weights.data(), static_cast<int>(target)));
-            bool sat = decide(solver, "route " + cell.name + " " + what + " <= " + std::to_string(target), log);
-            if (sat) {
-                kept = std::make_unique<z3::model>(solver.get_model());
-                current = total();
+            // Ask again after holding the escapes that a model broke, outside the pushed bound
+            std::string asked = "route " + cell.name + " " + what + " <= " + std::to_string(target);
+            std::unique_ptr<z3::model> found;
+            for (;;) {
+                solver.push();
+                solver.add(z3::pble(literals, weights.data(), static_cast<int>(target)));
+                bool sat = decide(solver, asked, log);
+                if (sat) found = std::make_unique<z3::model>(solver.get_model());
+                solver.pop();
+                if (!sat || hold_escapes(*found) == 0) break;
+                found.reset();
+                asked = "route " + cell.name + " " + what + " <= " + std::to_string(target) + " with escapes";
             }
-            solver.pop();
-            if (!sat) break;
+            if (!found) break;
+            kept = std::move(found);
+            current = total();
         }
         solver.add(z3::pble(literals, weights.data(), static_cast<int>(current)));
         std::cout << "route: " << what << " " << current << "\n";
     }
 
-    // Read the chosen elements back
+    // Read the chosen elements back, with the escape of each landing that stays clear
     for (int i = 0; i < count; ++i)
         if (kept->eval(chosen[i], true).is_true()) {
             result.chosen.push_back(elements[i]);
             result.chosen_index.push_back(i);
         }
+    for (size_t k = 0; k < result.chosen.size(); ++k) {
+        Element &e = result.chosen[k];
+        if (e.kind != Element::Landing) continue;
+        int way = clear_way(*kept, result.chosen_index[k]);
+        if (way < 0) throw Error(cell.name + ": route chose " + e.text + " with no clear Metal2 escape");
+        e.pieces.push_back(e.escapes[way].front());
+    }
     result.elements = count;
-    std::cout << "route: " << cell.name << " chose " << result.chosen.size() << " elements\n";
+    std::cout << "route: " << cell.name << " chose " << result.chosen.size() << " elements, " << escape_clauses
+              << " escape clauses\n";
     return true;
 }
 

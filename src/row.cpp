@@ -69,6 +69,11 @@ RowPlan plan_row(const Kit &kit, const RowTemplate &row) {
     double least_length = kit.rule("Mn_d") * 1e6 / static_cast<double>(kit.rule_nm("Mn_a"));
     plan.landing_metal2_half = round_up(static_cast<Coord>(std::ceil(least_length - 1e-6)), 2 * grid) / 2;
 
+    // Size the block router's Metal2 escape from a landing
+    // OpenROAD's pin access takes a Via1 only where a Metal2 wire of three widths runs from it, with its end
+    // extension, in some direction without a violation. It tries the wrong direction too, left and right.
+    plan.escape_length = 3 * kit.rule_nm("Mn_a") + kit.rule_nm("Mn_a") / 2;
+
     // Find half the contacted gate pitch
     Coord contact_half = kit.rule_nm("Cnt_a") / 2;
     Coord gate_half = kit.rule_nm("Gat_a") / 2;

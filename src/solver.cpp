@@ -31,8 +31,16 @@ z3::solver configured(z3::solver solver, z3::context &context, std::int64_t rlim
 
 }  // namespace
 
-z3::solver make_solver(z3::context &context, std::int64_t rlimit, unsigned seed) {
-    return configured(z3::solver(context), context, rlimit, seed);
+z3::solver make_solver(z3::context &context, std::int64_t rlimit, unsigned seed, unsigned relevancy) {
+    z3::solver solver = configured(z3::solver(context), context, rlimit, seed);
+
+    // Set relevancy propagation where the cell asks for other than z3's default, which only this solver has
+    if (relevancy != 2) {
+        z3::params parameters(context);
+        parameters.set("smt.relevancy", relevancy);
+        solver.set(parameters);
+    }
+    return solver;
 }
 
 z3::solver make_boolean_solver(z3::context &context, std::int64_t rlimit, unsigned seed) {

@@ -8,7 +8,7 @@
 namespace dalyx {
 
 // Make a single-threaded solver with a fixed seed and a count limit.
-z3::solver make_solver(z3::context &context, std::int64_t rlimit, unsigned seed);
+z3::solver make_solver(z3::context &context, std::int64_t rlimit, unsigned seed, unsigned relevancy);
 
 // The same for pure Boolean and cardinality questions, on z3's finite-domain solver (QF_FD).
 z3::solver make_boolean_solver(z3::context &context, std::int64_t rlimit, unsigned seed);

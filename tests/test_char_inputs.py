@@ -92,6 +92,18 @@ def test_main_without_netlist(tmp_path, capsys):
     assert not (tmp_path / "out.lib").exists()
 
 
+def test_main_without_any_output(tmp_path, capsys):
+    """main() exits 1 before any run when neither --results nor --liberty is given."""
+    arguments = ["--corner", "tt", "--jobs", "1", "--work", str(tmp_path / "work"),
+                 "--netlists", str(tmp_path), "--lefs", str(tmp_path), "dalyx_clkinv_1"]
+    code = run.main(arguments)
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert code == 1
+    assert "--results, --liberty or both" in captured.err
+    assert not (tmp_path / "work").exists()
+
+
 def test_clock_limit_missing_file(tmp_path):
     """clock_limit() raises on a missing file."""
     with pytest.raises(CharError, match="missing"):

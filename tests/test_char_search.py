@@ -23,7 +23,7 @@ def counting_trial(threshold):
 
 
 def test_boundary_finds_threshold():
-    """boundary() brackets a known threshold within window/2**steps in steps+2 trials."""
+    """boundary() brackets a known threshold within window/2**steps in steps+1 trials."""
     threshold = 0.3137e-9
     passing, failing, steps = 1.5e-9, -0.5e-9, 10
     trial, calls = counting_trial(threshold)
@@ -32,7 +32,22 @@ def test_boundary_finds_threshold():
     width = (passing - failing) / 2 ** steps
     assert found_failing < threshold <= found_passing
     assert found_passing - found_failing == pytest.approx(width)
+    assert len(calls) == steps + 1
+
+
+def test_boundary_tries_failing_end_when_no_step_fails():
+    """With the threshold just inside the failing end, every step works, so the failing end is tried too."""
+    passing, failing, steps = 1.5e-9, -0.5e-9, 10
+    width = (passing - failing) / 2 ** steps
+    threshold = failing + width / 2
+    trial, calls = counting_trial(threshold)
+    found_passing, found_failing = search.boundary(trial, passing, failing, steps, "fake set-up")
+    print(f"threshold {threshold * 1e12:.2f} ps, found {found_failing * 1e12:.2f} to {found_passing * 1e12:.2f} ps "
+          f"in {len(calls)} trials")
+    assert calls[-1] == failing
     assert len(calls) == steps + 2
+    assert found_failing == failing
+    assert found_failing < threshold <= found_passing
 
 
 def test_resolution_just_past_step_count():

@@ -20,14 +20,14 @@ module dalyx_detffp_1 (Q, CLK, D);
 	buf (Q, state);
 
 	specify
-		(posedge CLK => (Q : D)) = (0.3053, 0.4195);
-		(negedge CLK => (Q : D)) = (0.6959, 0.3904);
-		$setuphold (posedge CLK, posedge D, 0.5936, 0.1533, notifier);
-		$setuphold (posedge CLK, negedge D, 0.5437, 0.2266, notifier);
-		$setuphold (negedge CLK, posedge D, 0.5072, -0.1191, notifier);
-		$setuphold (negedge CLK, negedge D, 0.6832, -0.2773, notifier);
-		$width (posedge CLK, 0.3125, 0, notifier);
-		$width (negedge CLK, 0.5469, 0, notifier);
+		(posedge CLK => (Q : D)) = (0.3068, 0.4174);
+		(negedge CLK => (Q : D)) = (0.6863, 0.3862);
+		$setuphold (posedge CLK, posedge D, 0.5902, 0.1445, notifier);
+		$setuphold (posedge CLK, negedge D, 0.5371, 0.1445, notifier);
+		$setuphold (negedge CLK, posedge D, 0.5139, -0.1162, notifier);
+		$setuphold (negedge CLK, negedge D, 0.7098, -0.2773, notifier);
+		$width (posedge CLK, 0.3187, 0, notifier);
+		$width (negedge CLK, 0.5250, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine

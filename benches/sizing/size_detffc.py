@@ -547,7 +547,9 @@ def write_report(path, command, results, pick, devices, runs, jobs, minutes):
         "high. Each master is a pair of cross-coupled inverters, so a write pulls the low side down against a "
         "latch PMOS. The upper slave is a three-state inverter from A2 that drives Q while CLK is low, and the "
         "lower slave one from B2 that drives Q while CLK is high. Q is always driven and equals D at the last CLK "
-        "edge.",
+        "edge. The upper slave has its clock devices next to Q and the lower slave next to the rails. With that "
+        "order each clock column holds a PMOS and an NMOS on one net, so the four slave gates fit in four columns "
+        "of the layout.",
         "",
         "| pin | direction | function |",
         "|---|---|---|",

@@ -17,6 +17,7 @@
 #include <fstream>
 #include <functional>
 #include <iterator>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -131,6 +132,23 @@ Laid lay_out(const std::string &spice, const std::string &options = "layout_opti
     return laid;
 }
 
+// Find the first piece of an element on a layer.
+Rect piece_of(const Element &e, Layer layer, bool drawn) {
+    for (const Piece &p : e.pieces)
+        if (p.layer == layer && p.drawn == drawn) return p.rect;
+    throw Error("element '" + e.text + "' has no such piece");
+}
+
+// Name the way a Metal2 piece leaves a landing's via as its escape, or nothing.
+std::string escape_way(const Piece &p, const Rect &via, Coord length) {
+    Coord via_x = (via.x0 + via.x1) / 2, via_y = (via.y0 + via.y1) / 2;
+    if (p.rect.height() == length && p.rect.y0 == via_y) return "up";
+    if (p.rect.height() == length && p.rect.y1 == via_y) return "down";
+    if (p.rect.width() == length && p.rect.x1 == via_x) return "left";
+    if (p.rect.width() == length && p.rect.x0 == via_x) return "right";
+    return "";
+}
+
 // Check pins, the rule checker's verdict and poly spacing of a laid-out case.
 void check_layout(const Laid &laid) {
     const Stages &s = laid.stages;
@@ -158,6 +176,41 @@ void check_layout(const Laid &laid) {
             if (layout.placement.slot[a] == layout.placement.slot[b] && s.fingers[a].gate != s.fingers[b].gate)
                 ADD_FAILURE() << "slot " << layout.placement.slot[a] << " holds gates of " << s.fingers[a].gate << " and "
                               << s.fingers[b].gate;
+
+    say(s.cell.name + ": every landing keeps a Metal2 escape up or down, Mn_b from the cell's Metal2 and the other "
+                      "landings");
+    Coord metal2_space = s.kit.rule_nm("Mn_b");
+    for (const Element &e : layout.routing.chosen) {
+        if (e.kind != Element::Landing) continue;
+        Rect via = piece_of(e, Layer::Via1, false);
+        Coord via_y = (via.y0 + via.y1) / 2;
+        const Piece *escape = nullptr;
+        std::string way;
+        for (const Piece &p : e.pieces) {
+            if (p.layer != Layer::Metal2 || p.drawn) continue;
+            std::string found = escape_way(p, via, s.plan.escape_length);
+            if (!found.empty()) {
+                escape = &p;
+                way = found;
+            }
+        }
+        ASSERT_NE(escape, nullptr) << e.text << " holds no escape";
+        std::cout << e.text << ": escape " << way << std::endl;
+        std::vector<const Piece *> metal2;
+        for (const Piece &p : layout.fixed.pieces) metal2.push_back(&p);
+        for (const Element &other : layout.routing.chosen)
+            if (&other != &e)
+                for (const Piece &p : other.pieces) metal2.push_back(&p);
+        for (const Piece *p : metal2) {
+            if (p->layer != Layer::Metal2) continue;
+            auto [gap_x, gap_y] = gaps(escape->rect, p->rect);
+            double space = gap_x > 0 && gap_y > 0 ? std::hypot(static_cast<double>(gap_x), static_cast<double>(gap_y))
+                                                  : static_cast<double>(std::max(gap_x, gap_y));
+            EXPECT_GE(space, static_cast<double>(metal2_space))
+                << e.text << ": its escape comes within Mn_b of Metal2 at x " << p->rect.x0 << " to " << p->rect.x1
+                << ", y " << p->rect.y0 << " to " << p->rect.y1;
+        }
+    }
 
     Coord side = s.plan.side.at(Layer::Metal1);
     say(s.cell.name + ": routed Metal1 keeps " + std::to_string(side) + " nm from both cell sides");
@@ -469,6 +522,35 @@ TEST(Place, RowOfAGroupHasRoomForBreaks) {
     }
 }
 
+TEST(Group, ThreeStateStacksFormOneGroup) {
+    say("the stacks of two three-state inverters on one output join into one group of eight fingers");
+    Stages s = prepare("layout_three_state_pair.spice", "layout_options.toml");
+    std::map<std::string, int> group_of;
+    for (const Finger &f : s.fingers) group_of[s.cell.devices[f.device].name] = f.group;
+    int slaves = group_of.at("XSAPD");
+    for (const char *name : {"XSAPC", "XSAND", "XSANC", "XSBPC", "XSBPD", "XSBNC", "XSBND"})
+        EXPECT_EQ(group_of.at(name), slaves) << name << " left the three-state group";
+    EXPECT_EQ(s.groups[slaves].fingers.size(), 8u);
+
+    say("the inverter on A2 shares the gate but no stack node, so it stays apart");
+    EXPECT_NE(group_of.at("XIN"), slaves);
+    EXPECT_EQ(group_of.at("XIN"), group_of.at("XIP"));
+
+    say("place puts the eight fingers in four columns, each clock column holding one net in both rows");
+    SolverLog log;
+    Placement placed = place(s.fingers, s.groups, s.cell, s.plan, s.kit, s.options, PlaceBounds{}, log);
+    std::set<int> columns;
+    for (int f : s.groups[slaves].fingers) columns.insert(placed.slot[f]);
+    EXPECT_EQ(columns.size(), 4u);
+    EXPECT_EQ(*columns.rbegin() - *columns.begin(), 3);
+}
+
+TEST(Place, RelevancyOffStillRoutes) {
+    say("with relevancy propagation off in place and compaction, the NAND still places, routes and draws clean");
+    Laid laid = lay_out("layout_nand2.spice", "options_relevancy.toml");
+    check_layout(laid);
+}
+
 TEST(Place, GateCountsItsContactableTracks) {
     say("a gate of 0.30 um fingers has six free tracks (0.97 to 2.67 um) and can be contacted on five (1.31 to 2.67 um)");
     Stages s = prepare("layout_inverter_narrow.spice", "layout_options.toml");
@@ -509,6 +591,11 @@ TEST(Place, LandingJustAtTheTrackBound) {
     const Placement &placed = laid.layout.placement;
     bool at_bound = false;
     for (const auto &[pin, column] : placed.landing_column) {
+        // Place may count a landing one column past the cell's last, beside its net's end, where no bound holds
+        if (column < 0 || column >= static_cast<int>(placed.taken.size())) {
+            std::cout << "landing of " << pin << " counted at column " << column << ", beside the cell" << std::endl;
+            continue;
+        }
         std::cout << "landing of " << pin << " counted at column " << column << ": " << placed.taken[column]
                   << " taken of " << placed.bound[column] << std::endl;
         EXPECT_LE(placed.taken[column], placed.bound[column]);
@@ -597,12 +684,6 @@ std::vector<const Element *> check_by_hand(const HandPlaced &hand) {
     RuleChecker checker(hand.stages.kit);
     for (const std::string &fault : checker.check(pieces)) ADD_FAILURE() << fault;
     return landings;
-}
-
-Rect piece_of(const Element &e, Layer layer, bool drawn) {
-    for (const Piece &p : e.pieces)
-        if (p.layer == layer && p.drawn == drawn) return p.rect;
-    throw Error("element '" + e.text + "' has no such piece");
 }
 
 // Columns 240 nm off the 0.48 um grid up to column 4, on it from column 5, so that only those can hold a landing.
@@ -700,13 +781,13 @@ TEST(Route, OwnMetal2TrunkRefusesItsLanding) {
 }
 
 TEST(Route, LandingBetweenMetal2Bars) {
-    say("P's only landing is at 1.68 um; Metal2 bars of another net 0.67 um above and below leave its 0.72 um "
-        "piece Mn_b = 0.21 um, and route takes it");
+    say("P's only landing is at 1.68 um; a Metal2 bar of another net 0.67 um below leaves its 0.72 um piece "
+        "Mn_b = 0.21 um, and route takes it, with the escape up past a bar 1.2 um above");
     for (Coord distance : {670, 665}) {
         HandPlaced hand = place_by_hand("route_lone_strip.spice", {0}, {false}, on_grid(3), 5);
         hand.stages.plan.pin_tracks = {1680};
         const std::vector<Coord> &x = hand.placement.x;
-        for (Coord y : {1680 - distance, 1680 + distance})
+        for (Coord y : {1680 - distance, Coord{1680 + 1200}})
             block(hand, Rect{x[0] - 480, y - 100, x[2] + 480, y + 100}, Layer::Metal2);
         std::string message = error_of([&] {
             if (!route_by_hand(hand)) throw Error("route is unsat");
@@ -718,6 +799,48 @@ TEST(Route, LandingBetweenMetal2Bars) {
         } else {
             say("0.665 um leaves 0.205 um, and P is refused");
             EXPECT_TRUE(contains(message, "pin P has no legal landing")) << message;
+        }
+    }
+}
+
+TEST(Route, LandingNeedsMetal2Escape) {
+    say("P lands at 0.96 um or 1.44 um, at y 1.68 um, between Metal2 bars of another net above and below and walls "
+        "left and right. OpenROAD's pin access needs a Metal2 wire 0.7 um long with its end from the via, up, down, "
+        "left or right, Mn_b = 0.21 um from them, and route checks it at both ends of the landing's 0.105 um window");
+    struct Case {
+        Coord above, below;   // bar centres from y 1.68 um
+        Coord left, right;    // the left wall's right edge, 0 for none, and the right wall's left edge
+        const char *expect;   // the escape kept, or "refused"
+    };
+    // The left wall at 0.5 um closes both landings' left escapes, and the right wall at 1.97 um closes both
+    // right escapes, 5 nm inside Mn_b of the escape that starts at 1.065 um.
+    for (const Case &test : {Case{1010, 1010, 500, 1970, "up"}, Case{1005, 1010, 500, 1970, "down"},
+                             Case{1010, 1005, 500, 1970, "up"}, Case{1005, 1005, 500, 1975, "right"},
+                             Case{1005, 1005, 500, 1970, "refused"}, Case{1005, 1005, 0, 1970, "left"}}) {
+        HandPlaced hand = place_by_hand("route_lone_strip.spice", {0}, {false}, on_grid(3), 5);
+        hand.stages.plan.pin_tracks = {1680};
+        const std::vector<Coord> &x = hand.placement.x;
+        block(hand, Rect{x[0] - 480, 1680 + test.above - 100, x[2] + 480, 1680 + test.above + 100}, Layer::Metal2);
+        block(hand, Rect{x[0] - 480, 1680 - test.below - 100, x[2] + 480, 1680 - test.below + 100}, Layer::Metal2);
+        if (test.left > 0) block(hand, Rect{test.left - 200, 1280, test.left, 2080}, Layer::Metal2);
+        block(hand, Rect{test.right, 1280, test.right + 200, 2080}, Layer::Metal2);
+        std::string kept = "none";
+        std::string message = error_of([&] {
+            if (!route_by_hand(hand)) throw Error("route is unsat");
+            for (const Element *landing : check_by_hand(hand)) {
+                Rect via = piece_of(*landing, Layer::Via1, false);
+                for (const Piece &p : landing->pieces)
+                    if (p.layer == Layer::Metal2 && !p.drawn && !escape_way(p, via, hand.stages.plan.escape_length).empty())
+                        kept = escape_way(p, via, hand.stages.plan.escape_length);
+            }
+        });
+        std::cout << "bars " << test.above << " nm above and " << test.below << " nm below, walls at " << test.left
+                  << " and " << test.right << " nm: " << message << ", escape " << kept << std::endl;
+        if (std::string(test.expect) == "refused") {
+            EXPECT_TRUE(contains(message, "pin P has no legal landing")) << message;
+        } else {
+            EXPECT_EQ(message, "<no error>");
+            EXPECT_EQ(kept, test.expect);
         }
     }
 }

@@ -70,3 +70,13 @@ TEST(Options, StripCrossingsBound) {
     std::string message = error_of([] { read_options(case_path("options_crossings_negative.toml")); });
     EXPECT_TRUE(contains(message, "strip_crossings")) << message;
 }
+
+TEST(Options, RelevancyBound) {
+    say("relevancy reads when given and is z3's default 2 when absent");
+    EXPECT_EQ(read_options(case_path("options_relevancy.toml")).relevancy, 0u);
+    EXPECT_EQ(read_options(case_path("options.toml")).relevancy, 2u);
+
+    say("a relevancy of 3, one past z3's largest level, fails naming it");
+    std::string message = error_of([] { read_options(case_path("options_relevancy_past.toml")); });
+    EXPECT_TRUE(contains(message, "relevancy")) << message;
+}

@@ -11,7 +11,7 @@ You hand the program a cell's transistor schematic and its options. The z3 solve
 | dalyx_clkinv_1 | clock inverter with balanced edges | A, Y | built |
 | dalyx_detff_1 | the library's DET flip-flop with a full-swing transmission-gate output | D, CLK, Q | built |
 | dalyx_detffp_1 | the reference paper's single-clock DET flip-flop with a pass-transistor output | D, CLK, Q | built |
-| dalyx_detffc_1 | differential DET flip-flop with three-state slaves | D, CLK, Q | sized schematic, not drawn yet |
+| dalyx_detffc_1 | differential DET flip-flop with three-state slaves | D, CLK, Q | built |
 | dalyx_detffr_1 | dalyx_detff_1 with an asynchronous active-low reset | D, CLK, RESET_B, Q | not yet |
 | dalyx_detffe_1 | dalyx_detff_1 with a data enable that holds Q while DE is low | D, DE, CLK, Q | not yet |
 | dalyx_sdetff_1 | dalyx_detff_1 with a scan multiplexer | D, SCD, SCE, CLK, Q | not yet |
@@ -85,6 +85,7 @@ The options file of a cell (cells/NAME.toml) holds these keys. An unknown key, a
 | seed | no (1) | z3's random seed |
 | unpaired_gates | no (no bound) | most gates placed without their partner of the other row, or across a gate of another net |
 | strip_crossings | no (0) | most trunks that may pass a strip on its row's side, each crossed on Metal2 |
+| relevancy | no (2) | z3's relevancy propagation (smt.relevancy, 0 to 2) in place and compaction |
 
 ## How a cell is drawn
 
@@ -93,7 +94,7 @@ The program reads the kit's rule values, layer numbers, technology LEF and CoreS
 | stage | what it does |
 |---|---|
 | fold | splits a device wider than its row into equal fingers |
-| group | keeps fingers of both rows together where they share a gate or a net (an inverter, a latch, a pass pair, the output mux), at most eight a group |
+| group | keeps fingers of both rows together where they share a gate or a net (an inverter, a latch, a pass pair, the output mux), at most eight a group. The fingers of a series stack stay together, and stacks of both rows on one gate join, so that the two three-state slaves of dalyx_detffc_1 form one group |
 | place | z3 orders, mirrors and offsets the groups on one column model (gate columns and diffusion columns alternate), keeps gates of two nets out of one column, keeps the trunk ranks and bounds the tracks taken at every column. It sets no x: the columns lie at the route pitch. It prints what each column holds |
 | route | the program lists Metal1 trunks, doglegs, horizontal Metal2 trunks, branches on Metal1 and Metal2, Metal2 between the two strips of one net in a column, gate contacts (shifted over a neighbouring column too), poly jogs and pin landings at the route pitch, checks each against the fixed shapes and itself with its rule checker, and z3's finite-domain solver (QF_FD) picks one trunk a net, one branch a terminal and one landing a pin, with a clause for every conflicting pair |
 | compact | z3 sets the x of every column and landing, keeping each shape's offsets from the column it hangs on, and brings the width down a site at a time until unsat. Every column is then set to its least x |
@@ -105,13 +106,15 @@ Compaction keeps every space rule between shapes on different columns whose y ra
 
 Route does not see what compaction can pack. So the cell is routed and compacted again a fixed number of times (tighten_steps), each time without every route element that held a wide gap in the rounds before, and the narrowest cell that is clean is kept. Its width is proved least for its placement and route by compaction's first unsat.
 
-Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. Place's and compaction's questions hold integers and go to z3's default solver. Route's question is pure Boolean and goes to z3's finite-domain solver, and route then tightens the count of Metal2 trunks first, since each one blocks the block router's Metal2 over the cell, and the Via1 count second. Place finds the first column count that holds and then halves the distance to the least count a fixed number of times, with no final unsat, since compaction proves the width. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there, starting from the column count it reached and adding columns only where the bounds need them, at most four times. If the groups can't be placed within max_sites, or can't meet the lowered bounds, place splits each group into its rows from then on, and if even that fails it drops the lowered bounds and adds a column. A group of one row has room for a diffusion break between every pair of its fingers, since fingers of one row that pair across rows, such as the pass devices of dalyx_detffp_1, need not share a net.
+Every z3 call is a decision question with a fixed seed and an rlimit from the cell's options file. An unknown answer stops the program with exit code 3. Place's and compaction's questions hold integers and go to z3's default solver. The options key relevancy sets its relevancy propagation. dalyx_detffc_1 turns it off (0) and dalyx_detffp_1 sets level 1, which cut the rlimit count of their first place question 2.3 and 2.6 times. dalyx_detff_1 drew slower with it off and keeps z3's default (2). Each cell's options file gives the counts and why its level was chosen. Route's question is pure Boolean and goes to z3's finite-domain solver, and route then tightens the count of Metal2 trunks first, since each one blocks the block router's Metal2 over the cell, and the Via1 count second. Place finds the first column count that holds and then halves the distance to the least count a fixed number of times, with no final unsat, since compaction proves the width. An unsat route names the full diffusion columns from its unsat core, and place runs again with a lower bound there, starting from the column count it reached and adding columns only where the bounds need them, at most four times. If the groups can't be placed within max_sites, or can't meet the lowered bounds, place splits each group into its rows from then on, and if even that fails it drops the lowered bounds and adds a column. A group of one row has room for a diffusion break between every pair of its fingers, since fingers of one row that pair across rows, such as the pass devices of dalyx_detffp_1, need not share a net.
 
 Place also keeps the net of each strip outermost among the trunks that pass its column, below them for an NMOS strip and above them for a PMOS strip, so that its branch crosses none of them. A column whose two strips carry one net has it below or above them all, and its other strip is joined on Metal2. The options key strip_crossings (0 when absent) lets that many trunks pass a strip on the wrong side, each crossed by a Metal2 branch, and place counts two more tracks at such a column for the Via1 pad on the trunk. It also sets the gate columns beside it 0.37 um away instead of 0.255 um, so that a gate contact on the next track clears that pad. If no placement within max_sites keeps that bound, place prints so and lets Metal2 cross any strip.
 
 Metal1 tracks lie at the least pitch (0.34 um) from the first track that clears a lone NMOS contact. A strip with one contact is covered by Metal1 with its end caps across the column, so that the tracks between two such strips are all free. That gives eight tracks between the rails and six between the strips of narrow devices.
 
 Each signal pin is its net's own Metal1 and holds one Via1 landing centred on a Metal2 track (x a multiple of 0.48 um) and a Metal1 track of the technology LEF (y a multiple of 0.42 um). Route offers a landing at every column of the pin's net and beside its ends, within 0.105 um of the column, on a straight trunk, on either run of a dogleg, on a branch or on the net's strip. The landing's Via1 and a Metal2 piece of the least width and area (0.20 by 0.72 um, as the router's Via1_YY_s) are checked but not drawn, because they belong to the block's router. They are checked against every Via1 and Metal2 shape of the cell as another net's, with the full Mn_b, because the LEF writes all of the cell's Metal2 as obstructions. A pin whose every landing meets its own net's Metal2 trunk is refused with its name.
+
+OpenROAD's pin access takes a landing only where a Metal2 wire three widths long (0.6 um, 0.7 um with its end) can leave the via in some direction without a violation, the wrong direction included. Route offers that escape up, down, left and right from each landing, checked like the landing's own Metal2 at both ends of its window, and drops a landing whose fixed shapes close all four. A chosen landing must keep one escape clear of the Metal2 of the chosen elements and of the other pins' landings. Those clauses are added only for a landing that z3's answer left closed in, and the question is asked again, so a cell whose first answer leaves every landing an escape gets the same question as before. The escape that is kept goes to compaction with the landing. It was added after dalyx_detffc_1's D landing, boxed in by Metal2 trunks on all four sides, stopped the block's pin access.
 
 Horizontal Metal2 trunks lie on seven tracks at Mn_a + Mn_b (0.41 um). All of a cell's Metal2 keeps 0.43 um from its top and bottom edges (half the rail and Mn_b), where the block's power grid puts its own Metal2 on the rails.
 
@@ -144,6 +147,10 @@ The sign-off runs two benches of the project at tt and ss on the extracted netli
 `make keeper-second` extracts dalyx_detffp_1 and runs benches/keeper_second.py. It reads the keeper bench's figures through `signoff sim` at tt and runs its own ngspice deck with an ideal clock at the pin, and it fails when the two high fractions differ by more than 0.02 of VDD.
 
 The fault mp4_gate (tests/faults/mp4_gate.patch) ties the gate of MP4 to X. signoff applies it to a copy, redraws and extracts dalyx_detffp_1 there, and expects the spec row keeper_high_tt to fail. That row is keeper_high at tt alone, in signoff/dalyx.toml. A fault must break an item that passes without it, and keeper_high itself fails at ss on the extracted cell, so it stays pending in signoff/pending.
+
+The fault poly_spacing (tests/faults/poly_spacing.patch) drops the poly space Gat.b from compaction. signoff applies it to a copy, where the build compiles the patched program in build/fault_cmake (`make PROGRAM_BUILD=build/fault_cmake`) and draws dalyx_detffc_1 without the step that stops on the program's own findings. The kit's DRC of that cell must then fail. The clean cell holds four pairs of poly at exactly Gat.b, each a gate and the contact pad of the next gate, and one of them lies between the gate columns of XSAND and XSANC, the NMOS stack of the upper slave. Those stacked gates sit 0.65 um apart and not at Gat_a + Gat_b, since each stack node faces a contacted strip of the other row.
+
+signoff does not count that failure yet. The fault's run names the item dalyx_detffc_1/Gat.b, which the clean run lacks, and signoff counts such an item only when the clean drc has no error item, while it has one for each cell not drawn yet (signoff/pending). The fault poly_spacing_test stands in. It applies the same patch to a copy, where `make test-one PROGRAM_BUILD=build/fault_tests TEST=Route.NetBetweenTwoInverters` builds the program's tests and runs that one. The test draws a buffer of two inverters and must then fail on Gat.b in the program's own rule check.
 
 The run writes its report and each tool's log under build/signoff/dalyx. To print the open items, run `make pending`. A cell, bench, fault or figure that is not met yet stays in that list with its reason until it passes. `make clean` removes build/.
 

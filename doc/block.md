@@ -16,6 +16,8 @@ The netlist block/dalyx_block.v is written directly as structural Verilog. Yosys
 | stage_detff_1 | dalyx_detff_1 | stage_detff_0 |
 | stage_detffp_0 | dalyx_detffp_1 | stage_detff_1 |
 | stage_detffp_1 | dalyx_detffp_1 | stage_detffp_0 |
+| stage_detffc_0 | dalyx_detffc_1 | stage_detffp_1 |
+| stage_detffc_1 | dalyx_detffc_1 | stage_detffc_0 |
 
 The LFSR changes once a clock period, so the even stages change after a falling edge and the odd ones after a rising edge. Each cell has a stage of each kind, so both clock edges of each cell are used.
 
@@ -57,25 +59,27 @@ The kit's Verilog models carry no delays. Without delays the LFSR would change b
 
 ## Results
 
-These figures come from one run of `make block` and `make block-sim` with the three drawn cells, on four cores of a shared machine.
+These figures come from one run of `make block` and `make block-sim` on 2026-12-24 with the four drawn cells, on an 8-core machine where the hold study and the pulse scan ran beside it.
 
 | figure | value |
 |---|---|
-| die | 95.615 um x 95.615 um |
-| core | 60.00 um x 56.70 um (3402 um2), 15 rows of 125 sites |
-| dalyx instances | 8, which are four dalyx_clkinv_1, two dalyx_detff_1 and two dalyx_detffp_1 |
-| kit instances | 10, which are four sg13g2_dfrbpq_1, one sg13g2_xnor2_1, three sg13g2_buf_2 in the clock tree and two sg13g2_buf_1 at the ports |
-| fill and decap instances | 252 |
-| flow time | 215 s for the whole target, 81 s in the flow's own steps |
-| timing at tt | no setup or hold violation. Worst setup slack 2.44 ns, least hold slack 0.01 ns (stage_detff_1 to stage_detffp_0) |
+| die | 102.91 um x 102.91 um |
+| core | 67.20 um x 64.26 um (4318 um2), 17 rows of 140 sites |
+| dalyx instances | 12, which are six dalyx_clkinv_1, two dalyx_detff_1, two dalyx_detffp_1 and two dalyx_detffc_1 |
+| kit instances | 11, which are four sg13g2_dfrbpq_1, one sg13g2_xnor2_1, three sg13g2_buf_2 in the clock tree and three sg13g2_buf_1 |
+| fill and decap instances | 311 |
+| flow time | 191 s for the flow |
+| timing at tt | no setup or hold violation. Worst setup slack 2.59 ns, least hold slack 0.01 ns (stage_detff_1 to stage_detffp_0) |
 | detailed route | no DRC violation |
-| signoff routed | drc/KLayout no violation, lvs 726 devices match, uses/ of the three drawn cells as now drawn |
-| block-sim | PASS, 318 comparisons after 158 rising and 160 falling edges, every stage toggled 18 or 19 times |
+| signoff routed | in `signoff run signoff/dalyx.toml` on 2026-12-24, lvs passes with 904 devices matched, drc/KLayout finds no violation and each of the four cells is used as drawn |
+| block-sim | PASS, 471 comparisons after 234 rising and 237 falling edges, every stage toggled 18 or 19 times |
 
-The netlist has one dalyx_clkinv_1, and the block has four. The flow's clock tree step clones each clock inverter next to its flip-flops (repair_clock_inverters), so every DET stage has its own copy behind a balanced tree of kit buffers.
+The netlist has one dalyx_clkinv_1, and the block has six. The flow's clock tree step clones each clock inverter next to its flip-flops (repair_clock_inverters), so every DET stage has its own copy behind a balanced tree of kit buffers.
 
-signoff's routed check also lists every other cell of the library, and the seven cells that are not drawn yet fail it with no layout in build/gds.
+signoff's routed check also lists every other cell of the library, and the six cells that are not drawn yet fail it with no layout in build/gds.
+
+The first run with dalyx_detffc_1 stopped in global routing with "No access point for stage_detffc_0/D". OpenROAD's pin access wants a Metal2 wire 0.6 um long to leave a pin's Via1 in some direction, and the D landing had the cell's Metal2 trunks on all four sides within reach. dalyx now keeps such an escape clear at every landing (see the README), and the cells were drawn again. dalyx_detffc_1 grew from 27 to 30 sites and dalyx_detffp_1 from 36 to 37, and dalyx_detff_1 and dalyx_clkinv_1 stayed as they were.
 
 ## Adding a cell
 
-Add the cell's name to BLOCK_CELLS in the Makefile once its LEF, GDS, Liberty and Verilog model are built. The flow then reads its views, and the Makefile defines a macro of its name in capitals for Yosys and iverilog. The netlist and the bench already hold two stages of dalyx_detffc_1 behind `ifdef DALYX_DETFFC_1`, after stage_detffp_1, so that cell needs only its name. Any other cell needs its stages in block/dalyx_block.v and block/bench.v too. Remove build/block/ and run `make block` and `make block-sim` again.
+Add the cell's name to BLOCK_CELLS in the Makefile once its LEF, GDS, Liberty and Verilog model are built. The flow then reads its views, and the Makefile defines a macro of its name in capitals for Yosys and iverilog. A cell needs its stages in block/dalyx_block.v and block/bench.v too, behind `ifdef` of its macro, as the two stages of dalyx_detffc_1 are. Remove build/block/ and run `make block` and `make block-sim` again.

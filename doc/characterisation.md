@@ -11,14 +11,27 @@ The corners match the kit's typical and slow Liberty. Units and thresholds are t
 
 ## Running it
 
-`make` extracts every cell, characterises them at both corners and writes the Verilog models. You can also run a corner alone.
+`make` extracts every cell and characterises each cell at each corner in a run of its own, which starts as soon as that cell is extracted. So a core that has finished its draws does not wait for the slowest one. The runs write build/char/CORNER/CELL.json, and char.merge joins them in the order of CELLS into the corner's Liberty and build/char/CORNER.json. `make` then writes the Verilog models. You can also run one cell, or several cells together.
 
-    python3 -m char --corner tt --jobs 2 --results build/char/tt.json \
-        --liberty build/lib/dalyx_typ_1p20V_25C.lib dalyx_clkinv_1 dalyx_detff_1 dalyx_detffp_1
+    python3 -m char --corner tt --jobs 1 --work build/char/cells/dalyx_detff_1 \
+        --results build/char/tt/dalyx_detff_1.json dalyx_detff_1
+    python3 -m char.merge --corner tt --results build/char/tt.json \
+        --liberty build/lib/dalyx_typ_1p20V_25C.lib build/char/tt/dalyx_clkinv_1.json build/char/tt/dalyx_detff_1.json
 
-Each ngspice run holds one grid point of one arc and runs on one thread. A pool of --jobs workers runs them, and every worker has its own run folder (build/char/CORNER/workerN), where each run's deck, log and waveforms stay. Every run is printed as it ends, with its count against the total. A failed run, an ngspice error, an unparsed line of output, a missing netlist or a cell that does not capture where it must stops the characteriser with exit 1, after every other task has ended, and each failed task is named.
+Give the characteriser --results, --liberty or both. char.merge stops with exit 1 on a missing or garbled file, a cell given twice, or a file of another corner.
 
-Delay and slew tables are 4 by 4 and the set-up window 1.7 ns wide, the plan's first cuts of the CI time (doc/ci_time.md). With them a full run of the three cells makes 1207 ngspice runs at tt and 1148 at ss, which took 174 s and 166 s with --jobs 5 on an 8-core machine shared with other work. Those runs wrote lib/ and doc/characterisation_summary.md. Before the cuts, with 5 by 5 tables, 1292 and 1233 runs took 471 s and 398 s on two cores (taskset, --jobs 2).
+Each ngspice run holds one grid point of one arc and runs on one thread. A pool of --jobs workers runs them, and every worker has its own run folder (WORK/CORNER/workerN), where each run's deck, log and waveforms stay. Every run is printed as it ends, with its count against the total. A failed run, an ngspice error, an unparsed line of output, a missing netlist or a cell that does not capture where it must stops the characteriser with exit 1, after every other task has ended, and each failed task is named.
+
+Delay and slew tables are 4 by 4 and the set-up window 1.7 ns wide, the plan's first cuts of the CI time (doc/ci_time.md). With them the runs of `make` on 2026-12-24, each cell and corner on one worker of an 8-core machine with up to six runs beside it, made these ngspice runs. dalyx_detffc_1 was characterised again later that day with its longer settle time (see below), both corners side by side with --jobs 1 and a compile beside them. Those runs wrote lib/ and doc/characterisation_summary.md.
+
+| cell | runs at tt | time at tt | runs at ss | time at ss |
+|---|---|---|---|---|
+| dalyx_clkinv_1 | 18 | 4 s | 18 | 5 s |
+| dalyx_detff_1 | 535 | 439 s | 520 | 415 s |
+| dalyx_detffp_1 | 592 | 500 s | 549 | 467 s |
+| dalyx_detffc_1 | 558 | 540 s | 535 | 507 s |
+
+Before the cuts, with 5 by 5 tables and the three cells of that time, 1292 and 1233 runs took 471 s and 398 s on two cores (taskset, --jobs 2).
 
 | command | does |
 |---|---|
@@ -35,7 +48,7 @@ Delay and slew tables are 4 by 4 and the set-up window 1.7 ns wide, the plan's f
 |---|---|
 | delay and slew, combinational | A rises and then falls at the grid's slew with the grid's load on Y |
 | delay and slew, DET | five CLK edges at the grid's slew. D rises before the second edge of the arc's direction and falls before the fourth, so Q rises at one and falls at the other. The third and fifth edges go the other way with D equal to Q |
-| slowest side state | each arc runs once for every side state that the cell lists, and each output edge takes the figures of the state with the largest delay. None of the three cells has a side input yet |
+| slowest side state | each arc runs once for every side state that the cell lists, and each output edge takes the figures of the state with the largest delay. None of the four cells has a side input yet |
 | internal energy of an arc | energy from the cell's own supply over the edge's phase, less the leakage read at the end of the phase and, on a rising output, less C V squared of the load. The DET cells have one table for both clock edges, the mean of the two |
 | internal energy of a clock edge that leaves Q alone | the third and fifth edges of the DET arc runs at the least load, with D and Q high and with both low |
 | internal energy of D | D rises and falls with CLK held high and held low |
@@ -71,9 +84,24 @@ In both DET cells CLK alone opens one latch and closes the other, so on a slow c
 
 dalyx_detffp_1 is limited at tt, where its hold at a 0.5 ns clock slew (379 ps) already exceeds its CLK to Q delay (327 ps). dalyx_detff_1 meets the rule at every slew of the study, whose largest is 1 ns, because the set-up and pulse-width searches start 1.5 ns from the clock edge and a 2 ns CLK slew needs more than that at tt.
 
-## Leakage of dalyx_detffp_1
+## Leakage of the DET cells with slow nodes
 
-With CLK low and Q high, X of dalyx_detffp_1 keeps no steady level (design review, finding 10). Its leakage is read at the settle time that doc/detffp_leakage.md states, 10 us after the last input change, for every state of the cell. The other cells settle by 100 ns.
+With CLK low and Q high, X of dalyx_detffp_1 keeps no steady level (design review, finding 10). Its leakage is read at the settle time that doc/detffp_leakage.md states, 10 us after the last input change, for every state of the cell.
+
+dalyx_detffc_1 is read at 10 us too. The slave that is off leaves its stack nodes floating, and they drift for microseconds. In a probe run on 2026-12-24 that called char.measure.det_leakage on build/extracted/dalyx_detffc_1.spice at tt with settle times of 100 ns, 1 us, 10 us and 100 us (the probe script is not in the repository), three states read 212 to 990 pW at 100 ns, where signoff's operating point gives 295 to 321 pW. At 10 us every state lies within 4% of its value at 100 us.
+
+| state (CLK, D, Q) | 100 ns | 1 us | 10 us | 100 us |
+|---|---|---|---|---|
+| 0 0 0 | 748 pW | 319 pW | 283 pW | 294 pW |
+| 0 0 1 | 819 pW | 302 pW | 256 pW | 255 pW |
+| 0 1 0 | 990 pW | 352 pW | 303 pW | 302 pW |
+| 0 1 1 | 418 pW | 249 pW | 235 pW | 235 pW |
+| 1 0 0 | 398 pW | 328 pW | 308 pW | 307 pW |
+| 1 0 1 | 212 pW | 261 pW | 286 pW | 286 pW |
+| 1 1 0 | 335 pW | 337 pW | 337 pW | 337 pW |
+| 1 1 1 | 493 pW | 274 pW | 250 pW | 249 pW |
+
+The other cells settle by 100 ns.
 
 ## The DET constraint check
 

@@ -8,8 +8,9 @@ under build/report. Do not edit it. The run times of each z3 call are in those r
 | cell | sites | width (um) | area (um2) | nearest kit cell | its sites | at the route pitch | fingers | gate columns | retries | nets | elements | conflict clauses | Via1 | Metal2 trunks |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | dalyx_clkinv_1 | 3 | 1.44 | 5.44 | sg13g2_inv_1 | 3 | 12 | 2 | 1 | 0 | 2 | 95 | 546 | 0 | 0 |
-| dalyx_detffp_1 | 36 | 17.28 | 65.32 | sg13g2_dfrbp_1 | 29 | 162 | 31 | 26 | 0 | 10 | 4589 | 1783999 | 27 | 5 |
 | dalyx_detff_1 | 26 | 12.48 | 47.17 | sg13g2_dfrbp_1 | 29 | 126 | 28 | 20 | 0 | 13 | 3853 | 1022565 | 26 | 0 |
+| dalyx_detffp_1 | 37 | 17.76 | 67.13 | sg13g2_dfrbp_1 | 29 | 168 | 31 | 27 | 0 | 10 | 4637 | 1833755 | 27 | 5 |
+| dalyx_detffc_1 | 30 | 14.40 | 54.43 | sg13g2_dfrbp_1 | 29 | 120 | 26 | 19 | 0 | 11 | 3575 | 1061100 | 24 | 6 |
 
 ## dalyx_clkinv_1
 
@@ -67,268 +68,6 @@ Options: place_rlimit 4000000, route_rlimit 900000, compact_rlimit 20000.
 | compact in 2 sites | unsat | 37 |
 
 The largest count of one call is 129073.
-
-## dalyx_detffp_1
-
-| pin | Via1 landings (x, y in um) |
-|---|---|
-| CLK | (16.32, 2.10) |
-| D | (3.36, 0.84) |
-| Q | (0.48, 2.94) |
-
-| gate column | x (um) | NMOS / PMOS gates (gate net) |
-|---|---|---|
-| 1 | 0.885 | XI5N (X) / XI5P (X) |
-| 3 | 1.725 | XMP4 (Q) |
-| 5 | 2.175 | empty |
-| 7 | 3.255 | XDBN (D) / XDBP (D) |
-| 9 | 4.070 | XMN1 (CLK) / XMP1 (CLK) |
-| 11 | 4.325 | empty |
-| 13 | 5.090 | XMN3 (CLK) |
-| 15 | 5.600 | XMN3 (CLK) |
-| 17 | 6.110 | XMN3 (CLK) |
-| 19 | 6.620 | XMN3 (CLK) |
-| 21 | 7.270 | XI4N (N4) / XI4P (N4) |
-| 23 | 7.780 | XI3N (N3) / XI3P (N3) |
-| 25 | 8.120 | empty |
-| 27 | 8.995 | XDRN (DB) / XDRP (DB) |
-| 29 | 9.775 | XMN2 (CLK) / XMP2 (CLK) |
-| 31 | 10.190 | empty |
-| 33 | 11.065 | XI1N (N1) / XI1P (N1) |
-| 35 | 11.800 | XI2N (N2) / XI2P (N2) |
-| 37 | 12.395 | XMP3 (CLK) |
-| 39 | 12.905 | XMP3 (CLK) |
-| 41 | 13.415 | XMP3 (CLK) |
-| 43 | 13.925 | XMP3 (CLK) |
-| 45 | 14.435 | XMP3 (CLK) |
-| 47 | 14.945 | XMP3 (CLK) |
-| 49 | 15.455 | XMP3 (CLK) |
-| 51 | 16.215 | XMP3 (CLK) |
-
-Tracks that place counted at each column: those that nets, landings and crossing pads take, those that the strips leave free, those where a gate column's gates can be contacted (which bound the gate's own net with its landing), and the bound it kept for all nets:
-
-| column | tracks taken | free | contactable | bound |
-|---|---|---|---|---|
-| 0 | 1 | 2 |  | 2 |
-| 1 | 2 | 2 | 1 | 2 |
-| 2 | 2 | 2 |  | 2 |
-| 3 | 2 | 2 | 7 | 2 |
-| 4 | 1 | 7 |  | 7 |
-| 5 | 1 | 5 | 8 | 5 |
-| 6 | 1 | 5 |  | 5 |
-| 7 | 3 | 5 | 4 | 5 |
-| 8 | 2 | 5 |  | 5 |
-| 9 | 3 | 5 | 4 | 5 |
-| 10 | 5 | 6 |  | 6 |
-| 11 | 5 | 6 | 8 | 6 |
-| 12 | 5 | 7 |  | 7 |
-| 13 | 5 | 7 | 6 | 7 |
-| 14 | 7 | 7 |  | 7 |
-| 15 | 6 | 7 | 6 | 7 |
-| 16 | 5 | 7 |  | 7 |
-| 17 | 5 | 7 | 6 | 7 |
-| 18 | 7 | 7 |  | 7 |
-| 19 | 5 | 6 | 6 | 6 |
-| 20 | 5 | 6 |  | 6 |
-| 21 | 6 | 6 | 5 | 6 |
-| 22 | 6 | 6 |  | 6 |
-| 23 | 6 | 6 | 5 | 6 |
-| 24 | 5 | 6 |  | 6 |
-| 25 | 5 | 5 | 8 | 5 |
-| 26 | 5 | 5 |  | 5 |
-| 27 | 5 | 5 | 4 | 5 |
-| 28 | 5 | 5 |  | 5 |
-| 29 | 4 | 5 | 4 | 5 |
-| 30 | 5 | 6 |  | 6 |
-| 31 | 4 | 6 | 8 | 6 |
-| 32 | 4 | 6 |  | 6 |
-| 33 | 4 | 6 | 5 | 6 |
-| 34 | 4 | 6 |  | 6 |
-| 35 | 4 | 4 | 5 | 4 |
-| 36 | 3 | 4 |  | 4 |
-| 37 | 3 | 4 | 5 | 4 |
-| 38 | 3 | 5 |  | 5 |
-| 39 | 3 | 5 | 5 | 5 |
-| 40 | 3 | 5 |  | 5 |
-| 41 | 3 | 5 | 5 | 5 |
-| 42 | 3 | 5 |  | 5 |
-| 43 | 3 | 5 | 5 | 5 |
-| 44 | 3 | 5 |  | 5 |
-| 45 | 3 | 5 | 5 | 5 |
-| 46 | 3 | 5 |  | 5 |
-| 47 | 3 | 5 | 5 | 5 |
-| 48 | 3 | 5 |  | 5 |
-| 49 | 3 | 5 | 5 | 5 |
-| 50 | 3 | 5 |  | 5 |
-| 51 | 2 | 5 | 5 | 5 |
-| 52 | 1 | 5 |  | 5 |
-
-Signal nets whose Metal1 or Metal2 crosses each boundary between neighbouring columns, beside the Metal1 tracks that the strips leave free on both sides and the Metal2 tracks:
-
-| boundary | nets crossing | Metal1 lanes | Metal2 lanes |
-|---|---|---|---|
-| 0 to 1 | 1 | 2 | 7 |
-| 1 to 2 | 2 | 2 | 7 |
-| 2 to 3 | 2 | 2 | 7 |
-| 3 to 4 | 1 | 2 | 7 |
-| 4 to 5 | 1 | 5 | 7 |
-| 5 to 6 | 1 | 5 | 7 |
-| 6 to 7 | 2 | 5 | 7 |
-| 7 to 8 | 1 | 5 | 7 |
-| 8 to 9 | 3 | 5 | 7 |
-| 9 to 10 | 4 | 5 | 7 |
-| 10 to 11 | 5 | 6 | 7 |
-| 11 to 12 | 5 | 6 | 7 |
-| 12 to 13 | 5 | 7 | 7 |
-| 13 to 14 | 5 | 7 | 7 |
-| 14 to 15 | 5 | 7 | 7 |
-| 15 to 16 | 5 | 7 | 7 |
-| 16 to 17 | 5 | 7 | 7 |
-| 17 to 18 | 5 | 7 | 7 |
-| 18 to 19 | 5 | 6 | 7 |
-| 19 to 20 | 6 | 6 | 7 |
-| 20 to 21 | 6 | 6 | 7 |
-| 21 to 22 | 6 | 6 | 7 |
-| 22 to 23 | 6 | 6 | 7 |
-| 23 to 24 | 5 | 6 | 7 |
-| 24 to 25 | 5 | 5 | 7 |
-| 25 to 26 | 5 | 5 | 7 |
-| 26 to 27 | 5 | 5 | 7 |
-| 27 to 28 | 6 | 5 | 7 |
-| 28 to 29 | 4 | 5 | 7 |
-| 29 to 30 | 4 | 5 | 7 |
-| 30 to 31 | 5 | 6 | 7 |
-| 31 to 32 | 4 | 6 | 7 |
-| 32 to 33 | 4 | 6 | 7 |
-| 33 to 34 | 4 | 6 | 7 |
-| 34 to 35 | 4 | 4 | 7 |
-| 35 to 36 | 3 | 4 | 7 |
-| 36 to 37 | 3 | 4 | 7 |
-| 37 to 38 | 3 | 4 | 7 |
-| 38 to 39 | 3 | 5 | 7 |
-| 39 to 40 | 3 | 5 | 7 |
-| 40 to 41 | 3 | 5 | 7 |
-| 41 to 42 | 3 | 5 | 7 |
-| 42 to 43 | 3 | 5 | 7 |
-| 43 to 44 | 3 | 5 | 7 |
-| 44 to 45 | 3 | 5 | 7 |
-| 45 to 46 | 3 | 5 | 7 |
-| 46 to 47 | 3 | 5 | 7 |
-| 47 to 48 | 3 | 5 | 7 |
-| 48 to 49 | 3 | 5 | 7 |
-| 49 to 50 | 3 | 5 | 7 |
-| 50 to 51 | 2 | 5 | 7 |
-| 51 to 52 | 1 | 5 | 7 |
-
-Compaction took the route pitch's 162 sites (1.44 um between columns) to 36 sites in 1 rounds. Gaps between neighbouring columns that it left wider than the contacted half pitch:
-
-| column | gap (um) | held by |
-|---|---|---|
-| 1 | 0.510 | Metal1/Metal1 space 180 nm between Metal1 of Q Q landing at x 1440 y 2940 on column 0 joined at y 3010 (x 1.295 to 1.585, y 2.835 to 3.09 at the route pitch) and Metal1 of Q Q dogleg at column 1 from y 3010 to 2670 (x 2.8 to 2.96, y 2.59 to 3.09 at the route pitch) |
-| 2 | 0.390 | Metal1/Metal1 space 180 nm between Metal1 of Q Q dogleg at column 1 from y 3010 to 2670 (x 1.36 to 2.96, y 2.93 to 3.09 at the route pitch) and Metal1 of the fixed shapes of VDD (x 4.19 to 4.45, y 3.07 to 3.23 at the route pitch) |
-| 3 | 0.450 | GatPoly/Cont space 110 nm between Cont of the fixed shapes of VDD (x 4.24 to 4.4, y 3.07 to 3.23 at the route pitch) and GatPoly of the fixed shapes of Q (x 5.5 to 6.02, y 2.82 to 3.48 at the route pitch) |
-| 4 | 0.450 | GatPoly/Cont space 110 nm between GatPoly of the fixed shapes of Q (x 5.5 to 6.02, y 2.82 to 3.48 at the route pitch) and Cont of the fixed shapes of X (x 7.12 to 7.28, y 3.07 to 3.23 at the route pitch) |
-| 6 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 4.17 to 7.35, y 3 to 3.3 at the route pitch) and Activ of the fixed shapes of diffusion (x 9.93 to 14.265, y 2.66 to 3.3 at the route pitch) |
-| 7 | 0.570 | the window of the landing on column 7 |
-| 8 | 0.560 | Metal1/Metal1 space 180 nm between Metal1 of D D landing at x 11520 y 840 on column 7 joined at y 970 (x 11.375 to 11.665, y 0.735 to 1.05 at the route pitch) and Metal1 of the fixed shapes of DB (x 12.83 to 13.09, y 0.55 to 0.71 at the route pitch) |
-| 12 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 12.81 to 15.99, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 18.57 to 21.75, y 0.48 to 0.98 at the route pitch) |
-| 20 | 0.285 | Activ/GatPoly space 70 nm between GatPoly of CLK poly jog to column 17 at y 3435 (x 28.735 to 28.865, y 1.16 to 3.5 at the route pitch) and Activ of the fixed shapes of diffusion (x 30.09 to 33.27, y 3 to 3.3 at the route pitch) |
-| 21 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of N3 N3 dogleg at column 20 from y 2330 to 1650 (x 15.76 to 30.32, y 2.25 to 2.41 at the route pitch) and Metal1 of N4 gate contact with a Via1 to a Metal2 trunk (x 31.575 to 31.785, y 1.995 to 2.315 at the route pitch) |
-| 24 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of N3 N3 dogleg at column 20 from y 2330 to 1650 (x 30.16 to 34.64, y 1.57 to 1.73 at the route pitch) and Metal1 of N4 Via1 from the strip to a Metal2 trunk (x 35.92 to 36.08, y 0.55 to 2.25 at the route pitch) |
-| 26 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 32.97 to 36.15, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 38.73 to 43.065, y 0.48 to 0.9 at the route pitch) |
-| 27 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of the fixed shapes of VDD (x 38.8 to 38.96, y 2.68 to 4 at the route pitch) and Metal1 of DB gate contact with a Via1 to a Metal2 trunk (x 40.215 to 40.425, y 2.435 to 2.725 at the route pitch) |
-| 28 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of DB gate contact with a Via1 to a Metal2 trunk (x 40.215 to 40.425, y 2.435 to 2.725 at the route pitch) and Metal1 of DR Metal1 from the strip (x 41.68 to 41.84, y 0.55 to 3.23 at the route pitch) |
-| 29 | 0.415 | Metal1/Metal1 space 180 nm between Metal1 of the fixed shapes of DR (x 41.63 to 41.89, y 3.07 to 3.23 at the route pitch) and Metal1 of CLK gate contact with a Via1 to a Metal2 trunk (x 43.095 to 43.305, y 2.845 to 3.135 at the route pitch) |
-| 30 | 0.415 | Metal1/Metal1 space 180 nm between Metal1 of CLK gate contact with a Via1 to a Metal2 trunk (x 43.095 to 43.305, y 2.845 to 3.135 at the route pitch) and Metal1 of the fixed shapes of N4 (x 44.51 to 44.77, y 3.07 to 3.23 at the route pitch) |
-| 32 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 41.61 to 44.79, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 47.37 to 50.55, y 0.48 to 0.78 at the route pitch) |
-| 33 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of N2 N2 dogleg at column 32 from y 630 to 2330 (x 47.44 to 47.6, y 0.55 to 2.41 at the route pitch) and Metal1 of N1 gate contact with a Via1 to a Metal2 trunk (x 48.855 to 49.065, y 1.205 to 1.495 at the route pitch) |
-| 34 | 0.480 | GatPoly/GatPoly space 180 nm between GatPoly of N1 gate contact with a Via1 to a Metal2 trunk (x 48.81 to 49.11, y 1.5 to 1.8 at the route pitch) and GatPoly of N2 shifted gate contact joined on Metal1 (x 50.25 to 50.55, y 1.84 to 2.14 at the route pitch) |
-| 36 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of N2 N2 dogleg at column 32 from y 630 to 2330 (x 47.44 to 51.92, y 2.25 to 2.41 at the route pitch) and Metal1 of N1 Via1 from the strip to a Metal2 trunk (x 53.2 to 53.36, y 1.27 to 3.23 at the route pitch) |
-| 51 | 0.505 | the window of the landing on column 51 |
-| 52 | 0.510 | Metal1/Metal1 space 180 nm between Metal1 of CLK CLK landing at x 74880 y 2100 on column 51 joined at y 2100 (x 74.735 to 75.025, y 1.995 to 2.205 at the route pitch) and Metal1 of N1 Via1 from the strip to a Metal2 trunk (x 76.24 to 76.4, y 1.27 to 3.27 at the route pitch) |
-
-Options: place_rlimit 3600000000, route_rlimit 1600000000, compact_rlimit 50000.
-
-| question | answer | rlimit count |
-|---|---|---|
-| place group 0 in 8 slots | sat | 18346 |
-| place group 0 in 7 slots | sat | 58399 |
-| place group 0 in 6 slots | unsat | 206652 |
-| place group 0 in 6 slots without ranks | unsat | 180717 |
-| place group 0 unpaired gates <= 2 | unsat | 116803 |
-| place group 0 unpaired gates <= 3 | unsat | 14020 |
-| place group 0 net spans <= 48 | sat | 43713 |
-| place group 0 net spans <= 24 | sat | 4333 |
-| place group 0 net spans <= 12 | unsat | 116668 |
-| place group 0 net spans <= 18 | unsat | 281161 |
-| place group 0 net spans <= 21 | unsat | 359233 |
-| place group 0 net spans <= 23 | unsat | 980378 |
-| place group 1 in 4 slots | sat | 1960 |
-| place group 1 in 3 slots | sat | 835 |
-| place group 1 in 2 slots | sat | 781 |
-| place group 1 in 1 slots | unsat | 181 |
-| place group 1 in 1 slots without ranks | unsat | 182 |
-| place group 1 net spans <= 20 | sat | 1067 |
-| place group 1 net spans <= 7 | sat | 1071 |
-| place group 1 net spans <= 3 | sat | 1076 |
-| place group 1 net spans <= 1 | sat | 1045 |
-| place group 1 net spans <= 0 | sat | 1024 |
-| place group 2 in 4 slots | sat | 1933 |
-| place group 2 in 3 slots | sat | 878 |
-| place group 2 in 2 slots | sat | 1147 |
-| place group 2 in 1 slots | unsat | 181 |
-| place group 2 in 1 slots without ranks | unsat | 182 |
-| place group 2 net spans <= 8 | sat | 918 |
-| place group 2 net spans <= 3 | unsat | 1269 |
-| place group 2 net spans <= 5 | unsat | 1437 |
-| place group 2 net spans <= 6 | sat | 1266 |
-| place group 3 in 4 slots | sat | 1933 |
-| place group 3 in 3 slots | sat | 878 |
-| place group 3 in 2 slots | sat | 1147 |
-| place group 3 in 1 slots | unsat | 181 |
-| place group 3 in 1 slots without ranks | unsat | 182 |
-| place group 3 net spans <= 8 | sat | 918 |
-| place group 3 net spans <= 3 | unsat | 1269 |
-| place group 3 net spans <= 5 | unsat | 1437 |
-| place group 3 net spans <= 6 | sat | 1266 |
-| place group 4 in 15 slots | sat | 2564 |
-| place group 4 in 14 slots | sat | 4363 |
-| place group 4 in 13 slots | sat | 11698 |
-| place group 4 in 12 slots | sat | 2673 |
-| place group 4 in 11 slots | sat | 6477 |
-| place group 4 in 10 slots | sat | 7872 |
-| place group 4 in 9 slots | sat | 5460 |
-| place group 4 in 8 slots | sat | 6017 |
-| place group 4 in 7 slots | unsat | 4241023 |
-| place group 4 in 7 slots without ranks | unsat | 4150994 |
-| place group 4 net spans <= 45 | sat | 4590 |
-| place group 4 net spans <= 22 | unsat | 180312 |
-| place group 4 net spans <= 34 | unsat | 5645727 |
-| place group 4 net spans <= 40 | unsat | 44930597 |
-| place group 4 net spans <= 43 | sat | 7745 |
-| place group 4 net spans <= 42 | sat | 4888 |
-| place group 4 net spans <= 41 | unsat | 44334914 |
-| place group 5 in 3 slots | sat | 549 |
-| place group 5 in 2 slots | sat | 934 |
-| place group 5 in 1 slots | unsat | 120 |
-| place group 5 in 1 slots without ranks | unsat | 121 |
-| place group 5 net spans <= 6 | sat | 637 |
-| place group 5 net spans <= 3 | unsat | 1077 |
-| place group 5 net spans <= 5 | unsat | 837 |
-| place dalyx_detffp_1 in 36 slots, strips outermost | sat | 264789505 |
-| place dalyx_detffp_1 in 30 slots, strips outermost | sat | 164803870 |
-| place dalyx_detffp_1 in 27 slots, strips outermost | sat | 107825404 |
-| place dalyx_detffp_1 net spans <= 210 | sat | 589800 |
-| place dalyx_detffp_1 net spans <= 189 | sat | 72154565 |
-| route dalyx_detffp_1 in 26 slots | sat | 66673366 |
-| route dalyx_detffp_1 Metal2 trunks <= 6 | sat | 54309 |
-| route dalyx_detffp_1 Metal2 trunks <= 5 | sat | 5118657 |
-| route dalyx_detffp_1 Via1 count <= 25 | unsat | 3569519 |
-| compact in 162 sites | sat | 202 |
-| compact in 35 sites | unsat | 300 |
-| route dalyx_detffp_1 in 26 slots without 16 sets | unsat | 93716033 |
-
-The largest count of one call is 264789505.
 
 ## dalyx_detff_1
 
@@ -557,3 +296,485 @@ Options: place_rlimit 3600000000, route_rlimit 1600000000, compact_rlimit 50000.
 | route dalyx_detff_1 in 20 slots without 43 sets | unsat | 72434787 |
 
 The largest count of one call is 118751129.
+
+## dalyx_detffp_1
+
+| pin | Via1 landings (x, y in um) |
+|---|---|
+| CLK | (16.80, 2.10) |
+| D | (2.88, 2.10) |
+| Q | (0.48, 2.94) |
+
+| gate column | x (um) | NMOS / PMOS gates (gate net) |
+|---|---|---|
+| 1 | 0.885 | XI5N (X) / XI5P (X) |
+| 3 | 1.815 | XMP4 (Q) |
+| 5 | 2.265 | empty |
+| 7 | 3.030 | XDBN (D) / XDBP (D) |
+| 9 | 3.625 | XMN1 (CLK) / XMP1 (CLK) |
+| 11 | 3.880 | empty |
+| 13 | 4.645 | XMN3 (CLK) |
+| 15 | 5.155 | XMN3 (CLK) |
+| 17 | 5.665 | XMN3 (CLK) |
+| 19 | 6.175 | XMN3 (CLK) |
+| 21 | 6.825 | XI4N (N4) / XI4P (N4) |
+| 23 | 7.475 | XI3N (N3) / XI3P (N3) |
+| 25 | 7.815 | empty |
+| 27 | 8.690 | XDRN (DB) / XDRP (DB) |
+| 29 | 9.470 | XMN2 (CLK) / XMP2 (CLK) |
+| 31 | 9.885 | empty |
+| 33 | 10.650 | XI1N (N1) / XI1P (N1) |
+| 35 | 11.300 | XI2N (N2) / XI2P (N2) |
+| 37 | 11.640 | empty |
+| 39 | 12.405 | XMP3 (CLK) |
+| 41 | 12.915 | XMP3 (CLK) |
+| 43 | 13.425 | XMP3 (CLK) |
+| 45 | 13.935 | XMP3 (CLK) |
+| 47 | 14.445 | XMP3 (CLK) |
+| 49 | 14.955 | XMP3 (CLK) |
+| 51 | 15.465 | XMP3 (CLK) |
+| 53 | 16.695 | XMP3 (CLK) |
+
+Tracks that place counted at each column: those that nets, landings and crossing pads take, those that the strips leave free, those where a gate column's gates can be contacted (which bound the gate's own net with its landing), and the bound it kept for all nets:
+
+| column | tracks taken | free | contactable | bound |
+|---|---|---|---|---|
+| 0 | 1 | 2 |  | 2 |
+| 1 | 2 | 2 | 1 | 2 |
+| 2 | 2 | 2 |  | 2 |
+| 3 | 2 | 2 | 7 | 2 |
+| 4 | 1 | 7 |  | 7 |
+| 5 | 1 | 5 | 8 | 5 |
+| 6 | 1 | 5 |  | 5 |
+| 7 | 3 | 5 | 4 | 5 |
+| 8 | 2 | 5 |  | 5 |
+| 9 | 3 | 5 | 4 | 5 |
+| 10 | 5 | 6 |  | 6 |
+| 11 | 5 | 6 | 8 | 6 |
+| 12 | 5 | 7 |  | 7 |
+| 13 | 5 | 7 | 6 | 7 |
+| 14 | 7 | 7 |  | 7 |
+| 15 | 5 | 7 | 6 | 7 |
+| 16 | 5 | 7 |  | 7 |
+| 17 | 5 | 7 | 6 | 7 |
+| 18 | 7 | 7 |  | 7 |
+| 19 | 5 | 6 | 6 | 6 |
+| 20 | 5 | 6 |  | 6 |
+| 21 | 6 | 6 | 5 | 6 |
+| 22 | 6 | 6 |  | 6 |
+| 23 | 6 | 6 | 5 | 6 |
+| 24 | 5 | 6 |  | 6 |
+| 25 | 5 | 5 | 8 | 5 |
+| 26 | 5 | 5 |  | 5 |
+| 27 | 5 | 5 | 4 | 5 |
+| 28 | 5 | 5 |  | 5 |
+| 29 | 4 | 5 | 4 | 5 |
+| 30 | 5 | 6 |  | 6 |
+| 31 | 4 | 6 | 8 | 6 |
+| 32 | 4 | 6 |  | 6 |
+| 33 | 4 | 6 | 5 | 6 |
+| 34 | 5 | 6 |  | 6 |
+| 35 | 4 | 6 | 5 | 6 |
+| 36 | 3 | 6 |  | 6 |
+| 37 | 3 | 4 | 8 | 4 |
+| 38 | 3 | 5 |  | 5 |
+| 39 | 3 | 5 | 5 | 5 |
+| 40 | 3 | 5 |  | 5 |
+| 41 | 3 | 5 | 5 | 5 |
+| 42 | 3 | 5 |  | 5 |
+| 43 | 3 | 5 | 5 | 5 |
+| 44 | 3 | 5 |  | 5 |
+| 45 | 3 | 5 | 5 | 5 |
+| 46 | 3 | 5 |  | 5 |
+| 47 | 3 | 5 | 5 | 5 |
+| 48 | 3 | 5 |  | 5 |
+| 49 | 3 | 5 | 5 | 5 |
+| 50 | 3 | 5 |  | 5 |
+| 51 | 3 | 5 | 5 | 5 |
+| 52 | 3 | 5 |  | 5 |
+| 53 | 2 | 5 | 5 | 5 |
+| 54 | 1 | 5 |  | 5 |
+
+Signal nets whose Metal1 or Metal2 crosses each boundary between neighbouring columns, beside the Metal1 tracks that the strips leave free on both sides and the Metal2 tracks:
+
+| boundary | nets crossing | Metal1 lanes | Metal2 lanes |
+|---|---|---|---|
+| 0 to 1 | 1 | 2 | 7 |
+| 1 to 2 | 2 | 2 | 7 |
+| 2 to 3 | 2 | 2 | 7 |
+| 3 to 4 | 1 | 2 | 7 |
+| 4 to 5 | 1 | 5 | 7 |
+| 5 to 6 | 1 | 5 | 7 |
+| 6 to 7 | 2 | 5 | 7 |
+| 7 to 8 | 1 | 5 | 7 |
+| 8 to 9 | 2 | 5 | 7 |
+| 9 to 10 | 4 | 5 | 7 |
+| 10 to 11 | 5 | 6 | 7 |
+| 11 to 12 | 5 | 6 | 7 |
+| 12 to 13 | 5 | 7 | 7 |
+| 13 to 14 | 5 | 7 | 7 |
+| 14 to 15 | 5 | 7 | 7 |
+| 15 to 16 | 5 | 7 | 7 |
+| 16 to 17 | 5 | 7 | 7 |
+| 17 to 18 | 5 | 7 | 7 |
+| 18 to 19 | 5 | 6 | 7 |
+| 19 to 20 | 6 | 6 | 7 |
+| 20 to 21 | 6 | 6 | 7 |
+| 21 to 22 | 6 | 6 | 7 |
+| 22 to 23 | 6 | 6 | 7 |
+| 23 to 24 | 5 | 6 | 7 |
+| 24 to 25 | 5 | 5 | 7 |
+| 25 to 26 | 5 | 5 | 7 |
+| 26 to 27 | 5 | 5 | 7 |
+| 27 to 28 | 6 | 5 | 7 |
+| 28 to 29 | 4 | 5 | 7 |
+| 29 to 30 | 4 | 5 | 7 |
+| 30 to 31 | 5 | 6 | 7 |
+| 31 to 32 | 4 | 6 | 7 |
+| 32 to 33 | 4 | 6 | 7 |
+| 33 to 34 | 4 | 6 | 7 |
+| 34 to 35 | 4 | 6 | 7 |
+| 35 to 36 | 3 | 6 | 7 |
+| 36 to 37 | 3 | 4 | 7 |
+| 37 to 38 | 3 | 4 | 7 |
+| 38 to 39 | 3 | 5 | 7 |
+| 39 to 40 | 3 | 5 | 7 |
+| 40 to 41 | 3 | 5 | 7 |
+| 41 to 42 | 3 | 5 | 7 |
+| 42 to 43 | 3 | 5 | 7 |
+| 43 to 44 | 3 | 5 | 7 |
+| 44 to 45 | 3 | 5 | 7 |
+| 45 to 46 | 3 | 5 | 7 |
+| 46 to 47 | 3 | 5 | 7 |
+| 47 to 48 | 3 | 5 | 7 |
+| 48 to 49 | 3 | 5 | 7 |
+| 49 to 50 | 3 | 5 | 7 |
+| 50 to 51 | 3 | 5 | 7 |
+| 51 to 52 | 3 | 5 | 7 |
+| 52 to 53 | 2 | 5 | 7 |
+| 53 to 54 | 2 | 5 | 7 |
+
+Compaction took the route pitch's 168 sites (1.44 um between columns) to 37 sites in 1 rounds. Gaps between neighbouring columns that it left wider than the contacted half pitch:
+
+| column | gap (um) | held by |
+|---|---|---|
+| 1 | 0.510 | Metal1/Metal1 space 180 nm between Metal1 of Q Q landing at x 1440 y 2940 on column 0 joined at y 2940 (x 1.295 to 1.585, y 2.835 to 3.045 at the route pitch) and Metal1 of Q Q dogleg at column 1 from y 3010 to 2670 (x 2.8 to 2.96, y 2.59 to 3.09 at the route pitch) |
+| 2 | 0.480 | GatPoly/GatPoly space 180 nm between GatPoly of X gate contact with a Via1 to a Metal2 trunk (x 2.73 to 3.03, y 1.5 to 1.8 at the route pitch) and GatPoly of Q shifted gate contact joined on Metal1 (x 4.17 to 4.47, y 1.5 to 1.8 at the route pitch) |
+| 3 | 0.450 | GatPoly/Cont space 110 nm between Cont of the fixed shapes of VDD (x 4.24 to 4.4, y 3.07 to 3.23 at the route pitch) and GatPoly of the fixed shapes of Q (x 5.5 to 6.02, y 2.82 to 3.48 at the route pitch) |
+| 4 | 0.450 | GatPoly/Cont space 110 nm between GatPoly of the fixed shapes of Q (x 5.5 to 6.02, y 2.82 to 3.48 at the route pitch) and Cont of the fixed shapes of X (x 7.12 to 7.28, y 3.07 to 3.23 at the route pitch) |
+| 6 | 0.510 | the window of the landing on column 6 |
+| 8 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of D D trunk at y 1650 from x 10080 to 11520 (x 10 to 11.6, y 1.57 to 1.73 at the route pitch) and Metal1 of DB Via1 from the strip to a Metal2 trunk (x 12.88 to 13.04, y 0.55 to 2.66 at the route pitch) |
+| 12 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 12.81 to 15.99, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 18.57 to 21.75, y 0.48 to 0.98 at the route pitch) |
+| 20 | 0.285 | Activ/GatPoly space 70 nm between GatPoly of CLK poly jog to column 17 at y 3010 (x 25.855 to 28.865, y 2.945 to 3.075 at the route pitch) and Activ of the fixed shapes of diffusion (x 30.09 to 33.27, y 3 to 3.3 at the route pitch) |
+| 21 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of N3 N3 dogleg at column 20 from y 2330 to 1310 (x 15.76 to 30.32, y 2.25 to 2.41 at the route pitch) and Metal1 of N4 gate contact with a Via1 to a Metal2 trunk (x 31.575 to 31.785, y 1.995 to 2.315 at the route pitch) |
+| 22 | 0.395 | GatPoly/GatPoly space 180 nm between GatPoly of the fixed shapes of N4 (x 31.615 to 31.745, y 0.3 to 3.48 at the route pitch) and GatPoly of N3 shifted gate contact joined on Metal1 (x 32.97 to 33.27, y 1.5 to 1.8 at the route pitch) |
+| 24 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of N3 N3 dogleg at column 20 from y 2330 to 1310 (x 30.16 to 34.64, y 1.23 to 1.39 at the route pitch) and Metal1 of N4 Via1 from the strip to a Metal2 trunk (x 35.92 to 36.08, y 0.55 to 2.25 at the route pitch) |
+| 26 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 32.97 to 36.15, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 38.73 to 43.065, y 0.48 to 0.9 at the route pitch) |
+| 27 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of the fixed shapes of VDD (x 38.8 to 38.96, y 2.68 to 4 at the route pitch) and Metal1 of DB gate contact with a Via1 to a Metal2 trunk (x 40.215 to 40.425, y 2.435 to 2.725 at the route pitch) |
+| 28 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of DB gate contact with a Via1 to a Metal2 trunk (x 40.215 to 40.425, y 2.435 to 2.725 at the route pitch) and Metal1 of DR Metal1 from the strip (x 41.68 to 41.84, y 0.55 to 3.23 at the route pitch) |
+| 29 | 0.415 | Metal1/Metal1 space 180 nm between Metal1 of the fixed shapes of DR (x 41.63 to 41.89, y 3.07 to 3.23 at the route pitch) and Metal1 of CLK gate contact with a Via1 to a Metal2 trunk (x 43.095 to 43.305, y 2.845 to 3.135 at the route pitch) |
+| 30 | 0.415 | Metal1/Metal1 space 180 nm between Metal1 of CLK gate contact with a Via1 to a Metal2 trunk (x 43.095 to 43.305, y 2.845 to 3.135 at the route pitch) and Metal1 of the fixed shapes of N4 (x 44.51 to 44.77, y 3.07 to 3.23 at the route pitch) |
+| 32 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 41.61 to 44.79, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 47.37 to 50.55, y 0.48 to 0.78 at the route pitch) |
+| 35 | 0.395 | GatPoly/GatPoly space 180 nm between GatPoly of N1 shifted gate contact with a Via1 to a Metal2 trunk (x 50.25 to 50.55, y 1.84 to 2.14 at the route pitch) and GatPoly of the fixed shapes of N2 (x 51.775 to 51.905, y 0.3 to 3.48 at the route pitch) |
+| 36 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of N2 N2 trunk at y 970 from x 44640 to 51840 (x 44.56 to 51.92, y 0.89 to 1.05 at the route pitch) and Metal1 of N1 Via1 from the strip to a Metal2 trunk (x 53.2 to 53.36, y 0.55 to 1.84 at the route pitch) |
+| 38 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 50.25 to 53.43, y 3 to 3.3 at the route pitch) and Activ of the fixed shapes of diffusion (x 56.01 to 59.19, y 2.3 to 3.3 at the route pitch) |
+| 53 | 0.975 | the window of the landing on column 53 |
+| 54 | 0.510 | Metal1/Metal1 space 180 nm between Metal1 of CLK CLK landing at x 77760 y 2100 on column 53 joined at y 2100 (x 77.615 to 77.905, y 1.995 to 2.205 at the route pitch) and Metal1 of X Via1 from the strip to a Metal2 trunk (x 79.12 to 79.28, y 1.27 to 3.27 at the route pitch) |
+
+Options: place_rlimit 3600000000, route_rlimit 1600000000, compact_rlimit 50000.
+
+| question | answer | rlimit count |
+|---|---|---|
+| place group 0 in 8 slots | sat | 10034 |
+| place group 0 in 7 slots | sat | 9828 |
+| place group 0 in 6 slots | unsat | 251871 |
+| place group 0 in 6 slots without ranks | unsat | 262022 |
+| place group 0 unpaired gates <= 2 | unsat | 150023 |
+| place group 0 unpaired gates <= 3 | unsat | 33288 |
+| place group 0 net spans <= 48 | sat | 145099 |
+| place group 0 net spans <= 15 | unsat | 176025 |
+| place group 0 net spans <= 23 | unsat | 867353 |
+| place group 0 net spans <= 27 | sat | 183780 |
+| place group 0 net spans <= 25 | sat | 80433 |
+| place group 0 net spans <= 24 | sat | 4694 |
+| place group 1 in 4 slots | sat | 2268 |
+| place group 1 in 3 slots | sat | 938 |
+| place group 1 in 2 slots | sat | 916 |
+| place group 1 in 1 slots | unsat | 177 |
+| place group 1 in 1 slots without ranks | unsat | 178 |
+| place group 1 net spans <= 20 | sat | 1200 |
+| place group 1 net spans <= 3 | sat | 1272 |
+| place group 1 net spans <= 1 | sat | 1151 |
+| place group 1 net spans <= 0 | sat | 1181 |
+| place group 2 in 4 slots | sat | 1975 |
+| place group 2 in 3 slots | sat | 898 |
+| place group 2 in 2 slots | sat | 1100 |
+| place group 2 in 1 slots | unsat | 177 |
+| place group 2 in 1 slots without ranks | unsat | 178 |
+| place group 2 net spans <= 8 | sat | 1467 |
+| place group 2 net spans <= 3 | unsat | 1258 |
+| place group 2 net spans <= 5 | unsat | 1345 |
+| place group 3 in 4 slots | sat | 1975 |
+| place group 3 in 3 slots | sat | 898 |
+| place group 3 in 2 slots | sat | 1100 |
+| place group 3 in 1 slots | unsat | 177 |
+| place group 3 in 1 slots without ranks | unsat | 178 |
+| place group 3 net spans <= 8 | sat | 1467 |
+| place group 3 net spans <= 3 | unsat | 1258 |
+| place group 3 net spans <= 5 | unsat | 1345 |
+| place group 4 in 15 slots | sat | 1871 |
+| place group 4 in 14 slots | sat | 17099 |
+| place group 4 in 13 slots | sat | 2299 |
+| place group 4 in 12 slots | sat | 1915 |
+| place group 4 in 11 slots | sat | 2079 |
+| place group 4 in 10 slots | sat | 2136 |
+| place group 4 in 9 slots | sat | 5083 |
+| place group 4 in 8 slots | sat | 3487 |
+| place group 4 in 7 slots | unsat | 4969925 |
+| place group 4 in 7 slots without ranks | unsat | 4926038 |
+| place group 4 net spans <= 45 | sat | 5675 |
+| place group 4 net spans <= 21 | unsat | 152026 |
+| place group 4 net spans <= 32 | unsat | 4283888 |
+| place group 4 net spans <= 38 | unsat | 34650301 |
+| place group 4 net spans <= 41 | unsat | 46902149 |
+| place group 4 net spans <= 42 | sat | 7239 |
+| place group 5 in 3 slots | sat | 592 |
+| place group 5 in 2 slots | sat | 524 |
+| place group 5 in 1 slots | unsat | 117 |
+| place group 5 in 1 slots without ranks | unsat | 118 |
+| place group 5 net spans <= 6 | sat | 957 |
+| place group 5 net spans <= 3 | unsat | 867 |
+| place group 5 net spans <= 5 | unsat | 870 |
+| place dalyx_detffp_1 in 36 slots, strips outermost | sat | 101385318 |
+| place dalyx_detffp_1 in 30 slots, strips outermost | sat | 99259479 |
+| place dalyx_detffp_1 in 27 slots, strips outermost | sat | 69259069 |
+| place dalyx_detffp_1 net spans <= 193 | sat | 1090474 |
+| place dalyx_detffp_1 net spans <= 174 | unsat | 157496784 |
+| route dalyx_detffp_1 in 27 slots | sat | 72715920 |
+| route dalyx_detffp_1 Metal2 trunks <= 4 | unsat | 519320 |
+| route dalyx_detffp_1 Via1 count <= 30 | sat | 35513 |
+| route dalyx_detffp_1 Via1 count <= 27 | sat | 91783 |
+| compact in 168 sites | sat | 49 |
+| compact in 36 sites | unsat | 41 |
+| route dalyx_detffp_1 in 27 slots without 19 sets | unsat | 83000348 |
+
+The largest count of one call is 157496784.
+
+## dalyx_detffc_1
+
+| pin | Via1 landings (x, y in um) |
+|---|---|
+| CLK | (13.44, 2.10) |
+| D | (1.44, 2.10) |
+| Q | (12.00, 2.10) |
+
+| gate column | x (um) | NMOS / PMOS gates (gate net) |
+|---|---|---|
+| 1 | 0.515 | XDBN (D) / XDBP (D) |
+| 3 | 1.845 | XCBN (CLK) / XCBP (CLK) |
+| 5 | 2.210 | empty |
+| 7 | 2.975 | XDRN (DB) / XDRP (DB) |
+| 9 | 3.600 | XMA1 (CLK) |
+| 11 | 3.965 | empty |
+| 13 | 4.620 | XMB1 (CLKB) |
+| 15 | 4.875 | empty |
+| 17 | 5.640 | XIB2N (B2) / XIB2P (B2) |
+| 19 | 6.290 | XIB1N (B1) / XIB1P (B1) |
+| 21 | 7.045 | XMB2 (CLKB) |
+| 23 | 7.555 | XMA2 (CLK) |
+| 25 | 8.290 | XIA1N (A1) / XIA1P (A1) |
+| 27 | 8.940 | XIA2N (A2) / XIA2P (A2) |
+| 29 | 9.280 | empty |
+| 31 | 10.045 | XSAND (A2) / XSAPD (A2) |
+| 33 | 10.695 | XSANC (CLKB) / XSBPC (CLKB) |
+| 35 | 11.515 | XSBND (B2) / XSBPD (B2) |
+| 37 | 13.335 | XSBNC (CLK) / XSAPC (CLK) |
+
+Tracks that place counted at each column: those that nets, landings and crossing pads take, those that the strips leave free, those where a gate column's gates can be contacted (which bound the gate's own net with its landing), and the bound it kept for all nets:
+
+| column | tracks taken | free | contactable | bound |
+|---|---|---|---|---|
+| 0 | 1 | 5 |  | 5 |
+| 1 | 2 | 5 | 4 | 5 |
+| 2 | 3 | 5 |  | 5 |
+| 3 | 2 | 5 | 4 | 5 |
+| 4 | 3 | 5 |  | 5 |
+| 5 | 3 | 5 | 8 | 5 |
+| 6 | 3 | 5 |  | 5 |
+| 7 | 3 | 5 | 4 | 5 |
+| 8 | 4 | 5 |  | 5 |
+| 9 | 4 | 5 | 6 | 5 |
+| 10 | 7 | 7 |  | 7 |
+| 11 | 5 | 7 | 8 | 7 |
+| 12 | 5 | 7 |  | 7 |
+| 13 | 4 | 7 | 6 | 7 |
+| 14 | 5 | 7 |  | 7 |
+| 15 | 5 | 6 | 8 | 6 |
+| 16 | 5 | 6 |  | 6 |
+| 17 | 6 | 6 | 4 | 6 |
+| 18 | 6 | 6 |  | 6 |
+| 19 | 6 | 6 | 4 | 6 |
+| 20 | 6 | 6 |  | 6 |
+| 21 | 5 | 6 | 6 | 6 |
+| 22 | 5 | 7 |  | 7 |
+| 23 | 4 | 6 | 6 | 6 |
+| 24 | 5 | 6 |  | 6 |
+| 25 | 5 | 6 | 4 | 6 |
+| 26 | 5 | 6 |  | 6 |
+| 27 | 5 | 6 | 4 | 6 |
+| 28 | 5 | 6 |  | 6 |
+| 29 | 4 | 6 | 8 | 6 |
+| 30 | 4 | 7 |  | 7 |
+| 31 | 4 | 4 | 3 | 4 |
+| 32 | 3 | 5 |  | 5 |
+| 33 | 3 | 4 | 3 | 4 |
+| 34 | 5 | 7 |  | 7 |
+| 35 | 4 | 4 | 3 | 4 |
+| 36 | 2 | 5 |  | 5 |
+| 37 | 1 | 4 | 3 | 4 |
+| 38 | 0 | 7 |  | 7 |
+
+Signal nets whose Metal1 or Metal2 crosses each boundary between neighbouring columns, beside the Metal1 tracks that the strips leave free on both sides and the Metal2 tracks:
+
+| boundary | nets crossing | Metal1 lanes | Metal2 lanes |
+|---|---|---|---|
+| 0 to 1 | 2 | 5 | 7 |
+| 1 to 2 | 2 | 5 | 7 |
+| 2 to 3 | 2 | 5 | 7 |
+| 3 to 4 | 2 | 5 | 7 |
+| 4 to 5 | 3 | 5 | 7 |
+| 5 to 6 | 3 | 5 | 7 |
+| 6 to 7 | 3 | 5 | 7 |
+| 7 to 8 | 3 | 5 | 7 |
+| 8 to 9 | 4 | 5 | 7 |
+| 9 to 10 | 5 | 5 | 7 |
+| 10 to 11 | 5 | 7 | 7 |
+| 11 to 12 | 5 | 7 | 7 |
+| 12 to 13 | 4 | 7 | 7 |
+| 13 to 14 | 4 | 7 | 7 |
+| 14 to 15 | 5 | 6 | 7 |
+| 15 to 16 | 5 | 6 | 7 |
+| 16 to 17 | 5 | 6 | 7 |
+| 17 to 18 | 6 | 6 | 7 |
+| 18 to 19 | 6 | 6 | 7 |
+| 19 to 20 | 5 | 6 | 7 |
+| 20 to 21 | 5 | 6 | 7 |
+| 21 to 22 | 5 | 6 | 7 |
+| 22 to 23 | 5 | 6 | 7 |
+| 23 to 24 | 4 | 6 | 7 |
+| 24 to 25 | 5 | 6 | 7 |
+| 25 to 26 | 5 | 6 | 7 |
+| 26 to 27 | 5 | 6 | 7 |
+| 27 to 28 | 4 | 6 | 7 |
+| 28 to 29 | 4 | 6 | 7 |
+| 29 to 30 | 3 | 6 | 7 |
+| 30 to 31 | 4 | 4 | 7 |
+| 31 to 32 | 4 | 4 | 7 |
+| 32 to 33 | 4 | 4 | 7 |
+| 33 to 34 | 3 | 4 | 7 |
+| 34 to 35 | 4 | 4 | 7 |
+| 35 to 36 | 3 | 4 | 7 |
+| 36 to 37 | 2 | 4 | 7 |
+| 37 to 38 | 1 | 4 | 7 |
+
+Compaction took the route pitch's 120 sites (1.44 um between columns) to 30 sites in 1 rounds. Gaps between neighbouring columns that it left wider than the contacted half pitch:
+
+| column | gap (um) | held by |
+|---|---|---|
+| 2 | 0.820 | the window of the landing on column 2 |
+| 3 | 0.510 | Metal1/Metal1 space 180 nm between Metal1 of D D landing at x 4320 y 2100 on column 2 joined at y 1990 (x 4.175 to 4.465, y 1.91 to 2.205 at the route pitch) and Metal1 of CLK gate contact with a Via1 to a Metal2 trunk (x 5.68 to 5.84, y 2.2 to 3.07 at the route pitch) |
+| 4 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of CLK gate contact with a Via1 to a Metal2 trunk (x 5.68 to 5.84, y 2.2 to 3.07 at the route pitch) and Metal1 of CLKB Via1 from the strip to a Metal2 trunk (x 7.095 to 7.305, y 2.025 to 2.315 at the route pitch) |
+| 6 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 4.17 to 7.35, y 0.48 to 0.9 at the route pitch) and Activ of the fixed shapes of diffusion (x 9.93 to 14.265, y 0.48 to 0.9 at the route pitch) |
+| 9 | 0.370 | Activ/GatPoly space 70 nm between Activ of the fixed shapes of diffusion (x 9.93 to 13.11, y 2.66 to 3.3 at the route pitch) and GatPoly of CLK gate contact with a Via1 to a Metal2 trunk (x 14.25 to 14.55, y 2.86 to 3.16 at the route pitch) |
+| 12 | 0.400 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 12.81 to 15.99, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 18.57 to 21.75, y 0.48 to 0.78 at the route pitch) |
+| 16 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 18.57 to 21.75, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 24.33 to 27.51, y 0.48 to 0.9 at the route pitch) |
+| 19 | 0.395 | GatPoly/GatPoly space 180 nm between GatPoly of B2 shifted gate contact with a Via1 to a Metal2 trunk (x 27.21 to 27.51, y 2.18 to 2.48 at the route pitch) and GatPoly of the fixed shapes of B1 (x 28.735 to 28.865, y 0.3 to 3.48 at the route pitch) |
+| 20 | 0.390 | Metal1/Metal1 space 180 nm between Metal1 of B1 gate contact on the trunk (x 28.67 to 28.93, y 1.23 to 1.39 at the route pitch) and Metal1 of B2 Via1 from the strip to a Metal2 trunk (x 30.16 to 30.32, y 0.55 to 2.66 at the route pitch) |
+| 21 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of B2 Via1 from the strip to a Metal2 trunk (x 30.135 to 30.345, y 2.435 to 2.725 at the route pitch) and Metal1 of CLKB gate contact with a Via1 to a Metal2 trunk (x 31.6 to 31.76, y 2.09 to 2.46 at the route pitch) |
+| 24 | 0.370 | Activ/GatPoly space 70 nm between GatPoly of CLK shifted gate contact with a Via1 to a Metal2 trunk (x 32.97 to 34.71, y 2.86 to 3.16 at the route pitch) and Activ of the fixed shapes of diffusion (x 35.85 to 39.03, y 2.88 to 3.3 at the route pitch) |
+| 25 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of A2 Metal1 from the strip (x 35.92 to 36.08, y 1.23 to 3.23 at the route pitch) and Metal1 of A1 gate contact with a Via1 to a Metal2 trunk (x 37.335 to 37.545, y 1.615 to 1.905 at the route pitch) |
+| 26 | 0.395 | GatPoly/GatPoly space 180 nm between GatPoly of the fixed shapes of A1 (x 37.375 to 37.505, y 0.3 to 3.48 at the route pitch) and GatPoly of A2 shifted gate contact on the trunk (x 38.73 to 39.03, y 1.16 to 1.46 at the route pitch) |
+| 28 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of A2 A2 trunk at y 1310 from x 36000 to 40320 (x 35.92 to 40.4, y 1.23 to 1.39 at the route pitch) and Metal1 of A1 Via1 from the strip to a Metal2 trunk (x 41.68 to 41.84, y 0.55 to 1.84 at the route pitch) |
+| 30 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 38.73 to 41.91, y 0.48 to 0.9 at the route pitch) and Activ of the fixed shapes of diffusion (x 44.49 to 47.52, y 0.48 to 1.08 at the route pitch) |
+| 32 | 0.395 | GatPoly/GatPoly space 180 nm between GatPoly of the fixed shapes of A2 (x 46.015 to 46.145, y 0.3 to 3.48 at the route pitch) and GatPoly of CLKB shifted gate contact with a Via1 to a Metal2 trunk (x 47.37 to 47.67, y 1.84 to 2.14 at the route pitch) |
+| 34 | 0.480 | GatPoly/GatPoly space 180 nm between GatPoly of CLKB shifted gate contact with a Via1 to a Metal2 trunk (x 47.37 to 49.11, y 1.84 to 2.14 at the route pitch) and GatPoly of B2 shifted gate contact with a Via1 to a Metal2 trunk (x 50.25 to 50.55, y 1.84 to 2.14 at the route pitch) |
+| 35 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of Q Metal1 from the strip (x 50.32 to 50.48, y 0.55 to 1.39 at the route pitch) and Metal1 of Q Q dogleg at column 35 from y 1310 to 970 (x 51.76 to 53.36, y 0.89 to 1.05 at the route pitch) |
+| 36 | 0.380 | the window of the landing on column 36 |
+| 37 | 1.440 | the window of the landing on column 37 |
+| 38 | 0.510 | Metal1/Metal1 space 180 nm between Metal1 of CLK CLK landing at x 54720 y 2100 on column 37 joined at y 1990 (x 54.575 to 54.865, y 1.91 to 2.205 at the route pitch) and Metal1 of SAP Via1 from the strip to a Metal2 trunk (x 56.08 to 56.24, y 1.27 to 3.15 at the route pitch) |
+
+Options: place_rlimit 3600000000, route_rlimit 1600000000, compact_rlimit 50000.
+
+| question | answer | rlimit count |
+|---|---|---|
+| place group 0 in 2 slots | sat | 309 |
+| place group 0 in 1 slots | sat | 228 |
+| place group 0 net spans <= 4 | sat | 268 |
+| place group 0 net spans <= 0 | sat | 281 |
+| place group 1 in 2 slots | sat | 309 |
+| place group 1 in 1 slots | sat | 228 |
+| place group 1 net spans <= 4 | sat | 268 |
+| place group 1 net spans <= 0 | sat | 281 |
+| place group 2 in 2 slots | sat | 309 |
+| place group 2 in 1 slots | sat | 228 |
+| place group 2 net spans <= 4 | sat | 268 |
+| place group 2 net spans <= 0 | sat | 281 |
+| place group 3 in 1 slots | sat | 53 |
+| place group 3 net spans <= 3 | sat | 162 |
+| place group 3 net spans <= 1 | sat | 156 |
+| place group 3 net spans <= 0 | sat | 160 |
+| place group 4 in 1 slots | sat | 53 |
+| place group 4 net spans <= 3 | sat | 162 |
+| place group 4 net spans <= 1 | sat | 156 |
+| place group 4 net spans <= 0 | sat | 160 |
+| place group 5 in 4 slots | sat | 1975 |
+| place group 5 in 3 slots | sat | 898 |
+| place group 5 in 2 slots | sat | 1100 |
+| place group 5 in 1 slots | unsat | 177 |
+| place group 5 in 1 slots without ranks | unsat | 178 |
+| place group 5 net spans <= 8 | sat | 1467 |
+| place group 5 net spans <= 3 | unsat | 1258 |
+| place group 5 net spans <= 5 | unsat | 1343 |
+| place group 6 in 1 slots | sat | 53 |
+| place group 6 net spans <= 3 | sat | 162 |
+| place group 6 net spans <= 1 | sat | 156 |
+| place group 6 net spans <= 0 | sat | 160 |
+| place group 7 in 1 slots | sat | 53 |
+| place group 7 net spans <= 3 | sat | 162 |
+| place group 7 net spans <= 1 | sat | 156 |
+| place group 7 net spans <= 0 | sat | 160 |
+| place group 8 in 4 slots | sat | 1975 |
+| place group 8 in 3 slots | sat | 898 |
+| place group 8 in 2 slots | sat | 1100 |
+| place group 8 in 1 slots | unsat | 177 |
+| place group 8 in 1 slots without ranks | unsat | 178 |
+| place group 8 net spans <= 8 | sat | 1467 |
+| place group 8 net spans <= 3 | unsat | 1258 |
+| place group 8 net spans <= 5 | unsat | 1343 |
+| place group 9 in 8 slots | sat | 9293 |
+| place group 9 in 7 slots | sat | 4148 |
+| place group 9 in 6 slots | sat | 7174 |
+| place group 9 in 5 slots | sat | 15845 |
+| place group 9 in 4 slots | sat | 6475 |
+| place group 9 in 3 slots | unsat | 4452 |
+| place group 9 in 3 slots without ranks | unsat | 3998 |
+| place group 9 net spans <= 72 | sat | 9643 |
+| place group 9 net spans <= 15 | sat | 4062 |
+| place group 9 net spans <= 7 | unsat | 57370 |
+| place group 9 net spans <= 11 | sat | 13403 |
+| place group 9 net spans <= 9 | unsat | 58584 |
+| place group 9 net spans <= 10 | sat | 13711 |
+| place dalyx_detffc_1 in 32 slots, strips outermost | sat | 94742153 |
+| place dalyx_detffc_1 in 23 slots, strips outermost | sat | 97663977 |
+| place dalyx_detffc_1 in 19 slots, strips outermost | sat | 51734256 |
+| place dalyx_detffc_1 net spans <= 170 | sat | 372192 |
+| place dalyx_detffc_1 net spans <= 153 | sat | 89116624 |
+| route dalyx_detffc_1 in 19 slots | sat | 40173677 |
+| route dalyx_detffc_1 Metal2 trunks <= 6 | sat | 43387 |
+| route dalyx_detffc_1 Metal2 trunks <= 5 | unsat | 6164127 |
+| route dalyx_detffc_1 Via1 count <= 22 | unsat | 17805087 |
+| compact in 120 sites | sat | 168 |
+| compact in 29 sites | unsat | 256 |
+| route dalyx_detffc_1 in 19 slots without 20 sets | unsat | 72040124 |
+
+The largest count of one call is 97663977.
