@@ -27,7 +27,7 @@ SLOW = build/lib/dalyx_slow_1p08V_125C.lib
 MODELS = $(CELLS:%=build/verilog/%.v)
 CHARACTERISER = $(wildcard char/*.py) char/clock_limits.toml
 
-.PHONY: all check test-one extracted keeper-second constraint-check views summary pending clean FORCE
+.PHONY: all check unit-tests test-one extracted keeper-second constraint-check views summary pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md $(TYPICAL) $(SLOW) $(MODELS) block
@@ -134,14 +134,18 @@ test-one:
 	cmake --build $(PROGRAM_BUILD) -j$(JOBS) --target dalyx_tests
 	cd $(PROGRAM_BUILD) && ctest -R '^$(TEST)$$' --output-on-failure --no-tests=error
 
-check: all
+# Run the unit tests
+unit-tests: $(PROGRAM)
 	@echo "== C++ tests"
 	cmake --build $(PROGRAM_BUILD) -j$(JOBS) --target dalyx_tests
 	cd $(PROGRAM_BUILD) && ctest --output-on-failure --no-tests=error -j$(JOBS)
 	@echo "== Python tests"
 	python3 -m pytest -q tests
-	$(MAKE) keeper-second
-	$(MAKE) constraint-check
+
+# Check everything
+# The tests and benches are prerequisites, so that make runs them in job slots that the last
+# characterisations leave free.
+check: all unit-tests keeper-second constraint-check
 	$(MAKE) block-sim
 	@echo "== signoff"
 	signoff run signoff/dalyx.toml

@@ -25,7 +25,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - The paper's cell is kept as dalyx_detffp_1 with a go/no-go sizing sweep at tt and ss. The library's cell dalyx_detff_1 uses a full-swing transmission-gate output with a local CLKB, and the variants build on it. The binding noise and tdq rows judge dalyx_detff_1. keeper_high is read at the end of the clock phase against 0.9 of VDD, and tdq is taken per clock edge.
      - the sweep report, signoff logic at tt and ss on both cells, and the spec rows keeper_high, tdq and the noise rows
-     - partly. The go/no-go sweep (doc/detffp_sweep.md, run sweep_detffp of 2026-12-23) tried 720 sizings on the schematic. 31 capture on both edges at ss, 11 of them drawable by the program, and the pick (MN3 2.00, MP3 8.00, MP4 0.30/0.52 and I5 0.74/1.12 um) meets keeper_high at both corners there. After extraction the keeper bench in make check reads keeper_high 0.956 at tt and 0.823 at ss, so the row is pending at ss. benches/keeper_second.py reads 0.951 at tt in its own deck against the bench's 0.956. The fault mp4_gate (MP4's gate on X) is caught by keeper_high_tt, the same row at tt alone, which reads 0.625 with the fault. signoff logic waits for the characteriser, and tdq and the noise rows wait for the noise bench (signoff/pending)
+     - partly. The go/no-go sweep (doc/detffp_sweep.md, run sweep_detffp of 2026-12-23) tried 720 sizings on the schematic. 31 capture on both edges at ss, 11 of them drawable by the program, and the pick (MN3 2.00, MP3 8.00, MP4 0.30/0.52 and I5 0.74/1.12 um) meets keeper_high at both corners there. After extraction the keeper bench reads keeper_high 0.954 at tt and 0.822 at ss in signoff's run of 2026-12-24, so the row is pending at ss. benches/keeper_second.py reads 0.949 at tt in its own deck against the bench's 0.954. The fault mp4_gate (MP4's gate on X) is caught by keeper_high_tt, the same row at tt alone, which reads 0.630 with the fault in that run. signoff logic waits for the characteriser, and tdq and the noise rows wait for the noise bench (signoff/pending)
    * - 2
      - The poly_spacing fault would pass DRC. With the spacing rule removed, stacked gates merge into one legal gate that only LVS sees.
      - high

@@ -126,7 +126,9 @@ The cell's outline is drawn on prBoundary.boundary (189/4), read from the kit's 
 
     make check
 
-This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest, compares the keeper bench with a second simulation (`make keeper-second`), checks the DET set-up, hold and pulse widths of both Liberty files against fresh runs (`make constraint-check`), simulates the routed block with the cells' Verilog models (`make block-sim`), and then runs the whole sign-off.
+This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest (`make unit-tests`), compares the keeper bench with a second simulation (`make keeper-second`), checks the DET set-up, hold and pulse widths of both Liberty files against fresh runs (`make constraint-check`), simulates the routed block with the cells' Verilog models (`make block-sim`), and then runs the whole sign-off.
+
+The tests, keeper-second and the constraint check are prerequisites of check, so make runs them in the job slots that the last characterisations leave free.
 
     signoff run signoff/dalyx.toml
 
