@@ -27,7 +27,7 @@ SLOW = build/lib/dalyx_slow_1p08V_125C.lib
 MODELS = $(CELLS:%=build/verilog/%.v)
 CHARACTERISER = $(wildcard char/*.py) char/clock_limits.toml
 
-.PHONY: all check unit-tests test-one extracted keeper-second constraint-check views summary pending clean FORCE
+.PHONY: all check unit-tests draw-case extracted keeper-second constraint-check constraint-check-tt constraint-check-ss views summary pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md $(TYPICAL) $(SLOW) $(MODELS) block
@@ -121,18 +121,24 @@ summary: $(TYPICAL) $(SLOW)
 	python3 -m char.summary --out doc/characterisation_summary.md build/char/tt.json build/char/ss.json
 
 # Check DET set-up, hold and pulse width against fresh runs
-constraint-check: $(TYPICAL) $(SLOW)
-	@echo "== DET constraint check"
+# Each corner runs as soon as its Liberty is written.
+constraint-check: constraint-check-tt constraint-check-ss
+
+constraint-check-tt: $(TYPICAL)
+	@echo "== DET constraint check at tt"
 	python3 -m char.check --corner tt --liberty $(TYPICAL) --jobs $(JOBS)
+
+constraint-check-ss: $(SLOW)
+	@echo "== DET constraint check at ss"
 	python3 -m char.check --corner ss --liberty $(SLOW) --jobs $(JOBS)
 
-# Run one C++ test in its own build
+# Draw one test case with a program build of its own, and stop on its findings
 # A fault's command uses it with PROGRAM_BUILD set to a folder of the fault's copy.
-test-one:
-	@echo "== C++ test $(TEST) in $(PROGRAM_BUILD)"
-	cmake -S . -B $(PROGRAM_BUILD) -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(PROGRAM_BUILD) -j$(JOBS) --target dalyx_tests
-	cd $(PROGRAM_BUILD) && ctest -R '^$(TEST)$$' --output-on-failure --no-tests=error
+draw-case: $(PROGRAM) $(ROW)
+	@echo "== draw the case $(CASE) with $(PROGRAM)"
+	$(PROGRAM) --kit ihp-sg13g2 --cell tests/cases/$(CASE).spice --options tests/cases/layout_options.toml --row $(ROW) \
+		--gds $(PROGRAM_BUILD)/$(CASE).gds --lef $(PROGRAM_BUILD)/$(CASE).lef --report $(PROGRAM_BUILD)/$(CASE).json
+	python3 scripts/check_findings.py $(PROGRAM_BUILD)/$(CASE).json $(PROGRAM_BUILD)/$(CASE).checked
 
 # Run the unit tests
 unit-tests: $(PROGRAM)

@@ -31,7 +31,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - A separate non-overlap rule between poly of different nets stays outside the patch and never binds in a correct cell. The fault arrives with dalyx_detffc_1, whose three-state slaves hold the first stacked gates.
      - the fault poly_spacing, which must fail drc
-     - partly. tests/faults/poly_spacing.patch drops Gat_b from compaction, and in signoff's run of 2026-12-24 the copy's dalyx_detffc_1 fails the kit's drc on Gat.b with six violations. signoff does not count that item while its clean drc holds error items for the cells not drawn yet, so the fault stays in signoff/pending with a tool: reason. The fault poly_spacing_test, the same patch caught by the program's test Route.NetBetweenTwoInverters, stands in. The stacked gates of dalyx_detffc_1 sit 0.65 um apart, and the pairs at exactly Gat.b are gates beside the contact pad of the next gate (README)
+     - partly. tests/faults/poly_spacing.patch drops Gat_b from compaction, and in signoff's run of 2026-12-24 the copy's dalyx_detffc_1 fails the kit's drc on Gat.b with six violations. signoff does not count that item while its clean drc holds error items for the cells not drawn yet, so the fault stays in signoff/pending with a tool: reason. The fault poly_spacing_case, the same patch caught by the program's own rule check on the drawn buffer of tests/cases/layout_buffer.spice, stands in. The stacked gates of dalyx_detffc_1 sit 0.65 um apart, and the pairs at exactly Gat.b are gates beside the contact pad of the next gate (README)
    * - 3
      - The noise bench began from whatever state the operating point chose, so one activity-0 run flipped Q at its first edge and raised peak_a0 and slope_a0.
      - medium

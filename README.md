@@ -152,7 +152,7 @@ The fault mp4_gate (tests/faults/mp4_gate.patch) ties the gate of MP4 to X. sign
 
 The fault poly_spacing (tests/faults/poly_spacing.patch) drops the poly space Gat.b from compaction. signoff applies it to a copy, where the build compiles the patched program in build/fault_cmake (`make PROGRAM_BUILD=build/fault_cmake`) and draws dalyx_detffc_1 without the step that stops on the program's own findings. The kit's DRC of that cell must then fail. The clean cell holds four pairs of poly at exactly Gat.b, each a gate and the contact pad of the next gate, and one of them lies between the gate columns of XSAND and XSANC, the NMOS stack of the upper slave. Those stacked gates sit 0.65 um apart and not at Gat_a + Gat_b, since each stack node faces a contacted strip of the other row.
 
-signoff does not count that failure yet. The fault's run names the item dalyx_detffc_1/Gat.b, which the clean run lacks, and signoff counts such an item only when the clean drc has no error item, while it has one for each cell not drawn yet (signoff/pending). The fault poly_spacing_test stands in. It applies the same patch to a copy, where `make test-one PROGRAM_BUILD=build/fault_tests TEST=Route.NetBetweenTwoInverters` builds the program's tests and runs that one. The test draws a buffer of two inverters and must then fail on Gat.b in the program's own rule check.
+signoff does not count that failure yet. The fault's run names the item dalyx_detffc_1/Gat.b, which the clean run lacks, and signoff counts such an item only when the clean drc has no error item, while it has one for each cell not drawn yet (signoff/pending). The fault poly_spacing_case stands in. It applies the same patch to a copy, where `make draw-case PROGRAM_BUILD=build/fault_case CASE=layout_buffer` builds the patched program and draws the buffer of two inverters in tests/cases/layout_buffer.spice. scripts/check_findings.py must then stop on Gat.b in the program's own rule check.
 
 The run writes its report and each tool's log under build/signoff/dalyx. To print the open items, run `make pending`. A cell, bench, fault or figure that is not met yet stays in that list with its reason until it passes. `make clean` removes build/.
 

@@ -4,26 +4,28 @@ CI must end within 60 minutes on a machine with two cores, and the plan asks for
 
 ## The measured run
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 87033bb, with an empty HOME and a bare environment, pinned to two cores of an 8-core machine by taskset while other work used the other six. Each line of its output was stamped with the seconds since the start. The run ended with exit 0 and SIGNOFF OPEN after 3555 s (59.3 min).
+The figures below come from one run of `.ci/run` on a clean clone of commit c47b9a4, with an empty HOME and a bare environment, pinned to two cores of an 8-core machine by taskset while the other six were almost idle. Each line of its output was stamped with the seconds since the start. The run ended with exit 0 and SIGNOFF OPEN after 3445 s (57.4 min).
 
-`make` runs two jobs at a time, so draws, extractions, characterisation and the block overlap. The table gives each step's span in seconds from the start.
+`make` runs two jobs at a time, so draws, extractions, characterisation, the block and the tests overlap. The table gives each step's span in seconds from the start.
 
 | step | plan's estimate, ten cells | from | to | measured, four cells |
 |---|---|---|---|---|
-| install and build dalyx | 3 min | 0 | 53 | 0.9 min. The packages were already on the machine, so apt only checked them |
-| draw | 3 min | 53 | 964 | dalyx_detffp_1 took 661 s, dalyx_detff_1 544 s and dalyx_detffc_1 368 s, each on one core, and dalyx_clkinv_1 0.3 s |
-| extract | 1 min | 716 | 1466 | a few seconds a cell, each as soon as a job slot was free |
-| characterise at two corners | 20 min | 721 | 2247 | 25.4 min. The eight cell and corner runs took 2493 s of one core together, from 3 s (dalyx_clkinv_1) to 465 s (dalyx_detffc_1 at tt) |
-| route the block | 5 min | 1468 | 1587 | 2.0 min, on one thread beside the characterisation |
-| C++ and Python tests | 2 min | 2247 | 2312 | 1.1 min |
-| keeper-second and the DET constraint check | | 2312 | 2439 | 2.1 min |
-| block-sim | | 2439 | 2440 | 1 s |
-| signoff run | 25 min | 2440 | 3555 | 18.6 min. arcs takes 290 s, and the three faults 824 s side by side. mp4_gate redraws dalyx_detffp_1, poly_spacing redraws dalyx_detffc_1, and poly_spacing_test then builds the program's tests twice, once without the fault |
-| total | 59 min | 0 | 3555 | 59.3 min |
+| install and build dalyx | 3 min | 0 | 43 | 0.7 min. The packages were already on the machine, so apt only checked them |
+| draw | 3 min | 43 | 1033 | dalyx_detffp_1 took 691 s, dalyx_detff_1 500 s and dalyx_detffc_1 490 s, each on one core, and dalyx_clkinv_1 0.4 s |
+| extract | 1 min | 735 | 1743 | a few seconds a cell, each when a job slot was free |
+| characterise at two corners | 20 min | 742 | 2365 | 27.1 min. The eight cell and corner runs took 2678 s of one core together, from 3 s (dalyx_clkinv_1) to 492 s (dalyx_detffp_1 at tt) |
+| route the block | 5 min | 1745 | 1883 | 2.3 min, on one thread beside the characterisation |
+| C++ and Python tests, keeper-second | 2 min | 1220 | 1301 | 1.4 min, in a job slot between two characterisations |
+| DET constraint check | | 2365 | 2464 | 1.7 min, both corners after the last Liberty |
+| block-sim | | 2464 | 2464 | under 1 s |
+| signoff run | 25 min | 2464 | 3445 | 16.4 min. arcs takes 270 s, and the three faults 710 s side by side. mp4_gate redraws dalyx_detffp_1, and poly_spacing redraws dalyx_detffc_1 and is followed by its stand-in, which built the program's tests twice, once without the fault |
+| total | 59 min | 0 | 3445 | 57.4 min |
 
-From 2053 s to 2247 s only the ss run of dalyx_detffc_1 was left, so one core stood idle for 194 s. The faults end 104 s after mp4_gate's redraw, because poly_spacing_test starts only when poly_spacing has ended.
+The run before it, on commit 87033bb with the tests after the characterisation, took 3555 s (59.3 min) on the same setup while other work used the other six cores. Its draws took 661 s, 544 s and 368 s. Draw and simulation times move by a tenth or more between such runs.
 
-The run stays under 60 minutes by 45 s, and it is 9.3 minutes over the plan's 50 minute mark. The draws of the flip-flops take 26 minutes of one core, and the faults' two redraws another 17, against the plan's 3 minutes for all ten cells. Those are the items to cut before more cells or the noise bench join CI, and plan:ci:time in signoff/pending holds this.
+Two changes followed this run. The constraint check of each corner now starts as soon as its Liberty is written, and the stand-in of poly_spacing draws one small test case with a build of the program alone instead of building the program's tests.
+
+The run stays under 60 minutes by 2.6 min, and it is 7.4 min over the plan's 50 minute mark. The draws of the flip-flops take 28 minutes of one core, and the faults' two redraws another 20, against the plan's 3 minutes for all ten cells. Those are the items to cut before more cells or the noise bench join CI, and plan:ci:time in signoff/pending holds this.
 
 ## The run before dalyx_detffc_1
 
