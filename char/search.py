@@ -31,15 +31,10 @@ def boundary(trial, passing, failing, steps, what):
     if not trial(passing):
         raise CharError(f"{what}: the cell fails at the passing end {passing * 1e12:.1f} ps of the bisection")
     end = failing
-    failed = False
-    for _ in range(steps):
-        middle = (passing + failing) / 2
-        if trial(middle):
-            passing = middle
-        else:
-            failing = middle
-            failed = True
-    if not failed and trial(end):
+    passing, failing = narrow(trial, passing, failing, steps)
+
+    # Try the failing end only when every step passed
+    if failing == end and trial(end):
         raise CharError(f"{what}: the cell works at the failing end {end * 1e12:.1f} ps of the bisection")
     return passing, failing
 
