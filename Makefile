@@ -27,7 +27,7 @@ SLOW = build/lib/dalyx_slow_1p08V_125C.lib
 MODELS = $(CELLS:%=build/verilog/%.v)
 CHARACTERISER = $(wildcard char/*.py) char/clock_limits.toml
 
-.PHONY: all check unit-tests draw-case extracted keeper-second constraint-check constraint-check-tt constraint-check-ss views summary pending clean FORCE
+.PHONY: all check unit-tests draw-case extracted keeper-second capture constraint-check constraint-check-tt constraint-check-ss views summary pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md $(TYPICAL) $(SLOW) $(MODELS) block
@@ -151,7 +151,7 @@ unit-tests: $(PROGRAM)
 # Check everything
 # The tests and benches are prerequisites, so that make runs them in job slots that the last
 # characterisations leave free.
-check: all unit-tests keeper-second constraint-check
+check: all unit-tests keeper-second capture constraint-check
 	$(MAKE) block-sim
 	@echo "== signoff"
 	signoff run signoff/dalyx.toml
@@ -167,6 +167,11 @@ extracted: build/gds/dalyx_detff_1.gds
 keeper-second: build/extracted/dalyx_detffp_1.spice
 	@echo "== second simulation of keeper_high"
 	python3 benches/keeper_second.py
+
+# Run the capture bench on the extracted DET cells
+capture: $(EXTRACTED)
+	@echo "== capture bench"
+	python3 benches/capture.py
 
 pending:
 	@echo "== open items in signoff/pending"

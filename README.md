@@ -126,9 +126,9 @@ The cell's outline is drawn on prBoundary.boundary (189/4), read from the kit's 
 
     make check
 
-This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest (`make unit-tests`), compares the keeper bench with a second simulation (`make keeper-second`), checks the DET set-up, hold and pulse widths of both Liberty files against fresh runs (`make constraint-check`), simulates the routed block with the cells' Verilog models (`make block-sim`), and then runs the whole sign-off.
+This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest (`make unit-tests`), compares the keeper bench with a second simulation (`make keeper-second`), runs the capture bench on the extracted DET cells (`make capture`), checks the DET set-up, hold and pulse widths of both Liberty files against fresh runs (`make constraint-check`), simulates the routed block with the cells' Verilog models (`make block-sim`), and then runs the whole sign-off.
 
-The tests, keeper-second and the constraint check are prerequisites of check, so make runs them in the job slots that the last characterisations leave free.
+The tests, keeper-second, the capture bench and the constraint check are prerequisites of check, so make runs them in the job slots that the last characterisations leave free.
 
     signoff run signoff/dalyx.toml
 
@@ -147,6 +147,8 @@ The sign-off runs two benches of the project at tt and ss on the extracted netli
 | keeper | benches/keeper.sp | detffp_1_x_high_frac and detffp_1_x_low_frac, X of dalyx_detffp_1 over VDD 1.9 ns after a rising edge that passes a high through MN3 and after a falling edge that passes a low through MP3, the worse of two edges each, at 250 MHz with Q loaded by five sg13g2_inv_1 of 25 fF |
 
 `make keeper-second` extracts dalyx_detffp_1 and runs benches/keeper_second.py. It reads the keeper bench's figures through `signoff sim` at tt and runs its own ngspice deck with an ideal clock at the pin, and it fails when the two high fractions differ by more than 0.02 of VDD.
+
+`make capture` runs benches/capture.py on the extracted netlists. Each row of benches/capture.toml names a cell, a model corner of the kit, a supply and a temperature, and the rows cover conditions away from the two Liberty corners. CLK at 250 MHz and D each come through an sg13g2_buf_1 from 50 ps ramps, D changes 1 ns before each edge, and Q carries 6 fF. After four warm-up bits, the ten checked bits give each edge kind every pair of old and new Q. A row passes when Q lies within 10% of VDD of the bit that an edge takes at the next CLK edge, for every checked edge. The bench prints the least margin and the slowest CLK to Q of each edge kind and Q direction. ngspice's own measure of one edge must agree with the bench's reading within 0.01 of VDD and 2 ps. A row that fails must be listed, with its reason, in tests/cases/capture_misses.txt, and a listed row that passes fails the bench until it is taken off the list.
 
 The fault mp4_gate (tests/faults/mp4_gate.patch) ties the gate of MP4 to X. signoff applies it to a copy, redraws and extracts dalyx_detffp_1 there, and expects the spec row keeper_high_tt to fail. That row is keeper_high at tt alone, in signoff/dalyx.toml. A fault must break an item that passes without it, and keeper_high itself fails at ss on the extracted cell, so it stays pending in signoff/pending.
 
