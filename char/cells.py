@@ -10,7 +10,7 @@ LEAST_SLEW = 0.02
 # Delay tables are 4 by 4, the plan's first cut of the CI time.
 INVERTER_SLEWS = [0.02, 0.1, 0.35, 1.0]
 LOADS = [0.001, 0.01, 0.04, 0.15]
-# The pass-transistor output of dalyx_detffp_1 takes about 5 ns into 0.15 pF at tt, so its loads stop lower.
+# The loads of dalyx_detffp_1 stop lower than those of the other flip-flops.
 PASS_OUTPUT_LOADS = [0.001, 0.006, 0.02, 0.06]
 CONSTRAINT_DATA_SLEWS = [0.05, 0.5]
 # The second CLK slew of a constraint table is the cell's CLK max_transition.

@@ -104,6 +104,15 @@ def band_text(found):
     return ", ".join(parts)
 
 
+def banded_text(rows):
+    """Name the cases that work again below a band that fails, or say that none does."""
+    banded = [f"{row['cell']} at {row['corner']} ({'high' if row['level'] else 'low'}, {row['slew']:g} ns)"
+              for row in rows if any(good for _, _, good in row["bands"][:-1])]
+    if not banded:
+        return "In this run no case works below a width that fails."
+    return "In this run these cases work again below a band that fails: " + ", ".join(banded) + "."
+
+
 def write_report(path, rows, seconds, jobs):
     lines = [
         "# CLK pulse widths of the DET cells",
@@ -120,10 +129,10 @@ def write_report(path, rows, seconds, jobs):
         f"of {STEP * 1e12:.0f} ps at each CLK slew of the Liberty's min_pulse_width tables. \"safe\" says "
         "whether every scanned width at or above the Liberty's value works.",
         "",
-        "In dalyx_detffp_1 the output mux switches at the second edge of the pulse. When that edge meets Q's "
-        "own edge, Q turns back across mid-rail, so the cell fails in a band of widths and works again below "
-        "it, where the second edge comes before Q has moved far. The characteriser therefore steps down from "
-        "1.5 ns and takes the top of the highest band that fails.",
+        "A cell whose output follows the second edge of the pulse can fail in a band of widths and work again "
+        "below it, where the second edge comes before Q has moved far. The characteriser therefore steps down "
+        "from 1.5 ns and takes the top of the highest band that fails. "
+        + banded_text(rows),
         "",
         "| cell | corner | pulse | CLK slew (ns) | Liberty (ps) | safe | widths in ps |",
         "|---|---|---|---|---|---|---|",

@@ -25,7 +25,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - The paper's cell is kept as dalyx_detffp_1 with a go/no-go sizing sweep at tt and ss. The library's cell dalyx_detff_1 uses a full-swing transmission-gate output with a local CLKB, and the variants build on it. The binding noise and tdq rows judge dalyx_detff_1. keeper_high is read at the end of the clock phase against 0.9 of VDD, and tdq is taken per clock edge.
      - the sweep report, signoff logic at tt and ss on both cells, and the spec rows keeper_high, tdq and the noise rows
-     - partly. The go/no-go sweep (doc/detffp_sweep.md, run sweep_detffp of 2026-12-23) tried 720 sizings on the schematic. 31 capture on both edges at ss, 11 of them drawable by the program, and the pick (MN3 2.00, MP3 8.00, MP4 0.30/0.52 and I5 0.74/1.12 um) meets keeper_high at both corners there. After extraction the keeper bench reads keeper_high 0.954 at tt and 0.822 at ss in signoff's run of 2026-12-24, so the row is pending at ss. benches/keeper_second.py reads 0.949 at tt in its own deck against the bench's 0.954. The fault mp4_gate (MP4's gate on X) is caught by keeper_high_tt, the same row at tt alone, which reads 0.630 with the fault in that run. signoff logic waits for the characteriser, and tdq and the noise rows wait for the noise bench (signoff/pending)
+     - partly. The sweep (doc/detffp_sweep.md, its run of 2026-12-25) tried 36 sizings of the output stage with the stacks of B1 at 27 crossings of models, supplies and temperatures, and all capture on both edges. The pick (MN3 0.50, MP3 0.50, MP4 0.30/0.52 and I5 0.74/1.12 um) meets keeper_high and keeper_low on the schematic. After extraction the keeper bench reads keeper_high 1.0008 at tt and 1.0046 at ss in signoff's run of 2026-12-25, and benches/keeper_second.py reads 1.0010 at tt in its own deck. The fault mp4_gate (MP4's gate on X) is caught by keeper_low_held, which reads 0.436 with the fault in that run. signoff logic waits for the characteriser, and tdq and the noise rows wait for the noise bench (signoff/pending)
    * - 2
      - The poly_spacing fault would pass DRC. With the spacing rule removed, stacked gates merge into one legal gate that only LVS sees.
      - high
@@ -49,7 +49,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium
      - The data edge is moved towards the clock edge by the larger of 30% of the value's magnitude and 10 ps, with a bisection resolution of a third of that. The check also covers recovery, removal and the least pulse width, at one grid point per table at every corner.
      - the project's constraint check, with tests at a negative, a zero and a positive value
-     - covered for set-up, hold and pulse width. char.check (make constraint-check, in make check) takes the entry at the largest slews of every set-up and hold table and both pulse widths of dalyx_detff_1 and dalyx_detffp_1 at tt and ss, and each must capture at its Liberty value and fail when moved by the larger of 30% and 10 ps to the breaking side. tests/test_char_check.py tries the move at -339 ps, 0, 1.6 ps and 500 ps. The set-up and hold bisection resolution is at most 3.3 ps (9 steps over the 1.7 ns set-up window, 10 over the 3 ns hold window). The pulse width of dalyx_detffp_1 fails in a band of widths and works again below it (doc/pulse_scan.md), so its search steps down in 25 ps and bisects the first step that fails to 3.1 ps. For the same reason both pulse checks of dalyx_detffp_1 at ss fail as the check is written, since the moved width lands in the band that works. They are listed misses in tests/cases/constraint_misses.txt and stand in signoff/pending. Recovery and removal wait for dalyx_detffr_1, the first cell with a reset
+     - covered for set-up, hold and pulse width. char.check (make constraint-check, in make check) takes the entry at the largest slews of every set-up and hold table and both pulse widths of dalyx_detff_1 and dalyx_detffp_1 at tt and ss, and each must capture at its Liberty value and fail when moved by the larger of 30% and 10 ps to the breaking side. tests/test_char_check.py tries the move at -339 ps, 0, 1.6 ps and 500 ps. The set-up and hold bisection resolution is at most 3.3 ps (9 steps over the 1.7 ns set-up window, 10 over the 3 ns hold window). The pulse-width search steps down in 25 ps and bisects the first step that fails to 3.1 ps, since a cell can fail in a band of widths and work again below it. The scan of doc/pulse_scan.md, run on 2026-12-25, finds no such band in the cells drawn now, and every pulse check passes with no listed miss. Recovery and removal wait for dalyx_detffr_1, the first cell with a reset
    * - 6
      - Flat placement of dalyx_detff_1 did not decide within its count limit, and an unknown answer fails the build.
      - high
@@ -79,7 +79,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium
      - That leakage is taken at a stated settle time and compared with a second simulation. If signoff's comparison still fails, the item stays pending with this reason, and no check is switched off.
      - the characteriser's leakage test and signoff arcs on dalyx_detffp_1
-     - partly. The leakage study (doc/detffp_leakage.md, run leakage_detffp of 2026-12-23, on the schematic) states a settle time of 10 us, since neither 100 ns nor 1 us holds every state within 10%. The characteriser reads every state of dalyx_detffp_1 10 us after a capture that changes Q. signoff arcs, which runs each state again, agrees at ss, and at tt in the states it draws, but for CLK low, D low and Q high at tt it reads 447 pW against the Liberty's 969 pW, so that item is pending with the figures. The study's own second simulation, an operating point, still differs from its transient by 1.8 to 3.1 at tt
+     - partly. The leakage study (doc/detffp_leakage.md, its run of 2026-12-25, on the schematic) states a settle time of 10 us, since neither 100 ns nor 1 us holds every state within 10%. With CLK low, D low and Q high both stacks are off and X, left at ground by the NMOS stack, drifts up for microseconds. The characteriser reads every state of dalyx_detffp_1 10 us after a capture that changes Q. signoff arcs passes every state it draws in its run of 2026-12-25, which at ss includes that state (21.7 nA in the Liberty and in ngspice) and at tt does not. The study's own second simulation, an operating point, still differs from its transient at 10 us by 7.9 times in that state at tt, so the script exits with 1
 
 Second review
 -------------
@@ -297,3 +297,23 @@ Routes of dalyx_detff_1 stayed unsat at the least gaps between columns over thre
 The outline of every cell moved from prBoundary.drawing to prBoundary.boundary (189/4), where the kit's cells draw theirs, since the kit's density deck takes any prBoundary.drawing shape as the chip's area. Kit.ReadsInstalledKit and Gds.RoundTripThroughKlayout cover it.
 
 Two choices were made while building compaction that the plan does not name. A trunk of one column that a net needs for its least Metal1 area is drawn short, and compaction gives its two ends variables of their own and the length that reaches the least area by itself, so that it grows on whichever side has room. And since route does not see what compaction can pack, the cell is routed and compacted again a fixed number of times (tighten_steps), each time without every route element that held a wide gap before, and the narrowest clean cell is kept. dalyx_clkinv_1 needs both to stay at 3 sites: its first route left it at 4.
+
+Faults found in built cells
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - covered here
+   * - B1
+     - dalyx_detffp_1 missed a falling-edge 1 at ss below 125 C, as MP3 left X near mid-rail against MP4.
+     - high
+     - Stacks on N2 and N4 drive X to the rail that both latches hold.
+     - make capture
+     - covered, every row passes

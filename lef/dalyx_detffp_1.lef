@@ -6,7 +6,7 @@ MACRO dalyx_detffp_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dalyx_detffp_1 0 0 ;
-  SIZE 17.76 BY 3.78 ;
+  SIZE 12.48 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Q
@@ -14,15 +14,17 @@ MACRO dalyx_detffp_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.295 0.55 0.455 1.15 ;
-        RECT 0.295 0.55 0.455 3.09 ;
-        RECT 0.295 2.27 0.455 3.21 ;
-        RECT 0.295 2.93 0.965 3.09 ;
-        RECT 0.335 2.835 0.625 3.045 ;
-        RECT 0.4 2.835 0.56 3.045 ;
-        RECT 0.805 2.59 0.965 3.09 ;
-        RECT 0.805 2.59 1.895 2.75 ;
-        RECT 1.285 1.52 1.445 2.75 ;
+        RECT 0.155 0.705 0.365 0.995 ;
+        RECT 0.155 2.595 0.365 2.885 ;
+        RECT 0.18 0.55 0.34 1.15 ;
+        RECT 0.18 0.55 0.34 2.41 ;
+        RECT 0.18 2.25 0.935 2.41 ;
+        RECT 0.18 2.27 0.34 3.21 ;
+        RECT 0.775 2.25 0.935 2.75 ;
+        RECT 0.775 2.59 1.415 2.75 ;
+        RECT 1.205 2.59 1.465 2.75 ;
+        RECT 1.295 2.415 1.585 2.75 ;
+        RECT 1.36 2.415 1.52 2.75 ;
     END
   END Q
   PIN CLK
@@ -30,14 +32,15 @@ MACRO dalyx_detffp_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.54 2.71 4.75 3.135 ;
-        RECT 4.565 2.88 4.725 3.14 ;
-        RECT 9.365 2.845 9.575 3.135 ;
-        RECT 9.39 2.2 9.55 3.07 ;
-        RECT 16.59 2.845 16.8 3.135 ;
-        RECT 16.615 1.86 16.775 3.07 ;
-        RECT 16.655 1.995 16.945 2.205 ;
-        RECT 16.72 1.995 16.88 2.205 ;
+        RECT 3.735 1.23 3.995 1.39 ;
+        RECT 3.785 1.23 7.87 1.39 ;
+        RECT 7.065 1.23 7.325 1.39 ;
+        RECT 7.71 1.23 7.87 1.73 ;
+        RECT 7.71 1.57 9.385 1.73 ;
+        RECT 8.455 1.18 8.615 1.73 ;
+        RECT 8.495 1.155 8.785 1.365 ;
+        RECT 8.56 1.155 8.72 1.365 ;
+        RECT 8.92 1.57 9.18 1.73 ;
     END
   END CLK
   PIN D
@@ -45,10 +48,10 @@ MACRO dalyx_detffp_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.695 1.57 2.855 2.12 ;
-        RECT 2.695 1.57 3.11 1.73 ;
-        RECT 2.735 1.91 3.025 2.205 ;
-        RECT 2.8 1.91 2.96 2.205 ;
+        RECT 9.905 1.23 10.165 1.39 ;
+        RECT 9.955 1.23 10.535 1.39 ;
+        RECT 10.415 1.155 10.705 1.39 ;
+        RECT 10.48 1.155 10.64 1.39 ;
     END
   END D
   PIN VDD
@@ -57,15 +60,16 @@ MACRO dalyx_detffp_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 17.76 4 ;
-        RECT 1.235 3.07 1.495 3.23 ;
-        RECT 1.285 3.07 1.445 4 ;
-        RECT 2.695 2.68 2.855 4 ;
-        RECT 7.09 3.07 7.35 3.23 ;
-        RECT 7.14 3.07 7.3 4 ;
-        RECT 8.245 2.68 8.405 4 ;
-        RECT 10.775 3.07 11.035 3.23 ;
-        RECT 10.825 3.07 10.985 4 ;
+        RECT 0 3.56 12.48 4 ;
+        RECT 0.725 3.07 0.985 3.23 ;
+        RECT 0.775 3.07 0.935 4 ;
+        RECT 2.905 2.68 3.065 4 ;
+        RECT 4.55 2.68 4.71 4 ;
+        RECT 5.655 3.07 5.915 3.23 ;
+        RECT 5.705 3.07 5.865 4 ;
+        RECT 10.375 2.68 10.535 4 ;
+        RECT 11.35 3.07 11.61 3.23 ;
+        RECT 11.4 3.07 11.56 4 ;
     END
   END VDD
   PIN VSS
@@ -74,117 +78,115 @@ MACRO dalyx_detffp_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 17.76 0.22 ;
-        RECT 1.285 -0.22 1.445 1.15 ;
-        RECT 2.645 0.55 2.905 0.71 ;
-        RECT 2.695 -0.22 2.855 0.71 ;
-        RECT 7.09 0.55 7.35 0.71 ;
-        RECT 7.14 -0.22 7.3 0.71 ;
-        RECT 8.195 0.55 8.455 0.71 ;
-        RECT 8.245 -0.22 8.405 0.71 ;
-        RECT 10.775 0.55 11.035 0.71 ;
-        RECT 10.825 -0.22 10.985 0.71 ;
+        RECT 0 -0.22 12.48 0.22 ;
+        RECT 0.775 -0.22 0.935 1.15 ;
+        RECT 2.855 0.55 3.115 0.71 ;
+        RECT 2.905 -0.22 3.065 0.71 ;
+        RECT 4.5 0.55 4.76 0.71 ;
+        RECT 4.55 -0.22 4.71 0.71 ;
+        RECT 5.655 0.55 5.915 0.71 ;
+        RECT 5.705 -0.22 5.865 0.71 ;
+        RECT 10.325 0.55 10.585 0.71 ;
+        RECT 10.375 -0.22 10.535 0.71 ;
+        RECT 11.35 0.55 11.61 0.71 ;
+        RECT 11.4 -0.22 11.56 0.71 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.78 1.205 0.99 1.495 ;
-      RECT 0.805 1.27 0.965 1.78 ;
-      RECT 2.135 3.07 2.395 3.23 ;
-      RECT 2.16 1.205 2.37 1.495 ;
-      RECT 2.185 1.27 2.345 3.23 ;
-      RECT 3.24 0.55 3.5 0.71 ;
-      RECT 3.24 3.07 3.5 3.23 ;
-      RECT 3.265 2.435 3.475 2.725 ;
-      RECT 3.29 0.55 3.45 2.66 ;
-      RECT 3.29 2.5 3.45 3.23 ;
-      RECT 3.75 0.55 4.01 0.71 ;
-      RECT 3.75 3.07 4.01 3.23 ;
-      RECT 3.775 1.615 3.985 1.905 ;
-      RECT 3.8 0.55 3.96 1.84 ;
-      RECT 3.8 2.25 3.96 3.23 ;
-      RECT 3.8 2.25 6.54 2.41 ;
-      RECT 4.26 0.55 4.52 0.71 ;
-      RECT 4.31 0.55 4.47 2.41 ;
-      RECT 4.77 0.55 5.03 0.71 ;
-      RECT 4.795 1.205 5.005 1.495 ;
-      RECT 4.82 0.55 4.98 1.43 ;
-      RECT 5.28 0.55 5.54 0.71 ;
-      RECT 5.33 0.55 5.49 2.41 ;
-      RECT 5.79 0.55 6.05 0.71 ;
-      RECT 5.815 1.205 6.025 1.495 ;
-      RECT 5.84 0.55 6 1.43 ;
-      RECT 6.33 0.55 6.59 0.71 ;
-      RECT 6.33 3.07 6.59 3.23 ;
-      RECT 6.38 0.55 6.54 1.39 ;
-      RECT 6.38 1.23 6.54 2.41 ;
-      RECT 6.38 1.23 7.555 1.39 ;
-      RECT 6.38 2.25 6.54 3.23 ;
-      RECT 6.72 1.995 6.93 2.315 ;
-      RECT 6.745 2.09 6.905 2.46 ;
-      RECT 7.14 1.23 7.3 1.78 ;
-      RECT 7.685 0.55 7.945 0.71 ;
-      RECT 7.685 3.07 7.945 3.23 ;
-      RECT 7.71 2.025 7.92 2.315 ;
-      RECT 7.735 0.55 7.895 2.25 ;
-      RECT 7.735 2.09 7.895 3.23 ;
-      RECT 8.585 2.435 8.795 2.725 ;
-      RECT 8.61 2.2 8.77 2.66 ;
-      RECT 8.635 0.55 9.2 0.71 ;
-      RECT 8.925 0.55 9.185 0.71 ;
-      RECT 8.925 3.07 9.185 3.23 ;
-      RECT 8.975 0.55 9.135 3.23 ;
-      RECT 9.755 0.55 10.015 0.71 ;
-      RECT 9.755 3.07 10.015 3.23 ;
-      RECT 9.78 2.025 9.99 2.315 ;
-      RECT 9.805 0.55 9.965 1.05 ;
-      RECT 9.805 0.89 11.38 1.05 ;
-      RECT 9.805 2.09 9.965 3.23 ;
-      RECT 10.265 0.55 10.525 0.71 ;
-      RECT 10.265 3.07 10.525 3.23 ;
-      RECT 10.315 0.55 10.475 1.05 ;
-      RECT 10.315 0.89 10.475 3.23 ;
-      RECT 10.8 1.615 11.01 1.905 ;
-      RECT 10.825 1.68 10.985 2.12 ;
-      RECT 11.22 0.89 11.38 1.44 ;
-      RECT 11.51 0.55 11.77 0.71 ;
-      RECT 11.51 3.07 11.77 3.23 ;
-      RECT 11.535 1.615 11.745 1.905 ;
-      RECT 11.56 0.55 11.72 1.84 ;
-      RECT 11.56 1.68 11.72 3.23 ;
-      RECT 12.045 1.205 12.255 1.495 ;
-      RECT 12.07 1.27 12.23 3.27 ;
-      RECT 12.07 2.33 12.23 3.27 ;
-      RECT 12.555 1.615 12.765 1.905 ;
-      RECT 12.58 1.68 12.74 3.27 ;
-      RECT 12.58 2.33 12.74 3.27 ;
-      RECT 13.065 1.205 13.275 1.495 ;
-      RECT 13.09 1.27 13.25 3.27 ;
-      RECT 13.09 2.33 13.25 3.27 ;
-      RECT 13.575 1.615 13.785 1.905 ;
-      RECT 13.6 1.68 13.76 3.27 ;
-      RECT 13.6 2.33 13.76 3.27 ;
-      RECT 14.085 1.205 14.295 1.495 ;
-      RECT 14.11 1.27 14.27 3.27 ;
-      RECT 14.11 2.33 14.27 3.27 ;
-      RECT 14.595 1.615 14.805 1.905 ;
-      RECT 14.62 1.68 14.78 3.27 ;
-      RECT 14.62 2.33 14.78 3.27 ;
-      RECT 15.105 1.205 15.315 1.495 ;
-      RECT 15.13 1.27 15.29 3.27 ;
-      RECT 15.13 2.33 15.29 3.27 ;
-      RECT 15.615 1.615 15.825 1.905 ;
-      RECT 15.64 1.68 15.8 3.27 ;
-      RECT 15.64 2.33 15.8 3.27 ;
-      RECT 17.1 1.205 17.31 1.495 ;
-      RECT 17.125 1.27 17.285 3.27 ;
-      RECT 17.125 2.33 17.285 3.27 ;
+      RECT 0.52 1.57 1.925 1.73 ;
+      RECT 0.725 1.57 0.985 1.73 ;
+      RECT 1.715 0.55 1.975 0.71 ;
+      RECT 1.715 3.07 1.975 3.23 ;
+      RECT 1.765 0.55 1.925 1.05 ;
+      RECT 1.765 0.89 1.925 1.73 ;
+      RECT 1.765 0.89 1.925 3.23 ;
+      RECT 1.765 0.89 8.19 1.05 ;
+      RECT 2.105 2.25 5.22 2.41 ;
+      RECT 2.17 1.86 2.33 2.41 ;
+      RECT 2.65 1.57 7.53 1.73 ;
+      RECT 2.855 1.57 3.115 1.73 ;
+      RECT 3.345 0.4 3.645 0.71 ;
+      RECT 3.35 1.545 3.64 1.755 ;
+      RECT 3.365 0.55 3.625 0.71 ;
+      RECT 3.415 2.25 3.575 3.2 ;
+      RECT 3.415 2.6 3.575 3.2 ;
+      RECT 3.97 0.4 4.27 0.71 ;
+      RECT 3.99 0.55 4.25 0.71 ;
+      RECT 4.015 2.835 4.225 3.125 ;
+      RECT 4.04 2.68 4.2 3.28 ;
+      RECT 4.04 2.93 4.2 3.09 ;
+      RECT 4.295 1.91 7.02 2.07 ;
+      RECT 4.5 1.91 4.76 2.07 ;
+      RECT 4.99 0.4 5.29 0.71 ;
+      RECT 4.99 3.07 5.29 3.38 ;
+      RECT 5.01 0.55 5.27 0.71 ;
+      RECT 5.01 3.07 5.27 3.23 ;
+      RECT 5.06 2.25 5.22 2.75 ;
+      RECT 5.06 2.59 5.22 3.23 ;
+      RECT 5.06 2.59 6.12 2.75 ;
+      RECT 5.4 2.25 5.66 2.41 ;
+      RECT 5.45 2.25 6.51 2.41 ;
+      RECT 5.91 2.59 6.17 2.75 ;
+      RECT 6.28 0.4 6.58 0.71 ;
+      RECT 6.285 2.905 6.575 3.115 ;
+      RECT 6.3 0.55 6.56 0.71 ;
+      RECT 6.3 3.07 6.56 3.23 ;
+      RECT 6.35 2.25 6.51 3.09 ;
+      RECT 6.35 2.25 6.51 3.23 ;
+      RECT 6.35 2.93 7.02 3.09 ;
+      RECT 6.79 0.4 7.09 0.71 ;
+      RECT 6.81 0.55 7.07 0.71 ;
+      RECT 6.835 2.755 7.045 3.045 ;
+      RECT 6.86 1.91 7.02 2.41 ;
+      RECT 6.86 2.25 9.725 2.41 ;
+      RECT 6.86 2.6 7.02 3.2 ;
+      RECT 7.32 0.55 7.58 0.71 ;
+      RECT 7.37 0.55 7.53 1.05 ;
+      RECT 7.37 1.57 7.53 2.07 ;
+      RECT 7.37 1.91 12.295 2.07 ;
+      RECT 7.37 2.25 7.53 3.2 ;
+      RECT 7.37 2.6 7.53 3.2 ;
+      RECT 7.96 3.07 8.26 3.38 ;
+      RECT 7.965 0.865 8.255 1.075 ;
+      RECT 7.98 3.07 8.24 3.23 ;
+      RECT 8.9 0.4 9.2 0.71 ;
+      RECT 8.9 3.07 9.2 3.38 ;
+      RECT 8.92 0.55 9.18 0.71 ;
+      RECT 8.92 3.07 9.18 3.23 ;
+      RECT 8.97 0.55 9.13 1.39 ;
+      RECT 8.97 1.23 9.725 1.39 ;
+      RECT 9.495 0.4 9.795 0.71 ;
+      RECT 9.515 0.55 9.775 0.71 ;
+      RECT 9.54 2.835 9.75 3.125 ;
+      RECT 9.565 1.23 9.725 1.73 ;
+      RECT 9.565 1.57 11.955 1.73 ;
+      RECT 9.565 2.25 9.725 3.28 ;
+      RECT 9.565 2.68 9.725 3.28 ;
+      RECT 10.82 0.4 11.12 0.71 ;
+      RECT 10.82 3.07 11.12 3.38 ;
+      RECT 10.84 0.55 11.1 0.71 ;
+      RECT 10.84 3.07 11.1 3.23 ;
+      RECT 10.89 0.55 11.05 1.73 ;
+      RECT 11.35 1.91 11.61 2.07 ;
+      RECT 11.795 1.18 11.955 1.73 ;
+      RECT 12.065 3.07 12.365 3.38 ;
+      RECT 12.07 1.885 12.36 2.095 ;
+      RECT 12.085 0.55 12.345 0.71 ;
+      RECT 12.085 3.07 12.345 3.23 ;
+      RECT 12.135 0.55 12.295 2.07 ;
     LAYER Metal2 ;
-      RECT 0.74 1.25 17.35 1.45 ;
-      RECT 3.225 2.48 9.2 2.68 ;
-      RECT 3.735 1.66 15.865 1.86 ;
-      RECT 3.735 2.89 17.35 3.09 ;
-      RECT 6.315 2.07 10.03 2.27 ;
+      RECT 0.16 0.705 0.36 2.885 ;
+      RECT 3.395 0.46 3.595 1.795 ;
+      RECT 4.02 0.46 4.22 3.125 ;
+      RECT 5.04 0.46 5.24 3.32 ;
+      RECT 6.33 0.46 6.53 3.155 ;
+      RECT 6.84 0.46 7.04 3.045 ;
+      RECT 8.01 0.825 8.21 3.32 ;
+      RECT 8.95 0.46 9.15 3.32 ;
+      RECT 9.545 0.46 9.745 3.125 ;
+      RECT 10.87 0.46 11.07 3.32 ;
+      RECT 12.115 1.845 12.315 3.32 ;
   END
 END dalyx_detffp_1
 

@@ -476,39 +476,39 @@ library (dalyx_slow_1p08V_125C) {
     }
   }
   cell (dalyx_detffp_1) {
-    area : 67.1328;
+    area : 47.1744;
     dont_use : true;
-    cell_leakage_power : 3422.98;
+    cell_leakage_power : 4031.97;
     leakage_power () {
-      value : 1248.04;
+      value : 1300.15;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 5827.08;
+      value : 21704.3;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 1611.8;
+      value : 1479.26;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 5371.05;
+      value : 1237.48;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 1207.43;
+      value : 1294.15;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 4592.6;
+      value : 1967.46;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 4871.84;
+      value : 2038.96;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 2653.98;
+      value : 1233.95;
       when : "CLK&D&Q";
     }
     ff (IQ,IQN) {
@@ -520,22 +520,22 @@ library (dalyx_slow_1p08V_125C) {
       direction : "input";
       clock : true;
       max_transition : 0.2;
-      capacitance : 0.015685;
-      rise_capacitance : 0.0156856;
-      fall_capacitance : 0.0156844;
+      capacitance : 0.00642537;
+      rise_capacitance : 0.00642398;
+      fall_capacitance : 0.00642677;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.2");
           values ( \
-            "0.50625, 0.603125" \
+            "0.30625, 0.459375" \
           );
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.2");
           values ( \
-            "0.615625, 0.784375" \
+            "0.20625, 0.365625" \
           );
         }
       }
@@ -544,13 +544,13 @@ library (dalyx_slow_1p08V_125C) {
         rise_power (pin_energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           values ( \
-            "-0.00473946, -0.00468883, -0.00458292, -0.00445029" \
+            "-0.00320829, -0.00320315, -0.00320012, -0.00319942" \
           );
         }
         fall_power (pin_energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           values ( \
-            "0.00480416, 0.00473223, 0.00460895, 0.00446469" \
+            "0.00319619, 0.00319572, 0.00319846, 0.00319929" \
           );
         }
       }
@@ -559,13 +559,13 @@ library (dalyx_slow_1p08V_125C) {
         rise_power (pin_energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           values ( \
-            "-0.015849, -0.0158541, -0.0158615, -0.0158735" \
+            "-0.00418689, -0.00418544, -0.00418385, -0.00418308" \
           );
         }
         fall_power (pin_energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           values ( \
-            "0.0159035, 0.0159123, 0.0159069, 0.0159021" \
+            "0.00417009, 0.00417802, 0.00418198, 0.00418287" \
           );
         }
       }
@@ -574,9 +574,9 @@ library (dalyx_slow_1p08V_125C) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 1;
-      capacitance : 0.00210125;
-      rise_capacitance : 0.00210257;
-      fall_capacitance : 0.00209992;
+      capacitance : 0.00223119;
+      rise_capacitance : 0.00223319;
+      fall_capacitance : 0.00222919;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -584,16 +584,16 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.483984, 0.513867",\
-            "0.726367, 0.75625" \
+            "0.404297, 0.43418",\
+            "0.65332, 0.683203" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.450781, 0.487305",\
-            "0.64668, 0.686523" \
+            "0.321289, 0.391016",\
+            "0.523828, 0.593555" \
           );
         }
       }
@@ -604,16 +604,16 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.381055, 0.467383",\
-            "0.590234, 0.676563" \
+            "0.424219, 0.457422",\
+            "0.636719, 0.666602" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.713086, 0.689844",\
-            "0.96875, 0.948828" \
+            "0.596875, 0.630078",\
+            "0.85918, 0.892383" \
           );
         }
       }
@@ -624,16 +624,16 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.214844, 0.293945",\
-            "0.0595703, 0.217773" \
+            "0.244141, 0.311523",\
+            "0.405273, 0.455078" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0546875, -0.0195312",\
-            "-0.177734, -0.142578" \
+            "-0.186523, -0.350586",\
+            "-0.379883, -0.552734" \
           );
         }
       }
@@ -644,16 +644,16 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.160156, -0.291992",\
-            "-0.362305, -0.49707" \
+            "0.162109, 0.170898",\
+            "0.355469, 0.337891" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.415039, -0.50293",\
-            "-0.675781, -0.763672" \
+            "0.191406, 0.273437",\
+            "0.282227, 0.349609" \
           );
         }
       }
@@ -662,13 +662,13 @@ library (dalyx_slow_1p08V_125C) {
         rise_power (pin_energy_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           values ( \
-            "0.0189319, 0.019151, 0.0206354, 0.026081" \
+            "0.0189948, 0.0188725, 0.0192178, 0.0225183" \
           );
         }
         fall_power (pin_energy_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           values ( \
-            "0.0259139, 0.0260847, 0.0275806, 0.0344059" \
+            "0.0263798, 0.0266255, 0.0289617, 0.0368432" \
           );
         }
       }
@@ -677,13 +677,13 @@ library (dalyx_slow_1p08V_125C) {
         rise_power (pin_energy_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           values ( \
-            "0.0254646, 0.0266663, 0.0315809, 0.0500522" \
+            "0.0270319, 0.0282192, 0.0332567, 0.047228" \
           );
         }
         fall_power (pin_energy_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           values ( \
-            "0.0212403, 0.0211478, 0.0213694, 0.0244326" \
+            "0.0176079, 0.0175304, 0.017798, 0.0209266" \
           );
         }
       }
@@ -700,40 +700,40 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.35279, 0.39954, 0.489948, 0.690674",\
-            "0.358111, 0.404817, 0.495144, 0.695813",\
-            "0.369355, 0.415926, 0.505954, 0.705973",\
-            "0.395902, 0.442066, 0.531124, 0.728713" \
+            "0.271605, 0.317365, 0.402826, 0.590403",\
+            "0.280626, 0.326381, 0.41197, 0.599676",\
+            "0.299885, 0.345661, 0.431749, 0.619845",\
+            "0.342738, 0.388399, 0.475648, 0.664834" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0836835, 0.115889, 0.193265, 0.428237",\
-            "0.0837199, 0.115959, 0.193219, 0.428231",\
-            "0.0835456, 0.115761, 0.192702, 0.427628",\
-            "0.0826294, 0.114874, 0.190896, 0.425218" \
+            "0.07995, 0.109571, 0.179177, 0.408337",\
+            "0.0800987, 0.109798, 0.179448, 0.408411",\
+            "0.0802458, 0.110337, 0.180481, 0.408734",\
+            "0.0801103, 0.111118, 0.183051, 0.409698" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.371874, 0.483828, 0.746249, 1.43345",\
-            "0.380534, 0.489404, 0.741609, 1.40307",\
-            "0.402926, 0.507719, 0.745092, 1.36616",\
-            "0.460046, 0.561425, 0.785381, 1.36667" \
+            "0.426734, 0.466141, 0.539289, 0.698925",\
+            "0.435383, 0.474658, 0.547704, 0.707351",\
+            "0.455717, 0.494803, 0.567667, 0.727235",\
+            "0.50751, 0.546371, 0.619005, 0.778445" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.232619, 0.34243, 0.647794, 1.44441",\
-            "0.227697, 0.331402, 0.622271, 1.39597",\
-            "0.221516, 0.316615, 0.585173, 1.3204",\
-            "0.217208, 0.304491, 0.551481, 1.24584" \
+            "0.0912855, 0.110123, 0.165574, 0.344725",\
+            "0.0908379, 0.109824, 0.165461, 0.344689",\
+            "0.0900649, 0.109279, 0.165235, 0.344638",\
+            "0.089054, 0.108608, 0.164924, 0.344559" \
           );
         }
       }
@@ -745,40 +745,40 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.410304, 0.659072, 1.30372, 3.03051",\
-            "0.42534, 0.668442, 1.31024, 3.03788",\
-            "0.460757, 0.696644, 1.33304, 3.05987",\
-            "0.532838, 0.764902, 1.39637, 3.12005" \
+            "0.367239, 0.405665, 0.485072, 0.678934",\
+            "0.378361, 0.416859, 0.49627, 0.690067",\
+            "0.404869, 0.443502, 0.522943, 0.716628",\
+            "0.466574, 0.505306, 0.584782, 0.778316" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.342603, 0.591115, 1.21185, 2.78493",\
-            "0.341366, 0.589927, 1.21178, 2.78493",\
-            "0.339642, 0.588431, 1.21167, 2.78493",\
-            "0.33854, 0.587638, 1.21158, 2.78493" \
+            "0.0710711, 0.0992194, 0.17775, 0.419093",\
+            "0.0708873, 0.0993824, 0.177698, 0.419074",\
+            "0.0709658, 0.0992173, 0.177729, 0.419094",\
+            "0.0710209, 0.0991103, 0.177723, 0.419099" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.52842, 0.548599, 0.654168, 0.870343",\
-            "0.505665, 0.534961, 0.643408, 0.859593",\
-            "0.46974, 0.516799, 0.630361, 0.846625",\
-            "0.449035, 0.511801, 0.629715, 0.846224" \
+            "0.326836, 0.347295, 0.412512, 0.567038",\
+            "0.329312, 0.356037, 0.421367, 0.575944",\
+            "0.346533, 0.377622, 0.443068, 0.597656",\
+            "0.395706, 0.428126, 0.493879, 0.648524" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.127827, 0.166758, 0.243522, 0.423516",\
-            "0.128453, 0.167063, 0.243626, 0.423572",\
-            "0.130187, 0.168044, 0.243906, 0.423686",\
-            "0.127594, 0.168061, 0.24492, 0.424067" \
+            "0.0573936, 0.0818852, 0.145174, 0.332475",\
+            "0.0581375, 0.0821156, 0.145261, 0.332493",\
+            "0.0598993, 0.0827477, 0.145555, 0.332564",\
+            "0.0631785, 0.0846849, 0.146394, 0.332762" \
           );
         }
       }
@@ -788,20 +788,20 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0203155, 0.0210968, 0.0214717, 0.0170886",\
-            "0.0203465, 0.0211397, 0.0218248, 0.0179176",\
-            "0.020682, 0.0214638, 0.0225981, 0.0196724",\
-            "0.0218061, 0.0225741, 0.0242278, 0.0232222" \
+            "0.0205865, 0.0208271, 0.0215406, 0.0229054",\
+            "0.0206732, 0.0209408, 0.0216545, 0.0230186",\
+            "0.0210665, 0.0213763, 0.0220885, 0.0234496",\
+            "0.0223899, 0.0227347, 0.0234332, 0.0247865" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0243102, 0.0247258, 0.0255662, 0.0265204",\
-            "0.0248114, 0.0249835, 0.0257203, 0.0265685",\
-            "0.0257351, 0.0256696, 0.0262629, 0.0269424",\
-            "0.0274052, 0.0272897, 0.0277118, 0.0281787" \
+            "0.0230752, 0.0224318, 0.022439, 0.0225314",\
+            "0.0228687, 0.0223675, 0.0223756, 0.0224699",\
+            "0.022764, 0.0224912, 0.0225005, 0.0225963",\
+            "0.023469, 0.0233722, 0.0233764, 0.0234673" \
           );
         }
       }

@@ -476,39 +476,39 @@ library (dalyx_typ_1p20V_25C) {
     }
   }
   cell (dalyx_detffp_1) {
-    area : 67.1328;
+    area : 47.1744;
     dont_use : true;
-    cell_leakage_power : 530.52;
+    cell_leakage_power : 267.069;
     leakage_power () {
-      value : 359.635;
+      value : 262.419;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 969.044;
+      value : 295.303;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 402.606;
+      value : 269.232;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 859.891;
+      value : 199.805;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 219.242;
+      value : 241.949;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 617.429;
+      value : 332.594;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 658.551;
+      value : 348.113;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 157.765;
+      value : 187.14;
       when : "CLK&D&Q";
     }
     ff (IQ,IQN) {
@@ -520,22 +520,22 @@ library (dalyx_typ_1p20V_25C) {
       direction : "input";
       clock : true;
       max_transition : 0.2;
-      capacitance : 0.0160633;
-      rise_capacitance : 0.0160597;
-      fall_capacitance : 0.0160669;
+      capacitance : 0.0065363;
+      rise_capacitance : 0.0065351;
+      fall_capacitance : 0.00653749;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.2");
           values ( \
-            "0.3, 0.31875" \
+            "0.2, 0.359375" \
           );
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.2");
           values ( \
-            "0.34375, 0.525" \
+            "0.15, 0.321875" \
           );
         }
       }
@@ -544,13 +544,13 @@ library (dalyx_typ_1p20V_25C) {
         rise_power (pin_energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           values ( \
-            "-0.00585252, -0.00574938, -0.00557782, -0.00540919" \
+            "-0.00403033, -0.00401842, -0.00401413, -0.00401316" \
           );
         }
         fall_power (pin_energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           values ( \
-            "0.00590306, 0.0057592, 0.00558053, 0.00540963" \
+            "0.00401247, 0.00400739, 0.00401152, 0.0040126" \
           );
         }
       }
@@ -559,13 +559,13 @@ library (dalyx_typ_1p20V_25C) {
         rise_power (pin_energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           values ( \
-            "-0.0202433, -0.0202705, -0.020273, -0.0202722" \
+            "-0.00527397, -0.00527666, -0.00527429, -0.00527304" \
           );
         }
         fall_power (pin_energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           values ( \
-            "0.0202931, 0.0202882, 0.0202772, 0.0202736" \
+            "0.00525038, 0.00526502, 0.00527055, 0.00527167" \
           );
         }
       }
@@ -574,9 +574,9 @@ library (dalyx_typ_1p20V_25C) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 1;
-      capacitance : 0.0021622;
-      rise_capacitance : 0.00216103;
-      fall_capacitance : 0.00216338;
+      capacitance : 0.00229531;
+      rise_capacitance : 0.00229442;
+      fall_capacitance : 0.00229619;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -584,16 +584,16 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.311328, 0.367773",\
-            "0.530469, 0.590234" \
+            "0.254883, 0.311328",\
+            "0.483984, 0.54043" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.264844, 0.354492",\
-            "0.454102, 0.537109" \
+            "0.218359, 0.298047",\
+            "0.407617, 0.483984" \
           );
         }
       }
@@ -604,16 +604,16 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.234961, 0.321289",\
-            "0.430859, 0.513867" \
+            "0.254883, 0.311328",\
+            "0.447461, 0.500586" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.447461, 0.417578",\
-            "0.709766, 0.683203" \
+            "0.374414, 0.427539",\
+            "0.643359, 0.693164" \
           );
         }
       }
@@ -624,16 +624,16 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "0.0478516, 0.144531",\
-            "-0.078125, 0.129883" \
+            "0.150391, 0.220703",\
+            "0.34375, 0.375977" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.0224609, -0.0429688",\
-            "0.144531, -0.174805" \
+            "-0.151367, -0.286133",\
+            "-0.327148, -0.473633" \
           );
         }
       }
@@ -644,16 +644,16 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.116211, -0.248047",\
-            "-0.283203, -0.432617" \
+            "0.109375, -0.253906",\
+            "0.296875, -0.441406" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.5");
           index_2 ("0.05, 0.2");
           values ( \
-            "-0.277344, -0.362305",\
-            "-0.541016, -0.625977" \
+            "0.124023, 0.211914",\
+            "0.232422, 0.293945" \
           );
         }
       }
@@ -662,13 +662,13 @@ library (dalyx_typ_1p20V_25C) {
         rise_power (pin_energy_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           values ( \
-            "0.0224258, 0.0223916, 0.024751, 0.0340856" \
+            "0.0233219, 0.0232084, 0.0252936, 0.0329435" \
           );
         }
         fall_power (pin_energy_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           values ( \
-            "0.0353233, 0.0362401, 0.041991, 0.0589075" \
+            "0.0339501, 0.0349192, 0.0408749, 0.0583155" \
           );
         }
       }
@@ -677,13 +677,13 @@ library (dalyx_typ_1p20V_25C) {
         rise_power (pin_energy_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           values ( \
-            "0.0208662, 0.0213761, 0.0248339, 0.0337766" \
+            "0.0207354, 0.0213699, 0.0252942, 0.0351679" \
           );
         }
         fall_power (pin_energy_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           values ( \
-            "0.0271744, 0.0270468, 0.0287548, 0.0373881" \
+            "0.0223031, 0.0222167, 0.0240187, 0.031771" \
           );
         }
       }
@@ -700,40 +700,40 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.20661, 0.234822, 0.290639, 0.417379",\
-            "0.211898, 0.24002, 0.295675, 0.422159",\
-            "0.223544, 0.251559, 0.306785, 0.432364",\
-            "0.254457, 0.281988, 0.336181, 0.459104" \
+            "0.160347, 0.187818, 0.240409, 0.359197",\
+            "0.169284, 0.19682, 0.24961, 0.368553",\
+            "0.188489, 0.216159, 0.269431, 0.38875",\
+            "0.233376, 0.260757, 0.314955, 0.435265" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0511072, 0.0716693, 0.121852, 0.274973",\
-            "0.0512643, 0.0714931, 0.121823, 0.274749",\
-            "0.0509989, 0.0711709, 0.121049, 0.273886",\
-            "0.0500175, 0.0703082, 0.119059, 0.271179" \
+            "0.0490465, 0.0678293, 0.113712, 0.263393",\
+            "0.0490855, 0.0681401, 0.114086, 0.2635",\
+            "0.0492711, 0.0688396, 0.115008, 0.263811",\
+            "0.0493164, 0.0692682, 0.117129, 0.264737" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.201555, 0.261564, 0.396983, 0.744262",\
-            "0.211785, 0.27019, 0.399921, 0.730916",\
-            "0.237072, 0.293914, 0.417396, 0.729034",\
-            "0.299257, 0.355157, 0.474916, 0.774695" \
+            "0.250164, 0.274675, 0.320082, 0.417125",\
+            "0.259352, 0.283788, 0.329115, 0.426178",\
+            "0.281306, 0.305578, 0.350783, 0.447771",\
+            "0.336951, 0.361225, 0.406216, 0.50312" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.124132, 0.178411, 0.328453, 0.73922",\
-            "0.121813, 0.172882, 0.313704, 0.70708",\
-            "0.120056, 0.167501, 0.297801, 0.669412",\
-            "0.119442, 0.164897, 0.288961, 0.646632" \
+            "0.0602165, 0.0713058, 0.104045, 0.210796",\
+            "0.0596483, 0.070925, 0.10388, 0.21075",\
+            "0.0587011, 0.070291, 0.103547, 0.210665",\
+            "0.0573862, 0.0693068, 0.103284, 0.21059" \
           );
         }
       }
@@ -745,40 +745,40 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.216825, 0.330403, 0.648698, 1.5151",\
-            "0.23001, 0.341696, 0.658461, 1.52546",\
-            "0.261577, 0.371742, 0.686251, 1.55241",\
-            "0.333719, 0.442517, 0.754463, 1.6185" \
+            "0.226757, 0.250937, 0.301072, 0.42411",\
+            "0.239096, 0.263237, 0.313363, 0.436328",\
+            "0.267078, 0.291279, 0.341378, 0.464248",\
+            "0.331868, 0.355942, 0.40604, 0.52878" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.172186, 0.299768, 0.63995, 1.5099",\
-            "0.171358, 0.298962, 0.63966, 1.50991",\
-            "0.171039, 0.298491, 0.639351, 1.50991",\
-            "0.171992, 0.298753, 0.639172, 1.50991" \
+            "0.0454116, 0.0636508, 0.114113, 0.270173",\
+            "0.0453907, 0.0636787, 0.114097, 0.270218",\
+            "0.045388, 0.0636515, 0.114112, 0.27016",\
+            "0.0452846, 0.0637085, 0.114085, 0.27022" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.294709, 0.332215, 0.403905, 0.536043",\
-            "0.282767, 0.321183, 0.393002, 0.525094",\
-            "0.274353, 0.314011, 0.386241, 0.518359",\
-            "0.284654, 0.322972, 0.395357, 0.52773" \
+            "0.196235, 0.215988, 0.25616, 0.349521",\
+            "0.205397, 0.225228, 0.265457, 0.358873",\
+            "0.22718, 0.247287, 0.287681, 0.381112",\
+            "0.276338, 0.297582, 0.338688, 0.432303" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.079017, 0.10205, 0.14909, 0.259061",\
-            "0.0795805, 0.102516, 0.149138, 0.259065",\
-            "0.0786311, 0.102788, 0.149585, 0.259233",\
-            "0.0743915, 0.0996435, 0.149558, 0.259526" \
+            "0.0382638, 0.0517163, 0.0897764, 0.202115",\
+            "0.0387946, 0.0521134, 0.0899467, 0.202155",\
+            "0.0402534, 0.0532159, 0.0904893, 0.202254",\
+            "0.0449368, 0.0569073, 0.0922034, 0.202612" \
           );
         }
       }
@@ -788,20 +788,20 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0256504, 0.0268325, 0.0299089, 0.0377782",\
-            "0.025878, 0.0270193, 0.0300426, 0.0379156",\
-            "0.0267144, 0.0278138, 0.0307519, 0.0385758",\
-            "0.0297124, 0.0307344, 0.0335411, 0.0412616" \
+            "0.0256503, 0.0260738, 0.0269706, 0.0287234",\
+            "0.0260388, 0.0264623, 0.0273513, 0.0291014",\
+            "0.0272332, 0.0276551, 0.0285264, 0.0302691",\
+            "0.0307052, 0.031104, 0.0319392, 0.0336681" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0329996, 0.0331561, 0.0335525, 0.0337846",\
-            "0.0333894, 0.0334962, 0.0338212, 0.0340387",\
-            "0.0346351, 0.0346746, 0.0348915, 0.035075",\
-            "0.0378783, 0.037839, 0.0379145, 0.0380483" \
+            "0.0285362, 0.02842, 0.0284108, 0.0285022",\
+            "0.0285774, 0.0284636, 0.0284525, 0.0285485",\
+            "0.0292295, 0.0291166, 0.0291012, 0.0291996",\
+            "0.0318108, 0.031691, 0.0316564, 0.0317434" \
           );
         }
       }

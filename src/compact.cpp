@@ -275,6 +275,21 @@ void Compactor::build() {
     // Keep the columns in order
     for (int k = 0; k + 1 < columns_; ++k) differences_.push_back(Difference{k, k + 1, 0, -1, -1, "column order"});
 
+    // Keep the diffusion columns beside a gate line off it
+    // A stack node with no contact in either row has no piece of its own, so nothing else holds its column
+    // away from the gates, and a diffusion end on it would fall under a gate.
+    for (size_t p = 0; p < pieces_.size(); ++p) {
+        const Rect &r = pieces_[p].rect;
+        int column = left_[p].var;
+        if (pieces_[p].layer != Layer::Poly || column != right_[p].var || column >= columns_ || column % 2 == 0 ||
+            r.height() <= r.width())
+            continue;
+        std::string rule = "the gate line of " + owners_[p];
+        if (column > 0) differences_.push_back(Difference{column - 1, column, route_x_[column] - r.x0, -1, -1, rule});
+        if (column + 1 < columns_)
+            differences_.push_back(Difference{column, column + 1, r.x1 - route_x_[column], -1, -1, rule});
+    }
+
     // Keep each short trunk over its column, long enough to reach the least area by itself
     for (int p : growing_) {
         const Rect &r = pieces_[p].rect;

@@ -84,4 +84,4 @@ def test_committed_misses_read():
     """The committed list parses."""
     misses = check.read_misses(Path(__file__).resolve().parent / "cases" / "constraint_misses.txt")
     print(sorted(misses))
-    assert misses
+    assert all(len(key) == 3 and reason for key, reason in misses.items())

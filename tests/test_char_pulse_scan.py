@@ -50,3 +50,15 @@ def test_liberty_widths_missing_file(tmp_path):
 def test_liberty_widths_missing_cell():
     with pytest.raises(CharError, match="has no cell nokit_cell"):
         pulse_scan.liberty_widths(CASES / "char_small.lib", "nokit_cell")
+
+
+def test_banded_cases_are_named():
+    plain = {"cell": "dalyx_a", "corner": "tt", "level": 1, "slew": 0.2,
+             "bands": [(25e-12, 300e-12, False), (325e-12, 1500e-12, True)]}
+    banded = {"cell": "dalyx_b", "corner": "ss", "level": 0, "slew": 0.05,
+              "bands": [(25e-12, 100e-12, False), (125e-12, 200e-12, True), (225e-12, 250e-12, False),
+                        (275e-12, 1500e-12, True)]}
+    print(pulse_scan.banded_text([plain, banded]))
+    assert pulse_scan.banded_text([plain]) == "In this run no case works below a width that fails."
+    assert pulse_scan.banded_text([plain, banded]) == ("In this run these cases work again below a band that fails: "
+                                                       "dalyx_b at ss (low, 0.05 ns).")

@@ -132,18 +132,45 @@ def test_netlist_has_the_topology(tmp_path):
     devices = {d["name"]: d for d in size_detff.read_devices(path)}
     print(sorted(devices))
     assert path.read_text().splitlines()[0] == sweep_detffp.TITLE
-    assert len(devices) == 21
+    assert len(devices) == 25
     assert (devices["XMN3"]["drain"], devices["XMN3"]["gate"], devices["XMN3"]["source"]) == ("X", "CLK", "N3")
     assert (devices["XMP3"]["drain"], devices["XMP3"]["gate"], devices["XMP3"]["source"]) == ("X", "CLK", "N1")
     assert (devices["XMP4"]["w"], devices["XMP4"]["l"]) == (0.15, 0.26)
     assert devices["XMP3"]["w"] == 8.0 and devices["XMN3"]["w"] == 1.5
     assert devices["XMN1"]["source"] == "DB" and devices["XMP1"]["source"] == "DB"
+    stacks = [(devices[name]["drain"], devices[name]["gate"], devices[name]["source"])
+              for name in ("XMN4", "XMN5", "XMP5", "XMP6")]
+    assert stacks == [("X", "N4", "SL"), ("SL", "N2", "VSS"), ("X", "N4", "SH"), ("SH", "N2", "VDD")]
 
 
 def test_sweep_has_every_sizing_on_the_grid():
     every = sweep_detffp.sizings()
-    assert len(every) == 720
-    assert len({sweep_detffp.sizing_name(s) for s in every}) == 720
+    count = (len(sweep_detffp.MN3_WIDTHS) * len(sweep_detffp.MP3_WIDTHS) * len(sweep_detffp.MP4_SIZES)
+             * len(sweep_detffp.I5_SIZES))
+    assert len(every) == count == 36
+    assert len({sweep_detffp.sizing_name(s) for s in every}) == count
+
+
+def test_conditions_cross_every_model_supply_and_temperature():
+    names = [condition["name"] for condition in sweep_detffp.CONDITIONS]
+    print(names)
+    assert len(names) == len(set(names)) == 27
+    assert names[:2] == ["tt", "ss"]
+    crossings = {(c["models"], c["vdd"], c["temp"]) for c in sweep_detffp.CONDITIONS}
+    assert ("mos_ss", 1.08, -40) in crossings and ("mos_ff", 1.32, 125) in crossings
+    assert ("mos_tt", 1.2, 25) in crossings and ("mos_ss", 1.08, 125) in crossings
+
+
+def test_pick_needs_every_condition():
+    cold = fake_figures(failed=(0, 1))
+    failing = result_of(fake_figures(), fake_figures(100e-12, 100e-12), mn3=0.30)
+    failing["ss_1.08V_-40C"] = cold
+    passing = result_of(fake_figures(), fake_figures(400e-12, 400e-12), mn3=0.60)
+    passing["ss_1.08V_-40C"] = fake_figures()
+    for results in ([failing, passing], [passing, failing]):
+        choice = sweep_detffp.choose(results)
+        assert choice["pick"] is passing
+        assert len(choice["candidates"]) == 1
 
 
 def test_off_grid_width_fails():
@@ -290,12 +317,21 @@ def test_margin_needs_both_captures():
 
 
 def test_pick_takes_the_largest_margin_in_both_orders():
+    # Both have 1.30 um of MN3 and MP3 on CLK, so the margin decides.
     slow = result_of(fake_figures(), fake_figures(400e-12, 300e-12), mn3=0.30)
     fast = result_of(fake_figures(), fake_figures(250e-12, 300e-12), mn3=0.60)
+    fast["sizing"]["mp3"] = 0.70
     for results in ([slow, fast], [fast, slow]):
         choice = sweep_detffp.choose(results)
         assert choice["pick"] is fast
         assert len(choice["candidates"]) == 2
+
+
+def test_pick_takes_the_least_clock_width_before_margin_in_both_orders():
+    narrow = result_of(fake_figures(), fake_figures(400e-12, 300e-12), mn3=0.30)
+    wide = result_of(fake_figures(), fake_figures(250e-12, 300e-12), mn3=0.40)
+    for results in ([narrow, wide], [wide, narrow]):
+        assert sweep_detffp.choose(results)["pick"] is narrow
 
 
 def test_pick_prefers_keeper_high_over_margin():
@@ -379,7 +415,7 @@ def test_report_says_no_go(monkeypatch, run_name):
     monkeypatch.setattr(sweep_detffp, "REPORT", report)
     sweep_detffp.write_report(root, "command", [far, near], sweep_detffp.choose([far, near]), {}, 1.0, 1)
     text = report.read_text()
-    assert "No sizing captures on both clock edges at both tt and ss." in text
+    assert "No sizing captures on both clock edges at every condition." in text
     assert "The closest is MN3 0.60" in text
     assert "- edge (falling): failed" in text
 
@@ -470,6 +506,6 @@ def test_missing_output_vector_fails(tmp_path, run_name):
 
 
 def test_too_many_jobs_fail(tmp_path, run_name):
-    result = run_script(["--run", run_name, "--jobs", "5"], fake_ngspice(tmp_path, "fail"))
+    result = run_script(["--run", run_name, "--jobs", "9"], fake_ngspice(tmp_path, "fail"))
     assert result.returncode == 1
-    assert "--jobs 5 is outside 1 to 4" in result.stderr
+    assert "--jobs 9 is outside 1 to 8" in result.stderr

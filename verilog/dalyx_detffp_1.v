@@ -20,14 +20,14 @@ module dalyx_detffp_1 (Q, CLK, D);
 	buf (Q, state);
 
 	specify
-		(posedge CLK => (Q : D)) = (0.3068, 0.4174);
-		(negedge CLK => (Q : D)) = (0.6863, 0.3862);
-		$setuphold (posedge CLK, posedge D, 0.5902, 0.1445, notifier);
-		$setuphold (posedge CLK, negedge D, 0.5371, 0.1445, notifier);
-		$setuphold (negedge CLK, posedge D, 0.5139, -0.1162, notifier);
-		$setuphold (negedge CLK, negedge D, 0.7098, -0.2773, notifier);
-		$width (posedge CLK, 0.3187, 0, notifier);
-		$width (negedge CLK, 0.5250, 0, notifier);
+		(posedge CLK => (Q : D)) = (0.2694, 0.3508);
+		(negedge CLK => (Q : D)) = (0.3414, 0.2877);
+		$setuphold (posedge CLK, posedge D, 0.5404, 0.3760, notifier);
+		$setuphold (posedge CLK, negedge D, 0.4840, -0.1514, notifier);
+		$setuphold (negedge CLK, posedge D, 0.5006, 0.2969, notifier);
+		$setuphold (negedge CLK, negedge D, 0.6932, 0.2939, notifier);
+		$width (posedge CLK, 0.3594, 0, notifier);
+		$width (negedge CLK, 0.3219, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine

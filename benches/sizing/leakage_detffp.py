@@ -610,8 +610,10 @@ def write_report(context):
         "",
         f"{CELL} is the single-clock DET flip-flop of Dual Edge-Triggered D-Type Flip-Flop with Low Power "
         "Consumption (section 3), where MN3 passes the lower latch node N3 to X while CLK is high, MP3 passes the "
-        "upper latch node N1 to X while CLK is low, and I5 drives Q from X. MP4 pulls X to VDD while Q is low, "
-        "but nothing restores a low on X, so X keeps whatever level the last edge left there.",
+        "upper latch node N1 to X while CLK is low, and I5 drives Q from X. MP4 pulls X to VDD while Q is low. "
+        "MN4 and MN5 pull X low while both latches hold 1, and MP5 and MP6 pull it high while both hold 0. When "
+        "D has changed since the closed latch took it, the stacks are off, and X keeps the level that the stack "
+        "left there, held by the open pass device.",
         "",
         *size_detff.PIN_TABLE,
         "",

@@ -21,15 +21,20 @@ SCRIPT = "benches/sizing/sweep_detffp.py"
 CELL = "dalyx_detffp_1"
 TITLE = f"* {CELL}, the reference paper's single-clock DET flip-flop"
 
-MN3_WIDTHS = [0.30, 0.60, 1.00, 1.50, 2.00]
-MP3_WIDTHS = [1.00, 2.00, 4.00, 6.00, 8.00, 10.00]
-MP4_SIZES = [(0.15, 0.13), (0.15, 0.26), (0.30, 0.13), (0.30, 0.39), (0.30, 0.52), (0.30, 0.78)]
-I5_SIZES = [(0.74, 0.30), (0.50, 0.50), (0.42, 0.84), (0.74, 1.12)]
+MN3_WIDTHS = [0.50, 1.00, 2.00]
+MP3_WIDTHS = [0.50, 1.00, 2.00]
+MP4_SIZES = [(0.30, 0.26), (0.30, 0.52)]
+I5_SIZES = [(0.74, 0.74), (0.74, 1.12)]
+STACK_NMOS = 0.42
+STACK_PMOS = 0.64
+# MP1 and MP2 are wider than the upper latch's MN1 and MN2, since the NMOS stack takes X low after a
+# falling edge only once MP2 has written N4, and D may change soon after that edge.
+LOWER_PASS = 0.80
 NMOS_FINGER_LIMIT = 0.96
 PMOS_FINGER_LIMIT = 1.24
 NARROWEST_FINGER = 0.30
 MOST_FINGERS = 8
-MOST_JOBS = 4
+MOST_JOBS = 8
 
 # Edges alternate from a rising edge at FIRST_EDGE, so an even bit index is a rising edge.
 FIRST_EDGE = 2e-9
@@ -41,6 +46,12 @@ RAIL_TOLERANCE = 0.10
 KEEPER_HIGH_LIMIT = 0.9
 KEEPER_LOW_LIMIT = 0.10
 EDGE_KINDS = ("rising", "falling")
+
+# Every crossing of the library's models, supplies and temperatures, the two Liberty corners first
+CONDITIONS = list(size_detff.CORNERS) + [
+    {"name": f"{process}_{vdd:.2f}V_{temperature}C", "models": f"mos_{process}", "vdd": vdd, "temp": temperature}
+    for process in ("tt", "ss", "ff") for vdd in (1.08, 1.20, 1.32) for temperature in (-40, 25, 125)
+    if (process, vdd, temperature) not in (("tt", 1.20, 25), ("ss", 1.08, 125))]
 VECTORS = ["v(clk)", "v(q)", "v(xflop.x)", "v(xflop.n1)", "v(xflop.n3)"]
 CLOCK_PIN_STOP = 9e-9
 
@@ -91,8 +102,8 @@ def netlist_text(sizing):
         device("XI2P", "N1", "N2", "VDD", "pmos", 0.30),
         "",
         "* Sample into the lower latch while CLK is low",
-        device("XMP1", "N3", "CLK", "DB", "pmos", 0.50),
-        device("XMP2", "N4", "CLK", "DR", "pmos", 0.50),
+        device("XMP1", "N3", "CLK", "DB", "pmos", LOWER_PASS),
+        device("XMP2", "N4", "CLK", "DR", "pmos", LOWER_PASS),
         device("XI3N", "N4", "N3", "VSS", "nmos", 0.30),
         device("XI3P", "N4", "N3", "VDD", "pmos", 0.30),
         device("XI4N", "N3", "N4", "VSS", "nmos", 0.30),
@@ -110,6 +121,14 @@ def netlist_text(sizing):
         "",
         "* Keep X high while Q is low",
         device("XMP4", "X", "Q", "VDD", "pmos", keeper_width, keeper_length),
+        "",
+        "* Pull X low while both latches hold 1",
+        device("XMN4", "X", "N4", "SL", "nmos", STACK_NMOS),
+        device("XMN5", "SL", "N2", "VSS", "nmos", STACK_NMOS),
+        "",
+        "* Pull X high while both latches hold 0",
+        device("XMP5", "X", "N4", "SH", "pmos", STACK_PMOS),
+        device("XMP6", "SH", "N2", "VDD", "pmos", STACK_PMOS),
         ".ends",
         "",
     ])
@@ -250,6 +269,14 @@ def captured_both(figures):
     return all(figures[kind]["captured"] for kind in EDGE_KINDS)
 
 
+def conditions_of(result):
+    return [name for name in result if name != "sizing"]
+
+
+def captured_everywhere(result):
+    return all(captured_both(result[name]) for name in conditions_of(result))
+
+
 def margin(ss_figures):
     """Least slack of CLK to Q against the check time over both edge kinds, or None."""
     if not captured_both(ss_figures):
@@ -292,12 +319,14 @@ def drawable(result):
 
 
 def choose(results):
-    """Pick a drawable sizing, or the one that came closest when none captures on both edges at tt and ss."""
-    candidates = [r for r in results if drawable(r) and captured_both(r["tt"]) and captured_both(r["ss"])]
+    """Pick a drawable sizing, or the one that came closest when none captures on both edges everywhere."""
+    candidates = [r for r in results if drawable(r) and captured_everywhere(r)]
     if candidates:
-        best = max(candidates, key=lambda r: (keeper_high_met(r), margin(r["ss"])))
+        best = max(candidates, key=lambda r: (keeper_high_met(r), -round(clock_gate_width(r["sizing"]), 3),
+                                                 margin(r["ss"])))
         return {"pick": best, "candidates": candidates, "closest": None}
     return {"pick": None, "candidates": [], "closest": max(results, key=closeness)}
+
 
 
 # Runs
@@ -329,7 +358,7 @@ def describe(figures):
 
 
 def run_sweep(root, kit, jobs):
-    cases = [(sizing, corner) for sizing in sizings() for corner in size_detff.CORNERS]
+    cases = [(sizing, corner) for sizing in sizings() for corner in CONDITIONS]
     figures = {}
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
@@ -344,7 +373,7 @@ def run_sweep(root, kit, jobs):
     results = []
     for sizing in sizings():
         result = {"sizing": sizing}
-        for corner in size_detff.CORNERS:
+        for corner in CONDITIONS:
             result[corner["name"]] = figures[(sizing_name(sizing), corner["name"])]
         results.append(result)
     return results
@@ -370,6 +399,8 @@ ROLES = {
     "XI4N": "lower latch, N4 to N3", "XI4P": "lower latch, N4 to N3",
     "XMN3": "pass N3 to X, CLK high", "XMP3": "pass N1 to X, CLK low",
     "XI5N": "X to Q", "XI5P": "X to Q", "XMP4": "keep X high while Q is low",
+    "XMN4": "pull X low, both latches at 1", "XMN5": "pull X low, both latches at 1",
+    "XMP5": "pull X high, both latches at 0", "XMP6": "pull X high, both latches at 0",
 }
 
 
@@ -417,8 +448,9 @@ def sweep_rows(results):
 
 
 def count_rows(results, label, key):
-    rows = [f"| {label} | sizings | both edges at tt | rising at ss | falling at ss | both edges at ss |",
-            "|---|---|---|---|---|---|"]
+    rows = [f"| {label} | sizings | both edges at tt | rising at ss | falling at ss | both edges at ss | "
+            "both edges everywhere |",
+            "|---|---|---|---|---|---|---|"]
     groups = {}
     for result in results:
         groups.setdefault(key(result["sizing"]), []).append(result)
@@ -426,49 +458,39 @@ def count_rows(results, label, key):
         rows.append(f"| {value} | {len(group)} | {sum(captured_both(r['tt']) for r in group)} | "
                     f"{sum(r['ss']['rising']['captured'] for r in group)} | "
                     f"{sum(r['ss']['falling']['captured'] for r in group)} | "
-                    f"{sum(captured_both(r['ss']) for r in group)} |")
+                    f"{sum(captured_both(r['ss']) for r in group)} | "
+                    f"{sum(captured_everywhere(r) for r in group)} |")
     return rows
 
 
 def clock_gate_width(sizing):
-    return 2 * 0.30 + 2 * 0.50 + sizing["mn3"] + sizing["mp3"]
+    return 2 * 0.30 + 2 * LOWER_PASS + sizing["mn3"] + sizing["mp3"]
 
 
 def paper_notes(results, pick, clock_pin):
-    least_x_low = min(r[c]["falling"]["x_low"] for r in results for c in ("tt", "ss"))
     worst_disturb = max(r[c][kind]["disturb"] for r in results for c in ("tt", "ss") for kind in EDGE_KINDS)
-    falling_ss = [r["sizing"]["mp3"] for r in results if r["ss"]["falling"]["captured"]]
-    keepers = {}
-    for result in results:
-        key = f"{result['sizing']['mp4'][0]:.2f}/{result['sizing']['mp4'][1]:.2f}"
-        keepers[key] = keepers.get(key, 0) + captured_both(result["ss"])
     notes = [
-        "- Section 5 claims the strong passage of data signals through a single pass transistor. At 1.2 V MP3 "
-        "leaves a low on X well above ground. The lowest keeper_low of any sizing at either corner is "
-        f"{least_x_low:.2f}, against a limit of {KEEPER_LOW_LIMIT:.2f}.",
-        "- Section 3 says MP4 pulls X high while Q is low. MP4 restores a high only. Whenever X must fall, on "
-        "either edge, MP4 is still on and fights MN3 or MP3 until Q rises. The sizings that capture on both edges "
-        "at ss, by MP4 width/length in um, are "
-        + ", ".join(f"{count} with {key}" for key, count in keepers.items()) + ".",
+        "- Section 5 claims the strong passage of data signals through a single pass transistor. At 1.08 V MN3 "
+        "passes a high only to about a threshold below VDD and MP3 a low only to about a threshold above ground, "
+        "and at the slow corner below 125 C the two levels meet near I5's switching point. With MN3, MP3 and MP4 "
+        "alone, as in section 3, a falling edge with Q at 0 does not take a 1 at ss at 1.08 V and 25 C, where MP4 "
+        "holds X near mid-rail, in the capture bench's run on the extracted cell of commit 1920c69. This cell adds "
+        "the two stacks, so that X reaches a rail whenever the latches agree.",
     ]
-    if falling_ss:
-        text = (f"- Section 5 claims very little capacitance on the clock line. No MP3 narrower than "
-                f"{min(falling_ss):.2f} um captures on a falling edge at ss, and its gate is on CLK.")
-    else:
-        text = ("- Section 5 claims very little capacitance on the clock line. No swept MP3 captures on a falling "
-                "edge at ss, up to the widest of "
-                f"{max(MP3_WIDTHS):.2f} um, and its gate is on CLK.")
+    text = "- Section 5 claims very little capacitance on the clock line."
     if pick:
         text += (f" The pick has {clock_gate_width(pick['sizing']):.2f} um of gate width on CLK, "
                  f"{pick['sizing']['mn3'] + pick['sizing']['mp3']:.2f} um of it in MN3 and MP3")
         text += (f", and its clock pin takes {clock_pin['tt'][0] * 1e15:.1f} fF per edge at tt." if clock_pin
                  else ".")
+    else:
+        text += " No sizing was picked, so no clock load is given."
     notes.append(text)
     notes.append(
         "- Section 5 claims reduced contention in the hold portion. MN3 and MP3 connect X to a latch node that is "
-        f"held by a 0.30 um inverter. The largest read disturb in this sweep is {worst_disturb:.2f} of VDD"
-        + (f", and {max(pick[c][kind]['disturb'] for c in ('tt', 'ss') for kind in EDGE_KINDS):.2f} for the pick."
-           if pick else "."))
+        f"held by a 0.30 um inverter. The largest read disturb in this sweep at tt and ss is {worst_disturb:.2f} of "
+        "VDD" + (f", and {max(pick[c][kind]['disturb'] for c in ('tt', 'ss') for kind in EDGE_KINDS):.2f} for the "
+                 "pick." if pick else "."))
     return notes
 
 
@@ -524,26 +546,35 @@ def write_report(root, command, results, choice, clock_pin, minutes, jobs):
         "CLK is low. N1 and N3 hold the complement of D. MN3 passes N3 to X while CLK is high, and MP3 passes N1 "
         "to X while CLK is low. I5 drives Q from X, so Q equals D. MP4 pulls X to VDD while Q is low. There is "
         "no internal clock inverter. MN3 passes a high only to about a threshold below VDD, and MP3 passes a low "
-        "only to about a threshold above ground. MP4 restores a high on X but fights MN3 or MP3 whenever an edge "
-        "pulls X low. This sweep asks which sizes of MN3, MP3, MP4 and I5 still capture on both clock edges.",
+        "only to about a threshold above ground. Two stacks take X the rest of the way. MN4 and MN5, gated by N4 "
+        "and N2, pull X low while both latches hold 1, and MP5 and MP6 pull it high while both hold 0. Whenever "
+        "the latches agree, X must be at that rail in either clock phase, so the stacks never fight the pass "
+        "devices. When D has changed since the closed latch took it, the latches differ, both stacks are off, "
+        "and the open pass device holds X, with MP4 keeping a high that MN3 passes. "
+        f"The stacks' widths are fixed at {STACK_NMOS:.2f} um (NMOS) and {STACK_PMOS:.2f} um (PMOS). This sweep "
+        "asks which sizes of MN3, MP3, MP4 and I5 capture on both clock edges at every crossing of the kit's "
+        "typical, slow and fast models with the library's supplies and temperatures.",
         "",
         *size_detff.PIN_TABLE,
         "",
         "## Result",
         "",
-        f"{both_tt} of {len(results)} sizings capture on both edges at tt, and {both_ss} at ss.",
+        f"{both_tt} of {len(results)} sizings capture on both edges at tt, and {both_ss} at ss. "
+        f"{sum(captured_everywhere(r) for r in results)} capture on both edges at all {len(CONDITIONS)} conditions.",
         "",
     ]
     if pick:
         keeper = keeper_high_met(pick)
         with_keeper = sum(keeper_high_met(r) for r in choice["candidates"])
-        undrawn = sum(1 for r in results if not drawable(r) and captured_both(r["tt"]) and captured_both(r["ss"]))
-        reason = (f"{len(choice['candidates'])} sizings that the layout program can draw capture on both edges at tt "
-                  f"and ss, and {with_keeper} of them also meet keeper_high at both corners. ")
+        undrawn = sum(1 for r in results if not drawable(r) and captured_everywhere(r))
+        reason = (f"{len(choice['candidates'])} sizings that the layout program can draw capture on both edges at "
+                  f"every condition, and {with_keeper} of them also meet keeper_high at tt and ss. ")
         if keeper:
-            reason += "Among those, the pick has the largest margin at ss."
+            reason += ("Among those, the pick has the least gate width on CLK, and the largest margin at ss of "
+                       "those with that width.")
         else:
-            reason += "None meets keeper_high, so the pick is the one with the largest margin at ss."
+            reason += ("None meets keeper_high, so the pick is the one with the least gate width on CLK, and the "
+                       "largest margin at ss of those with that width.")
         if undrawn:
             reason += (f" {undrawn} more capture on both edges but are not eligible, because the program can't draw "
                        f"them (an MP4 narrower than its narrowest finger of {NARROWEST_FINGER:.2f} um, or an MP3 of "
@@ -573,17 +604,28 @@ def write_report(root, command, results, choice, clock_pin, minutes, jobs):
             "",
             "The highest and lowest X are taken from each edge to its check time. At tt X of the pick reaches "
             f"{max(pick['tt'][kind]['x_peak'] for kind in EDGE_KINDS):.2f} V and "
-            f"{min(pick['tt'][kind]['x_dip'] for kind in EDGE_KINDS):.2f} V, outside the rails, on clock edges. "
-            "The likely route is CLK coupling into X through the gate of the wide MP3, but this run does not "
-            "separate it from other routes.",
+            f"{min(pick['tt'][kind]['x_dip'] for kind in EDGE_KINDS):.2f} V.",
             "",
+            "The pick at every condition, with CLK to Q as the largest over each edge kind's captures:",
+            "",
+            "| models | VDD (V) | temperature (C) | rising captured | falling captured | CLK to Q rising (ps) | "
+            "CLK to Q falling (ps) |",
+            "|---|---|---|---|---|---|---|",
         ]
+        for corner in CONDITIONS:
+            figures = pick.get(corner["name"])
+            if figures is None:
+                continue
+            lines.append(f"| {corner['models']} | {corner['vdd']:.2f} | {corner['temp']} | "
+                         f"{yes(figures['rising']['captured'])} | {yes(figures['falling']['captured'])} | "
+                         f"{ps(figures['rising']['delay'])} | {ps(figures['falling']['delay'])} |")
+        lines.append("")
     else:
         closest = choice["closest"]
         failed = closest["ss"]["errors"] + [f"tt {error}" for error in closest["tt"]["errors"]]
         lines += [
-            "No sizing captures on both clock edges at both tt and ss. The pass-transistor output stage is a "
-            "no-go at 1.2 V with these sizes.",
+            "No sizing captures on both clock edges at every condition. The output stage is a no-go with these "
+            "sizes.",
             "",
             f"The closest is {sizing_label(closest['sizing'])}. It captures on "
             f"{sum(closest['ss'][kind]['captured'] for kind in EDGE_KINDS)} of 2 edge kinds at ss and "
@@ -613,14 +655,15 @@ def write_report(root, command, results, choice, clock_pin, minutes, jobs):
         f"| at least {KEEPER_HIGH_LIMIT:.1f} |",
         f"| keeper_low | largest X over VDD, {SETTLE * 1e9:.1f} ns after a falling edge that passes a low through MP3 "
         f"| at most {KEEPER_LOW_LIMIT:.2f} |",
-        f"| margin | least over both edge kinds at ss of {SETTLE * 1e9:.1f} ns minus CLK to Q | largest wins |",
+        f"| margin | least over both edge kinds at ss of {SETTLE * 1e9:.1f} ns minus CLK to Q | largest wins among equal CLK gate widths |",
         "| read disturb | largest distance of the latch node being read (N3 after a rising edge, N1 after a falling "
         "edge) from its rail, over VDD, from the edge to the check time | reported only |",
         "",
-        "The pick is taken among sizings that capture on both edges at tt and ss. Those that also meet keeper_high "
-        "at both corners come first, and then the largest margin wins. When no sizing captures, the closest is the "
-        "one that captures on the most edge kinds at ss, then at tt, and then fails the fewest edges at ss. The "
-        "script exits with 1 when no sizing captures on both edges at both corners.",
+        "The pick is taken among sizings that capture on both edges at every condition. Those that also meet "
+        "keeper_high at tt and ss come first. Then the least gate width on CLK wins, since the clock's charge is "
+        "the supply current that the library exists to cut, and then the largest margin at ss. When no sizing captures, the "
+        "closest is the one that captures on the most edge kinds at ss, then at tt, and then fails the fewest edges "
+        "at ss. The script exits with 1 when no sizing captures on both edges at every condition.",
         "",
         "## Corners and bench",
         "",
@@ -629,6 +672,12 @@ def write_report(root, command, results, choice, clock_pin, minutes, jobs):
     ]
     for corner in size_detff.CORNERS:
         lines.append(f"| {corner['name']} | {corner['models']} | {corner['vdd']:.2f} | {corner['temp']} |")
+    lines += [
+        "",
+        f"The capture is also judged at the other {len(CONDITIONS) - len(size_detff.CORNERS)} crossings of the "
+        "models mos_tt, mos_ss and mos_ff with 1.08, 1.20 and 1.32 V and -40, 25 and 125 C. The figures of the "
+        "tables are those of tt and ss.",
+    ]
     bits = sequence_bits()
     lines += [
         "",
@@ -725,7 +774,7 @@ def main():
         root.mkdir(parents=True, exist_ok=True)
         print(f"run folder {root}", flush=True)
 
-        # Sweep every sizing at both corners
+        # Sweep every sizing at every condition
         results = run_sweep(root, kit, args.jobs)
         choice = choose(results)
 
@@ -750,7 +799,7 @@ def main():
     if choice["pick"]:
         print(f"pick: {sizing_label(choice['pick']['sizing'])}", flush=True)
         return size_detff.verdict([])
-    return size_detff.verdict(["no sizing captures on both edges at tt and ss"])
+    return size_detff.verdict(["no sizing captures on both edges at every condition"])
 
 
 if __name__ == "__main__":

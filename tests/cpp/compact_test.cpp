@@ -167,3 +167,23 @@ TEST(Compact, LeastXDoesNotDependOnTheModel) {
     EXPECT_EQ(first.x, second.x);
     EXPECT_EQ(first.sites, second.sites);
 }
+
+TEST(Compact, StackNodeStaysBetweenItsGates) {
+    say("a stack node with no contact in either row keeps its column clear of both gates");
+    Bench s = prepare_bench();
+    std::vector<Coord> x = route_columns(5);
+    std::vector<Piece> pieces;
+
+    // Draw two stacked fingers on one island, joined at column 2, and their gate lines on columns 1 and 3
+    int island = 1000;
+    pieces.push_back(Piece{Layer::Activ, Rect{x[0] - 150, 480, x[2], 900}, island});
+    pieces.push_back(Piece{Layer::Activ, Rect{x[2], 480, x[4] + 150, 900}, island});
+    pieces.push_back(Piece{Layer::Poly, Rect{x[1] - 65, 300, x[1] + 65, 1080}, 21});
+    pieces.push_back(Piece{Layer::Poly, Rect{x[3] - 65, 300, x[3] + 65, 1080}, 22});
+    Compaction result = run(s, x, pieces);
+
+    say("column 2 lies at least half a gate length from the gates on columns 1 and 3");
+    std::cout << "x: " << result.x[1] << " " << result.x[2] << " " << result.x[3] << "\n";
+    EXPECT_GE(result.x[2] - result.x[1], 65);
+    EXPECT_GE(result.x[3] - result.x[2], 65);
+}

@@ -10,7 +10,7 @@ You hand the program a cell's transistor schematic and its options. The z3 solve
 |---|---|---|---|
 | dalyx_clkinv_1 | clock inverter with balanced edges | A, Y | built |
 | dalyx_detff_1 | the library's DET flip-flop with a full-swing transmission-gate output | D, CLK, Q | built |
-| dalyx_detffp_1 | the reference paper's single-clock DET flip-flop with a pass-transistor output | D, CLK, Q | built |
+| dalyx_detffp_1 | the reference paper's single-clock DET flip-flop with a pass-transistor output, which two stacks take to the rails | D, CLK, Q | built |
 | dalyx_detffc_1 | differential DET flip-flop with three-state slaves | D, CLK, Q | built |
 | dalyx_detffr_1 | dalyx_detff_1 with an asynchronous active-low reset | D, CLK, RESET_B, Q | not yet |
 | dalyx_detffe_1 | dalyx_detff_1 with a data enable that holds Q while DE is low | D, DE, CLK, Q | not yet |
@@ -65,7 +65,7 @@ lib/ and verilog/ hold committed copies of the Liberty and Verilog. After a chan
 
 To run the sizing's pattern bench of dalyx_detff_1 on its extracted netlist at tt and ss, run `make extracted`. It writes doc/detff_extracted.md.
 
-The sizing studies of dalyx_detffp_1 run on its schematic. `python3 benches/sizing/sweep_detffp.py --jobs 4` sweeps its output stage at tt and ss in about 20 minutes and writes doc/detffp_sweep.md. `python3 benches/sizing/leakage_detffp.py --jobs 3` writes doc/detffp_leakage.md, and exits with 1 while its second simulation disagrees at tt.
+The sizing studies of dalyx_detffp_1 run on its schematic. `python3 benches/sizing/sweep_detffp.py --jobs 4` sweeps its output stage at 27 crossings of models, supplies and temperatures in about 22 minutes and writes doc/detffp_sweep.md. `python3 benches/sizing/leakage_detffp.py --jobs 3` writes doc/detffp_leakage.md, and exits with 1 while its second simulation disagrees at tt.
 
 To draw one cell alone, call the program directly.
 
@@ -150,7 +150,7 @@ The sign-off runs two benches of the project at tt and ss on the extracted netli
 
 `make capture` runs benches/capture.py on the extracted netlists. Each row of benches/capture.toml names a cell, a model corner of the kit, a supply and a temperature, and the rows cover conditions away from the two Liberty corners. CLK at 250 MHz and D each come through an sg13g2_buf_1 from 50 ps ramps, D changes 1 ns before each edge, and Q carries 6 fF. After four warm-up bits, the ten checked bits give each edge kind every pair of old and new Q. A row passes when Q lies within 10% of VDD of the bit that an edge takes at the next CLK edge, for every checked edge. The bench prints the least margin and the slowest CLK to Q of each edge kind and Q direction. ngspice's own measure of one edge must agree with the bench's reading within 0.01 of VDD and 2 ps. A row that fails must be listed, with its reason, in tests/cases/capture_misses.txt, and a listed row that passes fails the bench until it is taken off the list.
 
-The fault mp4_gate (tests/faults/mp4_gate.patch) ties the gate of MP4 to X. signoff applies it to a copy, redraws and extracts dalyx_detffp_1 there, and expects the spec row keeper_high_tt to fail. That row is keeper_high at tt alone, in signoff/dalyx.toml. A fault must break an item that passes without it, and keeper_high itself fails at ss on the extracted cell, so it stays pending in signoff/pending.
+The fault mp4_gate (tests/faults/mp4_gate.patch) ties the gate of MP4 to X. signoff applies it to a copy, redraws and extracts dalyx_detffp_1 there, and expects the spec row keeper_low_held to fail. MP4 then conducts while X is low, and once the NMOS stack lets go of X it pulls the low that MP3 holds towards mid-rail. keeper_low_held, in signoff/dalyx.toml, holds X within 0.1 of VDD of ground at every corner. It gates where the locked row keeper_low, a stretch row, does not. keeper_high does not show the fault, because the PMOS stack takes X to VDD before D changes and X then keeps its charge to the end of the phase.
 
 The fault poly_spacing (tests/faults/poly_spacing.patch) drops the poly space Gat.b from compaction. signoff applies it to a copy, where the build compiles the patched program in build/fault_cmake (`make PROGRAM_BUILD=build/fault_cmake`) and draws dalyx_detffc_1 without the step that stops on the program's own findings. The kit's DRC of that cell must then fail. The clean cell holds four pairs of poly at exactly Gat.b, each a gate and the contact pad of the next gate, and one of them lies between the gate columns of XSAND and XSANC, the NMOS stack of the upper slave. Those stacked gates sit 0.65 um apart and not at Gat_a + Gat_b, since each stack node faces a contacted strip of the other row.
 
@@ -165,7 +165,7 @@ The run writes its report and each tool's log under build/signoff/dalyx. To prin
 | [Design review](doc/design_review.rst) | the findings of the plan's reviews and the test that covers each |
 | [Sizing of dalyx_detff_1](doc/detff_sizing.md) | how the transistors of the library's flip-flop were sized |
 | [dalyx_detff_1 after extraction](doc/detff_extracted.md) | the sizing's pattern bench on the extracted netlist, with CLK to Q beside the schematic's |
-| [Sizing sweep of dalyx_detffp_1](doc/detffp_sweep.md) | the go/no-go sweep of MN3, MP3, MP4 and I5 at tt and ss, the pick, and where the paper's claims do not carry over to 1.2 V |
+| [Sizing sweep of dalyx_detffp_1](doc/detffp_sweep.md) | the go/no-go sweep of MN3, MP3, MP4 and I5 at 27 conditions, the pick, and where the paper's claims do not carry over to 1.2 V |
 | [Leakage of dalyx_detffp_1](doc/detffp_leakage.md) | leakage of every state against settle time, the settle time stated for characterisation and its second simulation |
 | [Sizing of dalyx_detffc_1](doc/detffc_sizing.md) | the sizing sweep of the Chung-style DET flip-flop's schematic at tt and ss |
 | [The block](doc/block.md) | the routed DET shift register, its flow settings, its simulation and its figures |

@@ -22,14 +22,14 @@ Give the characteriser --results, --liberty or both. char.merge stops with exit 
 
 Each ngspice run holds one grid point of one arc and runs on one thread. A pool of --jobs workers runs them, and every worker has its own run folder (WORK/CORNER/workerN), where each run's deck, log and waveforms stay. Every run is printed as it ends, with its count against the total. A failed run, an ngspice error, an unparsed line of output, a missing netlist or a cell that does not capture where it must stops the characteriser with exit 1, after every other task has ended, and each failed task is named.
 
-Delay and slew tables are 4 by 4 and the set-up window 1.7 ns wide, the plan's first cuts of the CI time (doc/ci_time.md). With them the runs of `make` on 2026-12-24, each cell and corner on one worker of an 8-core machine with up to six runs beside it, made these ngspice runs. dalyx_detffc_1 was characterised again later that day with its longer settle time (see below), both corners side by side with --jobs 1 and a compile beside them. Those runs wrote lib/ and doc/characterisation_summary.md.
+Delay and slew tables are 4 by 4 and the set-up window 1.7 ns wide, the plan's first cuts of the CI time (doc/ci_time.md). With them the run of `make -j6 all` on 2026-12-25, each cell and corner on one worker of an 8-core machine with other simulations beside it, made these ngspice runs. That run wrote lib/ and doc/characterisation_summary.md.
 
 | cell | runs at tt | time at tt | runs at ss | time at ss |
 |---|---|---|---|---|
-| dalyx_clkinv_1 | 18 | 4 s | 18 | 5 s |
-| dalyx_detff_1 | 535 | 439 s | 520 | 415 s |
-| dalyx_detffp_1 | 592 | 500 s | 549 | 467 s |
-| dalyx_detffc_1 | 558 | 540 s | 535 | 507 s |
+| dalyx_clkinv_1 | 18 | 4 s | 18 | 3 s |
+| dalyx_detff_1 | 535 | 295 s | 520 | 291 s |
+| dalyx_detffp_1 | 610 | 293 s | 596 | 282 s |
+| dalyx_detffc_1 | 558 | 329 s | 535 | 306 s |
 
 Before the cuts, with 5 by 5 tables and the three cells of that time, 1292 and 1233 runs took 471 s and 398 s on two cores (taskset, --jobs 2).
 
@@ -59,7 +59,7 @@ Before the cuts, with 5 by 5 tables and the three cells of that time, 1292 and 1
 
 A capture counts only when Q ends at the captured value, crosses mid-rail once after the clock edge and reaches it within 10% of the CLK to Q delay that the same run gives with the data edge far away (1.5 ns before the clock edge for set-up, 1 ns after it for hold). Set-up is searched between 1.5 ns and -0.2 ns and hold between 1 ns and -2 ns. The bisection takes a fixed count of steps, which brings each window down to a third of 10 ps or less (9 steps for set-up, 10 for hold), and the Liberty holds the last passing value.
 
-Pulse width is not bisected from its ends, because dalyx_detffp_1 fails in a band of widths and works again below it (doc/pulse_scan.md). Its output mux switches at the second edge of the pulse, and when that edge meets Q's own edge Q turns back across mid-rail. A bisection can land in the band that works below and write a width that fails. The search therefore steps down from 1.5 ns in 25 ps and bisects only the first step that fails, in 3 steps. Every scanned width above the Liberty's value works. A pulse search makes at most 64 runs, so the total that the characteriser prints is an upper bound. Set-up and hold tables are 2 by 2, with D slews of 0.05 and 0.5 ns against CLK slews of 0.05 ns and the cell's CLK max_transition.
+Pulse width is not bisected from its ends, because a cell whose output follows the second edge of the pulse can fail in a band of widths and work again below it, where that edge meets Q's own edge and turns Q back across mid-rail. A bisection can land in the band that works below and write a width that fails. The scan of doc/pulse_scan.md finds no such band in the cells drawn now. The search therefore steps down from 1.5 ns in 25 ps and bisects only the first step that fails, in 3 steps. Every scanned width above the Liberty's value works. A pulse search makes at most 64 runs, so the total that the characteriser prints is an upper bound. Set-up and hold tables are 2 by 2, with D slews of 0.05 and 0.5 ns against CLK slews of 0.05 ns and the cell's CLK max_transition.
 
 Runs use Gear integration, because the trapezoidal rule made the supply current ring by about 1.7 uA over the long steps of a leakage run.
 
@@ -71,7 +71,7 @@ Runs use Gear integration, because the trapezoidal rule made the supply current 
 | dalyx_detff_1 | 0.02, 0.0737, 0.271, 1.0 | 0.001, 0.01, 0.04, 0.15 |
 | dalyx_detffp_1 | 0.02, 0.0431, 0.0928, 0.2 | 0.001, 0.006, 0.02, 0.06 |
 
-The last CLK slew of a DET cell is its CLK max_transition. D takes slews up to 1 ns. The loads of dalyx_detffp_1 stop at 0.06 pF, because its pass-transistor output takes about 5 ns to lift 0.15 pF at tt.
+The last CLK slew of a DET cell is its CLK max_transition. D takes slews up to 1 ns. The loads of dalyx_detffp_1 stop at 0.06 pF.
 
 ## CLK max transition
 
@@ -81,8 +81,9 @@ In both DET cells CLK alone opens one latch and closes the other, so on a slow c
 |---|---|
 | dalyx_detff_1 | 1.0 |
 | dalyx_detffp_1 | 0.2 |
+| dalyx_detffc_1 | 1.0 |
 
-dalyx_detffp_1 is limited at tt, where its hold at a 0.5 ns clock slew (379 ps) already exceeds its CLK to Q delay (327 ps). dalyx_detff_1 meets the rule at every slew of the study, whose largest is 1 ns, because the set-up and pulse-width searches start 1.5 ns from the clock edge and a 2 ns CLK slew needs more than that at tt.
+dalyx_detffp_1 is limited at tt, where its hold at a 0.5 ns clock slew (396 ps) already exceeds its CLK to Q delay (353 ps). dalyx_detff_1 meets the rule at every slew of the study, whose largest is 1 ns, because the set-up and pulse-width searches start 1.5 ns from the clock edge and a 2 ns CLK slew needs more than that at tt.
 
 ## Leakage of the DET cells with slow nodes
 
@@ -109,10 +110,7 @@ signoff does not simulate the constraints of a cell with clocked_on_also, so cha
 
 A check that is known to fail stands in tests/cases/constraint_misses.txt with its reason, and is printed as a listed miss that does not fail the run. Only a check whose Liberty value works and whose moved value still works can be listed, since a value that fails is never excused. A listed check that passes, or one that did not run, fails the run, so the list only shrinks.
 
-| cell | corner | check | why it is listed |
-|---|---|---|---|
-| dalyx_detffp_1 | ss | CLK pulse high | at the 0.2 ns CLK slew the cell works from 400 to 550 ps, fails from 575 to 600 ps and works from 625 ps, so the width 30% below the Liberty's 603 ps lands in the band that works |
-| dalyx_detffp_1 | ss | CLK pulse low | the same at 0.2 ns, with a band that works from 475 to 675 ps below the Liberty's 819 ps |
+No check is listed now.
 
 ## Synthesis
 

@@ -9,7 +9,7 @@ under build/report. Do not edit it. The run times of each z3 call are in those r
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | dalyx_clkinv_1 | 3 | 1.44 | 5.44 | sg13g2_inv_1 | 3 | 12 | 2 | 1 | 0 | 2 | 95 | 546 | 0 | 0 |
 | dalyx_detff_1 | 26 | 12.48 | 47.17 | sg13g2_dfrbp_1 | 29 | 126 | 28 | 20 | 0 | 13 | 3853 | 1022565 | 26 | 0 |
-| dalyx_detffp_1 | 37 | 17.76 | 67.13 | sg13g2_dfrbp_1 | 29 | 168 | 31 | 27 | 0 | 10 | 4637 | 1833755 | 27 | 5 |
+| dalyx_detffp_1 | 26 | 12.48 | 47.17 | sg13g2_dfrbp_1 | 29 | 120 | 25 | 19 | 0 | 10 | 3228 | 755480 | 22 | 0 |
 | dalyx_detffc_1 | 30 | 14.40 | 54.43 | sg13g2_dfrbp_1 | 29 | 120 | 26 | 19 | 0 | 11 | 3575 | 1061100 | 24 | 6 |
 
 ## dalyx_clkinv_1
@@ -301,39 +301,31 @@ The largest count of one call is 118751129.
 
 | pin | Via1 landings (x, y in um) |
 |---|---|
-| CLK | (16.80, 2.10) |
-| D | (2.88, 2.10) |
-| Q | (0.48, 2.94) |
+| CLK | (8.64, 1.26) |
+| D | (10.56, 1.26) |
+| Q | (1.44, 2.52) |
 
 | gate column | x (um) | NMOS / PMOS gates (gate net) |
 |---|---|---|
-| 1 | 0.885 | XI5N (X) / XI5P (X) |
-| 3 | 1.815 | XMP4 (Q) |
-| 5 | 2.265 | empty |
-| 7 | 3.030 | XDBN (D) / XDBP (D) |
-| 9 | 3.625 | XMN1 (CLK) / XMP1 (CLK) |
-| 11 | 3.880 | empty |
-| 13 | 4.645 | XMN3 (CLK) |
-| 15 | 5.155 | XMN3 (CLK) |
-| 17 | 5.665 | XMN3 (CLK) |
-| 19 | 6.175 | XMN3 (CLK) |
-| 21 | 6.825 | XI4N (N4) / XI4P (N4) |
-| 23 | 7.475 | XI3N (N3) / XI3P (N3) |
-| 25 | 7.815 | empty |
-| 27 | 8.690 | XDRN (DB) / XDRP (DB) |
-| 29 | 9.470 | XMN2 (CLK) / XMP2 (CLK) |
-| 31 | 9.885 | empty |
-| 33 | 10.650 | XI1N (N1) / XI1P (N1) |
-| 35 | 11.300 | XI2N (N2) / XI2P (N2) |
-| 37 | 11.640 | empty |
-| 39 | 12.405 | XMP3 (CLK) |
-| 41 | 12.915 | XMP3 (CLK) |
-| 43 | 13.425 | XMP3 (CLK) |
-| 45 | 13.935 | XMP3 (CLK) |
-| 47 | 14.445 | XMP3 (CLK) |
-| 49 | 14.955 | XMP3 (CLK) |
-| 51 | 15.465 | XMP3 (CLK) |
-| 53 | 16.695 | XMP3 (CLK) |
+| 1 | 0.600 | XI5N (X) / XI5P (X) |
+| 3 | 1.335 | XMP4 (Q) |
+| 5 | 2.185 | XMN4 (N4) / XMP5 (N4) |
+| 7 | 2.730 | XMN5 (N2) / XMP6 (N2) |
+| 9 | 2.985 | empty |
+| 11 | 3.865 | XMN2 (CLK) / XMP2 (CLK) |
+| 13 | 4.375 | XDRN (DB) / XDRP (DB) |
+| 15 | 4.630 | empty |
+| 17 | 5.530 | XI3N (N3) / XI3P (N3) |
+| 19 | 6.040 | XI4N (N4) / XI4P (N4) |
+| 21 | 6.430 | empty |
+| 23 | 7.195 | XMN3 (CLK) / XMP1 (CLK) |
+| 25 | 7.790 | empty |
+| 27 | 8.535 | XMP3 (CLK) |
+| 29 | 9.305 | XMN1 (CLK) |
+| 31 | 10.035 | XDBN (D) / XDBP (D) |
+| 33 | 10.455 | empty |
+| 35 | 11.225 | XI2N (N2) / XI2P (N2) |
+| 37 | 11.875 | XI1N (N1) / XI1P (N1) |
 
 Tracks that place counted at each column: those that nets, landings and crossing pads take, those that the strips leave free, those where a gate column's gates can be contacted (which bound the gate's own net with its landing), and the bound it kept for all nets:
 
@@ -343,57 +335,41 @@ Tracks that place counted at each column: those that nets, landings and crossing
 | 1 | 2 | 2 | 1 | 2 |
 | 2 | 2 | 2 |  | 2 |
 | 3 | 2 | 2 | 7 | 2 |
-| 4 | 1 | 7 |  | 7 |
-| 5 | 1 | 5 | 8 | 5 |
-| 6 | 1 | 5 |  | 5 |
+| 4 | 3 | 5 |  | 5 |
+| 5 | 2 | 5 | 4 | 5 |
+| 6 | 2 | 8 |  | 8 |
 | 7 | 3 | 5 | 4 | 5 |
-| 8 | 2 | 5 |  | 5 |
-| 9 | 3 | 5 | 4 | 5 |
-| 10 | 5 | 6 |  | 6 |
-| 11 | 5 | 6 | 8 | 6 |
-| 12 | 5 | 7 |  | 7 |
-| 13 | 5 | 7 | 6 | 7 |
-| 14 | 7 | 7 |  | 7 |
-| 15 | 5 | 7 | 6 | 7 |
-| 16 | 5 | 7 |  | 7 |
-| 17 | 5 | 7 | 6 | 7 |
-| 18 | 7 | 7 |  | 7 |
-| 19 | 5 | 6 | 6 | 6 |
-| 20 | 5 | 6 |  | 6 |
-| 21 | 6 | 6 | 5 | 6 |
-| 22 | 6 | 6 |  | 6 |
-| 23 | 6 | 6 | 5 | 6 |
-| 24 | 5 | 6 |  | 6 |
-| 25 | 5 | 5 | 8 | 5 |
-| 26 | 5 | 5 |  | 5 |
-| 27 | 5 | 5 | 4 | 5 |
-| 28 | 5 | 5 |  | 5 |
-| 29 | 4 | 5 | 4 | 5 |
-| 30 | 5 | 6 |  | 6 |
-| 31 | 4 | 6 | 8 | 6 |
-| 32 | 4 | 6 |  | 6 |
-| 33 | 4 | 6 | 5 | 6 |
-| 34 | 5 | 6 |  | 6 |
-| 35 | 4 | 6 | 5 | 6 |
-| 36 | 3 | 6 |  | 6 |
-| 37 | 3 | 4 | 8 | 4 |
-| 38 | 3 | 5 |  | 5 |
-| 39 | 3 | 5 | 5 | 5 |
-| 40 | 3 | 5 |  | 5 |
-| 41 | 3 | 5 | 5 | 5 |
-| 42 | 3 | 5 |  | 5 |
-| 43 | 3 | 5 | 5 | 5 |
-| 44 | 3 | 5 |  | 5 |
-| 45 | 3 | 5 | 5 | 5 |
-| 46 | 3 | 5 |  | 5 |
-| 47 | 3 | 5 | 5 | 5 |
-| 48 | 3 | 5 |  | 5 |
-| 49 | 3 | 5 | 5 | 5 |
-| 50 | 3 | 5 |  | 5 |
-| 51 | 3 | 5 | 5 | 5 |
-| 52 | 3 | 5 |  | 5 |
-| 53 | 2 | 5 | 5 | 5 |
-| 54 | 1 | 5 |  | 5 |
+| 8 | 3 | 5 |  | 5 |
+| 9 | 3 | 5 | 8 | 5 |
+| 10 | 5 | 5 |  | 5 |
+| 11 | 4 | 5 | 3 | 5 |
+| 12 | 5 | 5 |  | 5 |
+| 13 | 5 | 5 | 4 | 5 |
+| 14 | 5 | 5 |  | 5 |
+| 15 | 5 | 5 | 8 | 5 |
+| 16 | 5 | 6 |  | 6 |
+| 17 | 6 | 6 | 5 | 6 |
+| 18 | 6 | 6 |  | 6 |
+| 19 | 6 | 6 | 5 | 6 |
+| 20 | 6 | 6 |  | 6 |
+| 21 | 5 | 5 | 8 | 5 |
+| 22 | 5 | 5 |  | 5 |
+| 23 | 4 | 5 | 3 | 5 |
+| 24 | 4 | 5 |  | 5 |
+| 25 | 4 | 5 | 8 | 5 |
+| 26 | 4 | 7 |  | 7 |
+| 27 | 3 | 6 | 6 | 6 |
+| 28 | 4 | 6 |  | 6 |
+| 29 | 4 | 5 | 6 | 5 |
+| 30 | 3 | 5 |  | 5 |
+| 31 | 4 | 5 | 4 | 5 |
+| 32 | 4 | 5 |  | 5 |
+| 33 | 2 | 5 | 8 | 5 |
+| 34 | 2 | 6 |  | 6 |
+| 35 | 2 | 6 | 5 | 6 |
+| 36 | 2 | 6 |  | 6 |
+| 37 | 2 | 6 | 5 | 6 |
+| 38 | 1 | 6 |  | 6 |
 
 Signal nets whose Metal1 or Metal2 crosses each boundary between neighbouring columns, beside the Metal1 tracks that the strips leave free on both sides and the Metal2 tracks:
 
@@ -404,161 +380,138 @@ Signal nets whose Metal1 or Metal2 crosses each boundary between neighbouring co
 | 2 to 3 | 2 | 2 | 7 |
 | 3 to 4 | 1 | 2 | 7 |
 | 4 to 5 | 1 | 5 | 7 |
-| 5 to 6 | 1 | 5 | 7 |
+| 5 to 6 | 2 | 5 | 7 |
 | 6 to 7 | 2 | 5 | 7 |
-| 7 to 8 | 1 | 5 | 7 |
-| 8 to 9 | 2 | 5 | 7 |
-| 9 to 10 | 4 | 5 | 7 |
-| 10 to 11 | 5 | 6 | 7 |
-| 11 to 12 | 5 | 6 | 7 |
-| 12 to 13 | 5 | 7 | 7 |
-| 13 to 14 | 5 | 7 | 7 |
-| 14 to 15 | 5 | 7 | 7 |
-| 15 to 16 | 5 | 7 | 7 |
-| 16 to 17 | 5 | 7 | 7 |
-| 17 to 18 | 5 | 7 | 7 |
-| 18 to 19 | 5 | 6 | 7 |
-| 19 to 20 | 6 | 6 | 7 |
-| 20 to 21 | 6 | 6 | 7 |
-| 21 to 22 | 6 | 6 | 7 |
-| 22 to 23 | 6 | 6 | 7 |
-| 23 to 24 | 5 | 6 | 7 |
-| 24 to 25 | 5 | 5 | 7 |
-| 25 to 26 | 5 | 5 | 7 |
-| 26 to 27 | 5 | 5 | 7 |
-| 27 to 28 | 6 | 5 | 7 |
+| 7 to 8 | 3 | 5 | 7 |
+| 8 to 9 | 3 | 5 | 7 |
+| 9 to 10 | 3 | 5 | 7 |
+| 10 to 11 | 3 | 5 | 7 |
+| 11 to 12 | 5 | 5 | 7 |
+| 12 to 13 | 5 | 5 | 7 |
+| 13 to 14 | 5 | 5 | 7 |
+| 14 to 15 | 5 | 5 | 7 |
+| 15 to 16 | 5 | 5 | 7 |
+| 16 to 17 | 5 | 6 | 7 |
+| 17 to 18 | 6 | 6 | 7 |
+| 18 to 19 | 6 | 6 | 7 |
+| 19 to 20 | 5 | 6 | 7 |
+| 20 to 21 | 5 | 5 | 7 |
+| 21 to 22 | 5 | 5 | 7 |
+| 22 to 23 | 5 | 5 | 7 |
+| 23 to 24 | 4 | 5 | 7 |
+| 24 to 25 | 4 | 5 | 7 |
+| 25 to 26 | 4 | 5 | 7 |
+| 26 to 27 | 3 | 6 | 7 |
+| 27 to 28 | 3 | 6 | 7 |
 | 28 to 29 | 4 | 5 | 7 |
-| 29 to 30 | 4 | 5 | 7 |
-| 30 to 31 | 5 | 6 | 7 |
-| 31 to 32 | 4 | 6 | 7 |
-| 32 to 33 | 4 | 6 | 7 |
-| 33 to 34 | 4 | 6 | 7 |
-| 34 to 35 | 4 | 6 | 7 |
-| 35 to 36 | 3 | 6 | 7 |
-| 36 to 37 | 3 | 4 | 7 |
-| 37 to 38 | 3 | 4 | 7 |
-| 38 to 39 | 3 | 5 | 7 |
-| 39 to 40 | 3 | 5 | 7 |
-| 40 to 41 | 3 | 5 | 7 |
-| 41 to 42 | 3 | 5 | 7 |
-| 42 to 43 | 3 | 5 | 7 |
-| 43 to 44 | 3 | 5 | 7 |
-| 44 to 45 | 3 | 5 | 7 |
-| 45 to 46 | 3 | 5 | 7 |
-| 46 to 47 | 3 | 5 | 7 |
-| 47 to 48 | 3 | 5 | 7 |
-| 48 to 49 | 3 | 5 | 7 |
-| 49 to 50 | 3 | 5 | 7 |
-| 50 to 51 | 3 | 5 | 7 |
-| 51 to 52 | 3 | 5 | 7 |
-| 52 to 53 | 2 | 5 | 7 |
-| 53 to 54 | 2 | 5 | 7 |
+| 29 to 30 | 3 | 5 | 7 |
+| 30 to 31 | 2 | 5 | 7 |
+| 31 to 32 | 3 | 5 | 7 |
+| 32 to 33 | 3 | 5 | 7 |
+| 33 to 34 | 2 | 5 | 7 |
+| 34 to 35 | 2 | 6 | 7 |
+| 35 to 36 | 2 | 6 | 7 |
+| 36 to 37 | 2 | 6 | 7 |
+| 37 to 38 | 1 | 6 | 7 |
 
-Compaction took the route pitch's 168 sites (1.44 um between columns) to 37 sites in 1 rounds. Gaps between neighbouring columns that it left wider than the contacted half pitch:
+Compaction took the route pitch's 120 sites (1.44 um between columns) to 26 sites in 1 rounds. Gaps between neighbouring columns that it left wider than the contacted half pitch:
 
 | column | gap (um) | held by |
 |---|---|---|
-| 1 | 0.510 | Metal1/Metal1 space 180 nm between Metal1 of Q Q landing at x 1440 y 2940 on column 0 joined at y 2940 (x 1.295 to 1.585, y 2.835 to 3.045 at the route pitch) and Metal1 of Q Q dogleg at column 1 from y 3010 to 2670 (x 2.8 to 2.96, y 2.59 to 3.09 at the route pitch) |
-| 2 | 0.480 | GatPoly/GatPoly space 180 nm between GatPoly of X gate contact with a Via1 to a Metal2 trunk (x 2.73 to 3.03, y 1.5 to 1.8 at the route pitch) and GatPoly of Q shifted gate contact joined on Metal1 (x 4.17 to 4.47, y 1.5 to 1.8 at the route pitch) |
-| 3 | 0.450 | GatPoly/Cont space 110 nm between Cont of the fixed shapes of VDD (x 4.24 to 4.4, y 3.07 to 3.23 at the route pitch) and GatPoly of the fixed shapes of Q (x 5.5 to 6.02, y 2.82 to 3.48 at the route pitch) |
-| 4 | 0.450 | GatPoly/Cont space 110 nm between GatPoly of the fixed shapes of Q (x 5.5 to 6.02, y 2.82 to 3.48 at the route pitch) and Cont of the fixed shapes of X (x 7.12 to 7.28, y 3.07 to 3.23 at the route pitch) |
-| 6 | 0.510 | the window of the landing on column 6 |
-| 8 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of D D trunk at y 1650 from x 10080 to 11520 (x 10 to 11.6, y 1.57 to 1.73 at the route pitch) and Metal1 of DB Via1 from the strip to a Metal2 trunk (x 12.88 to 13.04, y 0.55 to 2.66 at the route pitch) |
-| 12 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 12.81 to 15.99, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 18.57 to 21.75, y 0.48 to 0.98 at the route pitch) |
-| 20 | 0.285 | Activ/GatPoly space 70 nm between GatPoly of CLK poly jog to column 17 at y 3010 (x 25.855 to 28.865, y 2.945 to 3.075 at the route pitch) and Activ of the fixed shapes of diffusion (x 30.09 to 33.27, y 3 to 3.3 at the route pitch) |
-| 21 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of N3 N3 dogleg at column 20 from y 2330 to 1310 (x 15.76 to 30.32, y 2.25 to 2.41 at the route pitch) and Metal1 of N4 gate contact with a Via1 to a Metal2 trunk (x 31.575 to 31.785, y 1.995 to 2.315 at the route pitch) |
-| 22 | 0.395 | GatPoly/GatPoly space 180 nm between GatPoly of the fixed shapes of N4 (x 31.615 to 31.745, y 0.3 to 3.48 at the route pitch) and GatPoly of N3 shifted gate contact joined on Metal1 (x 32.97 to 33.27, y 1.5 to 1.8 at the route pitch) |
-| 24 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of N3 N3 dogleg at column 20 from y 2330 to 1310 (x 30.16 to 34.64, y 1.23 to 1.39 at the route pitch) and Metal1 of N4 Via1 from the strip to a Metal2 trunk (x 35.92 to 36.08, y 0.55 to 2.25 at the route pitch) |
-| 26 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 32.97 to 36.15, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 38.73 to 43.065, y 0.48 to 0.9 at the route pitch) |
-| 27 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of the fixed shapes of VDD (x 38.8 to 38.96, y 2.68 to 4 at the route pitch) and Metal1 of DB gate contact with a Via1 to a Metal2 trunk (x 40.215 to 40.425, y 2.435 to 2.725 at the route pitch) |
-| 28 | 0.365 | Metal1/Metal1 space 180 nm between Metal1 of DB gate contact with a Via1 to a Metal2 trunk (x 40.215 to 40.425, y 2.435 to 2.725 at the route pitch) and Metal1 of DR Metal1 from the strip (x 41.68 to 41.84, y 0.55 to 3.23 at the route pitch) |
-| 29 | 0.415 | Metal1/Metal1 space 180 nm between Metal1 of the fixed shapes of DR (x 41.63 to 41.89, y 3.07 to 3.23 at the route pitch) and Metal1 of CLK gate contact with a Via1 to a Metal2 trunk (x 43.095 to 43.305, y 2.845 to 3.135 at the route pitch) |
-| 30 | 0.415 | Metal1/Metal1 space 180 nm between Metal1 of CLK gate contact with a Via1 to a Metal2 trunk (x 43.095 to 43.305, y 2.845 to 3.135 at the route pitch) and Metal1 of the fixed shapes of N4 (x 44.51 to 44.77, y 3.07 to 3.23 at the route pitch) |
-| 32 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 41.61 to 44.79, y 0.48 to 0.78 at the route pitch) and Activ of the fixed shapes of diffusion (x 47.37 to 50.55, y 0.48 to 0.78 at the route pitch) |
-| 35 | 0.395 | GatPoly/GatPoly space 180 nm between GatPoly of N1 shifted gate contact with a Via1 to a Metal2 trunk (x 50.25 to 50.55, y 1.84 to 2.14 at the route pitch) and GatPoly of the fixed shapes of N2 (x 51.775 to 51.905, y 0.3 to 3.48 at the route pitch) |
-| 36 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of N2 N2 trunk at y 970 from x 44640 to 51840 (x 44.56 to 51.92, y 0.89 to 1.05 at the route pitch) and Metal1 of N1 Via1 from the strip to a Metal2 trunk (x 53.2 to 53.36, y 0.55 to 1.84 at the route pitch) |
-| 38 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 50.25 to 53.43, y 3 to 3.3 at the route pitch) and Activ of the fixed shapes of diffusion (x 56.01 to 59.19, y 2.3 to 3.3 at the route pitch) |
-| 53 | 0.975 | the window of the landing on column 53 |
-| 54 | 0.510 | Metal1/Metal1 space 180 nm between Metal1 of CLK CLK landing at x 77760 y 2100 on column 53 joined at y 2100 (x 77.615 to 77.905, y 1.995 to 2.205 at the route pitch) and Metal1 of X Via1 from the strip to a Metal2 trunk (x 79.12 to 79.28, y 1.27 to 3.27 at the route pitch) |
+| 1 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of Q Metal1 from the strip (x 1.36 to 1.52, y 0.55 to 2.41 at the route pitch) and Metal1 of X X dogleg at column 4 from y 1650 to 970 (x 2.8 to 7.28, y 1.57 to 1.73 at the route pitch) |
+| 3 | 0.480 | the window of the landing on column 3 |
+| 4 | 0.510 | Metal1/Metal1 space 180 nm between Metal1 of Q Q landing at x 5760 y 2520 on column 3 joined at y 2670 (x 5.615 to 5.905, y 2.415 to 2.75 at the route pitch) and Metal1 of X Metal1 from the strip (x 7.12 to 7.28, y 0.89 to 3.23 at the route pitch) |
+| 5 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of X Metal1 from the strip (x 7.12 to 7.28, y 0.89 to 3.23 at the route pitch) and Metal1 of N4 N4 dogleg at column 16 from y 2330 to 2670 (x 8.56 to 24.56, y 2.25 to 2.41 at the route pitch) |
+| 7 | 0.480 | GatPoly/GatPoly space 180 nm between GatPoly of N4 shifted gate contact joined on Metal1 (x 9.93 to 10.23, y 1.84 to 2.14 at the route pitch) and GatPoly of N2 shifted gate contact on the trunk (x 11.37 to 13.11, y 1.5 to 1.8 at the route pitch) |
+| 10 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 10.08 to 13.11, y 0.48 to 0.9 at the route pitch) and Activ of the fixed shapes of diffusion (x 15.69 to 18.87, y 0.48 to 0.78 at the route pitch) |
+| 11 | 0.370 | Metal1/Metal1 space 180 nm between Metal1 of N2 Metal2 from the strip (x 15.695 to 15.985, y 1.545 to 1.755 at the route pitch) and Metal1 of CLK gate contact on the trunk (x 17.15 to 17.41, y 1.23 to 1.39 at the route pitch) |
+| 16 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 17.415 to 21.75, y 0.48 to 0.9 at the route pitch) and Activ of the fixed shapes of diffusion (x 24.33 to 27.51, y 0.48 to 0.78 at the route pitch) |
+| 17 | 0.390 | Metal1/Metal1 space 180 nm between Metal1 of N4 N4 dogleg at column 16 from y 2330 to 2670 (x 8.56 to 24.56, y 2.25 to 2.41 at the route pitch) and Metal1 of N3 gate contact on the trunk (x 25.79 to 26.05, y 2.25 to 2.41 at the route pitch) |
+| 20 | 0.390 | Metal1/Metal1 space 180 nm between Metal1 of N4 gate contact on the trunk (x 28.67 to 28.93, y 2.59 to 2.75 at the route pitch) and Metal1 of N3 N3 dogleg at column 20 from y 2330 to 3010 (x 30.16 to 30.32, y 2.25 to 3.09 at the route pitch) |
+| 22 | 0.510 | Activ/Activ space 210 nm between Activ of the fixed shapes of diffusion (x 27.21 to 30.39, y 3 to 3.3 at the route pitch) and Activ of the fixed shapes of diffusion (x 32.97 to 36.15, y 2.5 to 3.3 at the route pitch) |
+| 25 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of N2 N2 dogleg at column 24 from y 1650 to 1990 (x 11.44 to 36.08, y 1.57 to 1.73 at the route pitch) and Metal1 of CLK CLK dogleg at column 25 from y 1310 to 1650 (x 37.36 to 43.28, y 1.57 to 1.73 at the route pitch) |
+| 26 | 0.320 | Metal1/Metal1 space 180 nm between Metal1 of CLK CLK dogleg at column 25 from y 1310 to 1650 (x 37.36 to 37.52, y 1.23 to 1.73 at the route pitch) and Metal1 of X Metal2 from the strip (x 38.735 to 39.025, y 0.865 to 1.075 at the route pitch) |
+| 27 | 0.425 | the window of the landing on column 27 |
+| 28 | 0.515 | Metal2/Metal2 space 210 nm between Metal2 of CLK CLK landing at x 40320 y 1260 on column 27 joined at y 1260 (x 40.22 to 40.42, y 0.9 to 1.62 at the route pitch) and Metal2 of N1 Metal2 to the other row's strip (x 41.66 to 41.86, y 0.46 to 3.32 at the route pitch) |
+| 30 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of CLK CLK dogleg at column 25 from y 1310 to 1650 (x 37.36 to 43.28, y 1.57 to 1.73 at the route pitch) and Metal1 of N1 N1 dogleg at column 30 from y 1310 to 1650 (x 44.56 to 54.8, y 1.57 to 1.73 at the route pitch) |
+| 31 | 0.390 | Metal1/Metal1 space 180 nm between Metal1 of N1 N1 dogleg at column 30 from y 1310 to 1650 (x 41.68 to 44.72, y 1.23 to 1.39 at the route pitch) and Metal1 of D gate contact on the trunk (x 45.95 to 46.21, y 1.23 to 1.39 at the route pitch) |
+| 32 | 0.420 | the window of the landing on column 32 |
+| 34 | 0.515 | Metal2/Metal2 space 210 nm between Metal2 of D D landing at x 47520 y 1260 on column 32 joined at y 1310 (x 47.42 to 47.62, y 0.9 to 1.62 at the route pitch) and Metal2 of N1 Metal2 to the other row's strip (x 50.3 to 50.5, y 0.46 to 3.32 at the route pitch) |
+| 37 | 0.395 | GatPoly/GatPoly space 180 nm between GatPoly of N2 shifted gate contact on the trunk (x 53.13 to 53.43, y 1.84 to 2.14 at the route pitch) and GatPoly of the fixed shapes of N1 (x 54.655 to 54.785, y 0.3 to 3.48 at the route pitch) |
+| 38 | 0.340 | Metal1/Metal1 space 180 nm between Metal1 of N1 N1 dogleg at column 30 from y 1310 to 1650 (x 44.56 to 54.8, y 1.57 to 1.73 at the route pitch) and Metal1 of N2 Metal1 from the strip (x 56.08 to 56.24, y 0.55 to 2.07 at the route pitch) |
 
 Options: place_rlimit 3600000000, route_rlimit 1600000000, compact_rlimit 50000.
 
 | question | answer | rlimit count |
 |---|---|---|
-| place group 0 in 8 slots | sat | 10034 |
-| place group 0 in 7 slots | sat | 9828 |
-| place group 0 in 6 slots | unsat | 251871 |
-| place group 0 in 6 slots without ranks | unsat | 262022 |
-| place group 0 unpaired gates <= 2 | unsat | 150023 |
-| place group 0 unpaired gates <= 3 | unsat | 33288 |
-| place group 0 net spans <= 48 | sat | 145099 |
-| place group 0 net spans <= 15 | unsat | 176025 |
-| place group 0 net spans <= 23 | unsat | 867353 |
-| place group 0 net spans <= 27 | sat | 183780 |
-| place group 0 net spans <= 25 | sat | 80433 |
-| place group 0 net spans <= 24 | sat | 4694 |
-| place group 1 in 4 slots | sat | 2268 |
-| place group 1 in 3 slots | sat | 938 |
-| place group 1 in 2 slots | sat | 916 |
+| place group 0 in 6 slots | sat | 4229 |
+| place group 0 in 5 slots | sat | 17196 |
+| place group 0 in 4 slots | unsat | 62471 |
+| place group 0 in 4 slots without ranks | sat | 5425 |
+| place group 0 in 4 slots with every rank | unsat | 64139 |
+| place group 0 unpaired gates <= 2 | sat | 2500 |
+| place group 0 unpaired gates <= 1 | unsat | 103322 |
+| place group 0 net spans <= 36 | sat | 8551 |
+| place group 0 net spans <= 18 | sat | 25452 |
+| place group 0 net spans <= 7 | unsat | 19296 |
+| place group 0 net spans <= 11 | unsat | 69762 |
+| place group 0 net spans <= 13 | unsat | 185203 |
+| place group 0 net spans <= 14 | sat | 8280 |
+| place group 1 in 4 slots | sat | 1752 |
+| place group 1 in 3 slots | sat | 937 |
+| place group 1 in 2 slots | sat | 1528 |
 | place group 1 in 1 slots | unsat | 177 |
 | place group 1 in 1 slots without ranks | unsat | 178 |
-| place group 1 net spans <= 20 | sat | 1200 |
-| place group 1 net spans <= 3 | sat | 1272 |
-| place group 1 net spans <= 1 | sat | 1151 |
-| place group 1 net spans <= 0 | sat | 1181 |
-| place group 2 in 4 slots | sat | 1975 |
-| place group 2 in 3 slots | sat | 898 |
-| place group 2 in 2 slots | sat | 1100 |
+| place group 1 net spans <= 20 | sat | 1095 |
+| place group 1 net spans <= 2 | sat | 1158 |
+| place group 1 net spans <= 1 | sat | 1114 |
+| place group 1 net spans <= 0 | sat | 1091 |
+| place group 2 in 4 slots | sat | 1795 |
+| place group 2 in 3 slots | sat | 950 |
+| place group 2 in 2 slots | sat | 861 |
 | place group 2 in 1 slots | unsat | 177 |
 | place group 2 in 1 slots without ranks | unsat | 178 |
-| place group 2 net spans <= 8 | sat | 1467 |
-| place group 2 net spans <= 3 | unsat | 1258 |
-| place group 2 net spans <= 5 | unsat | 1345 |
-| place group 3 in 4 slots | sat | 1975 |
-| place group 3 in 3 slots | sat | 898 |
-| place group 3 in 2 slots | sat | 1100 |
+| place group 2 net spans <= 8 | sat | 1496 |
+| place group 2 net spans <= 3 | unsat | 1261 |
+| place group 2 net spans <= 5 | unsat | 1394 |
+| place group 3 in 4 slots | sat | 1795 |
+| place group 3 in 3 slots | sat | 950 |
+| place group 3 in 2 slots | sat | 861 |
 | place group 3 in 1 slots | unsat | 177 |
 | place group 3 in 1 slots without ranks | unsat | 178 |
-| place group 3 net spans <= 8 | sat | 1467 |
-| place group 3 net spans <= 3 | unsat | 1258 |
-| place group 3 net spans <= 5 | unsat | 1345 |
-| place group 4 in 15 slots | sat | 1871 |
-| place group 4 in 14 slots | sat | 17099 |
-| place group 4 in 13 slots | sat | 2299 |
-| place group 4 in 12 slots | sat | 1915 |
-| place group 4 in 11 slots | sat | 2079 |
-| place group 4 in 10 slots | sat | 2136 |
-| place group 4 in 9 slots | sat | 5083 |
-| place group 4 in 8 slots | sat | 3487 |
-| place group 4 in 7 slots | unsat | 4969925 |
-| place group 4 in 7 slots without ranks | unsat | 4926038 |
-| place group 4 net spans <= 45 | sat | 5675 |
-| place group 4 net spans <= 21 | unsat | 152026 |
-| place group 4 net spans <= 32 | unsat | 4283888 |
-| place group 4 net spans <= 38 | unsat | 34650301 |
-| place group 4 net spans <= 41 | unsat | 46902149 |
-| place group 4 net spans <= 42 | sat | 7239 |
-| place group 5 in 3 slots | sat | 592 |
-| place group 5 in 2 slots | sat | 524 |
-| place group 5 in 1 slots | unsat | 117 |
-| place group 5 in 1 slots without ranks | unsat | 118 |
-| place group 5 net spans <= 6 | sat | 957 |
-| place group 5 net spans <= 3 | unsat | 867 |
-| place group 5 net spans <= 5 | unsat | 870 |
-| place dalyx_detffp_1 in 36 slots, strips outermost | sat | 101385318 |
-| place dalyx_detffp_1 in 30 slots, strips outermost | sat | 99259479 |
-| place dalyx_detffp_1 in 27 slots, strips outermost | sat | 69259069 |
-| place dalyx_detffp_1 net spans <= 193 | sat | 1090474 |
-| place dalyx_detffp_1 net spans <= 174 | unsat | 157496784 |
-| route dalyx_detffp_1 in 27 slots | sat | 72715920 |
-| route dalyx_detffp_1 Metal2 trunks <= 4 | unsat | 519320 |
-| route dalyx_detffp_1 Via1 count <= 30 | sat | 35513 |
-| route dalyx_detffp_1 Via1 count <= 27 | sat | 91783 |
-| compact in 168 sites | sat | 49 |
-| compact in 36 sites | unsat | 41 |
-| route dalyx_detffp_1 in 27 slots without 19 sets | unsat | 83000348 |
+| place group 3 net spans <= 8 | sat | 1496 |
+| place group 3 net spans <= 3 | unsat | 1261 |
+| place group 3 net spans <= 5 | unsat | 1394 |
+| place group 4 in 3 slots | sat | 607 |
+| place group 4 in 2 slots | sat | 674 |
+| place group 4 in 1 slots | unsat | 117 |
+| place group 4 in 1 slots without ranks | unsat | 118 |
+| place group 4 net spans <= 6 | sat | 813 |
+| place group 4 net spans <= 3 | unsat | 824 |
+| place group 4 net spans <= 5 | unsat | 1348 |
+| place group 5 in 4 slots | sat | 1309 |
+| place group 5 in 3 slots | sat | 1028 |
+| place group 5 in 2 slots | sat | 1049 |
+| place group 5 in 1 slots | unsat | 177 |
+| place group 5 in 1 slots without ranks | unsat | 178 |
+| place group 5 net spans <= 20 | sat | 1128 |
+| place group 5 net spans <= 3 | sat | 1236 |
+| place group 5 net spans <= 1 | sat | 1158 |
+| place group 5 net spans <= 0 | sat | 1136 |
+| place dalyx_detffp_1 in 36 slots, strips outermost | sat | 54172286 |
+| place dalyx_detffp_1 in 19 slots, strips outermost | sat | 37320071 |
+| place dalyx_detffp_1 in 17 slots, strips outermost | unsat | 16985485 |
+| place dalyx_detffp_1 net spans <= 123 | sat | 48556489 |
+| place dalyx_detffp_1 net spans <= 111 | unsat | 114168747 |
+| route dalyx_detffp_1 in 19 slots | sat | 29089375 |
+| route dalyx_detffp_1 Via1 count <= 24 | sat | 13091 |
+| route dalyx_detffp_1 Via1 count <= 22 | sat | 14429 |
+| compact in 120 sites | sat | 49 |
+| compact in 26 sites | sat | 397 |
+| compact in 25 sites | unsat | 43 |
+| route dalyx_detffp_1 in 19 slots without 23 sets | unsat | 36081205 |
 
-The largest count of one call is 157496784.
+The largest count of one call is 114168747.
 
 ## dalyx_detffc_1
 
