@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "sizing"))
 
-from size_detff import SizingError, crossing, kit_paths, pwl, require_ngspice, run_deck, value_at
+from size_detff import SizingError, crossing, kit_paths, pwl, require_ngspice, run_deck, value_at, verdict
 
 REPO = Path(__file__).resolve().parents[1]
 ROWS = REPO / "benches" / "capture.toml"
@@ -362,12 +362,10 @@ def main():
     except SizingError as error:
         print(f"capture bench failed: {error}", file=sys.stderr)
         return 1
-    for failure in failures:
-        print(f"check failed: {failure}", file=sys.stderr)
-    if failures:
-        return 1
-    print("capture bench: all rows pass or are listed misses", flush=True)
-    return 0
+    code = verdict(failures)
+    if code == 0:
+        print("capture bench: all rows pass or are listed misses", flush=True)
+    return code
 
 
 if __name__ == "__main__":

@@ -53,9 +53,11 @@ Before the cuts, with 5 by 5 tables and the three cells of that time, 1292 and 1
 | internal energy of a clock edge that leaves Q alone | the third and fifth edges of the DET arc runs at the least load, with D and Q high and with both low |
 | internal energy of D | D rises and falls with CLK held high and held low |
 | pin capacitance | charge from the pin's source over the edge, divided by VDD, at the second slew. CLK is taken from edges that leave Q alone |
-| set-up and hold | bisection of the data edge's distance from the clock edge (below) |
-| least CLK pulse width | a scan down the width of two CLK pulses, each of which must write the latch that opens during it, with a bisection of the first step that fails (below) |
+| set-up and hold | bisection of the data edge's distance from the clock edge, with 1 fF on Q (below) |
+| least CLK pulse width | a scan down the width of two CLK pulses, each of which must write the latch that opens during it, with a bisection of the first step that fails, with 1 fF on Q (below) |
 | leakage | the state is reached by a capture that changes Q, and the supply current is read after the cell's settle time |
+
+dalyx_detffp_1 fails its hold at a falling edge with D rising, at tt and ss, and its high CLK pulse width at ss, when Q carries 6 fF instead, in a probe run of char.check on 2026-12-25 whose script is not in the repository.
 
 A capture counts only when Q ends at the captured value, crosses mid-rail once after the clock edge and reaches it within 10% of the CLK to Q delay that the same run gives with the data edge far away (1.5 ns before the clock edge for set-up, 1 ns after it for hold). Set-up is searched between 1.5 ns and -0.2 ns and hold between 1 ns and -2 ns. The bisection takes a fixed count of steps, which brings each window down to a third of 10 ps or less (9 steps for set-up, 10 for hold), and the Liberty holds the last passing value.
 

@@ -4,28 +4,25 @@ CI must end within 60 minutes on a machine with two cores, and the plan asks for
 
 ## The measured run
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c47b9a4, with an empty HOME and a bare environment, pinned to two cores of an 8-core machine by taskset while the other six were almost idle. Each line of its output was stamped with the seconds since the start. The run ended with exit 0 and SIGNOFF OPEN after 3445 s (57.4 min).
+The figures below come from one run of `.ci/run` on a clean clone of commit a3c8c9b, with an empty HOME and a bare environment, pinned to two cores of an 8-core machine by taskset while other simulations used the other six. Each line of its output was stamped with the seconds since the start. The run ended with exit 0 and SIGNOFF OPEN after 1759 s (29.3 min).
 
 `make` runs two jobs at a time, so draws, extractions, characterisation, the block and the tests overlap. The table gives each step's span in seconds from the start.
 
 | step | plan's estimate, ten cells | from | to | measured, four cells |
 |---|---|---|---|---|
-| install and build dalyx | 3 min | 0 | 43 | 0.7 min. The packages were already on the machine, so apt only checked them |
-| draw | 3 min | 43 | 1033 | dalyx_detffp_1 took 691 s, dalyx_detff_1 500 s and dalyx_detffc_1 490 s, each on one core, and dalyx_clkinv_1 0.4 s |
-| extract | 1 min | 735 | 1743 | a few seconds a cell, each when a job slot was free |
-| characterise at two corners | 20 min | 742 | 2365 | 27.1 min. The eight cell and corner runs took 2678 s of one core together, from 3 s (dalyx_clkinv_1) to 492 s (dalyx_detffp_1 at tt) |
-| route the block | 5 min | 1745 | 1883 | 2.3 min, on one thread beside the characterisation |
-| C++ and Python tests, keeper-second | 2 min | 1220 | 1301 | 1.4 min, in a job slot between two characterisations |
-| DET constraint check | | 2365 | 2464 | 1.7 min, both corners after the last Liberty |
-| block-sim | | 2464 | 2464 | under 1 s |
-| signoff run | 25 min | 2464 | 3445 | 16.4 min. arcs takes 270 s, and the three faults 710 s side by side. mp4_gate redraws dalyx_detffp_1, and poly_spacing redraws dalyx_detffc_1 and is followed by its stand-in, which built the program's tests twice, once without the fault |
-| total | 59 min | 0 | 3445 | 57.4 min |
+| install and build dalyx | 3 min | 0 | 29 | 0.5 min. The packages were already on the machine, so apt only checked them |
+| draw | 3 min | 29 | 418 | dalyx_detff_1 took 292 s, dalyx_detffc_1 213 s and dalyx_detffp_1 176 s, each on one core, and dalyx_clkinv_1 0.2 s |
+| extract | 1 min | 322 | 884 | a few seconds a cell, each when a job slot was free |
+| characterise at two corners | 20 min | 325 | 1276 | 15.9 min. The eight cell and corner runs took 1599 s of one core together, from 2 s (dalyx_clkinv_1) to 303 s (dalyx_detffc_1 at ss) |
+| route the block | 5 min | 884 | 972 | 1.5 min, on one thread beside the characterisation |
+| C++ and Python tests, keeper-second | 2 min | 571 | 626 | 0.9 min, in a job slot between two characterisations |
+| capture bench | | 909 | 928 | 0.3 min, seven rows |
+| DET constraint check | | 1230 | 1303 | 1.2 min, each corner after its Liberty |
+| block-sim | | 1303 | 1303 | under 1 s |
+| signoff run | 25 min | 1303 | 1759 | 7.6 min. arcs takes 150 s, and the three faults 306 s side by side. mp4_gate redraws dalyx_detffp_1, and poly_spacing redraws dalyx_detffc_1 |
+| total | 59 min | 0 | 1759 | 29.3 min |
 
-The run before it, on commit 87033bb with the tests after the characterisation, took 3555 s (59.3 min) on the same setup while other work used the other six cores. Its draws took 661 s, 544 s and 368 s. Draw and simulation times move by a tenth or more between such runs.
-
-Two changes followed this run. The constraint check of each corner now starts as soon as its Liberty is written, and the stand-in of poly_spacing draws one small test case with a build of the program alone instead of building the program's tests.
-
-The run stays under 60 minutes by 2.6 min, and it is 7.4 min over the plan's 50 minute mark. The draws of the flip-flops take 28 minutes of one core, and the faults' two redraws another 20, against the plan's 3 minutes for all ten cells. Those are the items to cut before more cells or the noise bench join CI, and plan:ci:time in signoff/pending holds this.
+The run stays under the plan's 50 minute mark by 20.7 min. The earlier runs of commits 87033bb (3555 s) and c47b9a4 (3445 s) on the same setup took almost twice as long. Every draw and characterisation ran faster in this run, and the draw of dalyx_detffp_1 most, from 691 s in the run of c47b9a4 to 176 s.
 
 ## The run before dalyx_detffc_1
 
