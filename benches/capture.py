@@ -66,6 +66,8 @@ def read_rows(path):
     checked = []
     for number, row in enumerate(rows, start=1):
         where = f"row {number} of {path}"
+        if not isinstance(row, dict):
+            raise SizingError(f"{where} is not a table")
         missing = ROW_KEYS - set(row)
         if missing:
             raise SizingError(f"{where} has no {sorted(missing)[0]}")

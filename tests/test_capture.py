@@ -57,6 +57,7 @@ def test_committed_rows_read():
     (GOOD_ROW.replace("temperature = -40", "temperature = 151"), "temperature 151, outside"),
     (GOOD_ROW + GOOD_ROW, "lists dalyx_detffp_1 ss 1.08 V -40 C twice"),
     ("[[row]\ncell = 1\n", "unreadable rows file"),
+    ("row = [1, 2]\n", "row 1 of .* is not a table"),
 ])
 def test_bad_rows_fail(tmp_path, text, message):
     with pytest.raises(SizingError, match=message):
@@ -103,7 +104,7 @@ def test_clock_rises_first():
     assert points[4][1] == 0.0
 
 
-# Judgement on a waveform worked by hand
+# Judgement on a waveform with known crossings
 
 def waveform(q_levels, moves=None):
     """CLK as the bench drives it and Q holding q_levels[k] from 0.5 ns after edge k.
@@ -174,7 +175,7 @@ def test_low_just_past_the_limit(level, passed):
     assert record["passed"] is passed
 
 
-def test_delay_by_hand():
+def test_delay_from_a_known_crossing():
     # Q crosses mid-rail 0.3 ns after the rising CLK edge 2, and the 50 ps CLK ramp is centred on the edge.
     records = capture.judge(waveform([0, 0, 1, 0, 1], moves={2: 0.3e-9}), VDD, bits=BITS, first_checked=1)
     assert records[1]["delay"] == pytest.approx(0.3e-9, abs=1e-13)
@@ -229,7 +230,9 @@ def test_slowest_in_both_orders():
 
 # ngspice's own reading
 
-MEASURE_LOG = "capture_edge        =  1.20250e-08\ncapture_q           =  1.25000e-08\ncapture_level       =  1.19000e+00\n"
+MEASURE_LOG = ("capture_edge        =  1.20250e-08\n"
+               "capture_q           =  1.25000e-08\n"
+               "capture_level       =  1.19000e+00\n")
 
 
 def test_measures_read_and_agree():

@@ -328,7 +328,6 @@ def choose(results):
     return {"pick": None, "candidates": [], "closest": max(results, key=closeness)}
 
 
-
 # Runs
 
 def run_case(root, kit, sizing, corner):
@@ -655,15 +654,16 @@ def write_report(root, command, results, choice, clock_pin, minutes, jobs):
         f"| at least {KEEPER_HIGH_LIMIT:.1f} |",
         f"| keeper_low | largest X over VDD, {SETTLE * 1e9:.1f} ns after a falling edge that passes a low through MP3 "
         f"| at most {KEEPER_LOW_LIMIT:.2f} |",
-        f"| margin | least over both edge kinds at ss of {SETTLE * 1e9:.1f} ns minus CLK to Q | largest wins among equal CLK gate widths |",
+        f"| margin | least over both edge kinds at ss of {SETTLE * 1e9:.1f} ns minus CLK to Q | largest wins among "
+        "equal CLK gate widths |",
         "| read disturb | largest distance of the latch node being read (N3 after a rising edge, N1 after a falling "
         "edge) from its rail, over VDD, from the edge to the check time | reported only |",
         "",
         "The pick is taken among sizings that capture on both edges at every condition. Those that also meet "
         "keeper_high at tt and ss come first. Then the least gate width on CLK wins, since the clock's charge is "
-        "the supply current that the library exists to cut, and then the largest margin at ss. When no sizing captures, the "
-        "closest is the one that captures on the most edge kinds at ss, then at tt, and then fails the fewest edges "
-        "at ss. The script exits with 1 when no sizing captures on both edges at every condition.",
+        "the supply current that the library exists to cut, and then the largest margin at ss. When no sizing "
+        "captures, the closest is the one that captures on the most edge kinds at ss, then at tt, and then fails "
+        "the fewest edges at ss. The script exits with 1 when no sizing captures on both edges at every condition.",
         "",
         "## Corners and bench",
         "",
