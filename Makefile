@@ -27,7 +27,7 @@ SLOW = build/lib/dalyx_slow_1p08V_125C.lib
 MODELS = $(CELLS:%=build/verilog/%.v)
 CHARACTERISER = $(wildcard char/*.py) char/clock_limits.toml
 
-.PHONY: all check unit-tests draw-case extracted keeper-second capture constraint-check constraint-check-tt constraint-check-ss views summary pending clean FORCE
+.PHONY: all check unit-tests draw-case extracted keeper-second capture recheck constraint-check constraint-check-tt constraint-check-ss views summary pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md $(TYPICAL) $(SLOW) $(MODELS) block
@@ -151,7 +151,7 @@ unit-tests: $(PROGRAM)
 # Check everything
 # The tests and benches are prerequisites, so that make runs them in job slots that the last
 # characterisations leave free.
-check: all unit-tests keeper-second capture constraint-check
+check: all unit-tests keeper-second capture recheck constraint-check
 	$(MAKE) block-sim
 	@echo "== signoff"
 	signoff run signoff/dalyx.toml
@@ -172,6 +172,11 @@ keeper-second: build/extracted/dalyx_detffp_1.spice
 capture: $(EXTRACTED)
 	@echo "== capture bench"
 	python3 benches/capture.py
+
+# Re-simulate Liberty entries with long phases, a fine step and both histories of Q
+recheck: $(TYPICAL) $(SLOW)
+	@echo "== Liberty re-simulation"
+	python3 -m char.recheck --jobs $(JOBS)
 
 pending:
 	@echo "== open items in signoff/pending"

@@ -9,6 +9,8 @@ DATA_SLEW = 50e-12
 # Time for an output to settle after a clock or data edge, per pF of load and at no load.
 SETTLE_FIXED = 1.2e-9
 SETTLE_PER_PF = 40e-9
+# Share of the maximum step for the one repeat of a run that ngspice stopped with 'timestep too small'
+RETRY_STEP_SHARE = 0.9
 
 
 class Context:
@@ -46,9 +48,16 @@ class Context:
     def simulate(self, name, body, stop, vectors, max_step=spice.MAX_STEP):
         run_name = f"{self.name}_{name}"
         title = f"{self.name} {name}, {self.corner['name']}"
-        text = spice.deck(title, self.corner, self.kit, self.netlist,
-                          [f"VCELL vdd_cell 0 {self.vdd}", self.instance(), *body],
-                          stop, vectors, f"{run_name}.txt", max_step)
+        lines = [f"VCELL vdd_cell 0 {self.vdd}", self.instance(), *body]
+        text = spice.deck(title, self.corner, self.kit, self.netlist, lines, stop, vectors, f"{run_name}.txt", max_step)
+        try:
+            return spice.run(self.run_dir, run_name, text, stop, self.kit)
+        except spice.TimestepError as error:
+            # ngspice 45 sometimes stops at a source's breakpoint with a step near 1e-24 s. The same
+            # deck with a slightly shorter maximum step runs through.
+            print(f"{error}; running again with a maximum step of {RETRY_STEP_SHARE * max_step:.3g} s", flush=True)
+        text = spice.deck(title, self.corner, self.kit, self.netlist, lines, stop, vectors, f"{run_name}.txt",
+                          RETRY_STEP_SHARE * max_step)
         return spice.run(self.run_dir, run_name, text, stop, self.kit)
 
 

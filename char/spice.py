@@ -29,6 +29,10 @@ class CharError(Exception):
     pass
 
 
+class TimestepError(CharError):
+    """ngspice stopped with 'timestep too small'."""
+
+
 # Kit and tools
 
 def require_ngspice():
@@ -116,13 +120,16 @@ def run(run_dir, name, text, stop, kit):
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, env=env,
                                 stdout=handle, stderr=subprocess.STDOUT)
     log_text = log.read_text(errors="replace")
+    for line in log_text.splitlines():
+        if "timestep too small" in line.lower():
+            raise TimestepError(f"ngspice reported '{line.strip()}' on {deck_path}, see {log}")
     if result.returncode != 0:
         reasons = [line.strip() for line in log_text.splitlines() if line.lower().startswith("error")]
         reason = f" ({reasons[0]})" if reasons else ""
         raise CharError(f"ngspice exited with {result.returncode} on {deck_path}{reason}, see {log}")
     for line in log_text.splitlines():
         lower = line.lower()
-        if lower.startswith("error") or "aborted" in lower or "timestep too small" in lower:
+        if lower.startswith("error") or "aborted" in lower:
             raise CharError(f"ngspice reported '{line.strip()}' on {deck_path}, see {log}")
     if not data.is_file():
         raise CharError(f"ngspice wrote no data for {deck_path}, see {log}")

@@ -126,9 +126,9 @@ The cell's outline is drawn on prBoundary.boundary (189/4), read from the kit's 
 
     make check
 
-This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest (`make unit-tests`), compares the keeper bench with a second simulation (`make keeper-second`), runs the capture bench on the extracted DET cells (`make capture`), checks the DET set-up, hold and pulse widths of both Liberty files against fresh runs (`make constraint-check`), simulates the routed block with the cells' Verilog models (`make block-sim`), and then runs the whole sign-off.
+This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest (`make unit-tests`), compares the keeper bench with a second simulation (`make keeper-second`), runs the capture bench on the extracted DET cells (`make capture`), re-simulates delays, slews and pulse widths of both Liberty files (`make recheck`), checks the DET set-up, hold and pulse widths of both Liberty files against fresh runs (`make constraint-check`), simulates the routed block with the cells' Verilog models (`make block-sim`), and then runs the whole sign-off.
 
-The tests, keeper-second, the capture bench and the constraint check are prerequisites of check, so make runs them in the job slots that the last characterisations leave free.
+The tests, keeper-second, the capture bench, the re-simulation and the constraint check are prerequisites of check, so make runs them in the job slots that the last characterisations leave free.
 
     signoff run signoff/dalyx.toml
 
@@ -149,6 +149,15 @@ The sign-off runs two benches of the project at tt and ss on the extracted netli
 `make keeper-second` extracts dalyx_detffp_1 and runs benches/keeper_second.py. It reads the keeper bench's figures through `signoff sim` at tt and runs its own ngspice deck with an ideal clock at the pin, and it fails when the two high fractions differ by more than 0.02 of VDD.
 
 `make capture` runs benches/capture.py on the extracted netlists. Each row of benches/capture.toml names a cell, a model corner of the kit, a supply and a temperature, and the rows cover conditions away from the two Liberty corners. CLK at 250 MHz and D each come through an sg13g2_buf_1 from 50 ps ramps, D changes 1 ns before each edge, and Q carries 6 fF. After four warm-up bits, the ten checked bits give each edge kind every pair of old and new Q. A row passes when Q lies within 10% of VDD of the bit that an edge takes at the next CLK edge, for every checked edge. The bench prints the least margin and the slowest CLK to Q of each edge kind and Q direction. ngspice's own measure of one edge must agree with the bench's reading within 0.01 of VDD and 2 ps. A row that fails must be listed, with its reason, in tests/cases/capture_misses.txt, and a listed row that passes fails the bench until it is taken off the list.
+
+`make recheck` runs python3 -m char.recheck on the extracted netlists against build/lib. Its rows, in char/recheck.toml, are of two kinds.
+
+| row | what runs | passes when |
+|---|---|---|
+| [[arc]] | a cell at one corner, at a CLK or input slew and a load that are index points of the Liberty. A DET cell takes 15 bits with 4 ns phases, D moving 2 ns before each edge, so that each edge kind moves Q both ways after an edge that moved Q and after one that left it. The inverter's input rises and falls twice | every delay and output slew lies within 5% or 2 ps, whichever is larger, of the re-simulated figure |
+| [[pulse]] | the characteriser's pulse pair at each width of a list, with 1 fF on Q | every width at or above the Liberty's min_pulse_width works |
+
+Its runs step at most 1 ps. A row that fails must be listed, with its reason, in tests/cases/recheck_misses.txt, and a listed row that passes fails the bench until it is taken off the list.
 
 The fault mp4_gate (tests/faults/mp4_gate.patch) ties the gate of MP4 to X. signoff applies it to a copy, redraws and extracts dalyx_detffp_1 there, and expects the spec row keeper_low_held to fail. MP4 then conducts while X is low, and once the NMOS stack lets go of X it pulls the low that MP3 holds towards mid-rail. keeper_low_held, in signoff/dalyx.toml, holds X within 0.1 of VDD of ground at every corner. It gates where the locked row keeper_low, a stretch row, does not. keeper_high does not show the fault, because the PMOS stack takes X to VDD before D changes and X then keeps its charge to the end of the phase.
 
