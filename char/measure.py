@@ -9,6 +9,11 @@ DATA_SLEW = 50e-12
 # Time for an output to settle after a clock or data edge, per pF of load and at no load.
 SETTLE_FIXED = 1.2e-9
 SETTLE_PER_PF = 40e-9
+# D of a DET arc moves this long before the CLK ramp starts, well clear of every set-up push-out.
+DATA_LEAD = 1.5e-9
+# Delay and slew runs step finer than the searches. Against 0.2 ps steps, 2 ps moves an output
+# slew by 0.1 ps, where the searches' 10 ps moves it by 2 ps.
+ARC_STEP = 2e-12
 # Share of the maximum step for the one repeat of a run that ngspice stopped with 'timestep too small'
 RETRY_STEP_SHARE = 0.9
 
@@ -146,7 +151,7 @@ def inverter_arc(context, slew, load, side=None):
     wave.ramp(second, slew, 0)
     name = f"arc_{slew * 1e12:.0f}ps_{load * 1e15:.0f}ff{context.side_name(side)}"
     waves = context.simulate(name, [wave.source("VA", "a"), f"CLOAD y 0 {load:.6g}", *context.side_sources(side)],
-                             stop, ["v(a)", "v(y)", "i(vcell)", "i(va)"])
+                             stop, ["v(a)", "v(y)", "i(vcell)", "i(va)"], ARC_STEP)
     half = ramp_time(slew) / 2
     fall, fall_slew = output_edge(waves, vdd, "y", first - half, -1, f"{name} Y fall")
     rise, rise_slew = output_edge(waves, vdd, "y", second - half, 1, f"{name} Y rise")
@@ -167,23 +172,25 @@ def inverter_arc(context, slew, load, side=None):
 def det_arc(context, edge, slew, load, side=None):
     """Four CLK edges: Q rises at the second and falls at the fourth, both of the given direction.
 
-    The third edge goes the other way with D equal to Q and must leave Q alone.
+    The third edge goes the other way with D equal to Q and must leave Q alone. D moves DATA_LEAD
+    before the CLK ramps of the second and fourth edges start, once Q has settled from the edge before.
     """
     vdd = context.vdd
     after = 1 if edge == "rise" else 0
-    phase = 2 * ramp_time(slew) + settle_time(load, context.cell)
+    phase = 2 * ramp_time(slew) + settle_time(load, context.cell) + DATA_LEAD
     clock = Wave(vdd, after)
     data = Wave(vdd, 0)
     times = [0.3e-9 + ramp_time(slew) + index * phase for index in range(4)]
     for middle in times:
         clock.ramp(middle, slew, 1 - clock.level)
-    data.ramp(times[0] + phase / 2, DATA_SLEW, 1)
-    data.ramp(times[2] + phase / 2, DATA_SLEW, 0)
+    lead = ramp_time(slew) / 2 + DATA_LEAD
+    data.ramp(times[1] - lead, DATA_SLEW, 1)
+    data.ramp(times[3] - lead, DATA_SLEW, 0)
     stop = times[3] + phase
     name = f"arc_{edge}_{slew * 1e12:.0f}ps_{load * 1e15:.0f}ff{context.side_name(side)}"
     waves = context.simulate(name, [clock.source("VCLK", "clk"), data.source("VD", "d"), f"CLOAD q 0 {load:.6g}",
                                     *context.side_sources(side)],
-                             stop, ["v(clk)", "v(d)", "v(q)", "i(vcell)"])
+                             stop, ["v(clk)", "v(d)", "v(q)", "i(vcell)"], ARC_STEP)
     half = ramp_time(slew) / 2
     rise, rise_slew = output_edge(waves, vdd, "q", times[1] - half, 1, f"{name} Q rise")
     fall, fall_slew = output_edge(waves, vdd, "q", times[3] - half, -1, f"{name} Q fall")

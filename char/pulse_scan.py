@@ -1,5 +1,6 @@
 """CLK pulse widths of the DET cells, scanned on a fixed grid against the Liberty."""
 
+import math
 import sys
 import time
 from pathlib import Path
@@ -10,6 +11,10 @@ from .spice import CharError
 
 STEP = 25e-12
 WIDTHS = [STEP * point for point in range(1, 61)]
+# A band where the second edge meets Q's own edge can be narrower than STEP, so the widths just
+# above the Liberty's value are also tried in fine steps.
+FINE_STEP = 2e-12
+FINE_SPAN = 500e-12
 CORNER_NAMES = ["tt", "ss"]
 LIBERTY = {"tt": "build/lib/dalyx_typ_1p20V_25C.lib", "ss": "build/lib/dalyx_slow_1p08V_125C.lib"}
 REPORT = spice.REPO / "doc" / "pulse_scan.md"
@@ -27,6 +32,14 @@ def bands(widths, works):
         else:
             found.append((width, width, good))
     return found
+
+
+def case_widths(limit):
+    """The coarse widths and the fine ones from the Liberty's value up, in rising order, in seconds."""
+    first = math.ceil(round(limit / FINE_STEP, 6)) * FINE_STEP
+    fine = [first + FINE_STEP * point for point in range(round(FINE_SPAN / FINE_STEP) + 1)]
+    widths = {round(width * 1e15): width for width in WIDTHS + fine}
+    return [widths[key] for key in sorted(widths)]
 
 
 def safe_above(widths, works, limit):
@@ -69,7 +82,7 @@ def scan(names, jobs, work):
         for corner_name in CORNER_NAMES:
             limits = liberty_widths(LIBERTY[corner_name], name)
             plans.append((name, cell, netlist, corner_name, limits))
-    total = sum(len(limits) for *_, limits in plans) * len(WIDTHS)
+    total = sum(len(case_widths(limit)) for *_, limits in plans for limit in limits.values())
     pool = run.Pool(jobs, Path(work), total)
     print(f"== pulse scan of {', '.join(names)}: {total} ngspice runs on {jobs} workers", flush=True)
 
@@ -77,8 +90,8 @@ def scan(names, jobs, work):
     tasks, keys = [], []
     for name, cell, netlist, corner_name, limits in plans:
         context = run.WorkerContext(pool, name, cell, spice.corner(corner_name), kit, netlist.resolve(), None)
-        for level, slew in limits:
-            for width in WIDTHS:
+        for (level, slew), limit in limits.items():
+            for width in case_widths(limit):
                 tasks.append((f"{name} {corner_name} pulse {level} {slew} ns {width * 1e12:.0f} ps",
                               lambda c=context, v=level, w=width, s=slew: measure.det_pulse(c, v, w, s * 1e-9)))
                 keys.append((name, corner_name, level, slew))
@@ -91,8 +104,9 @@ def scan(names, jobs, work):
     for name, cell, netlist, corner_name, limits in plans:
         for (level, slew), limit in sorted(limits.items()):
             works = outcomes[(name, corner_name, level, slew)]
+            widths = case_widths(limit)
             rows.append({"cell": name, "corner": corner_name, "level": level, "slew": slew, "limit": limit,
-                         "bands": bands(WIDTHS, works), "safe": safe_above(WIDTHS, works, limit)})
+                         "bands": bands(widths, works), "safe": safe_above(widths, works, limit)})
     return rows, time.monotonic() - pool.started
 
 
@@ -126,8 +140,9 @@ def write_report(path, rows, seconds, jobs):
         "new value at each and ends there.",
         "",
         f"The scan below tries every width from {WIDTHS[0] * 1e12:.0f} to {WIDTHS[-1] * 1e12:.0f} ps in steps "
-        f"of {STEP * 1e12:.0f} ps at each CLK slew of the Liberty's min_pulse_width tables. \"safe\" says "
-        "whether every scanned width at or above the Liberty's value works.",
+        f"of {STEP * 1e12:.0f} ps at each CLK slew of the Liberty's min_pulse_width tables, and every width "
+        f"in steps of {FINE_STEP * 1e12:.0f} ps over the {FINE_SPAN * 1e12:.0f} ps from the Liberty's value up. "
+        "\"safe\" says whether every scanned width at or above the Liberty's value works.",
         "",
         "A cell whose output follows the second edge of the pulse can fail in a band of widths and work again "
         "below it, where the second edge comes before Q has moved far. The characteriser therefore steps down "

@@ -46,7 +46,7 @@ class FineContext(run.WorkerContext):
 
 # Rows and misses
 
-def number(row, key, where, low, high):
+def bounded(row, key, where, low, high):
     value = row[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
         raise CharError(f"{where} has {key} {value!r}, outside {low:g} to {high:g}")
@@ -89,9 +89,9 @@ def read_rows(path):
             where = f"[[{kind}]] {index} of {path}"
             check_keys(entry, keys, where)
             row = {"kind": kind, "cell": entry["cell"], "corner": entry["corner"],
-                   "clock_slew": number(entry, "clock_slew", where, 0.001, 2.0)}
+                   "clock_slew": bounded(entry, "clock_slew", where, 0.001, 2.0)}
             if kind == "arc":
-                row["load"] = number(entry, "load", where, 0.0001, 1.0)
+                row["load"] = bounded(entry, "load", where, 0.0001, 1.0)
             else:
                 if cells.CELLS[entry["cell"]]["kind"] != "det_ff":
                     raise CharError(f"{where} names {entry['cell']}, which has no CLK pulse width")
@@ -136,13 +136,12 @@ def read_misses(path):
     except FileNotFoundError:
         raise CharError(f"missing list of misses {path}") from None
     misses = {}
-    for number_, line in enumerate(lines, start=1):
+    for number, line in enumerate(lines, start=1):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        size = {"arc": 5, "pulse": 5}.get(fields[2] if len(fields) > 2 else None)
-        if size is None or len(fields) <= size:
-            raise CharError(f"line {number_} of {path} is not CELL CORNER arc SLEW LOAD REASON "
+        if len(fields) < 6 or fields[2] not in ("arc", "pulse"):
+            raise CharError(f"line {number} of {path} is not CELL CORNER arc SLEW LOAD REASON "
                             f"or CELL CORNER pulse LEVEL SLEW REASON")
         try:
             if fields[2] == "arc":
@@ -150,8 +149,8 @@ def read_misses(path):
             else:
                 name = f"{fields[0]} {fields[1]} pulse {fields[3]} {float(fields[4]):g}"
         except ValueError:
-            raise CharError(f"line {number_} of {path} has a slew or load that is no number") from None
-        misses[name] = " ".join(fields[size:])
+            raise CharError(f"line {number} of {path} has a slew or load that is no number") from None
+        misses[name] = " ".join(fields[5:])
     return misses
 
 

@@ -22,9 +22,9 @@ PULSE_WINDOW = (1.5e-9, 0.0)
 # The own check moves an edge by the larger of 30% and 10 ps, so a third of 10 ps is the resolution.
 RESOLUTION = 10e-12 / 3
 CLOCK_LIMITS = spice.REPO / "char" / "clock_limits.toml"
-# The output mux of dalyx_detffp_1 glitches when the second edge of a pulse meets Q's own edge, so
-# a pulse can fail in a band of widths above one that works. The pulse search steps down in 25 ps
-# from the passing end and bisects only the first step that fails.
+# A pulse can fail in a band of widths above one that works, where its second edge meets Q's own
+# edge, so the pulse search steps down in 25 ps from the passing end and bisects only the first
+# step that fails. python3 -m char.pulse_scan looks for narrower bands.
 PULSE_POINTS = 60
 SEARCHES = ("pulse", "setup", "hold")
 

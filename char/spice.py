@@ -19,9 +19,8 @@ CORNERS = {
 # Slews are 20% to 80% times of a straight ramp, as in the kit's Liberty.
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
-# Gear at reltol 1e-4 keeps the steps of every edge far below this cap, which bounds the quiet
-# stretches. Against 5 ps it moves CLK to Q by 0.1 ps and arc energy by 0.1%, and saves a third of
-# the time.
+# Longest time step of the searches and of the runs of CLK or D alone. It moves an output slew by up
+# to 2 ps, so the arc runs step finer (measure.ARC_STEP).
 MAX_STEP = 10e-12
 
 

@@ -317,3 +317,9 @@ Faults found in built cells
      - Stacks on N2 and N4 drive X to the rail that both latches hold.
      - make capture
      - covered, every row passes
+   * - B2
+     - The Liberty missed its cells by 5 to 9% where the characteriser's 10 ps step and 1.3 ns phases showed.
+     - medium
+     - Arc runs step 2 ps, and D moves 1.5 ns before the clock ramp.
+     - make recheck
+     - covered, every row passes

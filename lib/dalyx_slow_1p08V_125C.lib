@@ -65,9 +65,9 @@ library (dalyx_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.00300552;
-      rise_capacitance : 0.00300485;
-      fall_capacitance : 0.0030062;
+      capacitance : 0.0030013;
+      rise_capacitance : 0.00300102;
+      fall_capacitance : 0.00300159;
     }
     pin (Y) {
       direction : "output";
@@ -81,40 +81,40 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0249753, 0.0616774, 0.179181, 0.60914",\
-            "0.0540941, 0.0978781, 0.215789, 0.646008",\
-            "0.0931364, 0.186629, 0.330199, 0.760521",\
-            "0.132429, 0.304057, 0.57505, 1.0585" \
+            "0.0261735, 0.0623561, 0.179959, 0.609949",\
+            "0.0545823, 0.098207, 0.216211, 0.64649",\
+            "0.0932878, 0.186782, 0.330258, 0.760645",\
+            "0.132481, 0.304125, 0.575098, 1.05853" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0189028, 0.0683975, 0.236066, 0.85167",\
-            "0.0363916, 0.0720857, 0.236019, 0.851654",\
-            "0.0801207, 0.130909, 0.251229, 0.851669",\
-            "0.156192, 0.256786, 0.405226, 0.875047" \
+            "0.0176806, 0.067999, 0.235906, 0.851629",\
+            "0.0345754, 0.0713276, 0.235908, 0.851629",\
+            "0.0791935, 0.130351, 0.251004, 0.851629",\
+            "0.155851, 0.256479, 0.404982, 0.874966" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0257433, 0.0622624, 0.178749, 0.607313",\
-            "0.056917, 0.0995554, 0.217122, 0.645976",\
-            "0.106272, 0.195815, 0.335063, 0.763748",\
-            "0.172891, 0.338427, 0.598612, 1.07088" \
+            "0.0269528, 0.0630925, 0.180322, 0.60892",\
+            "0.057596, 0.0999209, 0.217582, 0.646473",\
+            "0.106507, 0.195988, 0.33516, 0.763882",\
+            "0.172951, 0.338505, 0.598671, 1.07092" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0177659, 0.0639272, 0.220755, 0.796713",\
-            "0.0332677, 0.0669675, 0.220736, 0.796703",\
-            "0.0762764, 0.122626, 0.233362, 0.796707",\
-            "0.152429, 0.246327, 0.379505, 0.815068" \
+            "0.016418, 0.063503, 0.220603, 0.796673",\
+            "0.0317758, 0.06607, 0.220604, 0.796673",\
+            "0.0755798, 0.12199, 0.233115, 0.796673",\
+            "0.152058, 0.246077, 0.379288, 0.814983" \
           );
         }
       }
@@ -124,20 +124,20 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.00305406, 0.00330553, 0.00336629, 0.00338383",\
-            "0.00315078, 0.00319673, 0.00333408, 0.00340051",\
-            "0.00334051, 0.00327084, 0.00329345, 0.00339467",\
-            "0.00425807, 0.00383285, 0.00353077, 0.00342695" \
+            "0.00324031, 0.00340167, 0.00345773, 0.00347493",\
+            "0.00313219, 0.00325466, 0.00339105, 0.00345969",\
+            "0.00333978, 0.00326312, 0.00330885, 0.00341193",\
+            "0.00425768, 0.00383232, 0.00353011, 0.00343236" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "-0.000238379, -8.85175e-06, 4.72223e-05, 6.71348e-05",\
-            "-0.000312878, -0.000173732, -2.4191e-05, 4.50525e-05",\
-            "-0.000105183, -0.000173895, -0.000111859, -2.50451e-06",\
-            "0.000843715, 0.000434546, 0.000125279, 2.81574e-05" \
+            "-0.000177328, -5.07151e-06, 5.18409e-05, 6.92195e-05",\
+            "-0.000320017, -0.000171276, -2.43633e-05, 4.4668e-05",\
+            "-0.000105997, -0.000175577, -0.00011235, -2.83753e-06",\
+            "0.000843296, 0.000433891, 0.000124682, 2.78537e-05" \
           );
         }
       }
@@ -368,40 +368,40 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.14179, 0.200308, 0.337039, 0.808611",\
-            "0.166617, 0.224767, 0.361683, 0.833202",\
-            "0.250713, 0.308343, 0.446637, 0.917443",\
-            "0.444779, 0.520711, 0.665216, 1.13734" \
+            "0.143706, 0.201693, 0.338464, 0.810116",\
+            "0.167293, 0.225182, 0.362182, 0.833742",\
+            "0.250815, 0.308257, 0.44667, 0.917491",\
+            "0.444815, 0.520712, 0.665058, 1.13727" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0506153, 0.10114, 0.27019, 0.949815",\
-            "0.0506078, 0.101208, 0.270258, 0.949712",\
-            "0.0516948, 0.101528, 0.271076, 0.948067",\
-            "0.0857024, 0.129766, 0.287262, 0.94815" \
+            "0.0491367, 0.100534, 0.270043, 0.949864",\
+            "0.0491459, 0.100596, 0.270126, 0.949746",\
+            "0.0504262, 0.100917, 0.270957, 0.948052",\
+            "0.0850207, 0.129201, 0.287014, 0.948123" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.226298, 0.291854, 0.416521, 0.824132",\
-            "0.252544, 0.317639, 0.442153, 0.850043",\
-            "0.346165, 0.411718, 0.536377, 0.943999",\
-            "0.549428, 0.614933, 0.748906, 1.14873" \
+            "0.227665, 0.29322, 0.417791, 0.825494",\
+            "0.253248, 0.318302, 0.442786, 0.850814",\
+            "0.345949, 0.411536, 0.5361, 0.943803",\
+            "0.549188, 0.614677, 0.748632, 1.14853" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0678549, 0.108866, 0.235873, 0.772007",\
-            "0.0674783, 0.108096, 0.236093, 0.772145",\
-            "0.0677736, 0.108946, 0.235867, 0.772005",\
-            "0.0664056, 0.11212, 0.247065, 0.76209" \
+            "0.0672184, 0.108351, 0.23563, 0.771996",\
+            "0.0669846, 0.107474, 0.235847, 0.772128",\
+            "0.0672097, 0.108435, 0.235624, 0.771982",\
+            "0.0657131, 0.111479, 0.24692, 0.762054" \
           );
         }
       }
@@ -413,40 +413,40 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.223012, 0.277235, 0.409934, 0.885892",\
-            "0.247866, 0.30235, 0.434577, 0.910485",\
-            "0.345235, 0.401116, 0.531633, 1.0072",\
-            "0.589556, 0.648006, 0.784954, 1.25229" \
+            "0.224318, 0.278489, 0.411223, 0.887231",\
+            "0.248325, 0.302671, 0.434959, 0.910915",\
+            "0.345186, 0.400925, 0.53149, 1.00708",\
+            "0.589444, 0.647675, 0.784647, 1.25208" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0502899, 0.0955761, 0.271594, 0.95073",\
-            "0.0503873, 0.0955762, 0.271086, 0.950723",\
-            "0.0511184, 0.0970483, 0.268936, 0.95068",\
-            "0.0547165, 0.10273, 0.273245, 0.94245" \
+            "0.048754, 0.0946856, 0.271461, 0.950699",\
+            "0.0488614, 0.0946937, 0.270975, 0.950692",\
+            "0.0499106, 0.0963445, 0.268746, 0.95064",\
+            "0.0533757, 0.101886, 0.273138, 0.942414" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.203037, 0.267847, 0.389469, 0.794228",\
-            "0.226361, 0.291085, 0.413072, 0.817375",\
-            "0.312024, 0.376467, 0.502634, 0.902847",\
-            "0.561267, 0.638975, 0.779676, 1.17483" \
+            "0.204459, 0.269274, 0.390784, 0.79563",\
+            "0.22687, 0.291622, 0.41356, 0.818017",\
+            "0.312009, 0.376492, 0.50265, 0.902921",\
+            "0.561242, 0.638999, 0.779583, 1.17478" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0641612, 0.106977, 0.229891, 0.770662",\
-            "0.0640086, 0.107494, 0.229897, 0.770475",\
-            "0.0633423, 0.109543, 0.230435, 0.768237",\
-            "0.0944288, 0.13583, 0.258505, 0.758362" \
+            "0.0634336, 0.106534, 0.22969, 0.77064",\
+            "0.0633656, 0.106977, 0.229647, 0.770455",\
+            "0.0627508, 0.109115, 0.230308, 0.768257",\
+            "0.0939689, 0.135303, 0.258267, 0.758328" \
           );
         }
       }
@@ -456,20 +456,20 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0187176, 0.01883, 0.0189762, 0.0190607",\
-            "0.0191295, 0.0192476, 0.0193968, 0.019485",\
-            "0.021607, 0.0217052, 0.0218543, 0.0219637",\
-            "0.0321557, 0.0321347, 0.0322169, 0.0323427" \
+            "0.018735, 0.0188781, 0.0190279, 0.0191146",\
+            "0.0191318, 0.0192685, 0.0194203, 0.0195097",\
+            "0.0216111, 0.0217114, 0.0218609, 0.0219707",\
+            "0.0321554, 0.0321354, 0.0322199, 0.0323461" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0187678, 0.0188431, 0.0189947, 0.0190752",\
-            "0.0187085, 0.0188015, 0.0189517, 0.0190328",\
-            "0.0205857, 0.0206735, 0.0208217, 0.0209207",\
-            "0.0308813, 0.0308187, 0.0309292, 0.0310658" \
+            "0.0187629, 0.0188716, 0.0190254, 0.0191066",\
+            "0.0187194, 0.0188256, 0.0189786, 0.0190606",\
+            "0.0205895, 0.0206796, 0.0208292, 0.0209292",\
+            "0.0308821, 0.0308207, 0.0309326, 0.0310705" \
           );
         }
       }
@@ -700,40 +700,40 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.271605, 0.317365, 0.402826, 0.590403",\
-            "0.280626, 0.326381, 0.41197, 0.599676",\
-            "0.299885, 0.345661, 0.431749, 0.619845",\
-            "0.342738, 0.388399, 0.475648, 0.664834" \
+            "0.273997, 0.31947, 0.404142, 0.591074",\
+            "0.282556, 0.328067, 0.412925, 0.599995",\
+            "0.301067, 0.346674, 0.432133, 0.619616",\
+            "0.34344, 0.388965, 0.475749, 0.664342" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.07995, 0.109571, 0.179177, 0.408337",\
-            "0.0800987, 0.109798, 0.179448, 0.408411",\
-            "0.0802458, 0.110337, 0.180481, 0.408734",\
-            "0.0801103, 0.111118, 0.183051, 0.409698" \
+            "0.0796669, 0.109003, 0.17875, 0.408151",\
+            "0.0797506, 0.10921, 0.179026, 0.408222",\
+            "0.079818, 0.109733, 0.180046, 0.40854",\
+            "0.0795731, 0.11054, 0.182555, 0.409528" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.426734, 0.466141, 0.539289, 0.698925",\
-            "0.435383, 0.474658, 0.547704, 0.707351",\
-            "0.455717, 0.494803, 0.567667, 0.727235",\
-            "0.50751, 0.546371, 0.619005, 0.778445" \
+            "0.42984, 0.468451, 0.540714, 0.699656",\
+            "0.437889, 0.476483, 0.548634, 0.707585",\
+            "0.457404, 0.495899, 0.568038, 0.726983",\
+            "0.508628, 0.54705, 0.619072, 0.777956" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0912855, 0.110123, 0.165574, 0.344725",\
-            "0.0908379, 0.109824, 0.165461, 0.344689",\
-            "0.0900649, 0.109279, 0.165235, 0.344638",\
-            "0.089054, 0.108608, 0.164924, 0.344559" \
+            "0.0895622, 0.10883, 0.164949, 0.344591",\
+            "0.0892144, 0.108582, 0.164838, 0.34456",\
+            "0.0885569, 0.108113, 0.164623, 0.344506",\
+            "0.0876941, 0.107485, 0.164338, 0.344445" \
           );
         }
       }
@@ -745,40 +745,40 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.367239, 0.405665, 0.485072, 0.678934",\
-            "0.378361, 0.416859, 0.49627, 0.690067",\
-            "0.404869, 0.443502, 0.522943, 0.716628",\
-            "0.466574, 0.505306, 0.584782, 0.778316" \
+            "0.368286, 0.406907, 0.486412, 0.680315",\
+            "0.37897, 0.417574, 0.497034, 0.690872",\
+            "0.405156, 0.443756, 0.523169, 0.716886",\
+            "0.466865, 0.505457, 0.584828, 0.77838" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0710711, 0.0992194, 0.17775, 0.419093",\
-            "0.0708873, 0.0993824, 0.177698, 0.419074",\
-            "0.0709658, 0.0992173, 0.177729, 0.419094",\
-            "0.0710209, 0.0991103, 0.177723, 0.419099" \
+            "0.0698463, 0.0984325, 0.177245, 0.418977",\
+            "0.069819, 0.09841, 0.177239, 0.418977",\
+            "0.0697954, 0.0983888, 0.177227, 0.418976",\
+            "0.0697668, 0.0983643, 0.177218, 0.41898" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.326836, 0.347295, 0.412512, 0.567038",\
-            "0.329312, 0.356037, 0.421367, 0.575944",\
-            "0.346533, 0.377622, 0.443068, 0.597656",\
-            "0.395706, 0.428126, 0.493879, 0.648524" \
+            "0.316661, 0.348196, 0.413498, 0.568074",\
+            "0.325001, 0.356586, 0.421842, 0.576442",\
+            "0.346219, 0.377893, 0.443293, 0.597935",\
+            "0.396089, 0.428287, 0.49394, 0.64864" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0573936, 0.0818852, 0.145174, 0.332475",\
-            "0.0581375, 0.0821156, 0.145261, 0.332493",\
-            "0.0598993, 0.0827477, 0.145555, 0.332564",\
-            "0.0631785, 0.0846849, 0.146394, 0.332762" \
+            "0.0573324, 0.0809119, 0.14476, 0.332373",\
+            "0.0576497, 0.081106, 0.144845, 0.332391",\
+            "0.0586529, 0.0817104, 0.145107, 0.332451",\
+            "0.061873, 0.0836092, 0.145923, 0.332643" \
           );
         }
       }
@@ -788,20 +788,20 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0205865, 0.0208271, 0.0215406, 0.0229054",\
-            "0.0206732, 0.0209408, 0.0216545, 0.0230186",\
-            "0.0210665, 0.0213763, 0.0220885, 0.0234496",\
-            "0.0223899, 0.0227347, 0.0234332, 0.0247865" \
+            "0.0204764, 0.0208358, 0.0215509, 0.0229043",\
+            "0.0205912, 0.0209503, 0.0216638, 0.0230171",\
+            "0.0210242, 0.0213827, 0.0220905, 0.0234412",\
+            "0.0223937, 0.0227465, 0.0234367, 0.0247801" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0230752, 0.0224318, 0.022439, 0.0225314",\
-            "0.0228687, 0.0223675, 0.0223756, 0.0224699",\
-            "0.022764, 0.0224912, 0.0225005, 0.0225963",\
-            "0.023469, 0.0233722, 0.0233764, 0.0234673" \
+            "0.0224918, 0.0224313, 0.0224449, 0.022538",\
+            "0.022429, 0.0223688, 0.0223821, 0.0224775",\
+            "0.0225561, 0.022496, 0.0225077, 0.0226049",\
+            "0.0234422, 0.0233796, 0.0233845, 0.0234767" \
           );
         }
       }
@@ -1032,40 +1032,40 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.18092, 0.283716, 0.620122, 1.8502",\
-            "0.206178, 0.309359, 0.645911, 1.87562",\
-            "0.297185, 0.400432, 0.738673, 1.96838",\
-            "0.525762, 0.634176, 0.973317, 2.20565" \
+            "0.183609, 0.285972, 0.621578, 1.85109",\
+            "0.207583, 0.310449, 0.646343, 1.87546",\
+            "0.297587, 0.40074, 0.738557, 1.9676",\
+            "0.525776, 0.633979, 0.972863, 2.20456" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0785805, 0.216095, 0.676895, 2.36701",\
-            "0.0785997, 0.216084, 0.676903, 2.36701",\
-            "0.0789714, 0.215699, 0.677207, 2.367",\
-            "0.093943, 0.219307, 0.678256, 2.36702" \
+            "0.0776717, 0.215893, 0.676836, 2.367",\
+            "0.0777008, 0.215874, 0.676844, 2.367",\
+            "0.0783702, 0.215564, 0.677152, 2.36698",\
+            "0.0929673, 0.21895, 0.67819, 2.36701" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0615354, 0.149047, 0.41241, 1.35343",\
-            "0.0873863, 0.177077, 0.440556, 1.38166",\
-            "0.155942, 0.251419, 0.516912, 1.45861",\
-            "0.284333, 0.459394, 0.792096, 1.73738" \
+            "0.0663315, 0.153641, 0.414595, 1.3537",\
+            "0.0903862, 0.179495, 0.441254, 1.38081",\
+            "0.157355, 0.252155, 0.516814, 1.45734",\
+            "0.284507, 0.459363, 0.791718, 1.73618" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0568348, 0.171451, 0.502116, 1.74342",\
-            "0.0576144, 0.172288, 0.502053, 1.74342",\
-            "0.0821937, 0.17585, 0.502565, 1.74341",\
-            "0.181433, 0.286098, 0.550833, 1.74293" \
+            "0.0571693, 0.171376, 0.501968, 1.74339",\
+            "0.0579911, 0.172091, 0.50192, 1.74339",\
+            "0.0803966, 0.175278, 0.502437, 1.74338",\
+            "0.181086, 0.285852, 0.550891, 1.7429" \
           );
         }
       }
@@ -1077,40 +1077,40 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0824912, 0.190261, 0.526498, 1.75032",\
-            "0.101745, 0.21042, 0.547622, 1.77173",\
-            "0.173819, 0.286707, 0.624662, 1.84916",\
-            "0.307179, 0.516798, 0.911144, 2.13373" \
+            "0.0835628, 0.191489, 0.527785, 1.75186",\
+            "0.102092, 0.210883, 0.548137, 1.77248",\
+            "0.17394, 0.286792, 0.624789, 1.84943",\
+            "0.307262, 0.516888, 0.911142, 2.13389" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0915108, 0.236439, 0.70313, 2.3926",\
-            "0.0905356, 0.236532, 0.703369, 2.39258",\
-            "0.123147, 0.243255, 0.704127, 2.39247",\
-            "0.251426, 0.400792, 0.754176, 2.39279" \
+            "0.0909477, 0.236197, 0.703004, 2.39259",\
+            "0.0901086, 0.236342, 0.703251, 2.39256",\
+            "0.122497, 0.242912, 0.704024, 2.39245",\
+            "0.251126, 0.400511, 0.754024, 2.39277" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.202489, 0.280773, 0.525238, 1.45679",\
-            "0.226051, 0.305734, 0.550871, 1.48216",\
-            "0.314968, 0.396294, 0.642478, 1.57332",\
-            "0.531503, 0.620307, 0.873477, 1.80101" \
+            "0.202841, 0.282238, 0.526729, 1.45831",\
+            "0.226484, 0.306219, 0.551425, 1.4828",\
+            "0.315068, 0.396316, 0.642518, 1.57339",\
+            "0.531536, 0.620198, 0.873362, 1.80096" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0876106, 0.185666, 0.515766, 1.77354",\
-            "0.0876553, 0.186005, 0.51658, 1.77355",\
-            "0.0884892, 0.186188, 0.517049, 1.77354",\
-            "0.100856, 0.192233, 0.518413, 1.77283" \
+            "0.0868665, 0.185382, 0.51568, 1.7735",\
+            "0.0868189, 0.185699, 0.516481, 1.77352",\
+            "0.0874173, 0.185911, 0.516984, 1.77351",\
+            "0.0998432, 0.191761, 0.518327, 1.77281" \
           );
         }
       }
@@ -1120,20 +1120,20 @@ library (dalyx_slow_1p08V_125C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0250537, 0.0253173, 0.0246678, 0.0141047",\
-            "0.0249509, 0.0252692, 0.0247647, 0.0148234",\
-            "0.0259366, 0.0262735, 0.0260829, 0.0182498",\
-            "0.0328998, 0.0330988, 0.0330623, 0.0302322" \
+            "0.0251774, 0.025447, 0.0252706, 0.0217799",\
+            "0.0250352, 0.0253551, 0.0252182, 0.0219628",\
+            "0.0259874, 0.0263221, 0.0262733, 0.0237701",\
+            "0.0329282, 0.0331246, 0.0330924, 0.0321993" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0231719, 0.0223244, 0.0219271, 0.0216984",\
-            "0.0228013, 0.0224102, 0.0220222, 0.0217919",\
-            "0.0242624, 0.0240563, 0.0237017, 0.0234707",\
-            "0.0336318, 0.0335345, 0.0331219, 0.0328465" \
+            "0.0227049, 0.0224206, 0.0219952, 0.0217514",\
+            "0.022721, 0.0224816, 0.0220762, 0.0218324",\
+            "0.0243067, 0.0241023, 0.0237439, 0.0235006",\
+            "0.033656, 0.0335594, 0.0331525, 0.0328636" \
           );
         }
       }

@@ -65,9 +65,9 @@ library (dalyx_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.00313482;
-      rise_capacitance : 0.00313567;
-      fall_capacitance : 0.00313396;
+      capacitance : 0.00312285;
+      rise_capacitance : 0.0031224;
+      fall_capacitance : 0.00312331;
     }
     pin (Y) {
       direction : "output";
@@ -81,40 +81,40 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0181353, 0.042109, 0.117016, 0.391064",\
-            "0.0384167, 0.0758281, 0.151629, 0.425864",\
-            "0.0611793, 0.137034, 0.257952, 0.535023",\
-            "0.0798485, 0.208625, 0.429843, 0.818605" \
+            "0.0192137, 0.0423374, 0.117408, 0.391509",\
+            "0.0390417, 0.0761035, 0.151958, 0.426293",\
+            "0.0613857, 0.137196, 0.258024, 0.535121",\
+            "0.0799024, 0.208691, 0.429887, 0.818621" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0136044, 0.0441904, 0.152352, 0.550325",\
-            "0.0312416, 0.0547012, 0.152339, 0.550337",\
-            "0.0647983, 0.111259, 0.189685, 0.550345",\
-            "0.124503, 0.209149, 0.344218, 0.629079" \
+            "0.0118535, 0.0436403, 0.152193, 0.550283",\
+            "0.0295695, 0.0534652, 0.152193, 0.550283",\
+            "0.0638613, 0.110535, 0.189298, 0.550283",\
+            "0.123998, 0.208791, 0.34395, 0.628949" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0181478, 0.0406355, 0.109659, 0.365631",\
-            "0.0417173, 0.076258, 0.147074, 0.403238",\
-            "0.074956, 0.146831, 0.259662, 0.517921",\
-            "0.120805, 0.245208, 0.454628, 0.817184" \
+            "0.0193503, 0.0410425, 0.111159, 0.367173",\
+            "0.0422529, 0.0767023, 0.147473, 0.403694",\
+            "0.0751966, 0.147039, 0.259786, 0.518035",\
+            "0.120862, 0.245295, 0.454692, 0.817219" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0117409, 0.0388129, 0.132822, 0.479598",\
-            "0.0289421, 0.0475951, 0.132813, 0.479598",\
-            "0.061225, 0.102075, 0.167565, 0.479601",\
-            "0.120391, 0.197986, 0.315301, 0.552786" \
+            "0.0102441, 0.0379816, 0.132581, 0.479521",\
+            "0.0266642, 0.0468704, 0.132583, 0.479521",\
+            "0.0603073, 0.101354, 0.167135, 0.479521",\
+            "0.12002, 0.197687, 0.315056, 0.552658" \
           );
         }
       }
@@ -124,20 +124,20 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.00353459, 0.00406573, 0.00419623, 0.0042372",\
-            "0.00403098, 0.00390547, 0.00409286, 0.0042085",\
-            "0.00476159, 0.00441883, 0.00421768, 0.00424571",\
-            "0.00736411, 0.00634592, 0.00536244, 0.00466507" \
+            "0.00395731, 0.00419711, 0.00430823, 0.00434624",\
+            "0.00398526, 0.00403317, 0.00419446, 0.00431474",\
+            "0.00475765, 0.00441248, 0.00424081, 0.00427508",\
+            "0.00736269, 0.00634415, 0.00535991, 0.00467258" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.1, 0.35, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "-0.000602036, -0.000215587, -0.00012037, -8.05339e-05",\
-            "-0.000504896, -0.000433413, -0.000237983, -0.000119942",\
-            "0.00021267, -0.000105102, -0.000229514, -0.000163587",\
-            "0.0027714, 0.00175369, 0.000810195, 0.000193445" \
+            "-0.000483619, -0.000219576, -0.000111039, -7.5474e-05",\
+            "-0.000522835, -0.000429089, -0.00023975, -0.00012103",\
+            "0.000208868, -0.000108696, -0.000231636, -0.000164748",\
+            "0.00276996, 0.00175191, 0.000808529, 0.000192494" \
           );
         }
       }
@@ -368,40 +368,40 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.085956, 0.122904, 0.2092, 0.510995",\
-            "0.109419, 0.146096, 0.232788, 0.534424",\
-            "0.178563, 0.217748, 0.306468, 0.607106",\
-            "0.297888, 0.352843, 0.449977, 0.753916" \
+            "0.0875362, 0.124123, 0.210506, 0.512436",\
+            "0.109713, 0.146134, 0.23292, 0.53464",\
+            "0.178674, 0.217568, 0.306323, 0.607015",\
+            "0.29787, 0.352886, 0.44978, 0.753856" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0314772, 0.0643692, 0.173788, 0.613816",\
-            "0.03141, 0.0643305, 0.173854, 0.613708",\
-            "0.0383824, 0.0684507, 0.175659, 0.611841",\
-            "0.0643065, 0.096775, 0.190524, 0.614848" \
+            "0.0298267, 0.0631522, 0.173581, 0.613839",\
+            "0.0297105, 0.0632187, 0.173693, 0.61373",\
+            "0.0369158, 0.0672905, 0.175407, 0.611754",\
+            "0.0634951, 0.0959225, 0.190093, 0.6148" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.137878, 0.178392, 0.255057, 0.499836",\
-            "0.162901, 0.203185, 0.279797, 0.524675",\
-            "0.239457, 0.281117, 0.359324, 0.60251",\
-            "0.363904, 0.404722, 0.486575, 0.732868" \
+            "0.139154, 0.179749, 0.256199, 0.501109",\
+            "0.16373, 0.203995, 0.280463, 0.525544",\
+            "0.239162, 0.280731, 0.358862, 0.602156",\
+            "0.363611, 0.404392, 0.486188, 0.732655" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0419802, 0.0671629, 0.144572, 0.46615",\
-            "0.041849, 0.0667793, 0.144692, 0.466217",\
-            "0.0413858, 0.0699489, 0.144527, 0.465389",\
-            "0.0414864, 0.069924, 0.151021, 0.460447" \
+            "0.0408658, 0.0663807, 0.144138, 0.466114",\
+            "0.0407035, 0.0658521, 0.144283, 0.466191",\
+            "0.0405182, 0.0690345, 0.144124, 0.46535",\
+            "0.0404373, 0.0688544, 0.150634, 0.460416" \
           );
         }
       }
@@ -413,40 +413,40 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.135878, 0.171036, 0.255129, 0.55872",\
-            "0.160811, 0.196267, 0.279947, 0.583438",\
-            "0.245785, 0.282651, 0.367247, 0.668845",\
-            "0.40889, 0.446885, 0.534436, 0.836819" \
+            "0.137146, 0.172046, 0.256135, 0.559824",\
+            "0.161168, 0.196359, 0.280071, 0.583667",\
+            "0.245679, 0.282112, 0.366803, 0.668493",\
+            "0.408944, 0.446501, 0.534043, 0.83662" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.032161, 0.061599, 0.174069, 0.613947",\
-            "0.0322229, 0.0619808, 0.17352, 0.613936",\
-            "0.0329525, 0.064685, 0.172429, 0.613605",\
-            "0.0366235, 0.0667807, 0.177092, 0.60911" \
+            "0.0304104, 0.0604152, 0.173764, 0.613898",\
+            "0.0305476, 0.0608015, 0.173257, 0.613886",\
+            "0.0314601, 0.0634725, 0.172219, 0.613567",\
+            "0.0345341, 0.065445, 0.17682, 0.609063" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.126644, 0.167023, 0.242532, 0.484485",\
-            "0.148695, 0.188998, 0.265339, 0.506372",\
-            "0.229318, 0.269615, 0.350488, 0.587418",\
-            "0.404053, 0.458734, 0.552076, 0.801547" \
+            "0.127964, 0.168336, 0.243734, 0.485786",\
+            "0.149157, 0.189415, 0.265745, 0.506937",\
+            "0.229357, 0.269604, 0.350559, 0.587445",\
+            "0.404003, 0.458795, 0.551971, 0.801456" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0399896, 0.0669784, 0.140851, 0.464731",\
-            "0.0394796, 0.067691, 0.140888, 0.464239",\
-            "0.0419905, 0.0693148, 0.14359, 0.459963",\
-            "0.0714617, 0.0998466, 0.169964, 0.462911" \
+            "0.0385831, 0.0663125, 0.140356, 0.464674",\
+            "0.038458, 0.0667931, 0.140502, 0.464211",\
+            "0.0409695, 0.068427, 0.143198, 0.459868",\
+            "0.0708266, 0.0992139, 0.169362, 0.462845" \
           );
         }
       }
@@ -456,20 +456,20 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0236866, 0.0238524, 0.0240408, 0.0241555",\
-            "0.0248505, 0.0250079, 0.0252049, 0.0253317",\
-            "0.0309122, 0.0309509, 0.0311394, 0.0312959",\
-            "0.0532692, 0.0531163, 0.0531493, 0.0532797" \
+            "0.0237942, 0.023964, 0.0241588, 0.0242743",\
+            "0.0248858, 0.0250381, 0.0252364, 0.0253626",\
+            "0.0309087, 0.0309758, 0.0311569, 0.0313135",\
+            "0.0532728, 0.0531234, 0.0531592, 0.0532926" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0238583, 0.0239626, 0.0241527, 0.0242547",\
-            "0.0242587, 0.02436, 0.0245472, 0.0246534",\
-            "0.0294714, 0.0295165, 0.0297027, 0.0298458",\
-            "0.0519917, 0.0517249, 0.0517235, 0.0518637" \
+            "0.023937, 0.0240494, 0.0242463, 0.0243507",\
+            "0.0243161, 0.0244218, 0.0246172, 0.0247258",\
+            "0.0294834, 0.0295283, 0.0297192, 0.0298649",\
+            "0.0520006, 0.0517364, 0.0517399, 0.0518821" \
           );
         }
       }
@@ -700,40 +700,40 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.160347, 0.187818, 0.240409, 0.359197",\
-            "0.169284, 0.19682, 0.24961, 0.368553",\
-            "0.188489, 0.216159, 0.269431, 0.38875",\
-            "0.233376, 0.260757, 0.314955, 0.435265" \
+            "0.162293, 0.189642, 0.241732, 0.360236",\
+            "0.170683, 0.198094, 0.250412, 0.369055",\
+            "0.18929, 0.216797, 0.269688, 0.388693",\
+            "0.233667, 0.260945, 0.314947, 0.434961" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0490465, 0.0678293, 0.113712, 0.263393",\
-            "0.0490855, 0.0681401, 0.114086, 0.2635",\
-            "0.0492711, 0.0688396, 0.115008, 0.263811",\
-            "0.0493164, 0.0692682, 0.117129, 0.264737" \
+            "0.048308, 0.0669099, 0.112831, 0.263131",\
+            "0.0484068, 0.0671737, 0.113198, 0.263226",\
+            "0.0484221, 0.0677164, 0.114229, 0.263541",\
+            "0.0481078, 0.0683442, 0.116405, 0.264475" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.250164, 0.274675, 0.320082, 0.417125",\
-            "0.259352, 0.283788, 0.329115, 0.426178",\
-            "0.281306, 0.305578, 0.350783, 0.447771",\
-            "0.336951, 0.361225, 0.406216, 0.50312" \
+            "0.252871, 0.276935, 0.32173, 0.418433",\
+            "0.261284, 0.285322, 0.329992, 0.426699",\
+            "0.282474, 0.306406, 0.351059, 0.447752",\
+            "0.337883, 0.361735, 0.406272, 0.502911" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0602165, 0.0713058, 0.104045, 0.210796",\
-            "0.0596483, 0.070925, 0.10388, 0.21075",\
-            "0.0587011, 0.070291, 0.103547, 0.210665",\
-            "0.0573862, 0.0693068, 0.103284, 0.21059" \
+            "0.0579019, 0.0694011, 0.102966, 0.210483",\
+            "0.0574203, 0.0690612, 0.102812, 0.210438",\
+            "0.0566395, 0.0685105, 0.102555, 0.21037",\
+            "0.0557131, 0.0678414, 0.102246, 0.210295" \
           );
         }
       }
@@ -745,40 +745,40 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.226757, 0.250937, 0.301072, 0.42411",\
-            "0.239096, 0.263237, 0.313363, 0.436328",\
-            "0.267078, 0.291279, 0.341378, 0.464248",\
-            "0.331868, 0.355942, 0.40604, 0.52878" \
+            "0.228496, 0.252414, 0.302368, 0.425416",\
+            "0.24006, 0.263972, 0.313897, 0.436884",\
+            "0.267711, 0.291616, 0.341516, 0.464407",\
+            "0.332298, 0.356195, 0.406056, 0.528828" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0454116, 0.0636508, 0.114113, 0.270173",\
-            "0.0453907, 0.0636787, 0.114097, 0.270218",\
-            "0.045388, 0.0636515, 0.114112, 0.27016",\
-            "0.0452846, 0.0637085, 0.114085, 0.27022" \
+            "0.043735, 0.0622376, 0.113366, 0.270037",\
+            "0.0437314, 0.0622297, 0.113358, 0.270037",\
+            "0.0437244, 0.0622218, 0.113352, 0.270038",\
+            "0.0437051, 0.0622098, 0.113356, 0.270039" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.196235, 0.215988, 0.25616, 0.349521",\
-            "0.205397, 0.225228, 0.265457, 0.358873",\
-            "0.22718, 0.247287, 0.287681, 0.381112",\
-            "0.276338, 0.297582, 0.338688, 0.432303" \
+            "0.197412, 0.216899, 0.256945, 0.350385",\
+            "0.20624, 0.225805, 0.26581, 0.359276",\
+            "0.227928, 0.247674, 0.287869, 0.38138",\
+            "0.277145, 0.297996, 0.33876, 0.432415" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0382638, 0.0517163, 0.0897764, 0.202115",\
-            "0.0387946, 0.0521134, 0.0899467, 0.202155",\
-            "0.0402534, 0.0532159, 0.0904893, 0.202254",\
-            "0.0449368, 0.0569073, 0.0922034, 0.202612" \
+            "0.0360927, 0.0504191, 0.0891057, 0.201912",\
+            "0.0365847, 0.0507286, 0.0892418, 0.201947",\
+            "0.0380442, 0.0516429, 0.0896386, 0.202044",\
+            "0.0435489, 0.0551507, 0.0911737, 0.202421" \
           );
         }
       }
@@ -788,20 +788,20 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0256503, 0.0260738, 0.0269706, 0.0287234",\
-            "0.0260388, 0.0264623, 0.0273513, 0.0291014",\
-            "0.0272332, 0.0276551, 0.0285264, 0.0302691",\
-            "0.0307052, 0.031104, 0.0319392, 0.0336681" \
+            "0.0256901, 0.0261119, 0.0269969, 0.0287381",\
+            "0.0260531, 0.0264743, 0.0273549, 0.0290946",\
+            "0.0272462, 0.027664, 0.0285284, 0.030261",\
+            "0.0307234, 0.031118, 0.0319474, 0.0336676" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.0431, 0.0928, 0.2");
           index_2 ("0.001, 0.006, 0.02, 0.06");
           values ( \
-            "0.0285362, 0.02842, 0.0284108, 0.0285022",\
-            "0.0285774, 0.0284636, 0.0284525, 0.0285485",\
-            "0.0292295, 0.0291166, 0.0291012, 0.0291996",\
-            "0.0318108, 0.031691, 0.0316564, 0.0317434" \
+            "0.0285461, 0.0284366, 0.0284272, 0.0285202",\
+            "0.0285838, 0.0284746, 0.0284638, 0.0285615",\
+            "0.0292427, 0.0291322, 0.029117, 0.0292165",\
+            "0.0318271, 0.0317079, 0.0316739, 0.0317622" \
           );
         }
       }
@@ -1032,40 +1032,40 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.111369, 0.17674, 0.389817, 1.17048",\
-            "0.13602, 0.201665, 0.415198, 1.19564",\
-            "0.213435, 0.279824, 0.494747, 1.27551",\
-            "0.366223, 0.439531, 0.654586, 1.43776" \
+            "0.112719, 0.178106, 0.391017, 1.17129",\
+            "0.136099, 0.201706, 0.415079, 1.19515",\
+            "0.213394, 0.279798, 0.49458, 1.275",\
+            "0.366324, 0.439344, 0.654311, 1.43721" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.049117, 0.137099, 0.433563, 1.52226",\
-            "0.0492364, 0.137039, 0.433596, 1.52226",\
-            "0.0514313, 0.13713, 0.433971, 1.52225",\
-            "0.0672114, 0.143598, 0.434281, 1.52355" \
+            "0.0478399, 0.136775, 0.433484, 1.52224",\
+            "0.0479096, 0.13674, 0.433523, 1.52224",\
+            "0.0503591, 0.13677, 0.43389, 1.52223",\
+            "0.0659947, 0.142918, 0.434204, 1.52353" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0398019, 0.0924345, 0.250189, 0.812932",\
-            "0.0623123, 0.115169, 0.273836, 0.836756",\
-            "0.108421, 0.179369, 0.342279, 0.906071",\
-            "0.185192, 0.322705, 0.578136, 1.17058" \
+            "0.0418079, 0.0947396, 0.252007, 0.8142",\
+            "0.0628864, 0.115969, 0.274254, 0.836768",\
+            "0.109081, 0.179615, 0.342276, 0.905729",\
+            "0.185352, 0.322758, 0.578035, 1.17023" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0325446, 0.102764, 0.302165, 1.04997",\
-            "0.0360751, 0.102633, 0.302158, 1.04996",\
-            "0.0640131, 0.11911, 0.302753, 1.04992",\
-            "0.148474, 0.227306, 0.401351, 1.05782" \
+            "0.0326667, 0.102429, 0.301875, 1.04993",\
+            "0.0347404, 0.102326, 0.301984, 1.04993",\
+            "0.0625598, 0.118375, 0.302496, 1.04988",\
+            "0.148121, 0.226999, 0.401247, 1.05782" \
           );
         }
       }
@@ -1077,40 +1077,40 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0520448, 0.12088, 0.335526, 1.11351",\
-            "0.0717947, 0.140524, 0.355378, 1.13353",\
-            "0.126344, 0.214314, 0.429074, 1.20709",\
-            "0.213444, 0.376724, 0.692821, 1.47882" \
+            "0.0531222, 0.122122, 0.336207, 1.11423",\
+            "0.0720339, 0.140964, 0.355777, 1.13402",\
+            "0.126499, 0.214448, 0.429127, 1.20722",\
+            "0.213537, 0.376828, 0.692817, 1.47888" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0569495, 0.150669, 0.45211, 1.53945",\
-            "0.059145, 0.150634, 0.452334, 1.53943",\
-            "0.0993651, 0.173596, 0.452423, 1.53939",\
-            "0.196985, 0.323213, 0.562313, 1.54028" \
+            "0.0562945, 0.150379, 0.451915, 1.53942",\
+            "0.0582582, 0.150292, 0.452123, 1.5394",\
+            "0.0984984, 0.173138, 0.452285, 1.53936",\
+            "0.196569, 0.322895, 0.562131, 1.54023" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.125936, 0.174182, 0.320908, 0.878644",\
-            "0.149789, 0.198469, 0.345506, 0.903033",\
-            "0.227074, 0.277427, 0.42576, 0.982598",\
-            "0.369855, 0.428978, 0.582829, 1.13763" \
+            "0.12745, 0.175566, 0.322298, 0.880075",\
+            "0.150231, 0.198703, 0.345825, 0.903426",\
+            "0.227032, 0.277311, 0.425611, 0.982547",\
+            "0.370106, 0.42891, 0.582654, 1.13754" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0544408, 0.112329, 0.310667, 1.06779",\
-            "0.0544592, 0.112462, 0.310994, 1.0678",\
-            "0.0571322, 0.11397, 0.311555, 1.06767",\
-            "0.0703088, 0.122472, 0.311091, 1.06617" \
+            "0.0529491, 0.111757, 0.310549, 1.06773",\
+            "0.0529487, 0.111929, 0.310906, 1.06774",\
+            "0.0556767, 0.113325, 0.311411, 1.06764",\
+            "0.0689259, 0.121492, 0.3109, 1.06614" \
           );
         }
       }
@@ -1120,20 +1120,20 @@ library (dalyx_typ_1p20V_25C) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0309675, 0.0313271, 0.031212, 0.0303458",\
-            "0.0311254, 0.0315515, 0.03147, 0.0306839",\
-            "0.0342547, 0.0346536, 0.0346678, 0.0341357",\
-            "0.050266, 0.0503482, 0.0502259, 0.0499696" \
+            "0.0311549, 0.0315383, 0.0313846, 0.0310907",\
+            "0.031241, 0.0316644, 0.031581, 0.0313106",\
+            "0.0342862, 0.0346864, 0.0346972, 0.0345077",\
+            "0.050301, 0.0503824, 0.05026, 0.0500666" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.0737, 0.271, 1");
           index_2 ("0.001, 0.01, 0.04, 0.15");
           values ( \
-            "0.0277408, 0.0274506, 0.0269688, 0.0267045",\
-            "0.0281858, 0.0279354, 0.0274766, 0.0272115",\
-            "0.0328089, 0.0326038, 0.0321934, 0.0319269",\
-            "0.0515369, 0.051406, 0.0507609, 0.0503331" \
+            "0.0278992, 0.0275778, 0.0270654, 0.0267783",\
+            "0.0283048, 0.0280359, 0.0275593, 0.0272748",\
+            "0.0328556, 0.0326379, 0.0322132, 0.0319307",\
+            "0.0515815, 0.0514523, 0.0508063, 0.050368" \
           );
         }
       }

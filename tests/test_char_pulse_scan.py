@@ -62,3 +62,23 @@ def test_banded_cases_are_named():
     assert pulse_scan.banded_text([plain]) == "In this run no case works below a width that fails."
     assert pulse_scan.banded_text([plain, banded]) == ("In this run these cases work again below a band that fails: "
                                                        "dalyx_b at ss (low, 0.05 ns).")
+
+
+def test_case_widths_add_fine_steps_above_the_liberty():
+    """Fine widths start at the first 2 ps step at or above the Liberty's value and run 500 ps up."""
+    widths = pulse_scan.case_widths(359.4e-12)
+    fine = [width for width in widths if 359e-12 < width < 861e-12 and round(width * 1e12) % 25]
+    print(len(widths), widths[:3], fine[:3], fine[-1])
+    assert fine[0] == pytest.approx(360e-12) and fine[-1] == pytest.approx(860e-12)
+    assert widths == sorted(widths)
+    assert widths[0] == pytest.approx(25e-12) and widths[-1] == pytest.approx(1500e-12)
+
+
+def test_case_widths_keep_one_of_a_shared_width():
+    """A Liberty value on both grids gives each width once."""
+    widths = pulse_scan.case_widths(350e-12)
+    keys = [round(width * 1e15) for width in widths]
+    assert len(keys) == len(set(keys))
+    assert 350000 in keys and 850000 in keys and 352000 in keys
+    # The fine grid meets the coarse one every 50 ps, at 350, 400 and so on to 850 ps.
+    assert len(widths) == 60 + 251 - 11

@@ -10,7 +10,7 @@ module dalyx_clkinv_1 (Y, A);
 	not (Y, A);
 
 	specify
-		(A => Y) = (0.2580, 0.2597);
+		(A => Y) = (0.2580, 0.2598);
 	endspecify
 endmodule
 `endcelldefine

@@ -20,8 +20,8 @@ module dalyx_detff_1 (Q, CLK, D);
 	buf (Q, state);
 
 	specify
-		(posedge CLK => (Q : D)) = (0.3065, 0.3593);
-		(negedge CLK => (Q : D)) = (0.3672, 0.3505);
+		(posedge CLK => (Q : D)) = (0.3063, 0.3589);
+		(negedge CLK => (Q : D)) = (0.3668, 0.3506);
 		$setuphold (posedge CLK, posedge D, 1.0949, -0.2334, notifier);
 		$setuphold (posedge CLK, negedge D, 1.0451, -0.2041, notifier);
 		$setuphold (negedge CLK, posedge D, 0.8791, -0.1719, notifier);

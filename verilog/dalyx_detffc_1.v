@@ -20,8 +20,8 @@ module dalyx_detffc_1 (Q, CLK, D);
 	buf (Q, state);
 
 	specify
-		(posedge CLK => (Q : D)) = (0.4947, 0.3423);
-		(negedge CLK => (Q : D)) = (0.4291, 0.4258);
+		(posedge CLK => (Q : D)) = (0.4946, 0.3423);
+		(negedge CLK => (Q : D)) = (0.4291, 0.4256);
 		$setuphold (posedge CLK, posedge D, 0.4143, -0.0430, notifier);
 		$setuphold (posedge CLK, negedge D, 0.6068, -0.1660, notifier);
 		$setuphold (negedge CLK, posedge D, 1.0186, -0.2041, notifier);

@@ -20,8 +20,8 @@ module dalyx_detffp_1 (Q, CLK, D);
 	buf (Q, state);
 
 	specify
-		(posedge CLK => (Q : D)) = (0.2694, 0.3508);
-		(negedge CLK => (Q : D)) = (0.3414, 0.2877);
+		(posedge CLK => (Q : D)) = (0.2697, 0.3511);
+		(negedge CLK => (Q : D)) = (0.3415, 0.2879);
 		$setuphold (posedge CLK, posedge D, 0.5404, 0.3760, notifier);
 		$setuphold (posedge CLK, negedge D, 0.4840, -0.1514, notifier);
 		$setuphold (negedge CLK, posedge D, 0.5006, 0.2969, notifier);

@@ -59,7 +59,7 @@ The kit's Verilog models carry no delays. Without delays the LFSR would change b
 
 ## Results
 
-These figures come from one run of `make block` (inside `make -j6 all`) and `make block-sim` on 2026-12-25 with the four drawn cells, on an 8-core machine where the characterisation ran beside it.
+These figures come from one run of `make block` and `make block-sim` on 2026-12-25 with the four drawn cells and the Liberty of that day, on an 8-core machine where the pulse scan and the constraint checks ran beside it.
 
 | figure | value |
 |---|---|
@@ -67,11 +67,11 @@ These figures come from one run of `make block` (inside `make -j6 all`) and `mak
 | core | 64.80 um x 60.48 um (3919 um2), 16 rows of 135 sites |
 | dalyx instances | 12, which are six dalyx_clkinv_1, two dalyx_detff_1, two dalyx_detffp_1 and two dalyx_detffc_1 |
 | kit instances | 11, which are four sg13g2_dfrbpq_1, one sg13g2_xnor2_1, three sg13g2_buf_2 in the clock tree and three sg13g2_buf_1 |
-| fill and decap instances | 286 |
-| flow time | 101 s for the flow |
-| timing at tt | no setup or hold violation. Worst setup slack 2.59 ns, least hold slack 0.02 ns (stage_detff_1 to stage_detffp_0) |
+| fill and decap instances | 290 |
+| flow time | 107 s for the flow |
+| timing at tt | no setup or hold violation. Worst setup slack 2.58 ns, least hold slack 0.04 ns (stage_detffp_0 to stage_detffp_1) |
 | detailed route | no DRC violation |
-| signoff routed | in `signoff run signoff/dalyx.toml` on 2026-12-25, lvs passes with 856 devices matched, drc/KLayout finds no violation and each of the four cells is used as drawn |
+| signoff routed | in `signoff run signoff/dalyx.toml` on 2026-12-25, lvs passes with 854 devices matched, drc/KLayout finds no violation and each of the four cells is used as drawn |
 | block-sim | PASS, 471 comparisons after 234 rising and 237 falling edges, every stage toggled 17 to 19 times |
 
 The netlist has one dalyx_clkinv_1, and the block has six. The flow's clock tree step clones each clock inverter next to its flip-flops (repair_clock_inverters), so every DET stage has its own copy behind a balanced tree of kit buffers.

@@ -22,14 +22,14 @@ Give the characteriser --results, --liberty or both. char.merge stops with exit 
 
 Each ngspice run holds one grid point of one arc and runs on one thread. A pool of --jobs workers runs them, and every worker has its own run folder (WORK/CORNER/workerN), where each run's deck, log and waveforms stay. Every run is printed as it ends, with its count against the total. A failed run, an ngspice error, an unparsed line of output, a missing netlist or a cell that does not capture where it must stops the characteriser with exit 1, after every other task has ended, and each failed task is named.
 
-Delay and slew tables are 4 by 4 and the set-up window 1.7 ns wide, the plan's first cuts of the CI time (doc/ci_time.md). With them the run of `make -j6 all` on 2026-12-25, each cell and corner on one worker of an 8-core machine with other simulations beside it, made these ngspice runs. That run wrote lib/ and doc/characterisation_summary.md.
+Delay and slew tables are 4 by 4 and the set-up window 1.7 ns wide, the plan's first cuts of the CI time (doc/ci_time.md). With them, the runs of `python3 -m char` on 2026-12-25 made these ngspice runs, each cell and corner on one worker of an 8-core machine with up to eight side by side. Those runs wrote lib/ and doc/characterisation_summary.md.
 
 | cell | runs at tt | time at tt | runs at ss | time at ss |
 |---|---|---|---|---|
-| dalyx_clkinv_1 | 18 | 4 s | 18 | 3 s |
-| dalyx_detff_1 | 535 | 295 s | 520 | 291 s |
-| dalyx_detffp_1 | 610 | 293 s | 596 | 282 s |
-| dalyx_detffc_1 | 558 | 329 s | 535 | 306 s |
+| dalyx_clkinv_1 | 18 | 6 s | 18 | 6 s |
+| dalyx_detff_1 | 535 | 450 s | 520 | 437 s |
+| dalyx_detffp_1 | 610 | 402 s | 596 | 378 s |
+| dalyx_detffc_1 | 558 | 461 s | 535 | 459 s |
 
 Before the cuts, with 5 by 5 tables and the three cells of that time, 1292 and 1233 runs took 471 s and 398 s on two cores (taskset, --jobs 2).
 
@@ -40,17 +40,18 @@ Before the cuts, with 5 by 5 tables and the three cells of that time, 1292 and 1
 | `make constraint-check` | runs char.check at tt and ss (part of `make check`) |
 | `make summary` | writes doc/characterisation_summary.md from build/char/*.json |
 | `python3 -m char.hold_study --jobs 8` | writes char/clock_limits.toml and doc/clock_hold_study.md |
-| `python3 -m char.pulse_scan --jobs 8` | scans every CLK pulse width from 25 ps to 1.5 ns against the built Liberty and writes doc/pulse_scan.md. It exits 1 when a scanned width above the Liberty's value fails |
+| `make recheck` | runs char.recheck, which re-simulates delays, slews and pulse widths of both Liberty files with 4 ns phases, 1 ps steps and both histories of Q (part of `make check`, README) |
+| `python3 -m char.pulse_scan --jobs 8` | scans every CLK pulse width from 25 ps to 1.5 ns in 25 ps steps, and in 2 ps steps over the 500 ps above the Liberty's value, and writes doc/pulse_scan.md. It exits 1 when a scanned width above the Liberty's value fails |
 
 ## What each run measures
 
 | figure | run |
 |---|---|
 | delay and slew, combinational | A rises and then falls at the grid's slew with the grid's load on Y |
-| delay and slew, DET | five CLK edges at the grid's slew. D rises before the second edge of the arc's direction and falls before the fourth, so Q rises at one and falls at the other. The third and fifth edges go the other way with D equal to Q |
+| delay and slew, DET | four CLK edges at the grid's slew, the second and fourth of the arc's direction. D rises 1.5 ns before the CLK ramp of the second edge starts and falls 1.5 ns before that of the fourth, so Q rises at one and falls at the other. The third edge goes the other way with D equal to Q and must leave Q alone. Each phase lasts two CLK ramps, the settle time of the load and 1.5 ns |
 | slowest side state | each arc runs once for every side state that the cell lists, and each output edge takes the figures of the state with the largest delay. None of the four cells has a side input yet |
 | internal energy of an arc | energy from the cell's own supply over the edge's phase, less the leakage read at the end of the phase and, on a rising output, less C V squared of the load. The DET cells have one table for both clock edges, the mean of the two |
-| internal energy of a clock edge that leaves Q alone | the third and fifth edges of the DET arc runs at the least load, with D and Q high and with both low |
+| internal energy of a clock edge that leaves Q alone | four CLK edges with D held high, and four with D held low, with 1 fF on Q. The first two capture D, and the third and fourth leave every node where it was |
 | internal energy of D | D rises and falls with CLK held high and held low |
 | pin capacitance | charge from the pin's source over the edge, divided by VDD, at the second slew. CLK is taken from edges that leave Q alone |
 | set-up and hold | bisection of the data edge's distance from the clock edge, with 1 fF on Q (below) |
@@ -64,6 +65,14 @@ A capture counts only when Q ends at the captured value, crosses mid-rail once a
 Pulse width is not bisected from its ends, because a cell whose output follows the second edge of the pulse can fail in a band of widths and work again below it, where that edge meets Q's own edge and turns Q back across mid-rail. A bisection can land in the band that works below and write a width that fails. The scan of doc/pulse_scan.md finds no such band in the cells drawn now. The search therefore steps down from 1.5 ns in 25 ps and bisects only the first step that fails, in 3 steps. Every scanned width above the Liberty's value works. A pulse search makes at most 64 runs, so the total that the characteriser prints is an upper bound. Set-up and hold tables are 2 by 2, with D slews of 0.05 and 0.5 ns against CLK slews of 0.05 ns and the cell's CLK max_transition.
 
 Runs use Gear integration, because the trapezoidal rule made the supply current ring by about 1.7 uA over the long steps of a leakage run.
+
+| runs | longest time step |
+|---|---|
+| arcs (delay, slew and energy), and the inverter's pin capacitance | 2 ps. Against 0.2 ps steps it moves an output slew by 0.1 ps, where 10 ps moved the Y fall slew of dalyx_clkinv_1 at 0.1 ns and 1 fF by 2.3 ps. These figures come from a probe run on 2026-12-25 of that arc and of dalyx_detff_1's CLK fall arc at tt, 1 ns and 1 fF, whose script is not in the repository |
+| set-up, hold, pulse width, and the DET cells' runs of CLK and D alone | 10 ps |
+| leakage | a thousandth of the settle time |
+
+ngspice 45 sometimes stops with 'timestep too small' at a breakpoint of a source, with a step near 1e-24 s. In a second probe run that day, whose script is not in the repository either, 30 of 192 DET arc runs with 2 ps steps stopped so, and all 30 ran through at 1.8 ps. Such a run is made once more with 0.9 of its longest step, and a second stop fails the characteriser.
 
 ### Table indices
 
@@ -105,6 +114,15 @@ dalyx_detffc_1 is read at 10 us too. The slave that is off leaves its stack node
 | 1 1 1 | 493 pW | 274 pW | 250 pW | 249 pW |
 
 The other cells settle by 100 ns.
+
+The same drift slows CLK rise to Q fall of dalyx_detffc_1 the longer CLK stays still before the edge. A probe run on 2026-12-25 took char.recheck's bits at 0.02 ns and 1 fF with 1 ps steps and longer or shorter phases (the probe script is not in the repository).
+
+| phase | 1.35 ns | 2 ns | 4 ns | 10 ns | 40 ns |
+|---|---|---|---|---|---|
+| tt (ps) | 41.3 | 41.7 | 42.0 | 42.5 | 42.9 |
+| ss (ps) | 63.6 | 65.6 | 66.8 | 67.8 | 68.8 |
+
+The Liberty's 41.8 ps at tt and 66.3 ps at ss lie within 5% or 2 ps of every column. With 10 ps steps the same probe read 2.4 ps more at 1 us phases than at 40 ns at tt, and 3.9 ps more at ss. So a CLK held for a microsecond before a rising edge makes this delay about 8% (tt) and 10% (ss) longer than the Liberty, which signoff/pending lists.
 
 ## The DET constraint check
 
