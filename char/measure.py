@@ -60,10 +60,11 @@ class Context:
         except spice.TimestepError as error:
             # ngspice 45 sometimes stops at a source's breakpoint with a step near 1e-24 s. The same
             # deck with a slightly shorter maximum step runs through.
-            print(f"{error}; running again with a maximum step of {RETRY_STEP_SHARE * max_step:.3g} s", flush=True)
-        text = spice.deck(title, self.corner, self.kit, self.netlist, lines, stop, vectors, f"{run_name}.txt",
+            print(f"{error}; running it again as {run_name}_again with a maximum step of "
+                  f"{RETRY_STEP_SHARE * max_step:.3g} s", flush=True)
+        text = spice.deck(title, self.corner, self.kit, self.netlist, lines, stop, vectors, f"{run_name}_again.txt",
                           RETRY_STEP_SHARE * max_step)
-        return spice.run(self.run_dir, run_name, text, stop, self.kit)
+        return spice.run(self.run_dir, f"{run_name}_again", text, stop, self.kit)
 
 
 def settle_time(load, cell=None):

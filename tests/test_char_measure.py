@@ -54,3 +54,41 @@ def test_internal_energy_leaves_out_load(tmp_path):
           f"internal energy by {change * 1e15:.3f} fJ")
     assert supply == pytest.approx(load_energy, rel=0.05)
     assert abs(change) < 0.2 * load_energy
+
+
+class Captured(Exception):
+    pass
+
+
+def test_det_arc_moves_d_clear_of_the_clock_ramp(monkeypatch):
+    """D's ramps lie DATA_LEAD before the CLK ramps of the second and fourth edges start, and the run steps 2 ps."""
+    seen = {}
+
+    def capture(self, name, body, stop, vectors, max_step=spice.MAX_STEP):
+        seen.update(body=body, max_step=max_step)
+        raise Captured
+
+    monkeypatch.setattr(measure.Context, "simulate", capture)
+    cell = dict(cells.CELLS["dalyx_detffp_1"])
+    det = measure.Context("dalyx_detffp_1", cell, spice.corner("tt"), {}, Path("x"), None)
+    slew, load = 0.2e-9, 6e-15
+    with pytest.raises(Captured):
+        measure.det_arc(det, "rise", slew, load)
+
+    # Read the PWL points of each source
+    points = {}
+    for line in seen["body"]:
+        if "PWL(" in line:
+            numbers = [float(item) for item in line.split("PWL(")[1].rstrip(")").split()]
+            points[line.split()[0]] = list(zip(numbers[0::2], numbers[1::2]))
+    clock_starts = [time for time, _ in points["VCLK"][1::2]]
+    data_middles = [(start + end) / 2 for (start, _), (end, _) in zip(points["VD"][1::2], points["VD"][2::2])]
+    print("CLK ramps start at", clock_starts, "and D ramps centre on", data_middles)
+    assert data_middles[0] == pytest.approx(clock_starts[1] - 1.5e-9, abs=1e-13)
+    assert data_middles[1] == pytest.approx(clock_starts[3] - 1.5e-9, abs=1e-13)
+
+    # Check that Q settled from the edge before D moves
+    clock_ends = [time for time, _ in points["VCLK"][2::2]]
+    settle = measure.settle_time(load, cell)
+    assert data_middles[0] - clock_ends[0] >= settle
+    assert seen["max_step"] == measure.ARC_STEP == 2e-12

@@ -387,8 +387,10 @@ def test_timestep_stop_runs_again_with_a_shorter_step(tmp_path, monkeypatch):
     """A run that ngspice stops with 'timestep too small' is made once more at 0.9 of the step."""
     fake_ngspice(tmp_path, monkeypatch, "first")
     waves = plain_context(tmp_path).simulate("fake", ["VA a 0 0"], 1e-9, ["v(a)", "v(y)"], 10e-12)
-    deck = (tmp_path / "run" / "dalyx_clkinv_1_fake.cir").read_text()
+    first = (tmp_path / "run" / "dalyx_clkinv_1_fake.log").read_text()
+    deck = (tmp_path / "run" / "dalyx_clkinv_1_fake_again.cir").read_text()
     print(deck.splitlines()[-5])
+    assert "Timestep too small" in first
     assert " 0 9e-12" in deck
     assert len(waves["time"]) >= 10
 

@@ -72,7 +72,7 @@ Runs use Gear integration, because the trapezoidal rule made the supply current 
 | set-up, hold, pulse width, and the DET cells' runs of CLK and D alone | 10 ps |
 | leakage | a thousandth of the settle time |
 
-ngspice 45 sometimes stops with 'timestep too small' at a breakpoint of a source, with a step near 1e-24 s. In a second probe run that day, whose script is not in the repository either, 30 of 192 DET arc runs with 2 ps steps stopped so, and all 30 ran through at 1.8 ps. Such a run is made once more with 0.9 of its longest step, and a second stop fails the characteriser.
+ngspice 45 sometimes stops with 'timestep too small' at a breakpoint of a source, with a step near 1e-24 s. In a second probe run that day, whose script is not in the repository either, 30 of 192 DET arc runs with 2 ps steps stopped so, and all 30 ran through at 1.8 ps. Such a run is made once more with 0.9 of its longest step, as RUN_again beside the first run's files, and a second stop fails the characteriser.
 
 ### Table indices
 

@@ -4,25 +4,26 @@ CI must end within 60 minutes on a machine with two cores, and the plan asks for
 
 ## The measured run
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a3c8c9b, with an empty HOME and a bare environment, pinned to two cores of an 8-core machine by taskset while other simulations used the other six. Each line of its output was stamped with the seconds since the start. The run ended with exit 0 and SIGNOFF OPEN after 1759 s (29.3 min).
+The figures below come from one run of `.ci/run` on a clean clone of commit 7bdad8d, with an empty HOME and a bare environment, pinned to two cores of an 8-core machine by taskset while other work used the other six. Each line of its output was stamped with the seconds since the start. The run ended with exit 0 and SIGNOFF OPEN after 2376 s (39.6 min).
 
 `make` runs two jobs at a time, so draws, extractions, characterisation, the block and the tests overlap. The table gives each step's span in seconds from the start.
 
 | step | plan's estimate, ten cells | from | to | measured, four cells |
 |---|---|---|---|---|
-| install and build dalyx | 3 min | 0 | 29 | 0.5 min. The packages were already on the machine, so apt only checked them |
-| draw | 3 min | 29 | 418 | dalyx_detff_1 took 292 s, dalyx_detffc_1 213 s and dalyx_detffp_1 176 s, each on one core, and dalyx_clkinv_1 0.2 s |
-| extract | 1 min | 322 | 884 | a few seconds a cell, each when a job slot was free |
-| characterise at two corners | 20 min | 325 | 1276 | 15.9 min. The eight cell and corner runs took 1599 s of one core together, from 2 s (dalyx_clkinv_1) to 303 s (dalyx_detffc_1 at ss) |
-| route the block | 5 min | 884 | 972 | 1.5 min, on one thread beside the characterisation |
-| C++ and Python tests, keeper-second | 2 min | 571 | 626 | 0.9 min, in a job slot between two characterisations |
-| capture bench | | 909 | 928 | 0.3 min, seven rows |
-| DET constraint check | | 1230 | 1303 | 1.2 min, each corner after its Liberty |
-| block-sim | | 1303 | 1303 | under 1 s |
-| signoff run | 25 min | 1303 | 1759 | 7.6 min. arcs takes 150 s, and the three faults 306 s side by side. mp4_gate redraws dalyx_detffp_1, and poly_spacing redraws dalyx_detffc_1 |
-| total | 59 min | 0 | 1759 | 29.3 min |
+| install and build dalyx | 3 min | 0 | 31 | 0.5 min. The packages were already on the machine, so apt only checked them |
+| draw | 3 min | 31 | 478 | dalyx_detff_1 took 333 s, dalyx_detffc_1 251 s and dalyx_detffp_1 195 s, each on one core, and dalyx_clkinv_1 0.2 s |
+| extract | 1 min | 365 | 1189 | a few seconds a cell, each when a job slot was free. dalyx_detffc_1 waited from 478 s to 1188 s behind the characterisations of the other cells |
+| characterise at two corners | 20 min | 368 | 1727 | 22.6 min. The eight cell and corner runs took 2404 s of one core together, from 4 s (dalyx_clkinv_1) to 446 s (dalyx_detffc_1 at tt). Arc runs step at most 2 ps (doc/characterisation.md) |
+| route the block | 5 min | 1189 | 1289 | 1.7 min, on one thread beside the characterisation |
+| C++ and Python tests, keeper-second | 2 min | 760 | 817 | 1.0 min, in a job slot between two characterisations |
+| capture bench | | 1257 | 1281 | 0.4 min, seven rows |
+| DET constraint check | | 1707 | 1801 | 1.6 min, each corner after its Liberty |
+| Liberty re-simulation | | 1727 | 1840 | 1.9 min, nine rows |
+| block-sim | | 1840 | 1840 | under 1 s |
+| signoff run | 25 min | 1840 | 2376 | 8.9 min. arcs takes 138 s, and the three faults 397 s side by side. mp4_gate redraws dalyx_detffp_1, and poly_spacing redraws dalyx_detffc_1 |
+| total | 59 min | 0 | 2376 | 39.6 min |
 
-The run stays under the plan's 50 minute mark by 20.7 min. The earlier runs of commits 87033bb (3555 s) and c47b9a4 (3445 s) on the same setup took almost twice as long. Every draw and characterisation ran faster in this run, and the draw of dalyx_detffp_1 most, from 691 s in the run of c47b9a4 to 176 s.
+The run stays under the plan's 50 minute mark by 10.4 min. In the run of commit a3c8c9b on the same setup (1759 s), the characterisation spanned 15.9 min and its eight runs 1599 s of one core. Its arc runs now step at most 2 ps instead of 10 ps, and its DET arc phases are 1.5 ns longer, which adds about 800 s of one core. The later run of commit 90b7ee1 took 1525 s (25.4 min). The earlier runs of commits 87033bb (3555 s) and c47b9a4 (3445 s) took longer still, mostly in the draw of dalyx_detffp_1 (691 s in the run of c47b9a4).
 
 ## The run before dalyx_detffc_1
 
