@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import cells, measure, run, spice
-from .reader import parse, values
+from .reader import index_points, parse, values
 from .spice import CharError
 
 MOVE_SHARE = 0.3
@@ -26,10 +26,9 @@ def disturbed(value):
 def grid_point(table):
     """The entry at the largest data and clock slews, with its indices in seconds."""
     grid = values(table)
-    index_1 = [float(item) for item in table.complex["index_1"][0][0].replace(",", " ").split()]
+    index_1 = index_points(table, "index_1")
     if "index_2" in table.complex:
-        index_2 = [float(item) for item in table.complex["index_2"][0][0].replace(",", " ").split()]
-        return grid[-1][-1] * 1e-9, index_1[-1] * 1e-9, index_2[-1] * 1e-9
+        return grid[-1][-1] * 1e-9, index_1[-1] * 1e-9, index_points(table, "index_2")[-1] * 1e-9
     return grid[-1][-1] * 1e-9, index_1[-1] * 1e-9, None
 
 

@@ -54,17 +54,19 @@ class Context:
         run_name = f"{self.name}_{name}"
         title = f"{self.name} {name}, {self.corner['name']}"
         lines = [f"VCELL vdd_cell 0 {self.vdd}", self.instance(), *body]
-        text = spice.deck(title, self.corner, self.kit, self.netlist, lines, stop, vectors, f"{run_name}.txt", max_step)
+
+        def attempt(own_name, step):
+            text = spice.deck(title, self.corner, self.kit, self.netlist, lines, stop, vectors, f"{own_name}.txt", step)
+            return spice.run(self.run_dir, own_name, text, stop, self.kit)
+
         try:
-            return spice.run(self.run_dir, run_name, text, stop, self.kit)
+            return attempt(run_name, max_step)
         except spice.TimestepError as error:
             # ngspice 45 sometimes stops at a source's breakpoint with a step near 1e-24 s. The same
             # deck with a slightly shorter maximum step runs through.
             print(f"{error}; running it again as {run_name}_again with a maximum step of "
                   f"{RETRY_STEP_SHARE * max_step:.3g} s", flush=True)
-        text = spice.deck(title, self.corner, self.kit, self.netlist, lines, stop, vectors, f"{run_name}_again.txt",
-                          RETRY_STEP_SHARE * max_step)
-        return spice.run(self.run_dir, f"{run_name}_again", text, stop, self.kit)
+        return attempt(f"{run_name}_again", RETRY_STEP_SHARE * max_step)
 
 
 def settle_time(load, cell=None):

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import cells, measure, run, spice
-from .reader import parse
+from .reader import min_pulse_widths, parse
 from .spice import CharError
 
 STEP = 25e-12
@@ -54,22 +54,8 @@ def liberty_widths(path, name):
     except FileNotFoundError:
         raise CharError(f"missing Liberty {path}") from None
     for cell in library.find("cell"):
-        if cell.names[0] != name:
-            continue
-        for group in cell.one("pin", "CLK").find("timing"):
-            if group.attributes.get("timing_type") != "min_pulse_width":
-                continue
-            widths = {}
-            for level, table_name in ((1, "rise_constraint"), (0, "fall_constraint")):
-                table = group.one(table_name)
-                slews = [float(item) for item in table.complex["index_1"][0][0].replace(",", " ").split()]
-                row = [float(item) for item in table.complex["values"][0][0].replace(",", " ").split()]
-                if len(slews) != len(row):
-                    raise CharError(f"{path}: {name} {table_name} has {len(slews)} slews and {len(row)} values")
-                for slew, width in zip(slews, row):
-                    widths[(level, slew)] = width * 1e-9
-            return widths
-        raise CharError(f"{path}: {name} has no min_pulse_width on CLK")
+        if cell.names[0] == name:
+            return min_pulse_widths(cell, path)
     raise CharError(f"{path} has no cell {name}")
 
 

@@ -103,3 +103,32 @@ def values(table):
         return [[float(item) for item in line.replace(",", " ").split()] for line in rows[0]]
     except ValueError as error:
         raise CharError(f"table {table.kind} holds a value that is no number: {error}") from None
+
+
+def index_points(table, name):
+    """The numbers of one index of a table, as written."""
+    entries = table.complex.get(name)
+    if not entries:
+        raise CharError(f"table {table.kind} has no {name}")
+    try:
+        return [float(item) for item in entries[0][0].replace(",", " ").split()]
+    except ValueError as error:
+        raise CharError(f"table {table.kind} has an {name} that is no number: {error}") from None
+
+
+def min_pulse_widths(cell, where):
+    """{(level, CLK slew in ns): width in s} of a cell's min_pulse_width, level 1 for the high pulse."""
+    for group in cell.one("pin", "CLK").find("timing"):
+        if group.attributes.get("timing_type") != "min_pulse_width":
+            continue
+        widths = {}
+        for level, table_name in ((1, "rise_constraint"), (0, "fall_constraint")):
+            table = group.one(table_name)
+            slews = index_points(table, "index_1")
+            row = values(table)[0]
+            if len(slews) != len(row):
+                raise CharError(f"{where}: {cell.names[0]} {table_name} has {len(slews)} slews and {len(row)} values")
+            for slew, width in zip(slews, row):
+                widths[(level, slew)] = width * 1e-9
+        return widths
+    raise CharError(f"{where}: {cell.names[0]} has no min_pulse_width on CLK")

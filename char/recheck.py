@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import cells, measure, run, spice
-from .reader import parse, values
+from .reader import index_points, min_pulse_widths, parse, values
 from .spice import CharError, crossing, ramp_time
 
 ROWS = spice.REPO / "char" / "recheck.toml"
@@ -156,14 +156,15 @@ def read_misses(path):
 
 # Liberty
 
+def same_point(point, value):
+    return abs(point - value) <= 1e-6 * max(abs(value), 1e-9)
+
+
 def index_of(table, name, value, what):
     """Position of value in a table's index, which must hold it."""
-    entries = table.complex.get(name)
-    if not entries:
-        raise CharError(f"{what} has no {name}")
-    points = [float(item) for item in entries[0][0].replace(",", " ").split()]
+    points = index_points(table, name)
     for position, point in enumerate(points):
-        if abs(point - value) <= 1e-6 * max(abs(value), 1e-9):
+        if same_point(point, value):
             return position
     raise CharError(f"{what}: {value:g} is not in {name} ({', '.join(f'{point:g}' for point in points)})")
 
@@ -213,12 +214,13 @@ def arc_entries(library, cell_name, slew, load):
 
 
 def pulse_entry(library, cell_name, level, slew):
-    cell = find_cell(library, cell_name)
-    for group in cell.one("pin", cells.cell(cell_name)["clock"]).find("timing"):
-        if group.attributes.get("timing_type") == "min_pulse_width":
-            table = group.one("rise_constraint" if level == "high" else "fall_constraint")
-            return values(table)[0][index_of(table, "index_1", slew, f"{cell_name} min_pulse_width")] * 1e-9
-    raise CharError(f"{cell_name} has no min_pulse_width on CLK")
+    widths = min_pulse_widths(find_cell(library, cell_name), "the Liberty")
+    slews = [point for own_level, point in widths if own_level == LEVELS[level]]
+    for point in slews:
+        if same_point(point, slew):
+            return widths[(LEVELS[level], point)]
+    listed = ", ".join(f"{point:g}" for point in slews)
+    raise CharError(f"{cell_name} min_pulse_width: {slew:g} is not in index_1 ({listed})")
 
 
 # Runs

@@ -12,7 +12,7 @@ CASES = REPO / "tests" / "cases"
 
 sys.path.insert(0, str(REPO))
 
-from char import cells, run, spice
+from char import cells, measure, run, spice
 from char.spice import CharError
 
 
@@ -53,14 +53,19 @@ def test_missing_ngspice(tmp_path, monkeypatch):
         spice.require_ngspice()
 
 
-def test_fake_ngspice_garbled_data(tmp_path, monkeypatch):
-    """run() names the unparsed line of a garbled data file."""
+def install_fake_ngspice(tmp_path, monkeypatch, script):
+    """Put a copy of a fake ngspice from tests/cases first on PATH."""
     folder = tmp_path / "bin"
     folder.mkdir()
     fake = folder / "ngspice"
-    shutil.copy(CASES / "garbled_ngspice.sh", fake)
+    shutil.copy(CASES / script, fake)
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_fake_ngspice_garbled_data(tmp_path, monkeypatch):
+    """run() names the unparsed line of a garbled data file."""
+    install_fake_ngspice(tmp_path, monkeypatch, "garbled_ngspice.sh")
 
     # Run one deck through the fake
     kit = spice.kit_paths()
@@ -70,6 +75,37 @@ def test_fake_ngspice_garbled_data(tmp_path, monkeypatch):
     print("running the fake ngspice in", tmp_path / "run")
     with pytest.raises(CharError, match="unparsed line 3") as caught:
         spice.run(tmp_path / "run", "fake", text, 1e-9, kit)
+    print(caught.value)
+
+
+def timestep_fake(tmp_path, monkeypatch, mode):
+    install_fake_ngspice(tmp_path, monkeypatch, "timestep_ngspice.sh")
+    monkeypatch.setenv("FAKE_TIMESTEP", mode)
+
+
+def plain_context(tmp_path):
+    kit = spice.kit_paths()
+    cell = {"kind": "inverter", "ports": ["Y", "A", "VDD", "VSS"]}
+    return measure.Context("dalyx_clkinv_1", cell, spice.corner("tt"), kit, CASES / "char_plain_inverter.spice",
+                           tmp_path / "run")
+
+
+def test_timestep_stop_runs_again_with_a_shorter_step(tmp_path, monkeypatch):
+    """A run that ngspice stops with 'timestep too small' is made once more at 0.9 of the step."""
+    timestep_fake(tmp_path, monkeypatch, "first")
+    waves = plain_context(tmp_path).simulate("fake", ["VA a 0 0"], 1e-9, ["v(a)", "v(y)"], 10e-12)
+    first = (tmp_path / "run" / "dalyx_clkinv_1_fake.log").read_text()
+    deck = (tmp_path / "run" / "dalyx_clkinv_1_fake_again.cir").read_text()
+    print(deck.splitlines()[-5])
+    assert "Timestep too small" in first
+    assert " 0 9e-12" in deck
+    assert len(waves["time"]) >= 10
+
+
+def test_timestep_stop_twice_fails(tmp_path, monkeypatch):
+    timestep_fake(tmp_path, monkeypatch, "always")
+    with pytest.raises(CharError, match="Timestep too small") as caught:
+        plain_context(tmp_path).simulate("fake", ["VA a 0 0"], 1e-9, ["v(a)", "v(y)"], 10e-12)
     print(caught.value)
 
 

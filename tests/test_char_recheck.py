@@ -1,6 +1,5 @@
 # Liberty re-simulation tests
 
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -12,8 +11,8 @@ CASES = REPO / "tests" / "cases"
 
 sys.path.insert(0, str(REPO))
 
-from char import measure, recheck, run, spice
-from char.reader import parse
+from char import recheck, run, spice
+from char.reader import index_points, parse
 from char.spice import CharError
 
 VDD = 1.2
@@ -366,42 +365,6 @@ def test_main_refuses_jobs(tmp_path, capsys):
     assert "--jobs 0" in capsys.readouterr().err
 
 
-def fake_ngspice(tmp_path, monkeypatch, mode):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    fake = folder / "ngspice"
-    shutil.copy(CASES / "timestep_ngspice.sh", fake)
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("FAKE_TIMESTEP", mode)
-
-
-def plain_context(tmp_path):
-    kit = spice.kit_paths()
-    cell = {"kind": "inverter", "ports": ["Y", "A", "VDD", "VSS"]}
-    return measure.Context("dalyx_clkinv_1", cell, spice.corner("tt"), kit, CASES / "char_plain_inverter.spice",
-                           tmp_path / "run")
-
-
-def test_timestep_stop_runs_again_with_a_shorter_step(tmp_path, monkeypatch):
-    """A run that ngspice stops with 'timestep too small' is made once more at 0.9 of the step."""
-    fake_ngspice(tmp_path, monkeypatch, "first")
-    waves = plain_context(tmp_path).simulate("fake", ["VA a 0 0"], 1e-9, ["v(a)", "v(y)"], 10e-12)
-    first = (tmp_path / "run" / "dalyx_clkinv_1_fake.log").read_text()
-    deck = (tmp_path / "run" / "dalyx_clkinv_1_fake_again.cir").read_text()
-    print(deck.splitlines()[-5])
-    assert "Timestep too small" in first
-    assert " 0 9e-12" in deck
-    assert len(waves["time"]) >= 10
-
-
-def test_timestep_stop_twice_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "always")
-    with pytest.raises(CharError, match="Timestep too small") as caught:
-        plain_context(tmp_path).simulate("fake", ["VA a 0 0"], 1e-9, ["v(a)", "v(y)"], 10e-12)
-    print(caught.value)
-
-
 def test_fine_context_caps_the_step(tmp_path, monkeypatch):
     """The bench's runs never step longer than FINE_STEP, whatever a measurement asks for."""
     asked = []
@@ -413,3 +376,23 @@ def test_fine_context_caps_the_step(tmp_path, monkeypatch):
     context.simulate("b", [], 1e-9, [], 10e-12)
     context.simulate("c", [], 1e-9, [], 0.5e-12)
     assert asked == [recheck.FINE_STEP, recheck.FINE_STEP, 0.5e-12]
+
+
+def test_pulse_entry_refuses_a_slew_between_indices():
+    with pytest.raises(CharError, match="0.1 is not in index_1 \\(0.05, 0.2\\)"):
+        recheck.pulse_entry(small_library(), "dalyx_detffp_1", "high", 0.1)
+
+
+def test_index_points_garbled():
+    """An index with a word in it stops the reader."""
+    table = small_library().find("cell", "dalyx_detffp_1")[0].one("pin", "Q").find("timing")[0].one("cell_rise")
+    table.complex["index_1"] = [["0.02, fast"]]
+    with pytest.raises(CharError, match="index_1 that is no number"):
+        index_points(table, "index_1")
+
+
+def test_index_points_missing():
+    table = small_library().find("cell", "dalyx_detffp_1")[0].one("pin", "Q").find("timing")[0].one("cell_rise")
+    del table.complex["index_2"]
+    with pytest.raises(CharError, match="has no index_2"):
+        recheck.table_entry(table, 0.1, 0.006, "cell_rise")
