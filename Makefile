@@ -22,12 +22,16 @@ REPORTS = $(CELLS:%=build/report/%.json)
 CHECKED = $(CELLS:%=build/report/%.checked)
 PICTURES = $(CELLS:%=doc/%.png)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+
+# Kit cells of the noise bench: the reference flip-flop, the drivers and the load
+KIT_CELLS = sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_inv_1
+KIT_EXTRACTED = $(KIT_CELLS:%=build/extracted/%.spice)
 TYPICAL = build/lib/dalyx_typ_1p20V_25C.lib
 SLOW = build/lib/dalyx_slow_1p08V_125C.lib
 MODELS = $(CELLS:%=build/verilog/%.v)
 CHARACTERISER = $(wildcard char/*.py) char/clock_limits.toml
 
-.PHONY: all check unit-tests draw-case extracted keeper-second capture recheck constraint-check constraint-check-tt constraint-check-ss views summary pending clean FORCE
+.PHONY: all check unit-tests draw-case extracted keeper-second capture recheck constraint-check constraint-check-tt constraint-check-ss noise noise-start-state noise-second views summary pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(REPORTS) $(CHECKED) $(PICTURES) doc/layout_report.md $(TYPICAL) $(SLOW) $(MODELS) block
@@ -151,7 +155,7 @@ unit-tests: $(PROGRAM)
 # Check everything
 # The tests and benches are prerequisites, so that make runs them in job slots that the last
 # characterisations leave free.
-check: all unit-tests keeper-second capture recheck constraint-check
+check: all unit-tests keeper-second capture recheck constraint-check noise-start-state noise-second $(KIT_EXTRACTED)
 	$(MAKE) block-sim
 	@echo "== signoff"
 	signoff run signoff/dalyx.toml
@@ -177,6 +181,26 @@ capture: $(EXTRACTED)
 recheck: $(TYPICAL) $(SLOW)
 	@echo "== Liberty re-simulation"
 	python3 -m char.recheck --jobs $(JOBS)
+
+# Extract the kit cells of the noise bench as signoff extracts the library's
+$(KIT_EXTRACTED): build/extracted/%.spice:
+	@echo "== extract $*"
+	signoff extract signoff/dalyx.toml $*
+
+# Start the activity-0 runs of the noise bench from both states
+noise-start-state: $(EXTRACTED) $(KIT_EXTRACTED)
+	@echo "== noise bench from both start states"
+	python3 benches/noise/start_state.py --jobs $(JOBS)
+
+# Compare one D to Q delay of the noise bench with a second simulation
+noise-second: build/extracted/dalyx_detff_1.spice $(KIT_EXTRACTED)
+	@echo "== second simulation of a noise bench delay"
+	python3 benches/noise/second.py
+
+# Run the noise study at both corners and across data rates
+noise: $(EXTRACTED) $(KIT_EXTRACTED)
+	@echo "== noise study"
+	python3 benches/noise/study.py --jobs $(JOBS)
 
 pending:
 	@echo "== open items in signoff/pending"

@@ -33,6 +33,7 @@ Every cell also has VDD and VSS on the row's rails. A cell marked "not yet" is s
 | cmake and a C++17 compiler | building the layout program |
 | nlohmann-json, toml++ and GoogleTest | the rule file, the cell options and the C++ tests |
 | pytest | the Python tests |
+| matplotlib | the plots of the noise study (`make noise`) only |
 | yosys and iverilog | the tests of the Liberty's dont_use marks and of the Verilog models, and the block's simulation |
 | OpenROAD-flow-scripts ($FLOW_HOME) | placing and routing the block |
 
@@ -126,9 +127,9 @@ The cell's outline is drawn on prBoundary.boundary (189/4), read from the kit's 
 
     make check
 
-This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest (`make unit-tests`), compares the keeper bench with a second simulation (`make keeper-second`), runs the capture bench on the extracted DET cells (`make capture`), re-simulates delays, slews and pulse widths of both Liberty files (`make recheck`), checks the DET set-up, hold and pulse widths of both Liberty files against fresh runs (`make constraint-check`), simulates the routed block with the cells' Verilog models (`make block-sim`), and then runs the whole sign-off.
+This builds everything as above, runs the C++ tests with ctest and the Python tests with pytest (`make unit-tests`), compares the keeper bench with a second simulation (`make keeper-second`), runs the capture bench on the extracted DET cells (`make capture`), re-simulates delays, slews and pulse widths of both Liberty files (`make recheck`), checks the DET set-up, hold and pulse widths of both Liberty files against fresh runs (`make constraint-check`), checks the noise bench's start states and one of its delays (`make noise-start-state`, `make noise-second`), simulates the routed block with the cells' Verilog models (`make block-sim`), and then runs the whole sign-off.
 
-The tests, keeper-second, the capture bench, the re-simulation and the constraint check are prerequisites of check, so make runs them in the job slots that the last characterisations leave free.
+The tests, keeper-second, the capture bench, the re-simulation, the constraint check and the noise bench's own checks are prerequisites of check, so make runs them in the job slots that the last characterisations leave free.
 
     signoff run signoff/dalyx.toml
 
@@ -145,8 +146,25 @@ The sign-off runs two benches of the project at tt and ss on the extracted netli
 | bench | deck | prints |
 |---|---|---|
 | keeper | benches/keeper.sp | detffp_1_x_high_frac and detffp_1_x_low_frac, X of dalyx_detffp_1 over VDD 1.9 ns after a rising edge that passes a high through MN3 and after a falling edge that passes a low through MP3, the worse of two edges each, at 250 MHz with Q loaded by five sg13g2_inv_1 of 25 fF |
+| noise | python3 benches/noise/bench.py | for each DET cell and sg13g2_dfrbp_1, tdq_ps and, at each activity, peak_ua, slope_ma_per_ns, rms_ua and energy_fj, and each DET cell's ratios to sg13g2_dfrbp_1 under the locked names, such as detff_1_peak_ratio_a05 and detff_1_tdq_ratio |
 
 `make keeper-second` extracts dalyx_detffp_1 and runs benches/keeper_second.py. It reads the keeper bench's figures through `signoff sim` at tt and runs its own ngspice deck with an ideal clock at the pin, and it fails when the two high fractions differ by more than 0.02 of VDD.
+
+The noise bench is the reference paper's testbench of its section 4.1. Each input comes from an ideal source with 50 ps edges through an sg13g2_buf_1, and Q drives five sg13g2_inv_1 that each load 25 fF. Data runs at 500 Mb/s, so the DET cells are clocked at 250 MHz on both edges and sg13g2_dfrbp_1 at 500 MHz on the same data, with RESET_B high. The cell, the clock driver, the data driver and the load each have a supply of their own. Each ngspice run takes one cell and one pattern on one thread with a 2 ps maximum step, and begins with 8 warm-up bits that take both values through both clock phases.
+
+| figure | definition |
+|---|---|
+| peak_ua | the largest current drawn from the cell and clock driver supplies together, over the window |
+| slope_ma_per_ns | the largest change of that current over 10 ps, rising or falling, on a 1 ps resampling |
+| rms_ua | the RMS of that current over the window |
+| energy_fj | the energy from the two supplies over the window, per bit |
+| tdq_ps | the least D to Q delay over 16 data offsets from 80 to 680 ps, taken for each clock edge and D direction, the largest of those |
+
+Activity 0 runs all zeros and all ones, activity 0.5 the 32 bits of benches/noise/pattern_a05.txt (written by benches/noise/pattern.py from an LFSR), and activity 1 alternating bits starting with 0 and with 1. Where an activity has two runs, each figure is the larger. A run fails the bench when Q misses a bit of its pattern, and the delay run fails it when the least delay of an edge and direction lies at either end of the offsets. The kit cells' netlists come from build/extracted, which `make check` writes with `signoff extract`.
+
+`make noise-start-state` runs both activity-0 patterns of every cell at tt from the operating point, then again from the end state of the other pattern, and fails unless Q starts at least 0.4 of VDD apart and every figure agrees within 1%. `make noise-second` runs the bench's delay tests of dalyx_detff_1 at tt at one offset, 320 ps, and a deck of its own with PULSE sources and ngspice's measure. The falling-edge delay with D falling must agree within 1% or 2 ps, and the other three edge and direction pairs must lie outside that band, so that a swapped edge or direction shows. tests/test_noise_bench.py checks the peak, slope, RMS and energy of known currents from PWL sources against a hand calculation, and the energy of two capacitors charged through switches against C V squared.
+
+`make noise` runs the noise study, benches/noise/study.py, which needs matplotlib. It runs the bench at tt and ss, then activity 0.5 at the paper's data rates from 167 to 2000 Mb/s, and writes doc/noise_study.md with the plots in doc/noise. On 8 cores it takes about 10 minutes.
 
 `make capture` runs benches/capture.py on the extracted netlists. Each row of benches/capture.toml names a cell, a model corner of the kit, a supply and a temperature, and the rows cover conditions away from the two Liberty corners. CLK at 250 MHz and D each come through an sg13g2_buf_1 from 50 ps ramps, D changes 1 ns before each edge, and Q carries 6 fF. After four warm-up bits, the ten checked bits give each edge kind every pair of old and new Q. A row passes when Q lies within 10% of VDD of the bit that an edge takes at the next CLK edge, for every checked edge. The bench prints the least margin and the slowest CLK to Q of each edge kind and Q direction. ngspice's own measure of one edge must agree with the bench's reading within 0.01 of VDD and 2 ps. A row that fails must be listed, with its reason, in tests/cases/capture_misses.txt, and a listed row that passes fails the bench until it is taken off the list.
 
@@ -160,6 +178,8 @@ The sign-off runs two benches of the project at tt and ss on the extracted netli
 Its runs step at most 1 ps. A row that fails must be listed, with its reason, in tests/cases/recheck_misses.txt, and a listed row that passes fails the bench until it is taken off the list.
 
 The fault mp4_gate (tests/faults/mp4_gate.patch) ties the gate of MP4 to X. signoff applies it to a copy, redraws and extracts dalyx_detffp_1 there, and expects the spec row keeper_low_held to fail. MP4 then conducts while X is low, and once the NMOS stack lets go of X it pulls the low that MP3 holds towards mid-rail. keeper_low_held, in signoff/dalyx.toml, holds X within 0.1 of VDD of ground at every corner. It gates where the locked row keeper_low, a stretch row, does not. keeper_high does not show the fault, because the PMOS stack takes X to VDD before D changes and X then keeps its charge to the end of the phase.
+
+The fault noise_current_sign (tests/faults/noise_current_sign.patch) makes the noise bench take a supply's branch current as the current drawn, so every current figure changes sign. signoff applies it to a copy and runs the hand calculations of tests/test_noise_bench.py there, which must fail.
 
 The fault poly_spacing (tests/faults/poly_spacing.patch) drops the poly space Gat.b from compaction. signoff applies it to a copy, where the build compiles the patched program in build/fault_cmake (`make PROGRAM_BUILD=build/fault_cmake`) and draws dalyx_detffc_1 without the step that stops on the program's own findings. The kit's DRC of that cell must then fail. The clean cell holds four pairs of poly at exactly Gat.b, each a gate and the contact pad of the next gate, and one of them lies between the gate columns of XSAND and XSANC, the NMOS stack of the upper slave. Those stacked gates sit 0.65 um apart and not at Gat_a + Gat_b, since each stack node faces a contacted strip of the other row.
 
@@ -179,4 +199,5 @@ The run writes its report and each tool's log under build/signoff/dalyx. To prin
 | [Sizing of dalyx_detffc_1](doc/detffc_sizing.md) | the sizing sweep of the Chung-style DET flip-flop's schematic at tt and ss |
 | [The block](doc/block.md) | the routed DET shift register, its flow settings, its simulation and its figures |
 | [Characterisation](doc/characterisation.md) | how char/ measures every Liberty figure, the CLK max transition, the pulse-width search and the DET constraint check |
+| [Noise study](doc/noise_study.md) | the supply current, its spectrum and the D to Q delay of each DET cell beside sg13g2_dfrbp_1 at tt and ss, and the power across data rates |
 | [Layout report](doc/layout_report.md) | each cell's width beside the kit's nearest cell, its pin landings, columns, track counts and every z3 answer |
