@@ -25,7 +25,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - The paper's cell is kept as dalyx_detffp_1 with a go/no-go sizing sweep at tt and ss. The library's cell dalyx_detff_1 uses a full-swing transmission-gate output with a local CLKB, and the variants build on it. The binding noise and tdq rows judge dalyx_detff_1. keeper_high is read at the end of the clock phase against 0.9 of VDD, and tdq is taken per clock edge.
      - the sweep report, signoff logic at tt and ss on both cells, and the spec rows keeper_high, tdq and the noise rows
-     - partly. The sweep (doc/detffp_sweep.md, its run of 2026-12-25) tried 36 sizings of the output stage with the stacks of B1 at 27 crossings of models, supplies and temperatures, and all capture on both edges. The pick (MN3 0.50, MP3 0.50, MP4 0.30/0.52 and I5 0.74/1.12 um) meets keeper_high and keeper_low on the schematic. After extraction the keeper bench reads keeper_high 1.0008 at tt and 1.0046 at ss in signoff's run of 2026-12-25, and benches/keeper_second.py reads 1.0010 at tt in its own deck. The fault mp4_gate (MP4's gate on X) is caught by keeper_low_held, which reads 0.436 with the fault in that run. signoff logic waits for the characteriser, and tdq and the noise rows wait for the noise bench (signoff/pending)
+     - partly. The sweep (doc/detffp_sweep.md, its run of 2026-12-25) tried 36 sizings of the output stage with the stacks of B1 at 27 crossings of models, supplies and temperatures, and all capture on both edges. The pick (MN3 0.50, MP3 0.50, MP4 0.30/0.52 and I5 0.74/1.12 um) meets keeper_high and keeper_low on the schematic. After extraction the keeper bench reads keeper_high 1.0008 at tt and 1.0046 at ss in signoff's run of 2026-12-25, and benches/keeper_second.py reads 1.0010 at tt in its own deck. The fault mp4_gate (MP4's gate on X) is caught by keeper_low_held, which reads 0.436 with the fault in that run. signoff logic passes both cells at tt and ss in signoff's run of 2026-12-25 on commit 0d27c96. In that run the noise bench read dalyx_detff_1's tdq ratio as 1.266 at tt and 1.257 at ss against 1.25, and its slope ratios up to 1.021 against 1.0, and these rows stand in signoff/pending. Its peak, energy and RMS rows are met (doc/noise_study.md)
    * - 2
      - The poly_spacing fault would pass DRC. With the spacing rule removed, stacked gates merge into one legal gate that only LVS sees.
      - high
@@ -37,7 +37,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium
      - An 8-bit warm-up drives both data values through both clock phases before the measurement window opens.
      - the noise bench, and a test that the all-zeros and all-ones figures do not depend on the start state
-     - not yet, with the noise bench
+     - yes. benches/noise/bench.py opens each window after 8 warm-up bits that take both values through both clock phases. ``make noise-start-state`` runs both activity-0 patterns of every cell at tt from the operating point, then again from the end state of the other pattern, so that Q starts at the other rail. In its run of 2026-12-25 every figure of each pair agreed within 0.001%
    * - 4
      - An undecided solver answer could be hidden. A route that stopped at its rlimit made place widen the cell, and the wider problem then passed.
      - medium
@@ -84,7 +84,7 @@ The first review worked concrete cases on the kit's models and rule values and f
 Second review
 -------------
 
-A second review of the plan raised five cases. None of them is built yet. Each stands in signoff/pending under its own key until the part it belongs to lands, and the rule below is what that part must follow.
+A second review of the plan raised five cases. Each stands in signoff/pending under its own key until the part it belongs to lands, and the rule below is what that part must follow. Cases 2 to 5 are built, and case 1 waits for dalyx_detffr_1.
 
 .. list-table::
    :header-rows: 1
@@ -109,11 +109,11 @@ A second review of the plan raised five cases. None of them is built yet. Each s
    * - 4
      - tdq is the least delay over the data offsets, taken for each clock edge and each data direction. The largest of these four is reported, and sg13g2_dfrbp_1 is measured the same way.
      - the noise bench
-     - not built yet
+     - built. benches/noise/bench.py tests each clock edge and D direction at 16 offsets from 80 to 680 ps and reports the largest of the least delays, and sg13g2_dfrbp_1's two kinds on its rising edge the same way. ``make noise-second`` compares one of them with a deck of its own
    * - 5
      - The activity-1 pattern runs twice, once starting with 0 and once starting with 1, and the larger figure is reported.
      - the noise bench
-     - not built yet
+     - built. benches/noise/bench.py runs the patterns a1_from_0 and a1_from_1 and takes the larger of each figure, as it does for the all-zeros and all-ones runs of activity 0
 
 Review of the route change
 --------------------------

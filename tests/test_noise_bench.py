@@ -352,7 +352,8 @@ def test_printed_lines_are_name_equals_number():
 def test_deck_writes_each_vector_once(tmp_path):
     """A probe of Q does not write v(q) twice, which would interleave two columns under one name."""
     netlists = {}
-    for cell, ports in ((bench.DRIVER, "X A VDD VSS"), (bench.LOAD, "Y A VDD VSS"), ("dalyx_detff_1", "Q CLK D VDD VSS")):
+    cells = ((bench.DRIVER, "X A VDD VSS"), (bench.LOAD, "Y A VDD VSS"), ("dalyx_detff_1", "Q CLK D VDD VSS"))
+    for cell, ports in cells:
         netlists[cell] = tmp_path / f"{cell}.spice"
         netlists[cell].write_text(f".subckt {cell} {ports}\n.ends\n")
     text = bench.bench_deck("title", tmp_path / "header.spice", netlists, "dalyx_detff_1", VDD, [(0, 0), (1e-9, 0)],

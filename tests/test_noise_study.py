@@ -108,10 +108,24 @@ def synthetic():
 def test_report_lists_every_row_and_the_unmet_one():
     tables, spectra, sweep, slopes, capacitances = synthetic()
     rows = study.limits_rows()
-    text = study.report(tables, spectra, sweep, rows, "commit 0000000", 1.0, slopes, capacitances)
+    text = study.report(tables, spectra, sweep, rows, "commit 0000000", 1.0, slopes, capacitances, 4)
     for row in rows:
         assert f"| {row['row']} |" in text
     assert "| slope_a0 | noise.detff_1_slope_ratio_a0 | at most 1 | 1.000 | 1.020 | not met |" in text
     assert "- slope_a0 (detff_1_slope_ratio_a0)" in text
     assert "misses 1 of 32 bits" in text
     assert "In the runs of activity 0.5 the largest slope of dalyx_detff_1's sum lies at the clock edges" in text
+
+
+def test_report_explains_an_unmet_delay_row():
+    tables, spectra, sweep, slopes, capacitances = synthetic()
+    tables["tt"]["dalyx_detff_1"]["ratios"]["tdq_ratio"] = 1.3
+    tables["tt"]["dalyx_detff_1"]["least"] = {"fall down": {"delay": 520e-12, "offset": 280e-12}}
+    text = study.report(tables, spectra, sweep, study.limits_rows(), "commit 0000000", 1.0, slopes, capacitances, 4)
+    print(text[text.index("The tdq row"):][:400])
+    assert "At tt its worst tests are those of a falling edge with D falling, least at 520 ps" in text
+
+
+def test_kind_words():
+    assert study.kind_words("rise up") == "rising edge with D rising"
+    assert study.kind_words("fall down") == "falling edge with D falling"

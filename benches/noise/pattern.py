@@ -62,8 +62,8 @@ def main():
 
     start, bits = pattern()
     arguments.output.write_text(text(start, bits))
-    print(f"wrote {arguments.output.name}: bits {start} to {start + LENGTH - 1}, {cyclic_transitions(bits)} transitions, "
-          f"{sum(bits)} ones")
+    print(f"wrote {arguments.output.name}: bits {start} to {start + LENGTH - 1}, "
+          f"{cyclic_transitions(bits)} transitions, {sum(bits)} ones")
     return 0
 
 

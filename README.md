@@ -164,7 +164,7 @@ Activity 0 runs all zeros and all ones, activity 0.5 the 32 bits of benches/nois
 
 `make noise-start-state` runs both activity-0 patterns of every cell at tt from the operating point, then again from the end state of the other pattern, and fails unless Q starts at least 0.4 of VDD apart and every figure agrees within 1%. `make noise-second` runs the bench's delay tests of dalyx_detff_1 at tt at one offset, 320 ps, and a deck of its own with PULSE sources and ngspice's measure. The falling-edge delay with D falling must agree within 1% or 2 ps, and the other three edge and direction pairs must lie outside that band, so that a swapped edge or direction shows. tests/test_noise_bench.py checks the peak, slope, RMS and energy of known currents from PWL sources against a hand calculation, and the energy of two capacitors charged through switches against C V squared.
 
-`make noise` runs the noise study, benches/noise/study.py, which needs matplotlib. It runs the bench at tt and ss, then activity 0.5 at the paper's data rates from 167 to 2000 Mb/s, and writes doc/noise_study.md with the plots in doc/noise. On 8 cores it takes about 10 minutes.
+`make noise` runs the noise study, benches/noise/study.py, which needs matplotlib. It runs the bench at tt and ss, then activity 0.5 at the paper's data rates from 167 to 2000 Mb/s, and writes doc/noise_study.md with the plots in doc/noise. The study states how long its run took.
 
 `make capture` runs benches/capture.py on the extracted netlists. Each row of benches/capture.toml names a cell, a model corner of the kit, a supply and a temperature, and the rows cover conditions away from the two Liberty corners. CLK at 250 MHz and D each come through an sg13g2_buf_1 from 50 ps ramps, D changes 1 ns before each edge, and Q carries 6 fF. After four warm-up bits, the ten checked bits give each edge kind every pair of old and new Q. A row passes when Q lies within 10% of VDD of the bit that an edge takes at the next CLK edge, for every checked edge. The bench prints the least margin and the slowest CLK to Q of each edge kind and Q direction. ngspice's own measure of one edge must agree with the bench's reading within 0.01 of VDD and 2 ps. A row that fails must be listed, with its reason, in tests/cases/capture_misses.txt, and a listed row that passes fails the bench until it is taken off the list.
 
