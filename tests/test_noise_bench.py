@@ -1,10 +1,7 @@
 # Noise bench measurement and input tests
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -12,7 +9,6 @@ from pathlib import Path
 import pytest
 
 REPO = Path(__file__).resolve().parent.parent
-CASES = REPO / "tests" / "cases"
 NOISE = REPO / "benches" / "noise"
 
 sys.path.insert(0, str(REPO))
@@ -22,6 +18,7 @@ import bench
 import pattern
 from bench import NoiseError
 from char import spice
+from test_char_inputs import install_fake_ngspice
 
 VDD = 1.2
 STEP = 1e-12
@@ -405,15 +402,6 @@ def test_unknown_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "")
     monkeypatch.setattr(sys, "argv", ["bench.py", "--corner", "nokit", "--run-dir", str(tmp_path)])
     assert bench.main() == 1
-
-
-def install_fake_ngspice(tmp_path, monkeypatch, script):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    fake = folder / "ngspice"
-    shutil.copy(CASES / script, fake)
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
 def test_ngspice_error_fails_with_its_line(tmp_path, monkeypatch):

@@ -592,6 +592,14 @@ def own_header(corner, run_dir, kit):
     return path
 
 
+def own_bench(corner, run_dir, kit, rate=RATE):
+    """The bench of a corner of CORNERS, with its own header, when signoff does not run it."""
+    if corner not in CORNERS:
+        raise NoiseError(f"unknown corner {corner}, expected one of {', '.join(CORNERS)}")
+    header = own_header(corner, run_dir, kit)
+    return Bench(corner, CORNERS[corner]["vdd"], header, run_dir, kit, None, rate)
+
+
 def bench_from_environment(arguments, kit):
     """The bench of signoff's corner, or of --corner when run by hand."""
     if os.environ.get("SIGNOFF_CORNER"):
@@ -608,11 +616,8 @@ def bench_from_environment(arguments, kit):
             raise NoiseError(f"missing signoff header {header}")
         return Bench(corner, vdd, header, os.environ["SIGNOFF_DIR"], kit, os.environ.get("SIGNOFF_NETLIST"),
                      arguments.rate * 1e6)
-    if arguments.corner not in CORNERS:
-        raise NoiseError(f"unknown corner {arguments.corner}, expected one of {', '.join(CORNERS)}")
     run_dir = arguments.run_dir or RUN_ROOT / f"{arguments.corner}_{arguments.rate:g}"
-    header = own_header(arguments.corner, run_dir, kit)
-    return Bench(arguments.corner, CORNERS[arguments.corner]["vdd"], header, run_dir, kit, None, arguments.rate * 1e6)
+    return own_bench(arguments.corner, run_dir, kit, arguments.rate * 1e6)
 
 
 def save(path, bench, results, table):

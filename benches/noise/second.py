@@ -144,8 +144,7 @@ def main():
     try:
         spice.require_ngspice()
         kit = spice.kit_paths()
-        header = bench.own_header(CORNER, arguments.run_dir, kit)
-        noise = bench.Bench(CORNER, bench.CORNERS[CORNER]["vdd"], header, arguments.run_dir, kit)
+        noise = bench.own_bench(CORNER, arguments.run_dir, kit)
         print(f"bench delay run of {CELL} at {OFFSET * 1e12:.0f} ps, {CORNER}", flush=True)
         rows = bench.tdq_run(noise, CELL, [OFFSET])["tests"]
         second = run_second(noise, kit)

@@ -99,8 +99,7 @@ def main():
     try:
         spice.require_ngspice()
         kit = spice.kit_paths()
-        header = bench.own_header(CORNER, arguments.run_dir, kit)
-        noise = bench.Bench(CORNER, bench.CORNERS[CORNER]["vdd"], header, arguments.run_dir, kit)
+        noise = bench.own_bench(CORNER, arguments.run_dir, kit)
         jobs = bench.job_count(arguments.jobs)
         print(f"start states of the activity-0 runs at {CORNER}: {len(bench.CELLS)} cells, {jobs} at a time, "
               f"in {arguments.run_dir}", flush=True)

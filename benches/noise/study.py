@@ -84,9 +84,7 @@ def harmonic_amplitudes(grid, step, base, count):
 
 def run_bench(corner, rate, jobs, kit, full):
     """The bench of one corner and rate: every pattern and the delays, or only activity 0.5."""
-    run_dir = RUN_ROOT / f"{corner}_{rate:g}"
-    header = bench.own_header(corner, run_dir, kit)
-    noise = bench.Bench(corner, bench.CORNERS[corner]["vdd"], header, run_dir, kit, None, rate * 1e6)
+    noise = bench.own_bench(corner, RUN_ROOT / f"{corner}_{rate:g}", kit, rate * 1e6)
     if full:
         results = bench.run_corner(noise, jobs)
         return results, bench.table_of(results)
@@ -176,17 +174,38 @@ def liberty_of(cell, corner):
 
 # Pictures
 
-def plot_currents(results_by_corner, path):
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
+
+def label(axis, title, xlabel, ylabel):
+    axis.set_title(title, fontsize=9)
+    if xlabel:
+        axis.set_xlabel(xlabel, fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=7, loc="upper right")
+
+
+def save_figure(plt, figure, path, title=None):
+    if title:
+        figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_currents(results_by_corner, path):
+    plt = pyplot()
     figure, axes = plt.subplots(len(DET_CELLS), len(CORNERS), figsize=(11, 7), sharex=True, dpi=72)
+    shown = int(round(PLOTTED_BITS * bench.Timing().bit / bench.RESAMPLE)) + 1
+    times = [index * bench.RESAMPLE * 1e9 for index in range(shown)]
     for column, corner in enumerate(CORNERS):
         results = results_by_corner[corner]
         reference = results[(bench.REFERENCE, "a05")]
-        shown = int(round(PLOTTED_BITS * bench.Timing().bit / bench.RESAMPLE)) + 1
-        times = [index * bench.RESAMPLE * 1e9 for index in range(shown)]
         for row, cell in enumerate(DET_CELLS):
             axis = axes[row][column]
             run = results[(cell, "a05")]
@@ -194,64 +213,38 @@ def plot_currents(results_by_corner, path):
                       label=f"{bench.REFERENCE} at 500 MHz")
             axis.plot(times, [value * 1e6 for value in run["current"][:shown]], color="tab:blue", linewidth=0.7,
                       label=f"{cell} at 250 MHz")
-            axis.set_title(f"{cell}, {corner}", fontsize=9)
-            axis.set_ylabel("uA", fontsize=8)
-            axis.tick_params(labelsize=7)
-            axis.legend(fontsize=7, loc="upper right")
-        axes[-1][column].set_xlabel(f"ns from the window's start, the first {PLOTTED_BITS} bits of activity 0.5 at "
-                                    "500 Mb/s", fontsize=8)
-    figure.suptitle("Cell and clock driver supply current", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+            xlabel = (f"ns from the window's start, the first {PLOTTED_BITS} bits of activity 0.5 at 500 Mb/s"
+                      if row == len(DET_CELLS) - 1 else None)
+            label(axis, f"{cell}, {corner}", xlabel, "uA")
+    save_figure(plt, figure, path, "Cell and clock driver supply current")
 
 
 def plot_spectra(spectra, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(11, 3.6), dpi=72)
     frequencies = [CLOCK_BASE * (index + 1) / 1e9 for index in range(HARMONICS)]
     width = 0.25 / len(bench.CELLS)
-    for column, corner in enumerate(CORNERS):
-        axis = axes[column]
+    for axis, corner in zip(axes, CORNERS):
         for position, cell in enumerate(bench.CELLS):
             shift = (position - (len(bench.CELLS) - 1) / 2) * width
             axis.bar([frequency + shift for frequency in frequencies], [value * 1e6 for value in spectra[corner][cell]],
                      width=width, label=cell, color="0.55" if cell == bench.REFERENCE else None)
-        axis.set_title(f"{corner}, activity 0.5 at 500 Mb/s", fontsize=9)
-        axis.set_xlabel("GHz", fontsize=8)
-        axis.set_ylabel("amplitude, uA", fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.legend(fontsize=7)
-    figure.suptitle("Supply current at the harmonics of 250 MHz", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+        label(axis, f"{corner}, activity 0.5 at 500 Mb/s", "GHz", "amplitude, uA")
+    save_figure(plt, figure, path, "Supply current at the harmonics of 250 MHz")
 
 
 def plot_rates(sweep, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(11, 3.6), dpi=72)
-    for column, corner in enumerate(CORNERS):
-        axis = axes[column]
+    for axis, corner in zip(axes, CORNERS):
         for cell in bench.CELLS:
             points = [(rate, sweep[corner][rate][cell]["power_uw"]) for rate in sorted(sweep[corner])
                       if not sweep[corner][rate][cell]["missed"]]
             axis.plot([rate for rate, _ in points], [power for _, power in points], marker="o", markersize=3,
                       label=cell, color="0.45" if cell == bench.REFERENCE else None)
-        axis.set_title(f"{corner}, activity 0.5, where a missing point misses bits", fontsize=9)
-        axis.set_xlabel("data rate, Mb/s", fontsize=8)
-        axis.set_ylabel("cell and clock driver power, uW", fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+        label(axis, f"{corner}, activity 0.5, where a missing point misses bits", "data rate, Mb/s",
+              "cell and clock driver power, uW")
+    save_figure(plt, figure, path)
 
 
 # Report
