@@ -193,7 +193,7 @@ noise-start-state: $(EXTRACTED) $(KIT_EXTRACTED)
 	python3 benches/noise/start_state.py --jobs $(JOBS)
 
 # Compare one D to Q delay of the noise bench with a second simulation
-noise-second: build/extracted/dalyx_detff_1.spice $(KIT_EXTRACTED)
+noise-second: $(EXTRACTED) $(KIT_EXTRACTED)
 	@echo "== second simulation of a noise bench delay"
 	python3 benches/noise/second.py
 

@@ -37,7 +37,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - medium
      - An 8-bit warm-up drives both data values through both clock phases before the measurement window opens.
      - the noise bench, and a test that the all-zeros and all-ones figures do not depend on the start state
-     - yes. benches/noise/bench.py opens each window after 8 warm-up bits that take both values through both clock phases. ``make noise-start-state`` runs both activity-0 patterns of every cell at tt from the operating point, then again from the end state of the other pattern, so that Q starts at the other rail. In its run of 2026-12-25 every figure of each pair agreed within 0.001%
+     - yes. benches/noise/bench.py opens each window after 8 warm-up bits that take both values through both clock phases. ``make noise-start-state`` runs both activity-0 patterns of every cell at tt from the operating point, then again from whichever end state of those runs puts Q farther from where the operating point put it, so that Q starts at the other rail. In its run of 2026-12-25 every figure of each pair agreed within 0.001%
    * - 4
      - An undecided solver answer could be hidden. A route that stopped at its rlimit made place widen the cell, and the wider problem then passed.
      - medium

@@ -180,9 +180,10 @@ def test_committed_pattern_is_generated():
 
 def test_register_is_maximal_length():
     """The register returns to its seed after 65535 steps and not before."""
-    bits = pattern.register_bits(pattern.SEED, 2 * 65535)
-    assert bits[:65535] == bits[65535:]
-    assert bits[:32] != bits[1:33]
+    state, steps = pattern.step(pattern.SEED), 1
+    while state != pattern.SEED and steps <= 65535:
+        state, steps = pattern.step(state), steps + 1
+    assert steps == 65535
 
 
 @pytest.mark.parametrize("text, message", [
@@ -239,6 +240,23 @@ def test_schedule_tests_every_kind_at_every_offset(single):
 
         # Hold the new value at the next edge, so that a late capture ends there
         assert values[index + 1] == values[index] and leads[index + 1] is None
+
+
+def test_data_changes_away_from_every_clock_edge():
+    """No D change and no window bound of activity 0.5 lies within 150 ps of a clock edge of either cell."""
+    timing = bench.Timing()
+    bits = bench.pattern_bits("a05", bench.read_pattern())
+    values = bench.warmup_bits(bits[-1]) + bits
+    data = bench.data_points(timing, VDD, values, [timing.data_lead] * len(values))
+    changes = [(early + late) / 2 for (early, _), (late, _) in zip(data[1::2], data[2::2])]
+    start = timing.edge(8) - timing.data_lead - timing.window_lead
+    bounds = [start, start + len(bits) * timing.bit]
+    for single in (False, True):
+        clock = bench.clock_points(timing, VDD, len(values), single)
+        edges = [(early + late) / 2 for (early, _), (late, _) in zip(clock[1::2], clock[2::2])]
+        nearest = min(abs(moment - edge) for moment in changes + bounds for edge in edges)
+        print(f"single edge {single}: nearest {nearest * 1e12:.0f} ps")
+        assert nearest >= 150e-12
 
 
 def test_data_edge_overlap():
@@ -381,32 +399,64 @@ def test_unknown_port(tmp_path):
         bench.instance_line("XDUT", "dalyx_sdetff_1", ["Q", "SCE"], {"Q": "q"})
 
 
-def test_missing_netlist_fails_the_bench(tmp_path, monkeypatch):
+def failure(capsys):
+    message = capsys.readouterr().err
+    print(message)
+    return message
+
+
+def test_missing_netlist_fails_the_bench(tmp_path, monkeypatch, capsys):
     """The bench exits 1 and names the netlist when build/extracted lacks a cell."""
     monkeypatch.setattr(bench, "NETLISTS", tmp_path)
     monkeypatch.setenv("SIGNOFF_CORNER", "")
     monkeypatch.setattr(sys, "argv", ["bench.py", "--corner", "tt", "--run-dir", str(tmp_path / "run")])
     assert bench.main() == 1
+    assert f"missing extracted netlist {tmp_path}/dalyx_detff_1.spice" in failure(capsys)
 
 
-def test_signoff_environment_needs_header(tmp_path, monkeypatch):
+def signoff_environment(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setattr(sys, "argv", ["bench.py"])
+
+
+def test_signoff_environment_needs_header(tmp_path, monkeypatch, capsys):
+    signoff_environment(tmp_path, monkeypatch)
+    monkeypatch.delenv("SIGNOFF_HEADER")
     assert bench.main() == 1
+    assert "signoff set SIGNOFF_CORNER but not SIGNOFF_HEADER" in failure(capsys)
 
 
-def test_unknown_corner(tmp_path, monkeypatch):
+def test_signoff_netlist_must_hold_the_cell(tmp_path, monkeypatch, capsys):
+    """A signoff netlist without dalyx_detff_1 fails rather than falling back on build/extracted."""
+    signoff_environment(tmp_path, monkeypatch)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dalyx_clkinv_1 Y A VDD VSS\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert bench.main() == 1
+    assert "does not define dalyx_detff_1" in failure(capsys)
+
+
+def test_signoff_netlist_in_capitals(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT dalyx_detff_1 Q CLK D VDD VSS\n.ENDS\n")
+    assert bench.netlist_path("dalyx_detff_1", netlist) == netlist
+
+
+def test_unknown_corner(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "")
     monkeypatch.setattr(sys, "argv", ["bench.py", "--corner", "nokit", "--run-dir", str(tmp_path)])
     assert bench.main() == 1
+    assert "unknown corner nokit" in failure(capsys)
 
 
 def test_ngspice_error_fails_with_its_line(tmp_path, monkeypatch):
     """An ngspice error stops the run with the line that ngspice printed."""
     install_fake_ngspice(tmp_path, monkeypatch, "error_ngspice.sh")
-    with pytest.raises(spice.CharError, match="exited with 1") as caught:
+    with pytest.raises(spice.CharError, match="exited with 1 .*Error: unknown subckt") as caught:
         run_currents(tmp_path / "run", "fake", [(0, 0), (3e-9, 0)], [(0, 0), (3e-9, 0)], 3e-9)
     print(caught.value)

@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import os
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -24,6 +25,7 @@ MOST_JOBS = 8
 # Cells under test, the reference last
 CELLS = ["dalyx_detff_1", "dalyx_detffp_1", "dalyx_detffc_1", "sg13g2_dfrbp_1"]
 REFERENCE = "sg13g2_dfrbp_1"
+SIGNOFF_CELL = "dalyx_detff_1"
 SINGLE_EDGE = {"sg13g2_dfrbp_1"}
 DRIVER = "sg13g2_buf_1"
 LOAD = "sg13g2_inv_1"
@@ -42,11 +44,13 @@ RETRY_STEP_SHARE = 0.9
 LOADS = 5
 LOAD_CAPACITANCE = 25e-15
 
-# D changes half a bit before its capture edge. The window opens 0.075 of a bit before the first
-# measured bit's D change, when the last warm-up edge has settled in every cell at ss.
-DATA_LEAD_SHARE = 0.5
-WINDOW_LEAD_SHARE = 0.075
-SETTLED_SHARE = DATA_LEAD_SHARE - WINDOW_LEAD_SHARE
+# D changes 0.375 of a bit before its capture edge. Half a bit would put every D change on a falling
+# clock edge of sg13g2_dfrbp_1, whose spikes would then add up. The window's bounds lie 0.4 of a bit
+# after a capture edge, when Q has settled in every cell at ss and sg13g2_dfrbp_1's clock has not yet
+# fallen, and Q is checked there.
+DATA_LEAD_SHARE = 0.375
+SETTLED_SHARE = 0.4
+WINDOW_LEAD_SHARE = 1 - DATA_LEAD_SHARE - SETTLED_SHARE
 RAIL_SHARE = 0.1
 
 # Measurement
@@ -134,14 +138,20 @@ def subcircuit_ports(path, cell):
     raise NoiseError(f"{path} has no subcircuit {cell}")
 
 
+def holds_cell(path, cell):
+    """Whether the netlist at path defines cell."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise NoiseError(f"missing netlist {path}") from None
+    return any([field.lower() for field in line.split()[:1]] == [".subckt"] and line.split()[1:2] == [cell]
+               for line in lines)
+
+
 def netlist_path(cell, given=None):
     """The extracted netlist of cell: signoff's own where it holds the cell, else build/extracted."""
-    if given is not None:
-        try:
-            if any(line.split()[:2] == [".subckt", cell] for line in Path(given).read_text().splitlines()):
-                return Path(given)
-        except FileNotFoundError:
-            raise NoiseError(f"missing netlist {given}") from None
+    if given is not None and holds_cell(given, cell):
+        return Path(given)
     return NETLISTS / f"{cell}.spice"
 
 
@@ -250,11 +260,12 @@ def simulate(run_dir, name, make_deck, stop, kit):
 
     try:
         return attempt(name, MAX_STEP)
-    except spice.TimestepError as error:
+    except spice.TimestepError:
         # ngspice 45 sometimes stops at a source's breakpoint with a step near 1e-24 s. The same
-        # deck with a slightly shorter maximum step runs through.
-        print(f"{error}; running it again as {name}_again with a maximum step of "
-              f"{RETRY_STEP_SHARE * MAX_STEP:.3g} s", flush=True)
+        # deck with a slightly shorter maximum step runs through. The notice leaves out ngspice's
+        # own words, which signoff takes as a failed run in a command's output.
+        print(f"ngspice stopped {name} at a breakpoint with a vanishing step, so it runs again as {name}_again "
+              f"with a maximum step of {RETRY_STEP_SHARE * MAX_STEP:.3g} s", flush=True)
     return attempt(f"{name}_again", RETRY_STEP_SHARE * MAX_STEP)
 
 
@@ -341,14 +352,18 @@ class Bench:
             subcircuit_ports(path, cell)
             self.netlists[cell] = path
 
+        # Copy the kit's .spiceinit before the runs start, since runs side by side would each copy it
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit["spiceinit"], self.run_dir / ".spiceinit")
+
     def cell_netlists(self, cell):
         return {name: self.netlists[name] for name in (DRIVER, LOAD, cell)}
 
     def activity_run(self, cell, pattern, initial=None, tag="", probes=()):
         """One pattern through one cell: its figures, its window and the checked bits.
 
-        initial gives nets their voltages at the start, and probes are nets whose voltages at the
-        start and at the end of the window come back as start_state and end_state.
+        initial gives nets their voltages at the start, and probes are nets whose voltages at the end
+        of the window come back as end_state.
         """
         timing = self.timing
         measured = pattern_bits(pattern, self.pattern_a05)
@@ -375,7 +390,6 @@ class Bench:
                   "start": start, "stop": stop, "current": total, "cell_current": cell_current,
                   "clock_current": clock_current, "q_start": waves["v(q)"][0]}
         if probes:
-            result["start_state"] = {net: waves[f"v({net})"][0] for net in probes}
             result["end_state"] = {net: spice.value_at(waves["time"], waves[f"v({net})"], stop) for net in probes}
         return result
 
@@ -614,8 +628,10 @@ def bench_from_environment(arguments, kit):
         header = Path(os.environ["SIGNOFF_HEADER"])
         if not header.is_file():
             raise NoiseError(f"missing signoff header {header}")
-        return Bench(corner, vdd, header, os.environ["SIGNOFF_DIR"], kit, os.environ.get("SIGNOFF_NETLIST"),
-                     arguments.rate * 1e6)
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not netlist or not holds_cell(netlist, SIGNOFF_CELL):
+            raise NoiseError(f"signoff's netlist {netlist or '(none)'} does not define {SIGNOFF_CELL}")
+        return Bench(corner, vdd, header, os.environ["SIGNOFF_DIR"], kit, netlist, arguments.rate * 1e6)
     run_dir = arguments.run_dir or RUN_ROOT / f"{arguments.corner}_{arguments.rate:g}"
     return own_bench(arguments.corner, run_dir, kit, arguments.rate * 1e6)
 

@@ -16,16 +16,21 @@ TRANSITIONS = 16
 SEARCH_BITS = 4096
 
 
+def step(state):
+    """The register's next state."""
+    feedback = 0
+    for tap in TAPS:
+        feedback ^= (state >> tap) & 1
+    return (state >> 1) | (feedback << 15)
+
+
 def register_bits(seed, count):
     """Output bits of the register, the lowest stage first."""
     state = seed
     bits = []
     for _ in range(count):
         bits.append(state & 1)
-        feedback = 0
-        for tap in TAPS:
-            feedback ^= (state >> tap) & 1
-        state = (state >> 1) | (feedback << 15)
+        state = step(state)
     return bits
 
 

@@ -22,8 +22,8 @@ OFFSET = 320e-12
 EDGE = "fall"
 DIRECTION = -1
 
-# A factor of 2 or a swapped edge or direction moves the delay by at least 10 ps here, which the
-# run checks before it compares.
+# A factor of 2 moves the delay by hundreds of ps. The run fails unless each other edge and
+# direction at this offset lies outside the tolerance too, so that a swap would show.
 TOLERANCE_SHARE = 0.01
 TOLERANCE_LEAST = 2e-12
 MAX_STEP = 1e-12

@@ -76,7 +76,7 @@ def compare(cell, pattern, natural, forced, vdd):
 
 
 def check_cell(noise, cell):
-    """Run both a0 patterns from their own start, then from the end state of the other pattern."""
+    """Run both a0 patterns from the operating point, then each from the end state that puts Q farther away."""
     nets = ["q"] + inner_nets(noise.netlists[cell], cell)
     natural = {pattern: noise.activity_run(cell, pattern, probes=nets) for pattern in PATTERNS}
     states = [run["end_state"] for run in natural.values()]

@@ -357,12 +357,13 @@ def unmet_notes(unmet, tables, slopes, capacitances):
                  f"{cell} and {slopes[corner][reference]['clock driver']:.2f} mA/ns with {reference}"
                  for corner in CORNERS]
         times = " and ".join(f"{value:.0f} ps" for value in after if value is not None)
-        notes.append(
-            f"In the runs of activity 0.5 the largest slope of {cell}'s sum lies {where}, {times} after one. "
-            + sentence(", and ".join(parts)) + f". The clock driver charges a CLK pin of "
-            f"{capacitances['tt'][cell]:.2f} fF on {cell} against {capacitances['tt'][reference]:.2f} fF on "
-            f"{reference} in the typical Liberty files, so each of its edges is steeper, while it switches half as "
-            "often.")
+        own, other = capacitances["tt"][cell], capacitances["tt"][reference]
+        pins = (f"The clock driver charges a CLK pin of {own:.2f} fF on {cell} against {other:.2f} fF on {reference} "
+                "in the typical Liberty files")
+        pins += (", so each of its edges draws more current, while it switches half as often." if own > other
+                 else ".")
+        notes.append(f"In the runs of activity 0.5 the largest slope of {cell}'s sum lies {where}, {times} after one. "
+                     + sentence(", and ".join(parts)) + ". " + pins)
     if "tdq" in kinds:
         parts = []
         for corner in CORNERS:
@@ -406,8 +407,8 @@ def report(tables, spectra, sweep, rows, run_name, minutes, slopes, capacitances
         "| patterns | activity 0 (all zeros and all ones), 0.5 (benches/noise/pattern_a05.txt, 32 bits of an LFSR) "
         "and 1 (from 0 and from 1) |",
         "| warm-up | 8 bits that take both values through both clock phases and end at the pattern's last bit |",
-        "| window | opens 0.075 of a bit before the first measured bit's D change, and holds 32 bits at activity 0.5 "
-        "and 4 bits otherwise |",
+        "| data | D changes 0.375 of a bit before its capture edge, away from every clock edge of either cell |",
+        "| window | runs from 0.4 of a bit after one capture edge for 32 bits at activity 0.5 and 4 bits otherwise |",
         "| supplies | one each for the cell, the clock driver, the data driver and the load |",
         "| runs | one cell and one pattern per ngspice run, one thread, 2 ps maximum step |",
         "",
@@ -491,6 +492,11 @@ def main():
 
     started = time.monotonic()
     try:
+        pyplot()
+    except ImportError as error:
+        print(f"noise study failed: the plots need matplotlib ({error})", file=sys.stderr, flush=True)
+        return 1
+    try:
         spice.require_ngspice()
         kit = spice.kit_paths()
         jobs = bench.job_count(arguments.jobs)
@@ -517,9 +523,6 @@ def main():
         plot_rates(sweep, PICTURES / "rates.png")
     except (NoiseError, CharError) as error:
         print(f"noise study failed: {error}", file=sys.stderr, flush=True)
-        return 1
-    except ImportError as error:
-        print(f"noise study failed: the plots need matplotlib ({error})", file=sys.stderr, flush=True)
         return 1
 
     minutes = (time.monotonic() - started) / 60

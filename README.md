@@ -150,11 +150,11 @@ The sign-off runs two benches of the project at tt and ss on the extracted netli
 
 `make keeper-second` extracts dalyx_detffp_1 and runs benches/keeper_second.py. It reads the keeper bench's figures through `signoff sim` at tt and runs its own ngspice deck with an ideal clock at the pin, and it fails when the two high fractions differ by more than 0.02 of VDD.
 
-The noise bench is the reference paper's testbench of its section 4.1. Each input comes from an ideal source with 50 ps edges through an sg13g2_buf_1, and Q drives five sg13g2_inv_1 that each load 25 fF. Data runs at 500 Mb/s, so the DET cells are clocked at 250 MHz on both edges and sg13g2_dfrbp_1 at 500 MHz on the same data, with RESET_B high. The cell, the clock driver, the data driver and the load each have a supply of their own. Each ngspice run takes one cell and one pattern on one thread with a 2 ps maximum step, and begins with 8 warm-up bits that take both values through both clock phases.
+The noise bench is the reference paper's testbench of its section 4.1. Each input comes from an ideal source with 50 ps edges through an sg13g2_buf_1, and Q drives five sg13g2_inv_1 that each load 25 fF. Data runs at 500 Mb/s, so the DET cells are clocked at 250 MHz on both edges and sg13g2_dfrbp_1 at 500 MHz on the same data, with RESET_B high. D changes 0.75 ns before its capture edge, so it never moves at a clock edge of either cell. A D change half a bit ahead would fall on every falling edge of sg13g2_dfrbp_1's clock and add its spike to the clock's. The cell, the clock driver, the data driver and the load each have a supply of their own. Each ngspice run takes one cell and one pattern on one thread with a 2 ps maximum step, and begins with 8 warm-up bits that take both values through both clock phases.
 
 | figure | definition |
 |---|---|
-| peak_ua | the largest current drawn from the cell and clock driver supplies together, over the window |
+| peak_ua | the largest current drawn from the cell and clock driver supplies together, over the window, which runs from 0.8 ns after one capture edge to 0.8 ns after the last measured bit's edge |
 | slope_ma_per_ns | the largest change of that current over 10 ps, rising or falling, on a 1 ps resampling |
 | rms_ua | the RMS of that current over the window |
 | energy_fj | the energy from the two supplies over the window, per bit |
@@ -162,7 +162,7 @@ The noise bench is the reference paper's testbench of its section 4.1. Each inpu
 
 Activity 0 runs all zeros and all ones, activity 0.5 the 32 bits of benches/noise/pattern_a05.txt (written by benches/noise/pattern.py from an LFSR), and activity 1 alternating bits starting with 0 and with 1. Where an activity has two runs, each figure is the larger. A run fails the bench when Q misses a bit of its pattern, and the delay run fails it when the least delay of an edge and direction lies at either end of the offsets. The kit cells' netlists come from build/extracted, which `make check` writes with `signoff extract`.
 
-`make noise-start-state` runs both activity-0 patterns of every cell at tt from the operating point, then again from the end state of the other pattern, and fails unless Q starts at least 0.4 of VDD apart and every figure agrees within 1%. `make noise-second` runs the bench's delay tests of dalyx_detff_1 at tt at one offset, 320 ps, and a deck of its own with PULSE sources and ngspice's measure. The falling-edge delay with D falling must agree within 1% or 2 ps, and the other three edge and direction pairs must lie outside that band, so that a swapped edge or direction shows. tests/test_noise_bench.py checks the peak, slope, RMS and energy of known currents from PWL sources against a hand calculation, and the energy of two capacitors charged through switches against C V squared.
+`make noise-start-state` runs both activity-0 patterns of every cell at tt from the operating point. It then runs each again from the end state of one of those two runs, the one whose Q lies farther from where the operating point put it, and fails unless the two starts put Q at least 0.4 of VDD apart and every figure agrees within 1%. `make noise-second` runs the bench's delay tests of dalyx_detff_1 at tt at one offset, 320 ps, and a deck of its own with PULSE sources and ngspice's measure. The falling-edge delay with D falling must agree within 1% or 2 ps, and the other three edge and direction pairs must lie outside that band, so that a swapped edge or direction shows. tests/test_noise_bench.py checks the peak, slope, RMS and energy of known currents from PWL sources against a hand calculation, and the energy of two capacitors charged through switches against C V squared.
 
 `make noise` runs the noise study, benches/noise/study.py, which needs matplotlib. It runs the bench at tt and ss, then activity 0.5 at the paper's data rates from 167 to 2000 Mb/s, and writes doc/noise_study.md with the plots in doc/noise. The study states how long its run took.
 
@@ -179,7 +179,7 @@ Its runs step at most 1 ps. A row that fails must be listed, with its reason, in
 
 The fault mp4_gate (tests/faults/mp4_gate.patch) ties the gate of MP4 to X. signoff applies it to a copy, redraws and extracts dalyx_detffp_1 there, and expects the spec row keeper_low_held to fail. MP4 then conducts while X is low, and once the NMOS stack lets go of X it pulls the low that MP3 holds towards mid-rail. keeper_low_held, in signoff/dalyx.toml, holds X within 0.1 of VDD of ground at every corner. It gates where the locked row keeper_low, a stretch row, does not. keeper_high does not show the fault, because the PMOS stack takes X to VDD before D changes and X then keeps its charge to the end of the phase.
 
-The fault noise_current_sign (tests/faults/noise_current_sign.patch) makes the noise bench take a supply's branch current as the current drawn, so every current figure changes sign. signoff applies it to a copy and runs the hand calculations of tests/test_noise_bench.py there, which must fail.
+The fault noise_current_sign (tests/faults/noise_current_sign.patch) makes the noise bench take a supply's branch current as the current drawn, so the peak and the energy change sign while the slope and the RMS, which take magnitudes, do not. signoff applies it to a copy and runs the hand calculations of tests/test_noise_bench.py there, which must fail.
 
 The fault poly_spacing (tests/faults/poly_spacing.patch) drops the poly space Gat.b from compaction. signoff applies it to a copy, where the build compiles the patched program in build/fault_cmake (`make PROGRAM_BUILD=build/fault_cmake`) and draws dalyx_detffc_1 without the step that stops on the program's own findings. The kit's DRC of that cell must then fail. The clean cell holds four pairs of poly at exactly Gat.b, each a gate and the contact pad of the next gate, and one of them lies between the gate columns of XSAND and XSANC, the NMOS stack of the upper slave. Those stacked gates sit 0.65 um apart and not at Gat_a + Gat_b, since each stack node faces a contacted strip of the other row.
 
