@@ -25,7 +25,7 @@ The first review worked concrete cases on the kit's models and rule values and f
      - high
      - The paper's cell is kept as dalyx_detffp_1 with a go/no-go sizing sweep at tt and ss. The library's cell dalyx_detff_1 uses a full-swing transmission-gate output with a local CLKB, and the variants build on it. The binding noise and tdq rows judge dalyx_detff_1. keeper_high is read at the end of the clock phase against 0.9 of VDD, and tdq is taken per clock edge.
      - the sweep report, signoff logic at tt and ss on both cells, and the spec rows keeper_high, tdq and the noise rows
-     - partly. The sweep (doc/detffp_sweep.md, its run of 2026-12-25) tried 36 sizings of the output stage with the stacks of B1 at 27 crossings of models, supplies and temperatures, and all capture on both edges. The pick (MN3 0.50, MP3 0.50, MP4 0.30/0.52 and I5 0.74/1.12 um) meets keeper_high and keeper_low on the schematic. After extraction the keeper bench reads keeper_high 1.0008 at tt and 1.0046 at ss in signoff's run of 2026-12-25, and benches/keeper_second.py reads 1.0010 at tt in its own deck. The fault mp4_gate (MP4's gate on X) is caught by keeper_low_held, which reads 0.436 with the fault in that run. signoff logic passes both cells at tt and ss in signoff's run of 2026-12-25 on commit 0d27c96. In that run the noise bench read dalyx_detff_1's tdq ratio as 1.266 at tt and 1.257 at ss against 1.25, and its slope ratios up to 1.021 against 1.0, and these rows stand in signoff/pending. Its peak, energy and RMS rows are met (doc/noise_study.md)
+     - partly. The sweep (doc/detffp_sweep.md, its run of 2026-12-25) tried 36 sizings of the output stage with the stacks of B1 at 27 crossings of models, supplies and temperatures, and all capture on both edges. The pick (MN3 0.50, MP3 0.50, MP4 0.30/0.52 and I5 0.74/1.12 um) meets keeper_high and keeper_low on the schematic. After extraction the keeper bench reads keeper_high 1.0008 at tt and 1.0046 at ss in signoff's run of 2026-12-25, and benches/keeper_second.py reads 1.0010 at tt in its own deck. The fault mp4_gate (MP4's gate on X) is caught by keeper_low_held, which reads 0.436 with the fault in that run. signoff logic passes both cells at tt and ss in signoff's run of 2026-12-25 on commit c012c72. In that run the noise bench read dalyx_detff_1's tdq ratio as 1.266 at tt and 1.257 at ss against 1.25, and its slope ratios up to 1.021 against 1.0, and these rows stand in signoff/pending. Its peak, energy and RMS rows are met (doc/noise_study.md)
    * - 2
      - The poly_spacing fault would pass DRC. With the spacing rule removed, stacked gates merge into one legal gate that only LVS sees.
      - high
