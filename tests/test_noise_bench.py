@@ -343,8 +343,11 @@ def test_ratio_of_zero_reference_fails():
 
 
 def test_printed_names_hold_every_locked_noise_figure():
-    """Each noise figure that the locked limits name is printed."""
+    """Each noise figure that the locked limits name is printed, with only the runs of --locked."""
     table = {cell: {"figures": figures_of(1.0)} for cell in bench.CELLS}
+    for cell, patterns in bench.LOCKED_PATTERNS.items():
+        table[cell]["figures"] = {key: value for key, value in table[cell]["figures"].items()
+                                  if key == "tdq_ps" or key.rsplit("_", 1)[1] in patterns}
     for cell in bench.CELLS:
         if cell != bench.REFERENCE:
             table[cell]["ratios"] = bench.ratios(table[cell]["figures"], table[bench.REFERENCE]["figures"])
@@ -445,6 +448,28 @@ def test_signoff_netlist_in_capitals(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".SUBCKT dalyx_detff_1 Q CLK D VDD VSS\n.ENDS\n")
     assert bench.netlist_path("dalyx_detff_1", netlist) == netlist
+
+
+def test_relative_run_folder(tmp_path, monkeypatch):
+    """A run folder given relative to the working folder still names its header by a whole path."""
+    monkeypatch.chdir(tmp_path)
+    header = bench.own_header("tt", "run", spice.kit_paths())
+    assert header.is_absolute() and header == tmp_path / "run" / "header.spice"
+
+
+def test_locked_runs_leave_out_what_no_row_reads(monkeypatch):
+    """--locked runs activity 0.5 and the delays of dalyx_detffp_1 and dalyx_detffc_1, and all of the others."""
+    done = []
+    noise = type("Noise", (), {"corner": "tt", "timing": bench.Timing(), "run_dir": "run"})()
+    noise.activity_run = lambda cell, pattern: done.append((cell, pattern)) or {"missed": []}
+    monkeypatch.setattr(bench, "tdq_run", lambda noise, cell: done.append((cell, "tdq")) or {"tests": []})
+    monkeypatch.setattr(bench, "with_least", lambda run: run)
+    bench.run_corner(noise, 1, locked=True)
+    for cell in bench.CELLS:
+        ran = {pattern for name, pattern in done if name == cell}
+        expected = bench.LOCKED_PATTERNS.get(cell, [name for names in bench.ACTIVITIES.values() for name in names])
+        print(cell, sorted(ran))
+        assert ran == set(expected) | {"tdq"}
 
 
 def test_unknown_corner(tmp_path, monkeypatch, capsys):

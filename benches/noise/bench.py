@@ -56,7 +56,8 @@ RAIL_SHARE = 0.1
 # Measurement
 RESAMPLE = 1e-12
 SLOPE_SPAN = 10e-12
-WINDOW_BITS = {"a0": 4, "a1": 4}
+# Activities 0 and 1 repeat every two bits, so two bits hold all of their events.
+WINDOW_BITS = {"a0": 2, "a1": 2}
 
 # Activity patterns. Each activity but 0.5 runs twice, and each figure is the larger of the two runs.
 ACTIVITIES = {
@@ -73,6 +74,9 @@ OFFSETS = [round(80e-12 + 40e-12 * index, 15) for index in range(16)]
 DOUBLE_EDGE_BLOCK = [("test", 1), ("hold", 1), ("test", 0), ("hold", 0), ("hold", 0),
                      ("test", 1), ("hold", 1), ("test", 0), ("hold", 0)]
 SINGLE_EDGE_BLOCK = [("test", 1), ("hold", 1), ("test", 0), ("hold", 0)]
+
+# The stretch rows of dalyx_detffp_1 and dalyx_detffc_1 read activity 0.5 and the delay alone.
+LOCKED_PATTERNS = {"dalyx_detffp_1": ["a05"], "dalyx_detffc_1": ["a05"]}
 FIGURES = ["peak_ua", "slope_ma_per_ns", "rms_ua", "energy_fj"]
 RATIO_NAMES = {"peak_ua": "peak", "slope_ma_per_ns": "slope", "rms_ua": "rms", "energy_fj": "energy"}
 
@@ -342,7 +346,7 @@ class Bench:
         self.corner = corner
         self.vdd = vdd
         self.header = header
-        self.run_dir = Path(run_dir)
+        self.run_dir = Path(run_dir).resolve()
         self.kit = kit
         self.timing = Timing(rate)
         self.pattern_a05 = pattern_a05 if pattern_a05 is not None else read_pattern()
@@ -489,7 +493,7 @@ def tdq_run(bench, cell, offsets=None):
     waves = simulate(bench.run_dir, f"{short_name(cell)}_tdq", make_deck, stop, bench.kit)
     delays = [test_delay(waves, timing, bench.vdd, index, offset, direction)
               for index, offset, edge, direction in tests]
-    return {"cell": cell, "tests": test_results(tests, delays), "waves": waves}
+    return {"cell": cell, "tests": test_results(tests, delays)}
 
 
 def with_least(run):
@@ -501,9 +505,11 @@ def with_least(run):
 # Figures
 
 def cell_figures(runs, tdq):
-    """Each figure and activity of one cell, from its runs keyed by pattern."""
+    """Each figure and activity of one cell, from its runs keyed by pattern, where it has them."""
     figures = {}
     for activity, patterns in ACTIVITIES.items():
+        if not all(pattern in runs for pattern in patterns):
+            continue
         taken = runs[patterns[0]]["figures"]
         for pattern in patterns[1:]:
             taken = larger(taken, runs[pattern]["figures"])
@@ -519,6 +525,8 @@ def ratios(figures, reference):
     for activity in ACTIVITIES:
         for name in FIGURES:
             key = f"{name}_{activity}"
+            if key not in figures:
+                continue
             if reference[key] <= 0:
                 raise NoiseError(f"the reference's {key} is {reference[key]:.4g}, not positive")
             result[f"{RATIO_NAMES[name]}_ratio_{activity}"] = figures[key] / reference[key]
@@ -550,10 +558,16 @@ def job_count(requested=None):
     return max(1, min(MOST_JOBS, len(os.sched_getaffinity(0))))
 
 
-def run_corner(bench, jobs, cells=CELLS, with_tdq=True, patterns=None, strict=True):
-    """Every run of the corner, several at once, each on one thread."""
+def run_corner(bench, jobs, cells=CELLS, with_tdq=True, patterns=None, strict=True, locked=False):
+    """Every run of the corner, several at once, each on one thread.
+
+    locked leaves out the runs that no locked row reads.
+    """
     patterns = patterns or [name for names in ACTIVITIES.values() for name in names]
-    work = [(cell, "tdq") for cell in cells if with_tdq] + [(cell, pattern) for cell in cells for pattern in patterns]
+    work = [(cell, "tdq") for cell in cells if with_tdq]
+    for cell in cells:
+        work += [(cell, pattern) for pattern in patterns
+                 if not locked or pattern in LOCKED_PATTERNS.get(cell, patterns)]
     started = time.monotonic()
 
     def one(item):
@@ -563,7 +577,6 @@ def run_corner(bench, jobs, cells=CELLS, with_tdq=True, patterns=None, strict=Tr
             result = with_least(tdq_run(bench, cell))
         else:
             result = bench.activity_run(cell, pattern)
-        result.pop("waves", None)
         print(f"  {bench.corner} {cell} {pattern} done in {time.monotonic() - begun:.0f} s", flush=True)
         return item, result
 
@@ -594,7 +607,7 @@ def table_of(results, cells=CELLS):
 def own_header(corner, run_dir, kit):
     """The models, temperature and supply of a corner, as signoff's header gives them."""
     data = CORNERS[corner]
-    path = Path(run_dir) / "header.spice"
+    path = Path(run_dir).resolve() / "header.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join([
         f"* {corner}",
@@ -652,13 +665,14 @@ def main():
     parser.add_argument("--rate", type=float, default=RATE / 1e6, help="data rate in Mb/s")
     parser.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the usable cores, at most 8)")
     parser.add_argument("--run-dir", type=Path, help="folder of the runs")
+    parser.add_argument("--locked", action="store_true", help="only the runs that the locked rows read")
     arguments = parser.parse_args()
 
     try:
         spice.require_ngspice()
         kit = spice.kit_paths()
         bench = bench_from_environment(arguments, kit)
-        results = run_corner(bench, job_count(arguments.jobs))
+        results = run_corner(bench, job_count(arguments.jobs), locked=arguments.locked)
         table = table_of(results)
         save(bench.run_dir / "noise.json", bench, results, table)
     except (NoiseError, CharError) as error:

@@ -408,7 +408,7 @@ def report(tables, spectra, sweep, rows, run_name, minutes, slopes, capacitances
         "and 1 (from 0 and from 1) |",
         "| warm-up | 8 bits that take both values through both clock phases and end at the pattern's last bit |",
         "| data | D changes 0.375 of a bit before its capture edge, away from every clock edge of either cell |",
-        "| window | runs from 0.4 of a bit after one capture edge for 32 bits at activity 0.5 and 4 bits otherwise |",
+        "| window | runs from 0.4 of a bit after one capture edge for 32 bits at activity 0.5 and 2 bits otherwise |",
         "| supplies | one each for the cell, the clock driver, the data driver and the load |",
         "| runs | one cell and one pattern per ngspice run, one thread, 2 ps maximum step |",
         "",

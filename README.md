@@ -146,7 +146,7 @@ The sign-off runs two benches of the project at tt and ss on the extracted netli
 | bench | deck | prints |
 |---|---|---|
 | keeper | benches/keeper.sp | detffp_1_x_high_frac and detffp_1_x_low_frac, X of dalyx_detffp_1 over VDD 1.9 ns after a rising edge that passes a high through MN3 and after a falling edge that passes a low through MP3, the worse of two edges each, at 250 MHz with Q loaded by five sg13g2_inv_1 of 25 fF |
-| noise | python3 benches/noise/bench.py | for each DET cell and sg13g2_dfrbp_1, tdq_ps and, at each activity, peak_ua, slope_ma_per_ns, rms_ua and energy_fj, and each DET cell's ratios to sg13g2_dfrbp_1 under the locked names, such as detff_1_peak_ratio_a05 and detff_1_tdq_ratio |
+| noise | python3 benches/noise/bench.py --locked | for each DET cell and sg13g2_dfrbp_1, tdq_ps and, at each activity that a locked row reads, peak_ua, slope_ma_per_ns, rms_ua and energy_fj, and each DET cell's ratios to sg13g2_dfrbp_1 under the locked names, such as detff_1_peak_ratio_a05 and detff_1_tdq_ratio. dalyx_detffp_1 and dalyx_detffc_1 run activity 0.5 only, since only stretch rows read them |
 
 `make keeper-second` extracts dalyx_detffp_1 and runs benches/keeper_second.py. It reads the keeper bench's figures through `signoff sim` at tt and runs its own ngspice deck with an ideal clock at the pin, and it fails when the two high fractions differ by more than 0.02 of VDD.
 
@@ -160,7 +160,9 @@ The noise bench is the reference paper's testbench of its section 4.1. Each inpu
 | energy_fj | the energy from the two supplies over the window, per bit |
 | tdq_ps | the least D to Q delay over 16 data offsets from 80 to 680 ps, taken for each clock edge and D direction, the largest of those |
 
-Activity 0 runs all zeros and all ones, activity 0.5 the 32 bits of benches/noise/pattern_a05.txt (written by benches/noise/pattern.py from an LFSR), and activity 1 alternating bits starting with 0 and with 1. Where an activity has two runs, each figure is the larger. A run fails the bench when Q misses a bit of its pattern, and the delay run fails it when the least delay of an edge and direction lies at either end of the offsets. The kit cells' netlists come from build/extracted, which `make check` writes with `signoff extract`.
+Activity 0 runs all zeros and all ones, activity 0.5 the 32 bits of benches/noise/pattern_a05.txt (written by benches/noise/pattern.py from an LFSR), and activity 1 alternating bits starting with 0 and with 1. The window holds 32 bits at activity 0.5 and 2 bits at activities 0 and 1, which repeat every two bits. Where an activity has two runs, each figure is the larger. A run fails the bench when Q misses a bit of its pattern.
+
+The delay run tests each offset in a block of bits with a hold bit after each test, so that a late capture finishes at the next edge and every test starts from a settled Q. The bench fails when the least delay of an edge and direction lies at either end of the offsets.
 
 `make noise-start-state` runs both activity-0 patterns of every cell at tt from the operating point. It then runs each again from the end state of one of those two runs, the one whose Q lies farther from where the operating point put it, and fails unless the two starts put Q at least 0.4 of VDD apart and every figure agrees within 1%. `make noise-second` runs the bench's delay tests of dalyx_detff_1 at tt at one offset, 320 ps, and a deck of its own with PULSE sources and ngspice's measure. The falling-edge delay with D falling must agree within 1% or 2 ps, and the other three edge and direction pairs must lie outside that band, so that a swapped edge or direction shows. tests/test_noise_bench.py checks the peak, slope, RMS and energy of known currents from PWL sources against a hand calculation, and the energy of two capacitors charged through switches against C V squared.
 
