@@ -4,26 +4,29 @@ CI must end within 60 minutes on a machine with two cores, and the plan asks for
 
 ## The measured run
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7bdad8d, with an empty HOME and a bare environment, pinned to two cores of an 8-core machine by taskset while other work used the other six. Each line of its output was stamped with the seconds since the start. The run ended with exit 0 and SIGNOFF OPEN after 2376 s (39.6 min).
+The figures below come from one run of `.ci/run` on a clean clone of commit c012c72, with an empty HOME and a bare environment, pinned to two cores of an 8-core machine by taskset. Each line of its output was stamped with the seconds since the start. The run ended with exit 0 and SIGNOFF OPEN after 4312 s (71.9 min), over the 60 minute limit.
+
+The run did not have the machine to itself at every step. Another signoff run used six other cores during its first 8 minutes, and from 2600 s to its end noise bench runs on all eight cores shared its two. Its characterisation ran alone, and each DET cell and corner still took 432 to 551 s, against at most 446 s in the run of commit 7bdad8d on the same setup, which took 2376 s (39.6 min) in all. The machine itself ran about a fifth slower than then.
 
 `make` runs two jobs at a time, so draws, extractions, characterisation, the block and the tests overlap. The table gives each step's span in seconds from the start.
 
 | step | plan's estimate, ten cells | from | to | measured, four cells |
 |---|---|---|---|---|
-| install and build dalyx | 3 min | 0 | 31 | 0.5 min. The packages were already on the machine, so apt only checked them |
-| draw | 3 min | 31 | 478 | dalyx_detff_1 took 333 s, dalyx_detffc_1 251 s and dalyx_detffp_1 195 s, each on one core, and dalyx_clkinv_1 0.2 s |
-| extract | 1 min | 365 | 1189 | a few seconds a cell, each when a job slot was free. dalyx_detffc_1 waited from 478 s to 1188 s behind the characterisations of the other cells |
-| characterise at two corners | 20 min | 368 | 1727 | 22.6 min. The eight cell and corner runs took 2404 s of one core together, from 4 s (dalyx_clkinv_1) to 446 s (dalyx_detffc_1 at tt). Arc runs step at most 2 ps (doc/characterisation.md) |
-| route the block | 5 min | 1189 | 1289 | 1.7 min, on one thread beside the characterisation |
-| C++ and Python tests, keeper-second | 2 min | 760 | 817 | 1.0 min, in a job slot between two characterisations |
-| capture bench | | 1257 | 1281 | 0.4 min, seven rows |
-| DET constraint check | | 1707 | 1801 | 1.6 min, each corner after its Liberty |
-| Liberty re-simulation | | 1727 | 1840 | 1.9 min, nine rows |
-| block-sim | | 1840 | 1840 | under 1 s |
-| signoff run | 25 min | 1840 | 2376 | 8.9 min. arcs takes 138 s, and the three faults 397 s side by side. mp4_gate redraws dalyx_detffp_1, and poly_spacing redraws dalyx_detffc_1 |
-| total | 59 min | 0 | 2376 | 39.6 min |
+| install and build dalyx | 3 min | 0 | 52 | 0.9 min. The packages were already on the machine, so apt only checked them |
+| extract the kit cells of the noise bench | | 5 | 11 | 6 s |
+| draw | 3 min | 52 | 567 | dalyx_detff_1 took 515 s, with another signoff run beside it |
+| characterise at two corners | 20 min | 572 | 2463 | 31.5 min, each DET cell and corner 432 to 551 s of one core |
+| route the block | 5 min | 1757 | 1912 | 2.6 min, on one thread beside the characterisation |
+| C++ and Python tests, keeper-second | 2 min | 1129 | 1224 | 1.6 min, in a job slot between two characterisations |
+| capture bench | | 1764 | 1796 | 0.5 min |
+| noise bench start states | | 1796 | 1906 | 1.8 min, 16 runs of four cells at tt |
+| noise bench second simulation | | 1906 | 1926 | 0.3 min |
+| DET constraint check | | 2412 | 2536 | 2.1 min, each corner after its Liberty |
+| Liberty re-simulation | | 2463 | 2608 | 2.4 min |
+| signoff run | 25 min | 2608 | 4312 | 28.4 min with other runs on its cores. routed took 724 s, spec 780 s with the noise bench, logic 789 s and arcs 928 s side by side, and the faults 775 s after them |
+| total | 59 min | 0 | 4312 | 71.9 min |
 
-The run stays under the plan's 50 minute mark by 10.4 min. In the run of commit a3c8c9b on the same setup (1759 s), the characterisation spanned 15.9 min and its eight runs 1599 s of one core. Its arc runs now step at most 2 ps instead of 10 ps, and its DET arc phases are 1.5 ns longer, which adds about 800 s of one core. The later run of commit 90b7ee1 took 1525 s (25.4 min). The earlier runs of commits 87033bb (3555 s) and c47b9a4 (3445 s) took longer still, mostly in the draw of dalyx_detffp_1 (691 s in the run of c47b9a4).
+In that run the noise bench ran every pattern of every cell at both corners, 24 ngspice runs a corner, with windows of 4 bits at activities 0 and 1. The head runs 16 a corner under signoff, since the stretch rows of dalyx_detffp_1 and dalyx_detffc_1 read only activity 0.5 and the delays, and takes 2 bits at activities 0 and 1. In the study run of commit 640a197 (doc/noise_study.md), with six runs at a time on six cores, the runs that signoff makes took 695 s at tt and 773 s at ss, added over the runs, of which the delay runs took 463 s and 518 s. On two cores that is about 12 minutes more than the run of 7bdad8d had.
 
 ## The run before dalyx_detffc_1
 
