@@ -61,7 +61,7 @@ BITS = 2
 
 
 def triangle_figures(rise, fall):
-    """Peak, slope, RMS and energy per bit worked by hand."""
+    """Peak, slope, RMS and energy per bit from their closed forms."""
     width = rise + fall
     length = WINDOW[1] - WINDOW[0]
     charge = TRIANGLE_PEAK * width / 2
@@ -88,7 +88,7 @@ def test_current_figures_by_hand(tmp_path, rise, fall):
     figures, _ = bench.window_figures(waves, WINDOW[0], WINDOW[1], VDD, BITS)
     expected = triangle_figures(rise, fall)
     for name, value in expected.items():
-        print(f"{name}: measured {figures[name]:.5g}, by hand {value:.5g}")
+        print(f"{name}: measured {figures[name]:.5g}, closed form {value:.5g}")
         assert figures[name] == pytest.approx(value, rel=0.01)
 
 

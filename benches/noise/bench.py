@@ -628,7 +628,7 @@ def own_bench(corner, run_dir, kit, rate=RATE):
 
 
 def bench_from_environment(arguments, kit):
-    """The bench of signoff's corner, or of --corner when run by hand."""
+    """The bench of signoff's corner, or of --corner when signoff does not run it."""
     if os.environ.get("SIGNOFF_CORNER"):
         corner = os.environ["SIGNOFF_CORNER"]
         missing = [name for name in ("SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(name)]
